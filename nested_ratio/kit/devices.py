@@ -1,0 +1,60 @@
+"""The kit devices the library draws, with the size ranges Magic's generators accept.
+
+Ranges are the generators' own (sky130::<dev>_defaults: wmin/lmin, and wmax/lmax for MiM);
+tests/test_kit.py reads them back from Magic so they are not merely typed here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..errors import NestedError
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str        # library name, e.g. nfet_01v8
+    kind: str        # mos | mim | res
+    wmin: float      # um
+    lmin: float      # um
+    wmax: float | None = None
+    lmax: float | None = None
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+
+DEVICES = {d.name: d for d in (
+    Device("nfet_01v8", "mos", wmin=0.42, lmin=0.15),
+    Device("pfet_01v8", "mos", wmin=0.42, lmin=0.15),
+    Device("nfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
+    Device("pfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
+    Device("cap_mim_m3_1", "mim", wmin=2.0, lmin=2.0, wmax=30.0, lmax=30.0),
+)}
+
+
+def device(name: str) -> Device:
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise NestedError(
+            f"unknown device '{name}'; known devices: {', '.join(sorted(DEVICES))}") from None
+
+
+def check_size(name: str, w: float, l: float, nf: int = 1) -> Device:
+    """Stop on a size the generator would silently clamp (a clamped device is not the one asked for)."""
+    d = device(name)
+    if nf < 1 or int(nf) != nf:
+        raise NestedError(f"{name}: nf must be a whole number >= 1, got {nf}")
+    wf = w / nf
+    if wf < d.wmin - 1e-9 or l < d.lmin - 1e-9:
+        raise NestedError(
+            f"{name}: illegal size W/nf={wf:g} um L={l:g} um (minimum W={d.wmin:g} um, L={d.lmin:g} um)")
+    if (d.wmax and wf > d.wmax + 1e-9) or (d.lmax and l > d.lmax + 1e-9):
+        raise NestedError(
+            f"{name}: illegal size W={wf:g} um L={l:g} um (maximum W={d.wmax:g} um, L={d.lmax:g} um)")
+    # the kit's grid is 5 nm: a size off it cannot be drawn
+    for v, what in ((wf, "W/nf"), (l, "L")):
+        if abs(round(v / 0.005) * 0.005 - v) > 1e-9:
+            raise NestedError(f"{name}: {what}={v:g} um is off the 5 nm manufacturing grid")
+    return d
