@@ -1,0 +1,52 @@
+"""Running sign-off tools in their own folders, and the one-line verdict every step prints."""
+from __future__ import annotations
+
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import FlowStepFailed
+from ..kit import get_kit, require_tool
+
+TCL = Path(__file__).with_name("tcl")
+
+
+@dataclass
+class Verdict:
+    step: str          # drc | lvs | pex | geometry | spec
+    cell: str
+    ok: bool
+    counts: dict = field(default_factory=dict)
+    details: list[str] = field(default_factory=list)
+    wall: float = 0.0
+
+    def line(self) -> str:
+        c = ", ".join(f"{k} {v}" for k, v in self.counts.items())
+        return f"{self.step.upper()} {self.cell}: {'PASS' if self.ok else 'FAIL'} ({c}) [{self.wall:.1f} s]"
+
+
+def run_magic(script_body: str, rundir: Path, name: str) -> str:
+    """Run a Magic batch Tcl script in `rundir`; return its output."""
+    kit = get_kit()
+    magic = require_tool("magic")
+    rundir.mkdir(parents=True, exist_ok=True)
+    script = rundir / f"{name}.tcl"
+    script.write_text(script_body)
+    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
+                          cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    out = proc.stdout + proc.stderr
+    (rundir / f"{name}.log").write_text(out)
+    err = [ln for ln in out.splitlines() if ln.startswith("NESTED_ERROR")]
+    if err:
+        raise FlowStepFailed(f"Magic {name} failed: {err[0][13:]}")
+    return out
+
+
+def tcl_set(**kw) -> str:
+    return "".join(f"set {k} {{{v}}}\n" for k, v in kw.items())
+
+
+def timed():
+    t0 = time.monotonic()
+    return lambda: time.monotonic() - t0

@@ -1,0 +1,100 @@
+"""LVS: Magic extraction of the GDS, netgen against the schematic netlist with the kit's setup.
+
+netgen exits 0 even when LVS fails, so the verdict is read from its reports: the last JSON entry
+must show no bad nets, no bad elements, no property errors, equal net and device counts and the
+same pins; the text report must say the circuits match uniquely, with no property errors and no
+failed pin matching.
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from pathlib import Path
+
+from ..errors import FlowStepFailed
+from ..kit import get_kit, require_tool
+from .common import TCL, Verdict, run_magic, tcl_set, timed
+
+
+def extract(gds: Path, top: str, rundir: Path, mode: str = "lvs") -> Path:
+    """Extract `top` from `gds`: mode lvs (devices and connectivity) or pex (R and C)."""
+    rundir = Path(rundir).resolve()
+    out = rundir / (f"{top}.spice" if mode == "lvs" else f"{top}.pex.spice")
+    if out.exists():
+        out.unlink()
+    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode=mode)
+              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, f"extract_{mode}")
+    if not out.is_file():
+        raise FlowStepFailed(f"Magic extraction ({mode}) wrote no netlist for {top}; see {rundir}/extract_{mode}.log")
+    return out
+
+
+def judge_report(report_txt: str, report_json: list) -> tuple[bool, dict, list[str]]:
+    """Decide LVS from netgen's text and JSON reports (netgen's exit code says nothing)."""
+    why = []
+    last = report_json[-1] if report_json else {}
+    devs = last.get("devices", [[], []])
+    nets = last.get("nets", [0, 0])
+    pins = last.get("pins", [[], []])
+    n_dev = [sum(n for _, n in side) for side in devs] if devs else [0, 0]
+    for key in ("badnets", "badelements", "properties"):
+        if last.get(key):
+            why.append(f"{key}: {len(last[key])}")
+    if len(nets) != 2 or nets[0] != nets[1]:
+        why.append(f"net counts differ: {nets}")
+    if n_dev[0] != n_dev[1] or (devs and sorted(map(tuple, devs[0])) != sorted(map(tuple, devs[1]))):
+        why.append(f"device counts differ: {devs}")
+    if len(pins) != 2 or sorted(pins[0]) != sorted(pins[1]):
+        why.append(f"pin lists differ: {pins}")
+    if "Circuits match uniquely." not in report_txt:
+        why.append("netgen did not report 'Circuits match uniquely.'")
+    if "Property errors were found" in report_txt:
+        why.append("netgen found property errors")
+    if "failed pin matching" in report_txt:
+        why.append("netgen failed pin matching")
+    counts = {"nets": f"{nets[0]}/{nets[1]}" if len(nets) == 2 else nets,
+              "devices": f"{n_dev[0]}/{n_dev[1]}", "pins": f"{len(pins[0])}/{len(pins[1])}" if len(pins) == 2 else pins}
+    return (not why), counts, why
+
+
+def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
+    t = timed()
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    layout_net = extract(gds, top, rundir, "lvs")
+    kit = get_kit()
+    netgen = require_tool("netgen")
+    report = rundir / "lvs_report.out"
+    rjson = rundir / "lvs_report.json"
+    for p in (report, rjson):
+        if p.exists():
+            p.unlink()
+    proc = subprocess.run([netgen, "-batch", "lvs", f"{layout_net} {top}", f"{Path(schematic).resolve()} {top}",
+                           str(kit.netgen_setup), str(report), "-json"],
+                          cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (rundir / "netgen.log").write_text(proc.stdout + proc.stderr)
+    if not report.is_file() or not rjson.is_file():
+        raise FlowStepFailed(f"netgen wrote no report for {top}; see {rundir}/netgen.log")
+    ok, counts, why = judge_report(report.read_text(), json.loads(rjson.read_text()))
+    v = Verdict("lvs", top, ok, counts=counts, details=why)
+    if ok:
+        v.counts["result"] = "match"
+    v.wall = t()
+    return v
+
+
+def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
+    """R+C extraction for the post-layout benches."""
+    t = timed()
+    net = extract(gds, top, rundir, "pex")
+    # Magic names the flattened copy <top>_flat; the benches instantiate the cell by its own name
+    text = net.read_text().replace(f".subckt {top}_flat ", f".subckt {top} ")
+    net.write_text(text)
+    n_r = sum(1 for ln in text.splitlines() if ln[:1] in "Rr")
+    n_c = sum(1 for ln in text.splitlines() if ln[:1] in "Cc")
+    n_x = sum(1 for ln in text.splitlines() if ln[:1] in "Xx")
+    ok = f".subckt {top} " in text and n_x > 0 and n_c > 0
+    v = Verdict("pex", top, ok, counts={"devices": n_x, "R": n_r, "C": n_c}, wall=t())
+    if not ok:
+        v.details = ["the extracted netlist has no devices or no parasitic capacitance"]
+    return v, net
