@@ -16,16 +16,16 @@ from ..kit import get_kit, require_tool
 from .common import TCL, Verdict, run_magic, tcl_set, timed
 
 
-def extract(gds: Path, top: str, rundir: Path, mode: str = "lvs") -> Path:
-    """Extract `top` from `gds`: mode lvs (devices and connectivity) or pex (R and C)."""
+def extract(gds: Path, top: str, rundir: Path) -> Path:
+    """Extract `top` from `gds` for LVS (devices and connectivity)."""
     rundir = Path(rundir).resolve()
-    out = rundir / (f"{top}.spice" if mode == "lvs" else f"{top}.pex.spice")
+    out = rundir / f"{top}.spice"
     if out.exists():
         out.unlink()
-    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode=mode)
-              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, f"extract_{mode}")
+    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode="lvs")
+              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, "extract_lvs")
     if not out.is_file():
-        raise FlowStepFailed(f"Magic extraction ({mode}) wrote no netlist for {top}; see {rundir}/extract_{mode}.log")
+        raise FlowStepFailed(f"Magic extraction wrote no netlist for {top}; see {rundir}/extract_lvs.log")
     return out
 
 
@@ -61,7 +61,7 @@ def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
     t = timed()
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    layout_net = extract(gds, top, rundir, "lvs")
+    layout_net = extract(gds, top, rundir)
     kit = get_kit()
     netgen = require_tool("netgen")
     report = rundir / "lvs_report.out"
@@ -81,20 +81,3 @@ def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
         v.counts["result"] = "match"
     v.wall = t()
     return v
-
-
-def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
-    """R+C extraction for the post-layout benches."""
-    t = timed()
-    net = extract(gds, top, rundir, "pex")
-    # Magic names the flattened copy <top>_flat; the benches instantiate the cell by its own name
-    text = net.read_text().replace(f".subckt {top}_flat ", f".subckt {top} ")
-    net.write_text(text)
-    n_r = sum(1 for ln in text.splitlines() if ln[:1] in "Rr")
-    n_c = sum(1 for ln in text.splitlines() if ln[:1] in "Cc")
-    n_x = sum(1 for ln in text.splitlines() if ln[:1] in "Xx")
-    ok = f".subckt {top} " in text and n_x > 0 and n_c > 0
-    v = Verdict("pex", top, ok, counts={"devices": n_x, "R": n_r, "C": n_c}, wall=t())
-    if not ok:
-        v.details = ["the extracted netlist has no devices or no parasitic capacitance"]
-    return v, net

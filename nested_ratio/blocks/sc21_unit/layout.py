@@ -21,7 +21,7 @@ import klayout.db as db
 
 from ...errors import NestedError
 from ...kit.devices import check_size
-from ...kit.layers import CAPM_SPACE, CUT
+from ...kit.layers import CUT, LAYERS
 from ...prims.device import Placed, device_cell, place
 from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_tie
@@ -228,6 +228,10 @@ def write_gds(built: Built, out: Path) -> Path:
     ly = built.layout
     top = built.cell
     top.flatten(-1, True)
+    # the generators' placement boundaries (one per device) would each redefine the cell's own
+    bnd = ly.find_layer(*LAYERS["prbndry"])
+    if bnd is not None:
+        top.shapes(bnd).clear()
     for c in list(ly.each_cell()):
         if c.cell_index() != top.cell_index() and c.parent_cells() == 0:
             ly.delete_cell(c.cell_index())

@@ -1,27 +1,34 @@
-# Magic extraction of one GDS cell for LVS (mode lvs) or for simulation with parasitics (mode pex).
-# The caller sets: gds, top, outdir, mode. Writes <outdir>/<top>.spice (lvs) or <outdir>/<top>.pex.spice.
+# Magic extraction of one flat GDS cell. The caller sets: gds, top, outdir, mode.
+#   mode lvs: devices and connectivity            -> <outdir>/<top>.spice
+#   mode pex: two netlists of the same extraction -> <outdir>/<top>.c.spice (every capacitance,
+#             coupling included, flat) and <outdir>/<top>.r.spice (the resistance network from
+#             extresist). extresist moves each coupling capacitance to the substrate at both ends
+#             (Magic issue #550), so its capacitors are not used: pex.py joins the R network of
+#             the one with the capacitors of the other.
 if {[catch {
     gds read $gds
     load $top
     select top cell
     file mkdir $outdir/ext
     extract path $outdir/ext
+    extract all
     if {$mode eq "lvs"} {
-        extract all
         ext2spice lvs
         ext2spice -p $outdir/ext -o $outdir/$top.spice
     } else {
-        # R+C: flatten first, then resistance extraction (TOOLNOTES)
-        flatten ${top}_flat
-        load ${top}_flat
-        select top cell
-        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuits top on
+        ext2spice cthresh 0
+        ext2spice -p $outdir/ext -o $outdir/$top.c.spice
         extresist tolerance 10
         extresist all
         ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuits top on
         ext2spice cthresh 0
         ext2spice extresist on
-        ext2spice -p $outdir/ext -o $outdir/$top.pex.spice
+        ext2spice -p $outdir/ext -o $outdir/$top.r.spice
     }
     puts "NESTED_DONE"
 } err]} {

@@ -1,0 +1,112 @@
+"""`nested`: a thin shell over the library's functions (see the README for the flow)."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+from .errors import NestedError
+
+
+def _print(v) -> int:
+    print(v.line(), flush=True)
+    for d in v.details:
+        print(f"  {d}")
+    return 0 if v.ok else 1
+
+
+def cmd_build(a) -> int:
+    from .blocks import block_name
+    from .flow import atomic_write
+    cell = block_name(a.block)
+    text = jinja2.Template((Path(__file__).with_name("make") / "block.mk.j2").read_text(),
+                           keep_trailing_newline=True).render(cell=cell, kit=a.kit)
+    out = Path(a.dir) / "Makefile"
+    atomic_write(out, text)
+    print(f"BUILD {cell}: wrote {out} (targets: gds drc lvs pex geometry sim check unmet)")
+    return 0
+
+
+def cmd_step(a) -> int:
+    from .flow import Flow
+    fl = Flow(a.block, a.dir)
+    if a.cmd == "gds":
+        return _print(fl.gds())
+    if a.cmd == "drc":
+        return _print(fl.drc(a.gds))
+    if a.cmd == "lvs":
+        return _print(fl.lvs(a.gds))
+    if a.cmd == "pex":
+        v, _ = fl.pex(a.gds)
+        return _print(v)
+    if a.cmd == "geometry":
+        return _print(fl.geometry(a.gds))
+    raise NestedError(f"unknown step {a.cmd}")
+
+
+def cmd_sim(a) -> int:
+    from .flow import Flow
+    fl = Flow(a.block, a.dir)
+    corners = a.corners.split(",") if a.corners else None
+    runs = fl.sim(corners=corners, jobs=a.jobs)
+    for r in runs:
+        figs = "  ".join(f"{k} {v:.4g}" for k, v in r["figures"].items())
+        print(f"SIM {fl.cell} {r['netlist']:9s} {r['corner']} {r['temp']:g}C: {figs}  [{r['wall_s']:.1f} s]")
+    return 0
+
+
+def cmd_check(a) -> int:
+    from .flow import Flow
+    from .spec.gate import print_unmet
+    fl = Flow(a.block, a.dir)
+    rc = _print(fl.check())
+    print_unmet()
+    return rc
+
+
+def cmd_unmet(a) -> int:
+    from .spec.gate import print_unmet
+    print_unmet()
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="nested", description=__doc__)
+    p.add_argument("--kit", default="sky130A", help="process kit (only sky130A is known)")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="write the flow's Makefile for a block into a folder")
+    b.add_argument("block")
+    b.add_argument("--dir", default=".")
+    for step in ("gds", "drc", "lvs", "pex", "geometry"):
+        s = sub.add_parser(step, help=f"{step} of a block in its build folder")
+        s.add_argument("block")
+        s.add_argument("--dir", default=".")
+        s.add_argument("--gds", default=None, help="GDS to check instead of <dir>/<cell>.gds")
+    s = sub.add_parser("sim", help="run the block's benches (schematic and extracted, every corner)")
+    s.add_argument("block")
+    s.add_argument("--dir", default=".")
+    s.add_argument("--corners", default=None)
+    s.add_argument("--jobs", type=int, default=None)
+    c = sub.add_parser("check", help="hold the simulated figures against the spec; print the unmet list")
+    c.add_argument("block")
+    c.add_argument("--dir", default=".")
+    sub.add_parser("unmet", help="print the one unmet list")
+    return p
+
+
+def main(argv=None) -> int:
+    a = parser().parse_args(argv)
+    try:
+        from .kit import get_kit
+        get_kit(a.kit)
+        fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet}.get(a.cmd, cmd_step)
+        return fn(a)
+    except NestedError as e:
+        print(f"nested: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

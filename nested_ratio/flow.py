@@ -1,0 +1,132 @@
+"""One block through the flow, in one build folder:
+
+    <dir>/<cell>.gds            layout (klayout.db over Magic's device generators)
+    <dir>/gen/                  device GDS from Magic's generators
+    <dir>/schematic/            xschem netlists (LVS and simulation)
+    <dir>/drc/ lvs/ pex/        sign-off runs
+    <dir>/sim/<netlist>_<corner>_<temp>/   one ngspice run each
+    <dir>/sim/results.json      figures of the last `sim`, read by `check`
+
+Every step returns a Verdict and prints its one line; the CLI exits non-zero on a miss.
+"""
+from __future__ import annotations
+
+import json
+import os
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import schematic
+from .blocks import block_module, block_name
+from .errors import FlowStepFailed, NestedError
+from .signoff.common import Verdict, timed
+from .signoff.drc import drc as run_drc
+from .signoff.geometry import geometry as run_geometry
+from .signoff.lvs import lvs as run_lvs
+from .signoff.pex import pex as run_pex
+from .spec import load as load_spec
+from .spec.gate import gate
+
+
+def atomic_write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp_")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+class Flow:
+    def __init__(self, block: str, workdir: Path | str = "."):
+        self.cell = block_name(block)
+        self.dir = Path(workdir).resolve()
+        self.spec = load_spec(self.cell)
+
+    @property
+    def gds_path(self) -> Path:
+        return self.dir / f"{self.cell}.gds"
+
+    @property
+    def pex_netlist(self) -> Path:
+        return self.dir / "pex" / f"{self.cell}.pex.spice"
+
+    def _need_gds(self, gds: Path | None) -> Path:
+        gds = Path(gds) if gds else self.gds_path
+        if not gds.is_file():
+            raise NestedError(f"{gds} does not exist: run `make gds` (nested gds {self.cell}) first")
+        return gds
+
+    def gds(self, faults=None, out: Path | None = None) -> Verdict:
+        t = timed()
+        layout = block_module(self.cell, "layout")
+        built = layout.build(self.dir / "gen", faults)
+        out = Path(out) if out else self.gds_path
+        layout.write_gds(built, out)
+        return Verdict("gds", self.cell, True, counts={"pins": len(built.pins), "devices": len(built.devices),
+                                                       "faults": (faults.label() if faults else "none")},
+                       details=[str(out)], wall=t())
+
+    def drc(self, gds: Path | None = None, rundir: Path | None = None) -> Verdict:
+        return run_drc(self._need_gds(gds), self.cell, rundir or self.dir / "drc", threads=1)
+
+    def schematic_netlist(self, lvs: bool) -> Path:
+        return schematic.netlist(self.cell, self.dir / "schematic", lvs=lvs)
+
+    def lvs(self, gds: Path | None = None, rundir: Path | None = None) -> Verdict:
+        gds = self._need_gds(gds)
+        ref = self.schematic_netlist(lvs=True)
+        return run_lvs(gds, self.cell, ref, rundir or self.dir / "lvs")
+
+    def pex(self, gds: Path | None = None, rundir: Path | None = None) -> tuple[Verdict, Path]:
+        return run_pex(self._need_gds(gds), self.cell, rundir or self.dir / "pex")
+
+    def geometry(self, gds: Path | None = None) -> Verdict:
+        return run_geometry(self._need_gds(gds), self.cell)
+
+    def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
+        """Run the block's bench on each netlist kind at each corner and temperature of its spec."""
+        b = self.spec.bench
+        corners = corners or b["corners"]
+        netlists = netlists or b["netlists"]
+        bad = set(corners) - set(b["corners"]) - {"sf", "fs"}
+        if bad:
+            raise NestedError(f"unknown corner(s) {sorted(bad)}; the bench knows {b['corners']} (and sf, fs)")
+        paths = {}
+        if "schematic" in netlists:
+            paths["schematic"] = self.schematic_netlist(lvs=False)
+        if "extracted" in netlists:
+            p = Path(extracted) if extracted else self.pex_netlist
+            if not p.is_file():
+                raise NestedError(f"{p} does not exist: run `make pex` first")
+            paths["extracted"] = p
+        bench = block_module(self.cell, "bench")
+        jobs = jobs or max(1, min(len(os.sched_getaffinity(0)), 8))
+        work = [(k, c, t) for k in netlists for c in corners for t in b["temperatures"]]
+
+        def one(item):
+            kind, corner, temp = item
+            fig = bench.run(paths[kind], corner, temp, self.dir / "sim", netlist_kind=kind)
+            ind = bench.measure_raw(fig["raw"])
+            return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
+                    "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
+                    "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
+
+        with ThreadPoolExecutor(max_workers=jobs) as ex:
+            runs = list(ex.map(one, work))
+        atomic_write(self.dir / "sim" / "results.json", json.dumps({"block": self.cell, "runs": runs}, indent=1))
+        return runs
+
+    def check(self, runs: list[dict] | None = None) -> Verdict:
+        if runs is None:
+            res = self.dir / "sim" / "results.json"
+            if not res.is_file():
+                raise NestedError(f"{res} does not exist: run `make sim` first")
+            runs = json.loads(res.read_text())["runs"]
+        return gate(self.spec, runs)
+
+
+def require_ok(v: Verdict) -> Verdict:
+    if not v.ok:
+        raise FlowStepFailed(v.line() + "".join("\n  " + d for d in v.details))
+    return v

@@ -1,0 +1,103 @@
+"""Parasitic extraction for the post-layout benches: Magic's resistance network with Magic's full
+capacitance extraction.
+
+Magic's extresist folds every coupling capacitance into two grounded ones (Magic issue #550): on a
+MiM flying cap that turns the plates' ~0.5 pF mutual parasitic, which only adds to the flying cap,
+into ~1 pF switched to ground on each cycle, and cuts efficiency by about 13 points that the
+silicon would not lose. So the netlist is joined from two outputs of one extraction: devices and
+resistors from the extresist netlist, capacitors from the plain extraction (coupling kept), each
+attached to its net's first terminal node in the resistance network.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ..errors import FlowStepFailed
+from .common import Verdict, run_magic, tcl_set, timed, TCL
+
+SUFFIX = re.compile(r"\.(t|n)\d+$")
+
+
+def _is(card: str, letters: str) -> bool:
+    return bool(card) and card[0] in letters
+
+
+def _cards(text: str) -> list[str]:
+    """SPICE cards with continuation lines joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def _node_map(r_cards: list[str], ports: list[str]) -> dict[str, str]:
+    """Original net name -> the node that stands for it in the resistance network."""
+    nodes = []
+    for c in r_cards:
+        if _is(c, "XxRr"):
+            toks = c.split()
+            body = toks[1:-1] if _is(c, "Rr") else [t for t in toks[1:] if "=" not in t][:-1]
+            nodes += body
+    m: dict[str, str] = {}
+    for n in ports + nodes:
+        base = SUFFIX.sub("", n)
+        m.setdefault(base, n)
+        m.setdefault(n, n)
+    return m
+
+
+def join(r_netlist: str, c_netlist: str, top: str) -> str:
+    r_cards = _cards(r_netlist)
+    c_cards = _cards(c_netlist)
+    sub = next((c for c in r_cards if c.lower().startswith(".subckt")), None)
+    if sub is None:
+        raise FlowStepFailed("the resistance netlist has no .subckt line")
+    ports = sub.split()[2:]
+    nmap = _node_map(r_cards, ports)
+    out = [f"* {top}: devices and R from Magic extresist, C from Magic's plain extraction (see pex.py)"]
+    for c in r_cards:
+        if _is(c, "Cc"):
+            continue
+        if c.lower().startswith(".subckt"):
+            c = f".subckt {top} " + " ".join(ports)
+        out.append(c)
+    ends = max(i for i, c in enumerate(out) if c.lower().startswith(".ends"))
+    caps = []
+    for k, c in enumerate(x for x in c_cards if _is(x, "Cc")):
+        toks = c.split()
+        a, b, val = toks[1], toks[2], toks[3]
+        a, b = a.rstrip("#"), b.rstrip("#")
+        # a net the resistance network does not hold (floating metal) keeps its own name
+        caps.append(f"Cp{k} {nmap.get(a, a)} {nmap.get(b, b)} {val}")
+    return "\n".join(out[:ends] + caps + out[ends:]) + "\n"
+
+
+def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
+    t = timed()
+    rundir = Path(rundir).resolve()
+    out = rundir / f"{top}.pex.spice"
+    for p in (out, rundir / f"{top}.c.spice", rundir / f"{top}.r.spice"):
+        if p.exists():
+            p.unlink()
+    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode="pex")
+              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, "extract_pex")
+    r_net, c_net = rundir / f"{top}.r.spice", rundir / f"{top}.c.spice"
+    if not r_net.is_file() or not c_net.is_file():
+        raise FlowStepFailed(f"Magic extraction wrote no R or C netlist for {top}; see {rundir}/extract_pex.log")
+    text = join(r_net.read_text(), c_net.read_text(), top)
+    lines = text.splitlines()
+    n_r = sum(1 for ln in lines if _is(ln, "Rr"))
+    n_c = sum(1 for ln in lines if _is(ln, "Cc"))
+    n_x = sum(1 for ln in lines if _is(ln, "Xx"))
+    ok = n_x > 0 and n_c > 0 and n_r > 0
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    v = Verdict("pex", top, ok, counts={"devices": n_x, "R": n_r, "C": n_c}, wall=t())
+    if not ok:
+        v.details = ["the extracted netlist lacks devices, resistors or capacitors"]
+    return v, out
