@@ -84,14 +84,14 @@ class Flow:
     def geometry(self, gds: Path | None = None) -> Verdict:
         return run_geometry(self._need_gds(gds), self.cell)
 
-    def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
-        """Run the block's bench on each netlist kind at each corner and temperature of its spec."""
+    def sim_items(self, corners=None, netlists=None, extracted: Path | None = None) -> list[tuple]:
+        """The bench runs `sim` makes: (netlist kind, netlist path, corner, temperature)."""
         b = self.spec.bench
         corners = corners or b["corners"]
         netlists = netlists or b["netlists"]
-        bad = set(corners) - set(b["corners"]) - {"sf", "fs"}
+        bad = set(corners) - set(b["corners"])
         if bad:
-            raise NestedError(f"unknown corner(s) {sorted(bad)}; the bench knows {b['corners']} (and sf, fs)")
+            raise NestedError(f"unknown corner(s) {sorted(bad)}; the bench knows {b['corners']}")
         paths = {}
         if "schematic" in netlists:
             paths["schematic"] = self.schematic_netlist(lvs=False)
@@ -100,20 +100,25 @@ class Flow:
             if not p.is_file():
                 raise NestedError(f"{p} does not exist: run `make pex` first")
             paths["extracted"] = p
+        return [(k, paths[k], c, t) for k in netlists for c in corners for t in b["temperatures"]]
+
+    def sim_one(self, item: tuple, swap_phases: bool = False, rundir: Path | None = None) -> dict:
+        """One bench run: ngspice's figures and the same figures from numpy, independently."""
+        kind, path, corner, temp = item
         bench = block_module(self.cell, "bench")
-        jobs = jobs or max(1, min(len(os.sched_getaffinity(0)), 8))
-        work = [(k, c, t) for k in netlists for c in corners for t in b["temperatures"]]
+        fig = bench.run(path, corner, temp, rundir or self.dir / "sim", swap_phases=swap_phases, netlist_kind=kind)
+        ind = bench.measure_raw(fig["raw"])
+        return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
+                "swap_phases": swap_phases,
+                "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
+                "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
 
-        def one(item):
-            kind, corner, temp = item
-            fig = bench.run(paths[kind], corner, temp, self.dir / "sim", netlist_kind=kind)
-            ind = bench.measure_raw(fig["raw"])
-            return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
-                    "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
-                    "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
-
+    def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
+        """Run the block's bench on each netlist kind at each corner and temperature of its spec."""
+        items = self.sim_items(corners, netlists, extracted)
+        jobs = jobs or max(1, min(len(os.sched_getaffinity(0)), len(items)))
         with ThreadPoolExecutor(max_workers=jobs) as ex:
-            runs = list(ex.map(one, work))
+            runs = list(ex.map(self.sim_one, items))
         atomic_write(self.dir / "sim" / "results.json", json.dumps({"block": self.cell, "runs": runs}, indent=1))
         return runs
 

@@ -77,9 +77,8 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     workdir.mkdir(parents=True, exist_ok=True)
     if f.half_width and f.half_width not in {s[0] for s in SWITCHES}:
         raise NestedError(f"half_width fault names an unknown switch {f.half_width!r}")
-    gap = MIM_GAP if f.mim_gap is None else f.mim_gap
-    if gap <= 0:
-        raise NestedError(f"MiM gap must be positive, got {gap}")
+    if f.mim_gap is not None and f.mim_gap <= 0:
+        raise NestedError(f"MiM gap must be positive, got {f.mim_gap}")
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(CELL)
@@ -135,12 +134,17 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     unit_h = probe.capm.height()
     met3_below = probe.capm.bottom - probe.bbox.bottom  # met3 margin under capm
     probe.inst.delete()
-    pitch = unit_h + gap
+    # capm gaps between stacked units; the mim_gap fault moves the two lowest units closer
+    gaps = [MIM_GAP] * (MIM["units"] - 1)
+    if f.mim_gap is not None:
+        gaps[0] = f.mim_gap
     bank_y0 = bus_y["top"] + 4.0          # lowest met3 edge, clear of the bus via pads (capm.2b_a 1.2)
     caps: list[Placed] = []
+    cy = bank_y0 + met3_below + unit_h / 2 - probe.capm.center().y
     for j in range(MIM["units"]):
-        cy = bank_y0 + met3_below + unit_h / 2 + j * pitch - (probe.capm.center().y)
-        caps.append(place(top, mcell, f"C{j}", -probe.capm.left + all_left, cy))
+        caps.append(place(top, mcell, f"C{j}", -probe.capm.left + all_left, snap(cy)))
+        if j < len(gaps):
+            cy += unit_h + gaps[j]
     # one met3 sheet under all units (a single bottom plate: capm.2b then does not apply)
     for a, b in zip(caps, caps[1:]):
         m3l, m3r = a.bbox.left, a.bbox.right

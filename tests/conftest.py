@@ -1,0 +1,100 @@
+"""Shared runs of the real flow, made once a session and in parallel (one folder and one ngspice
+thread a run), and the report CI prints at the end: every step's verdict with its counts and wall
+time, the figures at each corner beside their rows, and each planted fault with the gate that
+caught it."""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+
+from nested_ratio.blocks.sc21_unit.layout import Faults
+from nested_ratio.flow import Flow
+
+REPORT: list[str] = []
+
+
+@dataclass
+class Case:
+    """One layout through the flow steps a test needs, in a folder of its own."""
+    name: str
+    flow: Flow
+    faults: Faults | None
+    verdicts: dict = field(default_factory=dict)
+    runs: list = field(default_factory=list)
+    pex: Path | None = None
+
+    @property
+    def gds(self) -> Path:
+        return self.flow.dir / f"sc21_unit_{self.name}.gds"
+
+
+def _signoff(case: Case, steps: tuple[str, ...]) -> Case:
+    fl = case.flow
+    case.verdicts["gds"] = fl.gds(case.faults, out=case.gds)
+    for step in steps:
+        if step == "drc":
+            case.verdicts["drc"] = fl.drc(case.gds, rundir=fl.dir / f"drc_{case.name}")
+        elif step == "lvs":
+            case.verdicts["lvs"] = fl.lvs(case.gds, rundir=fl.dir / f"lvs_{case.name}")
+        elif step == "pex":
+            case.verdicts["pex"], case.pex = fl.pex(case.gds, rundir=fl.dir / f"pex_{case.name}")
+        elif step == "geometry":
+            case.verdicts["geometry"] = fl.geometry(case.gds)
+    return case
+
+
+# name -> (faults, sign-off steps); the extracted benches of `good` and `open_plate` follow
+CASES = {
+    "good": (None, ("drc", "lvs", "pex", "geometry")),
+    "mim_gap_at_rule": (Faults(mim_gap=0.84), ("drc",)),
+    "mim_gap_5nm_under": (Faults(mim_gap=0.835), ("drc",)),
+    "open_plate": (Faults(open_plate=True), ("lvs", "pex")),
+    "half_width": (Faults(half_width="S3"), ("lvs",)),
+    "short_vout_top": (Faults(short_vout_top=True), ("lvs",)),
+    "no_ring": (Faults(no_ring=True), ("geometry", "drc")),
+}
+
+
+@pytest.fixture(scope="session")
+def flow_runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("flow")
+    fl = Flow("sc21", base)
+    n = max(1, len(os.sched_getaffinity(0)))
+    cases = {k: Case(k, fl, f) for k, (f, _) in CASES.items()}
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        done = list(ex.map(lambda k: _signoff(cases[k], CASES[k][1]), cases))
+        cases = {c.name: c for c in done}
+        good, opened = cases["good"], cases["open_plate"]
+        items = fl.sim_items(extracted=good.pex)
+        jobs = [(good, it, False, None) for it in items]
+        # the planted faults that the spec gate must catch, on the extracted netlist at tt
+        tt_ext = next(it for it in items if it[0] == "extracted" and it[2] == "tt")
+        jobs.append((opened, ("extracted", opened.pex, "tt", tt_ext[3]), False, base / "sim_open_plate"))
+        swap = Case("swap_phases", fl, None)
+        cases["swap_phases"] = swap
+        jobs.append((swap, tt_ext, True, base / "sim_swap"))
+        for case, run in zip([j[0] for j in jobs], ex.map(lambda j: fl.sim_one(j[1], j[2], j[3]), jobs)):
+            case.runs.append(run)
+    for c in cases.values():
+        if c.runs:
+            c.verdicts["spec"] = fl.check(c.runs) if c.name == "good" else _gate_tt(fl, c.runs)
+    return cases
+
+
+def _gate_tt(fl: Flow, runs: list) -> object:
+    """The spec gate on a run at tt only: the rows each hold, at the one corner that was run."""
+    from nested_ratio.spec.gate import gate
+    spec = fl.spec
+    bench = dict(spec.bench, corners=["tt"], netlists=["extracted"])
+    return gate(type(spec)(spec.block, spec.title, spec.path, spec.rows, bench), runs)
+
+
+def pytest_terminal_summary(terminalreporter):
+    if REPORT:
+        terminalreporter.section("nested-ratio flow report")
+        for line in REPORT:
+            terminalreporter.write_line(line)
