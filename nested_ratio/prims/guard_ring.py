@@ -92,24 +92,25 @@ def _holes(rings: db.Region) -> db.Region:
 def ring_problems(layout: db.Layout, cell: db.Cell) -> list[str]:
     """Every transistor must lie inside the hole of a closed guard ring of its kind.
 
-    NMOS (active outside n-well) needs a p+ tap ring; PMOS (active in n-well) needs an n+ tap ring
-    inside the same well. Returns one line per transistor active that is not enclosed.
+    NMOS (n+ active) needs a p+ tap ring outside any n-well; PMOS (p+ active) needs an n+ tap ring
+    inside an n-well. Returns one line per transistor active that is not enclosed.
     """
     diff, poly, tap = (_region(layout, cell, n) for n in ("diff", "poly", "tap"))
     nsdm, psdm, nwell = (_region(layout, cell, n) for n in ("nsdm", "psdm", "nwell"))
     actives = diff.interacting(poly)
     groups = (
-        ("NMOS", actives - nwell, (tap & psdm) - nwell, "p+ tap"),
-        ("PMOS", actives & nwell, (tap & nsdm) & nwell, "n-well n+ tap"),
+        ("NMOS", actives.not_interacting(nwell), nsdm, (tap & psdm) - nwell, "p+ tap"),
+        ("PMOS", actives.interacting(nwell), psdm, (tap & nsdm) & nwell, "n-well n+ tap"),
     )
     problems = []
     um = layout.dbu
-    for what, act, rings, ring_name in groups:
+    for what, act, implant, rings, ring_name in groups:
         holes = _holes(rings.merged())
         for p in act.each():
-            if db.Region(p).not_inside(holes).is_empty():
-                continue
             b = p.bbox()
-            problems.append(f"{what} active at ({b.center().x * um:.3f}, {b.center().y * um:.3f}) um "
-                            f"is not enclosed by a closed {ring_name} guard ring")
+            where = f"({b.center().x * um:.3f}, {b.center().y * um:.3f}) um"
+            if db.Region(p).not_interacting(implant).count():
+                problems.append(f"{what} active at {where} lacks its implant: a transistor of no known kind")
+            elif not db.Region(p).not_inside(holes).is_empty():
+                problems.append(f"{what} active at {where} is not enclosed by a closed {ring_name} guard ring")
     return problems

@@ -31,7 +31,7 @@ def extract(gds: Path, top: str, rundir: Path) -> Path:
 
 def judge_report(report_txt: str, report_json: list) -> tuple[bool, dict, list[str]]:
     """Decide LVS from netgen's text and JSON reports (netgen's exit code says nothing)."""
-    why = []
+    why = [] if report_json else ["netgen's JSON report holds no comparison"]
     last = report_json[-1] if report_json else {}
     devs = last.get("devices", [[], []])
     nets = last.get("nets", [0, 0])

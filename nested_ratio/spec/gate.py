@@ -17,10 +17,11 @@ AGREEMENT = 0.02   # ngspice vs numpy, relative: catches a factor of 2, a swappe
 SPEC_TABLES = ("rsc", "sc21_unit")
 
 
-def agree(a: float, b: float, rel: float = AGREEMENT) -> bool:
-    if a is None or b is None or any(math.isnan(x) for x in (a, b)):
+def agree(reported: float, independent: float, rel: float = AGREEMENT) -> bool:
+    """The independent figure lies within `rel` of the reported one (relative to the reported)."""
+    if reported is None or independent is None or any(math.isnan(x) for x in (reported, independent)):
         return False
-    return abs(a - b) <= rel * max(abs(a), abs(b), 1e-30)
+    return abs(reported - independent) <= rel * abs(reported)
 
 
 def gate(spec: Spec, runs: list[dict]) -> Verdict:
