@@ -1,0 +1,245 @@
+"""ngspice in batch: one deck, one run folder, its log, its raw file and its `meas` results.
+
+The run folder gets the deck and a `.spiceinit` (hsa behaviour, no model check, ONE thread: ngspice
+runs two OpenMP threads by default and only `set num_threads=1` stops that, TOOLNOTES), so a run
+is repeatable. The deck's control block writes the raw file and prints its `meas` results; a run
+whose raw file or any `meas` result is missing is a failed step, even when ngspice exits 0.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import FlowStepFailed
+from ..kit import require_tool
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# a hung simulator is turned into an error; no figure depends on this limit (benches end by count)
+NGSPICE_HANG_LIMIT_S = 3600
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?=\s|$)")
+_DECK_MEAS = re.compile(r"^\s*meas\s+\w+\s+([A-Za-z_]\w*)", re.I | re.M)
+_DECK_MEAS_WINDOW = re.compile(r"^\s*meas\s+\w+\s+([A-Za-z_]\w*)\b.*?\bfrom\s*=\s*(\S+)\s+to\s*=\s*(\S+)",
+                               re.I | re.M)
+_LOG_MEAS_WINDOW = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{_NUM}\s+from\s*=\s*({_NUM})\s+to\s*=\s*({_NUM})",
+                              re.M)
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with an optional scale suffix (1.5n, 2meg, 3e-6, 10p)."""
+    m = re.fullmatch(rf"({_NUM})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * (_SUFFIX[m.group(2)] if m.group(2) else 1.0)
+_DECK_WRITE = re.compile(r"^\s*write\s+(\S+)", re.I | re.M)
+
+
+@dataclass(frozen=True)
+class RunResult:
+    log: str          # everything ngspice printed (stdout then stderr)
+    raw: Path | None  # the raw file the deck wrote
+    wall: float       # wall seconds of the ngspice process
+    meas: dict        # `name = value` results parsed from the log
+
+
+def parse_meas(log: str) -> dict[str, float]:
+    """`name = value` lines of an ngspice log (meas results, `print` of scalars); the last one wins."""
+    out: dict[str, float] = {}
+    for line in log.splitlines():
+        m = _MEAS_LINE.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def _control_block(deck: str) -> str:
+    m = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", deck, re.I | re.M | re.S)
+    return m.group(1) if m else ""
+
+
+def run_deck(deck: str, rundir: Path, name: str, *, expect_meas: list[str] | None = None) -> RunResult:
+    """Write `deck` as `<rundir>/<name>.cir` with a `.spiceinit`, run `ngspice -b` there, check it.
+
+    The raw file is the one the control block `write`s (relative to rundir); the expected `meas`
+    names are those the control block measures, unless `expect_meas` names them. Raises
+    FlowStepFailed on a non-zero exit, on an error message of a `meas`, and on a missing raw file
+    or result. Prints `sim <name>: <wall> s`.
+    """
+    ngspice = require_tool("ngspice")
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    cir = rundir / f"{name}.cir"
+    cir.write_text(deck)
+    control = _control_block(deck)
+    writes = _DECK_WRITE.findall(control)
+    raw = (rundir / writes[-1]) if writes else None
+    if raw is not None and raw.exists():
+        raw.unlink()  # a raw file left from an earlier run must not pass for this one
+    wanted = [m.lower() for m in (expect_meas if expect_meas is not None else _DECK_MEAS.findall(control))]
+
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run([ngspice, "-b", cir.name], cwd=rundir, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=NGSPICE_HANG_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise FlowStepFailed(f"ngspice did not finish {cir} within {NGSPICE_HANG_LIMIT_S} s") from None
+    wall = time.perf_counter() - t0
+    log = proc.stdout + ("\n" + proc.stderr if proc.stderr else "")
+    (rundir / f"{name}.log").write_text(log)
+    print(f"sim {name}: {wall:.1f} s", flush=True)
+
+    if proc.returncode != 0:
+        raise FlowStepFailed(f"ngspice exited {proc.returncode} on {cir}:\n{_tail(log)}")
+    meas = parse_meas(log)
+    failed = [ln.strip() for ln in log.splitlines()
+              if re.search(r"\bmeas\w*\b.*\bfailed\b|out of interval|no such vector", ln, re.I)]
+    missing = [m for m in wanted if m not in meas]
+    # ngspice reports a meas over a window the run does not reach as 0 with to < from, and clips
+    # a window that runs past the end: both are missing results, not figures
+    asked = {n.lower(): (f, t) for n, f, t in _DECK_MEAS_WINDOW.findall(control)}
+    for n, f, t in _LOG_MEAS_WINDOW.findall(log):
+        if n.lower() in asked:
+            want_f, want_t = (spice_number(x) for x in asked[n.lower()])
+            got_f, got_t = float(f), float(t)
+            tol = 1e-6 * max(abs(want_t), abs(want_f), 1e-30)
+            if abs(got_f - want_f) > tol or abs(got_t - want_t) > tol or got_t <= got_f:
+                failed.append(f"meas {n}: window from={got_f:g} to={got_t:g}, asked from={want_f:g} "
+                              f"to={want_t:g} (the run does not cover it)")
+    if failed or missing:
+        why = ([f"no result for meas {', '.join(missing)}"] if missing else []) + failed
+        raise FlowStepFailed(f"ngspice run {cir} is missing results:\n  " + "\n  ".join(why)
+                             + f"\n--- log tail ---\n{_tail(log)}")
+    if raw is not None and (not raw.is_file() or raw.stat().st_size == 0):
+        raise FlowStepFailed(f"ngspice run {cir} wrote no raw file {raw.name}:\n{_tail(log)}")
+    return RunResult(log=log, raw=raw, wall=wall, meas=meas)
+
+
+def _tail(text: str, n: int = 20) -> str:
+    return "\n".join(text.strip().splitlines()[-n:])
+
+
+# ---------------------------------------------------------------------------------------------
+# raw files
+
+
+@dataclass
+class RawPlot:
+    title: str
+    plotname: str
+    flags: str
+    names: list[str]       # vector names as written, lower case
+    types: list[str]       # voltage, current, time...
+    data: np.ndarray       # shape (n_points, n_vars), float64 or complex128
+
+    @property
+    def scale(self) -> np.ndarray:
+        return self.data[:, 0]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        return self.data[:, self.index(name)]
+
+    def __contains__(self, name: str) -> bool:
+        try:
+            self.index(name)
+        except KeyError:
+            return False
+        return True
+
+    def index(self, name: str) -> int:
+        """Index of a vector; `i(vx)` and `vx#branch` name the same one, `v(n)` and `n` too."""
+        want = _canon(name)
+        for k, n in enumerate(self.names):
+            if _canon(n) == want:
+                return k
+        raise KeyError(f"no vector '{name}' in raw plot '{self.plotname}' (has {', '.join(self.names)})")
+
+
+def _canon(name: str) -> str:
+    n = name.strip().lower()
+    m = re.fullmatch(r"i\((.+)\)", n)
+    if m:
+        return m.group(1) + "#branch"
+    m = re.fullmatch(r"v\((.+)\)", n)
+    if m:
+        return m.group(1)
+    return n
+
+
+def read_raw(path: Path) -> list[RawPlot]:
+    """Every plot of an ngspice raw file, binary or ascii, real or complex."""
+    buf = Path(path).read_bytes()
+    plots: list[RawPlot] = []
+    pos = 0
+    while pos < len(buf):
+        while pos < len(buf) and buf[pos:pos + 1] in (b"\n", b"\r", b" "):
+            pos += 1
+        if pos >= len(buf):
+            break
+        hdr: dict[str, str] = {}
+        names: list[str] = []
+        types: list[str] = []
+        while True:
+            end = buf.index(b"\n", pos)
+            line = buf[pos:end].decode("latin-1").rstrip("\r")
+            pos = end + 1
+            key, _, val = line.partition(":")
+            key = key.strip().lower()
+            if key == "variables":
+                nvar = int(hdr["no. variables"])
+                for _ in range(nvar):
+                    end = buf.index(b"\n", pos)
+                    tok = buf[pos:end].decode("latin-1").split()
+                    pos = end + 1
+                    names.append(tok[1].lower())
+                    types.append(tok[2].lower() if len(tok) > 2 else "")
+                continue
+            if key in ("binary", "values"):
+                break
+            hdr[key] = val.strip()
+        nvar = int(hdr["no. variables"])
+        npts = int(hdr["no. points"])
+        flags = hdr.get("flags", "real").lower()
+        cplx = "complex" in flags
+        if key == "binary":
+            width = 2 if cplx else 1
+            count = npts * nvar * width
+            arr = np.frombuffer(buf, dtype="<f8", count=count, offset=pos)
+            pos += count * 8
+            if cplx:
+                arr = arr.reshape(-1, 2)
+                arr = arr[:, 0] + 1j * arr[:, 1]
+            data = arr.reshape(npts, nvar).copy()
+        else:
+            data = np.zeros((npts, nvar), dtype=complex if cplx else float)
+            vals: list = []
+            while len(vals) < npts * nvar:
+                end = buf.find(b"\n", pos)
+                end = len(buf) if end < 0 else end
+                tok = buf[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if not tok:
+                    continue
+                if len(vals) % nvar == 0:
+                    tok = tok[1:]  # the point index leads the first value of a point
+                for t in tok:
+                    if cplx:
+                        re_, im = t.split(",")
+                        vals.append(complex(float(re_), float(im)))
+                    else:
+                        vals.append(float(t))
+            data[:] = np.array(vals).reshape(npts, nvar)
+        plots.append(RawPlot(title=hdr.get("title", ""), plotname=hdr.get("plotname", ""),
+                             flags=flags, names=names, types=types, data=data))
+    if not plots:
+        raise FlowStepFailed(f"raw file {path} holds no plot")
+    return plots

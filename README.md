@@ -1,0 +1,68 @@
+# nested-ratio
+
+A Python library (`nested_ratio`, command `nested`) of matched layout primitives on SKY130 and the
+switched-capacitor converter built from them: the three-stage recursive SC buck of Urso et al.
+(2020, `../shared/refs/urso2020_rsc_oscillator_supply.txt`), moved to SKY130 for supercap-fed sensor
+nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared/brief.md`.
+
+## On a fresh machine
+
+Set up and run the main job (build `sc21_unit` and sign it off: layout, DRC, LVS, extraction,
+geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate, unmet list):
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested build sc21 && make gds drc lvs pex geometry sim check
+
+Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
+printed at the end):
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -v tests
+
+Both need the EDA tools on PATH (Magic, netgen, KLayout, xschem, ngspice) and `PDK_ROOT` pointing at
+the folder that holds `sky130A`. `bash .ci/run` is CI: it installs what it uses, runs the tests and
+prints the unmet list.
+
+## The flow of a block
+
+`nested build <block>` writes a Makefile into the current folder; its targets are the flow:
+
+| target | what runs | verdict |
+|---|---|---|
+| `gds` | Magic's own device generators (batch Tcl) draw every transistor and MiM unit; klayout.db places, wires, rings and labels them; the GDS is written flat and atomically | pins, devices |
+| `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
+| `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
+| `pex` | Magic R+C extraction (see below) | devices, R, C |
+| `geometry` | the library's own rule: every transistor inside a closed guard ring of its kind | zero |
+| `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every corner and temperature of the block's spec | figures |
+| `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 %; prints the unmet list | misses |
+
+Each step prints one line with its counts and wall time and exits non-zero on a miss.
+
+Folders follow the flow: `nested_ratio/kit` (generators, layers, device table, kit paths) ->
+`prims` (device placement, guard rings, drawing) -> `blocks/<block>` (schematic, layout generator,
+bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl beside them) ->
+`bench` (ngspice runs, raw reader) and `spec` (tables, gate, unmet list) -> `make` (the Makefile).
+
+## Blocks
+
+- `sc21_unit` (`sc21`): one 2:1 unit of the power stage. A column of six 30x30 um
+  `cap_mim_m3_1` units (10.9 pF flying cap), one `pfet_01v8` and three `nfet_01v8` switches
+  (W 8/8/8/4 um, L 0.15 um), a p+ tap ring around the NMOS and an n-well ring around the PMOS, seven
+  labelled pins. Sizes and limits: `nested_ratio/blocks/sc21_unit/sizing.md`; rows and bench
+  conditions: `nested_ratio/blocks/sc21_unit/spec.toml`.
+
+## Spec tables and the unmet list
+
+Every block has one spec table (TOML, CACE-like rows: condition, min/typ/max, unit, kind, source);
+the converter's table `nested_ratio/spec/rsc.toml` holds every binding and stretch row of the brief
+with the brief's figure. Benches, checks and tests read the limits and conditions from these tables
+only. A binding row that no bench meets yet stands in the one unmet list (`nested unmet`, printed by
+CI); stretch rows are printed and gate nothing.
+
+## Notes
+
+- Parasitic extraction joins two outputs of one Magic extraction: devices and resistors from
+  `extresist`, capacitors from the plain extraction. `extresist` folds every coupling capacitance
+  into two grounded ones (Magic issue #550); on the MiM flying cap that would switch ~1 pF of
+  fictitious plate-to-ground capacitance each cycle and cost ~13 efficiency points.
+- The Python stack is the brief's: klayout, numpy, scipy, spicelib, jinja2, pytest, all served by PyPI.
+- Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).
