@@ -103,20 +103,5 @@ def netlist(block: str, outdir: Path, lvs: bool) -> Path:
     return final
 
 
-def subckt_pins(netlist_text: str, name: str) -> list[str]:
-    """Pin names of `.subckt name` in a SPICE netlist, continuation lines joined, in order."""
-    lines: list[str] = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-            return [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
-    raise FlowStepFailed(f"the netlist holds no '.subckt {name}' line")
-
-
 def _tail(text: str, n: int = 15) -> str:
     return "\n".join(text.strip().splitlines()[-n:])

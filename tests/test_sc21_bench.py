@@ -16,6 +16,7 @@ from nested_ratio.blocks.sc21_unit import bench
 from nested_ratio.errors import FlowStepFailed, ToolMissing
 from nested_ratio.kit import get_kit
 from nested_ratio.spec import load
+from nested_ratio.spice import cards, subckt_pins
 
 SPEC = load("sc21_unit")
 B = SPEC.bench
@@ -28,16 +29,6 @@ DEVICES = {
     "XS3": ("sky130_fd_pr__nfet_01v8", 8, 0.15, 1, 1, ("vout", "sw_bot_out", "bot", "vss")),
     "XS4": ("sky130_fd_pr__nfet_01v8", 4, 0.15, 1, 1, ("bot", "sw_bot_vss", "vss", "vss")),
 }
-
-
-def _joined(text: str) -> list[str]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def _params(tokens: list[str]) -> dict[str, str]:
@@ -75,9 +66,9 @@ def test_netlist_has_the_five_devices(netlists, kind):
     assert path.name == ("sc21_unit.spice" if kind == "lvs" else "sc21_unit.sim.spice")
     text = path.read_text()
     assert "IS MISSING" not in text
-    assert schematic.subckt_pins(text, "sc21_unit") == list(bench.PINS)
+    assert subckt_pins(text, "sc21_unit") == list(bench.PINS)
     insts = {}
-    for ln in _joined(text):
+    for ln in cards(text):
         tok = ln.split()
         if tok and tok[0][0] in "XxMmCc" and not ln.startswith("*"):
             insts[tok[0]] = tok

@@ -14,24 +14,14 @@ import re
 from pathlib import Path
 
 from ..errors import FlowStepFailed
-from .common import Verdict, run_magic, tcl_set, timed, TCL
+from ..spice import cards as _cards
+from .common import TCL, Verdict, run_magic, tcl_set, timed
 
 SUFFIX = re.compile(r"\.(t|n)\d+$")
 
 
 def _is(card: str, letters: str) -> bool:
     return bool(card) and card[0] in letters
-
-
-def _cards(text: str) -> list[str]:
-    """SPICE cards with continuation lines joined."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
-    return out
 
 
 def _node_map(r_cards: list[str], ports: list[str]) -> dict[str, str]:

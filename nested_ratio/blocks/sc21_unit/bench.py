@@ -23,7 +23,7 @@ import numpy as np
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed
 from ...kit import get_kit
-from ...schematic import subckt_pins
+from ...spice import subckt_pins
 from ...spec import load as load_spec
 
 BLOCK = "sc21_unit"

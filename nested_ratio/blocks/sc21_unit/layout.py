@@ -27,7 +27,6 @@ from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_tie
 
 CELL = "sc21_unit"
-PINS = ("vin", "vout", "vss", "sw_in_top_b", "sw_top_out", "sw_bot_out", "sw_bot_vss")
 
 # name, device, W (um), nets of the left and right source/drain strips, gate pin
 SWITCHES = (

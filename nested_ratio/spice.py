@@ -1,0 +1,24 @@
+"""SPICE netlist text: cards with continuation lines joined, and a subcircuit's pin order."""
+from __future__ import annotations
+
+from .errors import FlowStepFailed
+
+
+def cards(text: str) -> list[str]:
+    """The netlist's cards, each `+` continuation joined to the card it continues."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw)
+    return out
+
+
+def subckt_pins(netlist_text: str, name: str) -> list[str]:
+    """Pin names of `.subckt name`, in order."""
+    for ln in cards(netlist_text):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
+            return [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
+    raise FlowStepFailed(f"the netlist holds no '.subckt {name}' line")
