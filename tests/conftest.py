@@ -5,6 +5,7 @@ caught it."""
 from __future__ import annotations
 
 import os
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,6 +16,8 @@ from nested_ratio.blocks.sc21_unit.layout import Faults
 from nested_ratio.flow import Flow
 
 REPORT: list[str] = []
+CASES_FILE = Path(__file__).parent / "cases" / "sc21_unit_faults.toml"
+FAULT_CASES = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
 
 
 @dataclass
@@ -47,16 +50,11 @@ def _signoff(case: Case, steps: tuple[str, ...]) -> Case:
     return case
 
 
-# name -> (faults, sign-off steps); the extracted benches of `good` and `open_plate` follow
-CASES = {
-    "good": (None, ("drc", "lvs", "pex", "geometry")),
-    "mim_gap_at_rule": (Faults(mim_gap=0.84), ("drc",)),
-    "mim_gap_5nm_under": (Faults(mim_gap=0.835), ("drc",)),
-    "open_plate": (Faults(open_plate=True), ("lvs", "pex")),
-    "half_width": (Faults(half_width="S3"), ("lvs",)),
-    "short_vout_top": (Faults(short_vout_top=True), ("lvs",)),
-    "no_ring": (Faults(no_ring=True), ("geometry", "drc")),
-}
+SIGNOFF = ("drc", "lvs", "pex", "geometry")
+# name -> (layout faults, sign-off steps): the clean cell, then every layout case of the cases file
+CASES = {"good": (None, SIGNOFF)} | {
+    n: (Faults(**c["layout"]), tuple(st for st in c["steps"] if st in SIGNOFF))
+    for n, c in FAULT_CASES.items() if "layout" in c}
 
 
 @pytest.fixture(scope="session")
@@ -68,15 +66,18 @@ def flow_runs(tmp_path_factory):
     with ThreadPoolExecutor(max_workers=n) as ex:
         done = list(ex.map(lambda k: _signoff(cases[k], CASES[k][1]), cases))
         cases = {c.name: c for c in done}
-        good, opened = cases["good"], cases["open_plate"]
+        good = cases["good"]
         items = fl.sim_items(extracted=good.pex)
         jobs = [(good, it, False, None) for it in items]
-        # the planted faults that the spec gate must catch, on the extracted netlist at tt
+        # the cases the spec gate must judge: one bench on the extracted netlist at tt
         tt_ext = next(it for it in items if it[0] == "extracted" and it[2] == "tt")
-        jobs.append((opened, ("extracted", opened.pex, "tt", tt_ext[3]), False, base / "sim_open_plate"))
-        swap = Case("swap_phases", fl, None)
-        cases["swap_phases"] = swap
-        jobs.append((swap, tt_ext, True, base / "sim_swap"))
+        for name, c in FAULT_CASES.items():
+            if "sim_tt_extracted" not in c["steps"]:
+                continue
+            case = cases.setdefault(name, Case(name, fl, None))
+            netlist = case.pex if "layout" in c else tt_ext[1]
+            swap = c.get("bench", {}).get("swap_phases", False)
+            jobs.append((case, ("extracted", netlist, "tt", tt_ext[3]), swap, base / f"sim_{name}"))
         for case, run in zip([j[0] for j in jobs], ex.map(lambda j: fl.sim_one(j[1], j[2], j[3]), jobs)):
             case.runs.append(run)
     for c in cases.values():

@@ -1,7 +1,8 @@
 """sc21_unit through every sign-off step and the benches; each planted fault caught by its gate."""
 from __future__ import annotations
 
-from conftest import REPORT
+import pytest
+from conftest import FAULT_CASES, REPORT
 
 
 def _report(title, verdict):
@@ -30,53 +31,88 @@ def test_spec_after_extraction(flow_runs):
     for r in good.runs:
         REPORT.append(f"{'':28s}  sim {r['netlist']:9s} {r['corner']} {r['temp']:g}C wall {r['wall_s']:.1f} s")
     assert v.ok, v.details
-    kinds = {(r["netlist"], r["corner"]) for r in good.runs}
-    assert kinds == {(k, c) for k in ("schematic", "extracted") for c in ("tt", "ss", "ff")}
+    # the runs are the spec's conditions: every netlist, corner and temperature its bench names
+    b = flow_runs["good"].flow.spec.bench
+    assert {(r["netlist"], r["corner"], r["temp"]) for r in good.runs} == {
+        (k, c, t) for k in b["netlists"] for c in b["corners"] for t in b["temperatures"]}
+    assert b["gated_netlist"] == "extracted" and "extracted" in b["netlists"]
+    # the brief asks for typical and at least two extreme corners
+    assert "tt" in b["corners"] and len(set(b["corners"]) & {"ss", "ff", "sf", "fs"}) >= 2
 
 
-def _caught(name, step, flow_runs):
+@pytest.mark.parametrize("name", sorted(FAULT_CASES))
+def test_each_case_is_judged_as_the_cases_file_says(name, flow_runs):
+    c = FAULT_CASES[name]
+    for step in c.get("caught_by", []):
+        assert not _caught(name, step, flow_runs).ok, f"{name}: {step} did not catch it"
+    for step in c.get("passes", []):
+        v = flow_runs[name].verdicts[step]
+        REPORT.append(f"limit {name:22s} passes {step.upper():8s}: {'YES' if v.ok else 'NO'} -- {v.line()}")
+        assert v.ok, v.details
+
+
+def _caught(name, step, flow_runs, report=True):
     v = flow_runs[name].verdicts[step]
-    REPORT.append(f"fault {name:22s} caught by {step.upper():8s}: {'YES' if not v.ok else 'NO'} -- {v.line()}")
+    if report:
+        REPORT.append(f"fault {name:22s} caught by {step.upper():8s}: {'YES' if not v.ok else 'NO'} -- {v.line()}")
     return v
 
 
 def test_fault_mim_spacing_cut_caught_by_drc(flow_runs):
-    v = _caught("mim_gap_5nm_under", "drc", flow_runs)
+    v = _caught("mim_gap_5nm_under", "drc", flow_runs, report=False)
     assert not v.ok
     assert any("capm.2a" in d for d in v.details)
 
 
-def test_mim_spacing_at_rule_passes_drc(flow_runs):
-    v = flow_runs["mim_gap_at_rule"].verdicts["drc"]
-    REPORT.append(f"limit mim_gap 0.840 um (capm.2a)  : {v.line()}")
-    assert v.ok, v.details
-
-
 def test_fault_open_plate_caught_by_lvs_and_spec(flow_runs):
-    assert not _caught("open_plate", "lvs", flow_runs).ok
-    v = _caught("open_plate", "spec", flow_runs)
+    assert not _caught("open_plate", "lvs", flow_runs, report=False).ok
+    v = _caught("open_plate", "spec", flow_runs, report=False)
     assert not v.ok
     assert any(("vout_avg" in d or "vout_ripple_pp" in d) and "MISS" in d for d in v.details)
 
 
 def test_fault_swapped_phases_caught_by_spec_on_efficiency(flow_runs):
-    v = _caught("swap_phases", "spec", flow_runs)
+    v = _caught("swap_phases", "spec", flow_runs, report=False)
     assert not v.ok
     assert any("efficiency" in d and "MISS" in d for d in v.details)
 
 
 def test_fault_no_ring_caught_by_geometry(flow_runs):
-    v = _caught("no_ring", "geometry", flow_runs)
+    v = _caught("no_ring", "geometry", flow_runs, report=False)
     assert not v.ok and v.counts["guard-ring violations"] == 3
 
 
 def test_fault_half_width_caught_by_lvs_property(flow_runs):
-    v = _caught("half_width", "lvs", flow_runs)
+    v = _caught("half_width", "lvs", flow_runs, report=False)
     assert not v.ok
     assert any("propert" in d for d in v.details), v.details
 
 
 def test_fault_short_vout_top_caught_by_lvs(flow_runs):
-    v = _caught("short_vout_top", "lvs", flow_runs)
+    v = _caught("short_vout_top", "lvs", flow_runs, report=False)
     assert not v.ok
     assert any("net counts differ" in d or "badnets" in d for d in v.details), v.details
+
+
+def test_make_flow_in_an_empty_folder(tmp_path, flow_runs):
+    """The interface a designer types: `nested build sc21 && make gds drc lvs pex geometry`, then
+    `make check` on the benches' figures (here the session's own runs, written as `make sim` does)."""
+    import json
+    import subprocess
+    import sys
+
+    env = dict(__import__("os").environ, NESTED=f"{sys.executable} -m nested_ratio")
+    r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", "sc21"], cwd=tmp_path,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["make", "gds", "drc", "lvs", "pex", "geometry"], cwd=tmp_path, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for step in ("GDS", "DRC", "LVS", "PEX", "GEOMETRY"):
+        assert f"{step} sc21_unit: PASS" in r.stdout
+    (tmp_path / "sim").mkdir()
+    (tmp_path / "sim" / "results.json").write_text(json.dumps({"block": "sc21_unit", "runs": flow_runs["good"].runs}))
+    r = subprocess.run(["make", "check"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "SPEC sc21_unit: PASS" in r.stdout and "UNMET LIST (6 rows" in r.stdout
