@@ -30,6 +30,7 @@ _DECK_MEAS_WINDOW = re.compile(r"^\s*meas\s+\w+\s+([A-Za-z_]\w*)\b.*?\bfrom\s*=\
                                re.I | re.M)
 _LOG_MEAS_WINDOW = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{_NUM}\s+from\s*=\s*({_NUM})\s+to\s*=\s*({_NUM})",
                               re.M)
+_DECK_WRITE = re.compile(r"^\s*write\s+(\S+)", re.I | re.M)
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
            "f": 1e-15}
 
@@ -40,7 +41,6 @@ def spice_number(text: str) -> float:
     if not m:
         raise ValueError(f"not a SPICE number: {text!r}")
     return float(m.group(1)) * (_SUFFIX[m.group(2)] if m.group(2) else 1.0)
-_DECK_WRITE = re.compile(r"^\s*write\s+(\S+)", re.I | re.M)
 
 
 @dataclass(frozen=True)
