@@ -160,3 +160,19 @@ def test_lvs_judge_match():
 ], ids=["badnets", "badelements", "properties", "nets", "devices", "pins", "nomatch", "proptext", "pintext", "empty"])
 def test_lvs_judge_each_kind_of_mismatch_fails(txt, js):
     assert not judge_report(txt, js)[0]
+
+
+def test_mim_spacing_cases_sit_at_the_decks_rule():
+    """The DRC limit cases (tests/cases) are exactly the deck's capm.2a spacing and one 5 nm step under."""
+    import re
+    import tomllib
+    from pathlib import Path
+
+    from nested_ratio.kit import get_kit
+
+    deck = get_kit().klayout_drc_deck.read_text()
+    rule = float(re.search(r"capm\.space\(([\d.]+), euclidian\)\.output\(\"capm\.2a\"", deck).group(1))
+    cases = {c["name"]: c for c in tomllib.loads(
+        (Path(__file__).parent / "cases" / "sc21_unit_faults.toml").read_text())["case"]}
+    assert cases["mim_gap_at_rule"]["layout"]["mim_gap"] == pytest.approx(rule)
+    assert cases["mim_gap_5nm_under"]["layout"]["mim_gap"] == pytest.approx(rule - 0.005)

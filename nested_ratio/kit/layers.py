@@ -32,9 +32,5 @@ CUT = {
 CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.20, "via3": 0.20}  # licon.2 ct.2 via.2 via2.2 via3.2
 CUT_LAYERS = {"licon": ("tap", "li"), "mcon": ("li", "met1"), "via1": ("met1", "met2"),
               "via2": ("met2", "met3"), "via3": ("met3", "met4")}
-MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "tap": 0.15}
-MIN_SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
-MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
 IMPLANT_ENCLOSURE = 0.125   # nsdm/psdm over tap
 NWELL_ENCLOSURE = 0.18      # nwell over n-tap and p-diff
-CAPM_SPACE = 0.84           # capm.2a
