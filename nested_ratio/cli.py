@@ -19,7 +19,7 @@ def _print(v) -> int:
 
 def cmd_build(a) -> int:
     from .blocks import block_name
-    from .flow import atomic_write
+    from .files import atomic_write
     cell = block_name(a.block)
     text = jinja2.Template((Path(__file__).with_name("make") / "block.mk.j2").read_text(),
                            keep_trailing_newline=True).render(cell=cell, kit=a.kit)

@@ -13,13 +13,13 @@ from __future__ import annotations
 
 import json
 import os
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import schematic
 from .blocks import block_module, block_name
-from .errors import FlowStepFailed, NestedError
+from .errors import NestedError
+from .files import atomic_write
 from .signoff.common import Verdict, timed
 from .signoff.drc import drc as run_drc
 from .signoff.geometry import geometry as run_geometry
@@ -27,14 +27,6 @@ from .signoff.lvs import lvs as run_lvs
 from .signoff.pex import pex as run_pex
 from .spec import load as load_spec
 from .spec.gate import gate
-
-
-def atomic_write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp_")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 class Flow:
@@ -130,8 +122,3 @@ class Flow:
             runs = json.loads(res.read_text())["runs"]
         return gate(self.spec, runs)
 
-
-def require_ok(v: Verdict) -> Verdict:
-    if not v.ok:
-        raise FlowStepFailed(v.line() + "".join("\n  " + d for d in v.details))
-    return v

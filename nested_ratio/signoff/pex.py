@@ -14,6 +14,7 @@ import re
 from pathlib import Path
 
 from ..errors import FlowStepFailed
+from ..files import atomic_write
 from ..spice import cards as _cards
 from .common import TCL, Verdict, run_magic, tcl_set, timed
 
@@ -84,9 +85,7 @@ def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
     n_c = sum(1 for ln in lines if _is(ln, "Cc"))
     n_x = sum(1 for ln in lines if _is(ln, "Xx"))
     ok = n_x > 0 and n_c > 0 and n_r > 0
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    atomic_write(out, text)
     v = Verdict("pex", top, ok, counts={"devices": n_x, "R": n_r, "C": n_c}, wall=t())
     if not ok:
         v.details = ["the extracted netlist lacks devices, resistors or capacitors"]
