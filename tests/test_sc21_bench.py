@@ -8,6 +8,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nested_ratio import schematic
@@ -140,6 +141,25 @@ def test_gate_drives_do_not_overlap(tt):
         series = (plot[f"v({c}_in_top_b)"][sel] < half) | (plot[f"v({c}_bot_out)"][sel] > half)
         shunt = (plot[f"v({c}_top_out)"][sel] > half) | (plot[f"v({c}_bot_vss)"][sel] > half)
         assert not (series & shunt).any()
+
+
+def test_raw_holds_the_samples_ngspice_measured(tt):
+    """The raw file as read (spicelib, via read_raw) gives ngspice's own AVG and PP to their printed digits.
+
+    ngspice's meas AVG integrates by trapezoids over the samples in [from, to] and divides by their
+    span (no interpolation at the window ends); PP is max - min over the same samples. The log
+    prints 7 significant digits, so any misread vector or sample shows at 1e-6.
+    """
+    tm = bench.timing(B)
+    meas = parse_meas((tt["rundir"] / f"{tt['rundir'].name}.log").read_text())
+    plot = read_raw(tt["raw"])[0]
+    t = plot.scale
+    sel = (t >= tm["t_from"]) & (t <= tm["t_to"] * (1 + 1e-12))
+    for name, key in (("v(vout)", "vout_avg"), ("i(vvin)", "ivin_avg")):
+        avg = np.trapezoid(plot[name][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        assert avg == pytest.approx(meas[key], rel=1e-6), name
+    vout = plot["v(vout)"][sel]
+    assert vout.max() - vout.min() == pytest.approx(meas["vout_pp"], rel=1e-6)
 
 
 # --------------------------------------------------------------------------------------------

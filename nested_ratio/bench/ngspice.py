@@ -7,6 +7,7 @@ whose raw file or any `meas` result is missing is a failed step, even when ngspi
 """
 from __future__ import annotations
 
+import logging
 import re
 import subprocess
 import time
@@ -14,9 +15,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 from ..errors import FlowStepFailed
 from ..kit import require_tool
+
+# spicelib logs each plot it reads at INFO (and more at DEBUG): keep that out of runs' and tests' output
+logging.getLogger("spicelib").setLevel(logging.WARNING)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -134,11 +139,8 @@ def _tail(text: str, n: int = 20) -> str:
 
 @dataclass
 class RawPlot:
-    title: str
     plotname: str
-    flags: str
     names: list[str]       # vector names as written, lower case
-    types: list[str]       # voltage, current, time...
     data: np.ndarray       # shape (n_points, n_vars), float64 or complex128
 
     @property
@@ -176,70 +178,17 @@ def _canon(name: str) -> str:
 
 
 def read_raw(path: Path) -> list[RawPlot]:
-    """Every plot of an ngspice raw file, binary or ascii, real or complex."""
-    buf = Path(path).read_bytes()
-    plots: list[RawPlot] = []
-    pos = 0
-    while pos < len(buf):
-        while pos < len(buf) and buf[pos:pos + 1] in (b"\n", b"\r", b" "):
-            pos += 1
-        if pos >= len(buf):
-            break
-        hdr: dict[str, str] = {}
-        names: list[str] = []
-        types: list[str] = []
-        while True:
-            end = buf.index(b"\n", pos)
-            line = buf[pos:end].decode("latin-1").rstrip("\r")
-            pos = end + 1
-            key, _, val = line.partition(":")
-            key = key.strip().lower()
-            if key == "variables":
-                nvar = int(hdr["no. variables"])
-                for _ in range(nvar):
-                    end = buf.index(b"\n", pos)
-                    tok = buf[pos:end].decode("latin-1").split()
-                    pos = end + 1
-                    names.append(tok[1].lower())
-                    types.append(tok[2].lower() if len(tok) > 2 else "")
-                continue
-            if key in ("binary", "values"):
-                break
-            hdr[key] = val.strip()
-        nvar = int(hdr["no. variables"])
-        npts = int(hdr["no. points"])
-        flags = hdr.get("flags", "real").lower()
-        cplx = "complex" in flags
-        if key == "binary":
-            width = 2 if cplx else 1
-            count = npts * nvar * width
-            arr = np.frombuffer(buf, dtype="<f8", count=count, offset=pos)
-            pos += count * 8
-            if cplx:
-                arr = arr.reshape(-1, 2)
-                arr = arr[:, 0] + 1j * arr[:, 1]
-            data = arr.reshape(npts, nvar).copy()
-        else:
-            data = np.zeros((npts, nvar), dtype=complex if cplx else float)
-            vals: list = []
-            while len(vals) < npts * nvar:
-                end = buf.find(b"\n", pos)
-                end = len(buf) if end < 0 else end
-                tok = buf[pos:end].decode("latin-1").split()
-                pos = end + 1
-                if not tok:
-                    continue
-                if len(vals) % nvar == 0:
-                    tok = tok[1:]  # the point index leads the first value of a point
-                for t in tok:
-                    if cplx:
-                        re_, im = t.split(",")
-                        vals.append(complex(float(re_), float(im)))
-                    else:
-                        vals.append(float(t))
-            data[:] = np.array(vals).reshape(npts, nvar)
-        plots.append(RawPlot(title=hdr.get("title", ""), plotname=hdr.get("plotname", ""),
-                             flags=flags, names=names, types=types, data=data))
+    """Every plot of an ngspice raw file, binary or ascii, real or complex (read by spicelib)."""
+    # the dialect is named: ngspice before 44 writes no `Command:` line for spicelib to detect it by
+    plots = []
+    try:
+        for p in RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False).plots:
+            names = p.get_trace_names()
+            p.read_trace_data(names)  # all vectors in one pass (get_wave alone reads the file once a vector)
+            data = np.column_stack([p.get_wave(n) for n in names])
+            plots.append(RawPlot(plotname=p.get_plot_name(), names=[n.lower() for n in names], data=data))
+    except SpiceReadException as e:
+        raise FlowStepFailed(f"raw file {path} is not readable: {e}") from None
     if not plots:
         raise FlowStepFailed(f"raw file {path} holds no plot")
     return plots
