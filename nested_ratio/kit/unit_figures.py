@@ -1,0 +1,196 @@
+"""Unit figures of the switch devices, measured with ngspice from the kit's models.
+
+The converter sizing (Urso et al. 2020, Eqs. 15-19) needs two figures a switch device, both per um
+of channel width, at minimum channel length (the device table's lmin) and at the gate drive of the
+constant-Ron gate driver, |V_GS| = VGS_DRIVE, at 27 C and the corners asked (tt, ss, ff by default):
+
+  r_on_ohm_um   = R_on * W: channel resistance in deep triode, |V_DS| = VDS_PROBE, body = source.
+  c_g_f_per_um  = Q_g / (V_GS * W): the gate charge the driver delivers to turn the switch on from
+                  V_GS = 0 to |V_GS| = VGS_DRIVE with the channel conducting (d = s = b at one
+                  potential). Energy a switching cycle is Q_g * V_sw (Eqs. 15, 19).
+
+`measure()` takes them from unit_figures.spice.j2 (an op point and a gate-ramp transient).
+`check()` takes them independently from unit_figures_check.spice.j2: a DC sweep of V_DS whose
+I_D(V_DS) numpy fits, and small-signal Cgg at a set of gate biases that numpy integrates over V_GS.
+`disagreements()` holds one against the other. The decks are SPICE; Python renders and runs them.
+PMOS are biased with source and body at 0 and gate and drain negative: the same |V| as the NMOS.
+"""
+from __future__ import annotations
+
+import math
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from ..bench.ngspice import read_raw, run_deck
+from ..errors import FlowStepFailed, NestedError
+from ..spec.gate import agree
+from . import get_kit
+from .devices import check_size, device
+
+# Urso Sec. III: the constant-Ron gate driver holds the switch's |V_GS| at about 1 V
+VGS_DRIVE = 1.0
+VDS_PROBE = 0.010          # V: |V_DS| of the r_on point, deep in triode at VGS_DRIVE
+TEMP_C = 27.0
+W_UNIT = 10.0              # um: wide enough that currents and charges are far above numeric noise
+SWITCH_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")   # the MOS corners of the kit's model library
+FIGURES = ("r_on_ohm_um", "c_g_f_per_um")
+
+# primary transient: a 1 ns ramp, integrated to 2 ns (d, s, b are ideal sources: nothing lags after);
+# settled when Q_g at T_SETTLE is within SETTLED of Q_g at T_STOP (relative)
+T_RAMP, T_SETTLE, T_STOP, T_STEP = 1e-9, 1.5e-9, 2e-9, 5e-12
+SETTLED = 1e-3
+# independent check
+CHECK_VDS_MAX, CHECK_VDS_STEP = 0.020, 0.001   # V: the sweep brackets +-VDS_PROBE
+CHECK_POINTS = 21                              # gate biases 0..VGS_DRIVE for Cgg
+CHECK_FREQ = 1e6                               # Hz: far below any gate pole (no gate resistance)
+# agreement, relative: the project's 2 % (spec.gate.AGREEMENT), far below the factor 1.5 that must not
+# pass. Seen at tt/ss/ff: r_on within 0.07 %, C_g within 0.04 % (21-point trapezoid over V_GS).
+TOL_R_ON = 0.02
+TOL_C_G = 0.02
+
+HERE = Path(__file__).resolve().parent
+
+
+def _fmt(x: float) -> str:
+    return format(float(x), ".12g")
+
+
+def polarity(name: str) -> int:
+    """+1 for an NMOS switch, -1 for a PMOS one (the sign of its V_GS and V_DS when on)."""
+    return -1 if device(name).name.startswith("pfet") else 1
+
+
+def _validate(corners, devices, vgs) -> tuple[tuple[str, ...], tuple[str, ...], float]:
+    """Stop on anything unknown before a file is written."""
+    corners, devices = tuple(dict.fromkeys(corners)), tuple(dict.fromkeys(devices))
+    if not corners or not devices:
+        raise NestedError("unit figures: give at least one corner and one device")
+    bad = [d for d in devices if d not in SWITCH_DEVICES]
+    if bad:
+        raise NestedError(f"unit figures: unknown switch device {', '.join(map(repr, bad))}; "
+                          f"known: {', '.join(SWITCH_DEVICES)}")
+    bad = [c for c in corners if c not in CORNERS]
+    if bad:
+        raise NestedError(f"unit figures: unknown corner {', '.join(map(repr, bad))}; "
+                          f"the kit's MOS corners are {', '.join(CORNERS)}")
+    if not (isinstance(vgs, (int, float)) and math.isfinite(vgs) and 0 < vgs <= 5.0):
+        raise NestedError(f"unit figures: gate drive |V_GS| must be in (0, 5] V, got {vgs!r}")
+    return corners, devices, float(vgs)
+
+
+def _render(template: str, corner: str, devices, vgs: float, **extra) -> str:
+    devs = []
+    for name in devices:
+        check_size(name, W_UNIT, device(name).lmin)   # a size the kit can draw, on its grid
+        s = polarity(name)
+        devs.append({"name": name, "model": device(name).model, "l": _fmt(device(name).lmin),
+                     "sign": s, "vg": _fmt(s * vgs), "vd": _fmt(s * VDS_PROBE)})
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    return env.get_template(template).render(
+        model_lib=str(get_kit().model_lib), corner=corner, temp=_fmt(TEMP_C), w=_fmt(W_UNIT),
+        vgs=_fmt(vgs), vds=_fmt(VDS_PROBE), devices=devs, **extra)
+
+
+def _fresh(folder: Path) -> Path:
+    if folder.exists():
+        shutil.rmtree(folder)  # one run folder a run: nothing of an earlier run is reused
+    folder.mkdir(parents=True)
+    return folder
+
+
+def _per_corner(fn, corners) -> dict:
+    """fn(corner) for every corner in parallel; each ngspice run is one thread (run_deck)."""
+    n = max(1, min(len(corners), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        return dict(zip(corners, ex.map(fn, corners)))
+
+
+def _transpose(by_corner: dict, devices) -> dict:
+    return {d: {c: by_corner[c][d] for c in by_corner} for d in devices}
+
+
+def measure(rundir: Path, corners=("tt", "ss", "ff"), devices=SWITCH_DEVICES, vgs=VGS_DRIVE) -> dict:
+    """{device: {corner: {"r_on_ohm_um", "c_g_f_per_um"}}} from the primary deck, one folder a corner."""
+    corners, devices, vgs = _validate(corners, devices, vgs)
+    rundir = Path(rundir).resolve()
+
+    def one(corner: str) -> dict:
+        name = f"unit_figures_{corner}"
+        deck = _render("unit_figures.spice.j2", corner, devices, vgs,
+                       t_ramp=_fmt(T_RAMP), t_settle=_fmt(T_SETTLE), t_stop=_fmt(T_STOP),
+                       t_step=_fmt(T_STEP))
+        want = [f"{f}_{d}" for d in devices for f in FIGURES + ("qg", "qgset")]
+        m = run_deck(deck, _fresh(rundir / name), name, expect_meas=want).meas
+        for d in devices:
+            q, q_set = m[f"qg_{d}"], m[f"qgset_{d}"]
+            if not abs(q - q_set) <= SETTLED * abs(q):
+                raise FlowStepFailed(f"{name}: {d} gate charge {q_set:g} C at {T_SETTLE:g} s but {q:g} C "
+                                     f"at {T_STOP:g} s: it has not settled after the ramp")
+        return {d: {f: m[f"{f}_{d}"] for f in FIGURES} for d in devices}
+
+    return _transpose(_per_corner(one, corners), devices)
+
+
+def check(rundir: Path, corners=("tt", "ss", "ff"), devices=SWITCH_DEVICES, vgs=VGS_DRIVE) -> dict:
+    """The same figures from the independent deck, read back and reduced in numpy.
+
+    r_on: a cubic fit of I_D(V_DS) over the +-CHECK_VDS_MAX sweep, taken at the primary's V_DS
+    (V_DS / I_D there, the primary's definition); "r_on_slope_ohm_um" is the small-signal
+    1 / (dI_D/dV_DS) at V_DS = 0 from the same fit, for the record.
+    c_g: Cgg = Im(I_gate) / (2 pi f V_ac) at CHECK_POINTS biases, trapezoid over V_GS -> Q_g.
+    """
+    corners, devices, vgs = _validate(corners, devices, vgs)
+    rundir = Path(rundir).resolve()
+    points = [_fmt(vgs * k / (CHECK_POINTS - 1)) for k in range(CHECK_POINTS)]
+
+    def one(corner: str) -> dict:
+        name = f"unit_figures_check_{corner}"
+        deck = _render("unit_figures_check.spice.j2", corner, devices, vgs, raw_name=f"{name}.raw",
+                       vds_max=_fmt(CHECK_VDS_MAX), vds_step=_fmt(CHECK_VDS_STEP),
+                       vgs_points=points, f_ac=_fmt(CHECK_FREQ))
+        res = run_deck(deck, _fresh(rundir / name), name, expect_meas=[])
+        plots = read_raw(res.raw)
+        if len(plots) != 1 + CHECK_POINTS:
+            raise FlowStepFailed(f"{res.raw}: {len(plots)} plots, expected 1 DC sweep + {CHECK_POINTS} AC")
+        dc, acs = plots[0], plots[1:]
+        out = {}
+        for d in devices:
+            s = polarity(d)
+            vds = dc["v(vds)"].real
+            idr = dc[f"i(vid_{d})"].real          # current into the drain
+            p = np.polyfit(vds, idr, 3)
+            r_chord = s * VDS_PROBE / np.polyval(p, s * VDS_PROBE)
+            vg = np.array([a[f"vgs_{d}"][0].real for a in acs])
+            # delivered current -i(V); its imaginary part is omega * Cgg * V_ac (V_ac = 1 V)
+            cgg = np.array([(-a[f"i(vac_{d})"][0]).imag for a in acs]) / (2 * np.pi * CHECK_FREQ)
+            if not np.allclose(np.abs(vg), np.asarray(points, float), atol=1e-9):
+                raise FlowStepFailed(f"{res.raw}: {d} gate biases {vg} are not the points asked")
+            q = np.trapezoid(cgg, vg)          # signed: vg runs 0 -> -vgs for a PMOS
+            out[d] = {"r_on_ohm_um": float(r_chord * W_UNIT),
+                      "c_g_f_per_um": float(q / (vg[-1] * W_UNIT)),
+                      "r_on_slope_ohm_um": float(W_UNIT / p[-2])}
+        return out
+
+    return _transpose(_per_corner(one, corners), devices)
+
+
+def disagreements(primary: dict, independent: dict, tol_r: float = TOL_R_ON,
+                  tol_c: float = TOL_C_G) -> list[str]:
+    """Every figure of `primary` that `independent` misses by more than its tolerance, or lacks."""
+    out = []
+    for d, by_corner in primary.items():
+        for c, figs in by_corner.items():
+            for f, tol in (("r_on_ohm_um", tol_r), ("c_g_f_per_um", tol_c)):
+                got = figs.get(f)
+                ind = independent.get(d, {}).get(c, {}).get(f)
+                if got is None or ind is None or not agree(got, ind, tol):
+                    out.append(f"{d} {c} {f}: primary {got!r} and independent {ind!r} "
+                               f"disagree by more than {tol:.0%}")
+    return out
