@@ -66,6 +66,45 @@ def cmd_check(a) -> int:
     return rc
 
 
+def _range(text: str, what: str) -> tuple[float, float]:
+    from .bench.ngspice import spice_number
+    parts = text.split(":")
+    try:
+        vals = [spice_number(p) for p in parts]
+    except ValueError:
+        raise NestedError(f"{what} '{text}' is not a number or a range like 1.3:2.2 / 50u:200u") from None
+    if len(vals) == 1:
+        vals *= 2
+    if len(vals) != 2:
+        raise NestedError(f"{what} '{text}' is not a range like 1.3:2.2 / 50u:200u")
+    return vals[0], vals[1]
+
+
+def cmd_size(a) -> int:
+    import json
+    import tempfile
+    from .bench.ngspice import spice_number
+    from .files import atomic_write
+    if a.converter != "rsc":
+        raise NestedError(f"unknown converter '{a.converter}'; `nested size` knows: rsc")
+    from .blocks.rsc import sizing
+    try:
+        vout, rs = spice_number(a.vout), spice_number(a.rs)
+    except ValueError as e:
+        raise NestedError(str(e)) from None
+    ld = sizing.load_from_spec(vin=_range(a.vin, "--vin"), vout=vout, il=_range(a.il, "--il"), rs=rs)
+    design = sizing.load_design()
+    with tempfile.TemporaryDirectory(prefix="nested_size_") as tmp:
+        mos, mim = sizing.measured_figures(Path(a.dir) if a.dir else Path(tmp), design)
+    sz = sizing.size(ld, design, mos, mim)
+    paper = sizing.paper_case()
+    print("\n".join(sizing.report(sz, paper)), flush=True)
+    if a.json:
+        atomic_write(Path(a.json), json.dumps(sizing.to_json(sz, paper), indent=1) + "\n")
+        print(f"wrote {a.json}")
+    return 0
+
+
 def cmd_unmet(a) -> int:
     from .spec.gate import print_unmet
     print_unmet()
@@ -93,6 +132,14 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("block")
     c.add_argument("--dir", default=".")
     sub.add_parser("unmet", help="print the one unmet list")
+    z = sub.add_parser("size", help="size a converter from the paper's equations (Sec. II of urso2020)")
+    z.add_argument("converter", help="rsc")
+    z.add_argument("--vin", default="1.3:2.2", help="VIN range, V (default: the spec's)")
+    z.add_argument("--vout", default="1.0", help="VOUT, V")
+    z.add_argument("--il", default="50u:200u", help="load current range, A")
+    z.add_argument("--rs", default="500", help="the R_S Eq. 2 is evaluated with, ohm")
+    z.add_argument("--json", default=None, help="write the whole table (every configuration) here")
+    z.add_argument("--dir", default=None, help="keep the device-figure runs here (default: a temporary folder)")
     return p
 
 
@@ -101,11 +148,18 @@ def main(argv=None) -> int:
     try:
         from .kit import get_kit
         get_kit(a.kit)
-        fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet}.get(a.cmd, cmd_step)
+        fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
+              "size": cmd_size}.get(a.cmd, cmd_step)
         return fn(a)
     except NestedError as e:
         print(f"nested: error: {e}", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        # the reader went away (`nested unmet | head`): stop quietly, as a filter does; point stdout
+        # at /dev/null so the interpreter's final flush does not raise again
+        import os
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 0
 
 
 if __name__ == "__main__":

@@ -194,3 +194,35 @@ def disagreements(primary: dict, independent: dict, tol_r: float = TOL_R_ON,
                     out.append(f"{d} {c} {f}: primary {got!r} and independent {ind!r} "
                                f"disagree by more than {tol:.0%}")
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# the MiM flying-cap unit
+
+MIM_DEVICE = "cap_mim_m3_1"
+MIM_CORNERS = ("tt", "ll", "hh")   # typical, cap low, cap high (the kit's RC corners)
+MIM_F_AC = 1e6
+
+
+def measure_mim(rundir: Path, corners=MIM_CORNERS, w: float = 30.0, l: float = 30.0) -> dict:
+    """{corner: farads} of one MiM unit W x L: AC (primary) held against a transient charge (2 %)."""
+    bad = [c for c in corners if c not in MIM_CORNERS]
+    if bad or not corners:
+        raise NestedError(f"MiM unit: unknown RC corner {', '.join(map(repr, bad))}; known: "
+                          f"{', '.join(MIM_CORNERS)}")
+    check_size(MIM_DEVICE, w, l)
+    rundir = Path(rundir).resolve()
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined)
+
+    def one(corner: str) -> float:
+        name = f"mim_unit_{corner}"
+        deck = env.get_template("mim_unit.spice.j2").render(
+            model_lib=str(get_kit().model_lib), corner=corner, temp=_fmt(TEMP_C), device=MIM_DEVICE,
+            model=device(MIM_DEVICE).model, w=_fmt(w), l=_fmt(l), f_ac=_fmt(MIM_F_AC))
+        m = run_deck(deck, _fresh(rundir / name), name, expect_meas=["c_ac", "c_tran"]).meas
+        if not agree(m["c_ac"], m["c_tran"]):
+            raise FlowStepFailed(f"{name}: MiM unit C from AC {m['c_ac']:g} F and from charge "
+                                 f"{m['c_tran']:g} F disagree by more than 2 %")
+        return m["c_ac"]
+
+    return _per_corner(one, corners)

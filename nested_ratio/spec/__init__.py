@@ -59,6 +59,7 @@ class Spec:
     path: Path
     rows: list[Row]
     bench: dict = field(default_factory=dict)
+    operating: dict = field(default_factory=dict)   # the block's operating range (rsc: VIN, IL)
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -88,4 +89,4 @@ def load(block: str) -> Spec:
     if len(set(names)) != len(names):
         raise NestedError(f"{path}: a row name is used twice")
     return Spec(block=data["block"], title=data.get("title", ""), path=path, rows=rows,
-                bench=data.get("bench", {}))
+                bench=data.get("bench", {}), operating=data.get("operating", {}))

@@ -1,0 +1,727 @@
+"""`nested size rsc`: Section II of ../shared/refs/urso2020_rsc_oscillator_supply.txt as code.
+
+Eq. 2 (CR range), Eq. 5 (CR resolution), Eqs. 6-8 (R_S from R_SSL and R_FSL with the charge
+multipliers of topology.py), Eq. 14 (resolution and monotonicity of each state step), Eq. 16 (f_opt),
+Eq. 19 (W_opt), Eq. 26 (ripple, with the interleaving of the clock plan), and from the chosen states'
+node voltages the stress and device type of every switch position.
+
+Conventions: converter-level figures (the eight interleaved units in parallel): C_tot is all the
+flying capacitance, R_on the resistance of one switch position with its eight unit switches in
+parallel. VOUT = CR * VIN - R_S * IL (Eq. 1).
+"""
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction as F
+from pathlib import Path
+
+from ...errors import NestedError
+from ...spec import load as load_spec
+from .topology import (CELL_SWITCHES, MODES, STATIC_SWITCHES, ChargeFlow, Config, charge_flow,
+                       enumerate_configs)
+
+HERE = Path(__file__).resolve().parent
+BLOCK = "rsc"
+
+
+def load_design(path: Path | None = None) -> dict:
+    return tomllib.loads((path or HERE / "design.toml").read_text())
+
+
+def load_paper_case() -> dict:
+    return tomllib.loads((HERE / "paper_case.toml").read_text())
+
+
+@dataclass(frozen=True)
+class Load:
+    """The operating range and the window the converter must hold (brief; spec.toml)."""
+    vin_min: float
+    vin_max: float
+    vout: float
+    il_min: float
+    il_max: float
+    rs: float                 # the R_S Eq. 2 is evaluated with
+    window: float = 0.05      # VOUT +- window * VOUT
+    step_max: float = 0.1     # Eq. 14: a step is finer than step_max * VOUT
+
+    def __post_init__(self):
+        if not (self.vin_min < self.vin_max):
+            raise NestedError(f"VIN range {self.vin_min:g}:{self.vin_max:g} V is reversed or empty")
+        if not (self.il_min < self.il_max):
+            raise NestedError(f"IL range {self.il_min:g}:{self.il_max:g} A is reversed or empty")
+        if self.il_min < 0:
+            raise NestedError(f"IL {self.il_min:g} A is negative: the converter only sources current")
+        if self.vin_min <= 0 or self.rs < 0:
+            raise NestedError("VIN must be positive and R_S not negative")
+        if not (0 < self.vout * (1 + self.window) < self.vin_min):
+            raise NestedError(f"VOUT {self.vout:g} V (+{self.window:.0%}) is not below the VIN range "
+                              f"{self.vin_min:g}:{self.vin_max:g} V: a buck cannot make it")
+
+    @property
+    def lo(self) -> float:
+        return self.vout * (1 - self.window)
+
+    @property
+    def hi(self) -> float:
+        return self.vout * (1 + self.window)
+
+    @property
+    def corners(self) -> list[tuple[float, float]]:
+        """The four (VIN, IL) corners; Eq. 1 is bilinear in them, so every extreme lies here."""
+        return [(v, i) for v in (self.vin_min, self.vin_max) for i in (self.il_min, self.il_max)]
+
+    def scaled(self, k: float) -> "Load":
+        """The load scaled by k (currents times k, R_S divided by k: the same drops)."""
+        return Load(self.vin_min, self.vin_max, self.vout, self.il_min * k, self.il_max * k, self.rs / k,
+                    self.window, self.step_max)
+
+
+def load_from_spec(vin=None, vout=None, il=None, rs=500.0) -> Load:
+    """A Load whose window and step limit come from spec.toml; ranges default to its operating range."""
+    spec = load_spec(BLOCK)
+    reg, step = spec.row("vout_regulation"), spec.row("state_step")
+    op = spec.operating
+    vout = reg.typ if vout is None else vout
+    vin = op["vin"] if vin is None else vin
+    il = op["il"] if il is None else il
+    return Load(vin[0], vin[1], vout, il[0], il[1], rs, window=(reg.max - reg.typ) / reg.typ,
+                step_max=step.max / reg.typ)
+
+
+# ---------------------------------------------------------------------------------------------
+# the paper's equations
+
+
+def eq2_cr_range(ld: Load) -> tuple[float, float]:
+    """Eq. 2: the lowest and highest CR the range needs at the given R_S."""
+    return ((ld.lo + ld.rs * ld.il_min) / ld.vin_max, (ld.hi + ld.rs * ld.il_max) / ld.vin_min)
+
+
+def eq5_resolution(ld: Load) -> float:
+    """Eq. 5: the CR step that keeps a VOUT step below step_max * VOUT at VIN,max."""
+    return ld.step_max * ld.vout / ld.vin_max
+
+
+def steps_needed(cr_lo: float, cr_hi: float, res: float) -> int:
+    return math.ceil((cr_hi - cr_lo) / res - 1e-12)
+
+
+def r_ssl(cf: ChargeFlow, f_sw: float, c_tot: float) -> float:
+    """Eq. 7."""
+    return float(cf.rho_norm) / (f_sw * c_tot)
+
+
+def r_fsl(cf: ChargeFlow, r_on: float) -> float:
+    """Eq. 8 (one R_on for every position)."""
+    return float(cf.k_fsl) * r_on
+
+
+def r_s(rssl: float, rfsl: float) -> float:
+    """Eq. 6."""
+    return math.hypot(rssl, rfsl)
+
+
+def f_opt(cf: ChargeFlow, c_tot: float, r_on: float) -> float:
+    """Eq. 16: rho / R_FSL."""
+    return float(cf.rho_norm) / c_tot / r_fsl(cf, r_on)
+
+
+def w_opt(cf: ChargeFlow, c_tot: float, r_on_unit: float, c_g_unit: float, v_sw: float,
+          il_max: float, n: int | None = None) -> float:
+    """Eq. 19, in um, for switches of one device (r_on_unit ohm*um, c_g_unit F/um)."""
+    k = float(cf.k_fsl)
+    rho = float(cf.rho_norm) / c_tot
+    n = cf.n_switching if n is None else n
+    return (math.sqrt(2) * k**2 * r_on_unit**2 * il_max**2 / (2 * n * c_g_unit * rho * v_sw**2)) ** (1 / 3)
+
+
+def eq14(cr_a: float, rs_a: float, cr_b: float, rs_b: float, ld: Load) -> dict:
+    """Eq. 14 for the step a -> b: its two printed rows, and the step at all four (VIN, IL) corners.
+
+    `resolution` = step_max*VOUT - (VIN,max dCR - dR IL,min) and `monotonicity` = VIN,min dCR - dR IL,max
+    are Eq. 14 as printed (both must be > 0). Eq. 14 takes R_S rising with CR; when it falls the
+    extremes move to the other load, so `worst_low`/`worst_high` hold the step's smallest value and
+    its largest against the limit over all four corners.
+    """
+    dcr, dr = cr_b - cr_a, rs_b - rs_a
+    steps = [v * dcr - dr * i for v, i in ld.corners]
+    limit = ld.step_max * ld.vout
+    return {
+        "resolution": limit - (ld.vin_max * dcr - dr * ld.il_min),
+        "monotonicity": ld.vin_min * dcr - dr * ld.il_max,
+        "step_min": min(steps),
+        "step_max": max(steps),
+        "margin": min(min(steps), limit - max(steps)),
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# candidate states and the chosen set
+
+
+# the three process cases every state is evaluated at: (switch corner, MiM corner). W is sized at the
+# slow switch corner; "high" is the highest R_S (slow switches, low MiM C), "low" the lowest.
+CASES = {"nom": ("tt", "tt"), "high": ("ss", "ll"), "low": ("ff", "hh")}
+
+
+@dataclass
+class State:
+    config: Config
+    flow: ChargeFlow
+    division: int
+    f_sw: float
+    r: dict                   # case -> (R_SSL, R_FSL)
+    index: int = 0
+
+    @property
+    def cr(self) -> F:
+        return self.config.cr
+
+    def r_s(self, case: str = "nom") -> float:
+        return r_s(*self.r[case])
+
+    @property
+    def r_ssl(self) -> float:
+        return self.r["nom"][0]
+
+    @property
+    def r_fsl(self) -> float:
+        return self.r["nom"][1]
+
+    def vout(self, vin: float, il: float, case: str = "nom") -> float:
+        return float(self.cr) * vin - self.r_s(case) * il
+
+
+def best_configs(space: str) -> dict[F, tuple[Config, ChargeFlow]]:
+    """For each CR of a space, the configuration with the least SSL, then FSL, then fewest switches."""
+    best: dict[F, tuple] = {}
+    for cfg in enumerate_configs(space):
+        cf = charge_flow(cfg)
+        key = (cf.rho_norm, cf.k_fsl, cf.n_switching)
+        if cfg.cr not in best or key < best[cfg.cr][2]:
+            best[cfg.cr] = (cfg, cf, key)
+    return {cr: (c, f) for cr, (c, f, _) in best.items()}
+
+
+def candidates(space: str, c_tot: dict, r_on: dict, f_in: float, divisions: list[int]) -> list[State]:
+    """Every (CR, division) of a space; `c_tot` and `r_on` map each case of CASES to its value."""
+    out = []
+    for cr, (cfg, cf) in sorted(best_configs(space).items()):
+        for d in divisions:
+            f = f_in / d
+            r = {k: (r_ssl(cf, f, c_tot[k]), r_fsl(cf, r_on[k])) for k in CASES}
+            out.append(State(cfg, cf, d, f, r))
+    return out
+
+
+def _edge(a: State, b: State, ld: Load) -> float:
+    """Eq. 14 margin of the step a -> b, the worst of the process cases (all states move together)."""
+    return min(eq14(float(a.cr), a.r_s(k), float(b.cr), b.r_s(k), ld)["margin"] for k in CASES)
+
+
+def _start(s: State, ld: Load) -> float:
+    """The lowest state must fall to the window's top at VIN,max and IL,min (lowest R_S is worst)."""
+    return ld.hi - s.vout(ld.vin_max, ld.il_min, "low")
+
+
+def _end(s: State, ld: Load) -> float:
+    """The highest state must reach the window's bottom at VIN,min and IL,max (highest R_S is worst)."""
+    return s.vout(ld.vin_min, ld.il_max, "high") - ld.lo
+
+
+def choose_states(cands: list[State], ld: Load, keep: float = 0.95) -> tuple[list[State], float]:
+    """The ordered state set with the largest worst-case margin (Eq. 14 at all four corners, the
+    window at the two range ends), then the fewest states within `keep` of that margin.
+
+    A bottleneck path through the candidates sorted by CR (each CR used once).
+    """
+    cands = sorted(cands, key=lambda s: (s.cr, s.division))
+    n = len(cands)
+    if not n:
+        raise NestedError("no candidate states")
+    kmax = n
+    NEG = -math.inf
+    # best[k][j]: (bottleneck, previous index) of a path of k+1 states ending at j
+    best = [[(NEG, -1)] * n for _ in range(kmax)]
+    for j, s in enumerate(cands):
+        best[0][j] = (_start(s, ld), -1)
+    edge = [[_edge(cands[i], cands[j], ld) if cands[i].cr < cands[j].cr else NEG for j in range(n)]
+            for i in range(n)]
+    for k in range(1, kmax):
+        row_prev, row = best[k - 1], best[k]
+        any_ok = False
+        for j in range(n):
+            bj = (NEG, -1)
+            for i in range(j):
+                if row_prev[i][0] == NEG or edge[i][j] == NEG:
+                    continue
+                v = min(row_prev[i][0], edge[i][j])
+                if v > bj[0]:
+                    bj = (v, i)
+            row[j] = bj
+            any_ok |= bj[0] != NEG
+        if not any_ok:
+            kmax = k
+            break
+    totals = [(min(best[k][j][0], _end(cands[j], ld)), k, j) for k in range(kmax) for j in range(n)
+              if best[k][j][0] != NEG]
+    top = max(t for t, _, _ in totals)
+    floor = top - abs(top) * (1 - keep)
+    t, k, j = min((x for x in totals if x[0] >= floor), key=lambda x: (x[1], -x[0]))
+    path = []
+    while j >= 0:
+        path.append(cands[j])
+        j = best[k][j][1]
+        k -= 1
+    path.reverse()
+    for i, s in enumerate(path, 1):
+        s.index = i
+    return path, t
+
+
+# ---------------------------------------------------------------------------------------------
+# switch positions: stress, device type, width
+
+
+def positions(space: str = "cell") -> list[str]:
+    return [f"s{i}.{p}" for i in (1, 2, 3) for p in CELL_SWITCHES] + list(STATIC_SWITCHES)
+
+
+def _terminals(cfg: Config, pos: str) -> tuple[str, str]:
+    if pos in STATIC_SWITCHES:
+        return STATIC_SWITCHES[pos]
+    i, p = pos.split(".")
+    t, b, m = cfg.stage_terminals()[int(i[1]) - 1]
+    glob = {"T": t, "B": b, "M": m}
+    return tuple(glob.get(n, f"{i}.{n}") for n in CELL_SWITCHES[p])
+
+
+def _on_phases(cfg: Config, pos: str) -> tuple[int, ...]:
+    if pos in STATIC_SWITCHES:
+        return (1, 2) if pos in cfg.static_on else ()
+    i, p = pos.split(".")
+    p1, p2, _ = MODES[cfg.modes[int(i[1]) - 1]]
+    return tuple(k for k, on in ((1, p in p1), (2, p in p2)) if on)
+
+
+@dataclass
+class Position:
+    name: str
+    used: bool
+    v_on: list = field(default_factory=list)      # node voltage while on (fractions of VIN)
+    v_off: list = field(default_factory=list)     # V_a - V_b while off
+    v_nodes: list = field(default_factory=list)   # every terminal voltage seen
+    switching: bool = False
+    device: str = ""
+    pair: bool = False        # back-to-back pair (the off voltage changes sign)
+    stress: float = 0.0       # V at VIN,max, with the design's body connection
+    stress_substrate: float = 0.0   # V at VIN,max if the body were the substrate (GND)
+    headroom: float = 0.0     # V: the |V_GS| an nfet gets from the rails 0..VIN at VIN,min
+    bootstrap: bool = False   # the rails cannot give the driver's |V_GS|: a bootstrapped supply
+    w: float = 0.0            # um, converter level (eight units)
+
+
+def switch_stress(states: list[State], ld: Load, sw: dict) -> list[Position]:
+    """Per position, from the chosen states' no-load node voltages: stress at VIN,max and device.
+
+    Every position is an nfet: at |V_GS| = 1 V the thin nfet's r_on is about 7x the thin pfet's and
+    9x the thick nfet's (kit/unit_figures), and a gate drive of 1 V above the source cannot come from
+    the rails 0..VIN anyway for most positions at VIN,min (`headroom`), so the constant-Ron driver
+    needs a supply referenced to the switch's source (bootstrapped) either way.
+    Body: `source` (design.toml switch.nfet_body) puts each nfet in its own p-well in deep n-well
+    with the body on its source, the lower terminal, as the paper does for its pfets (Sec. III.A):
+    the stress is then V_DS off (or the drive), and where V_DS changes sign between states the
+    position is two nfets back to back (the paper's SW3). `substrate` ties every body to GND: the
+    stress is then the highest terminal voltage. Above `rated_v` the device is nfet_g5v0d10v5.
+    """
+    drive, rated = sw["drive_vgs"], sw["rated_v"]
+    out = []
+    for pos in positions():
+        p = Position(pos, used=False)
+        for s in states:
+            ph_on = _on_phases(s.config, pos)
+            for k in (1, 2):
+                v = s.config.node_voltages(k)
+                a, b = _terminals(s.config, pos)
+                p.v_nodes += [v[a], v[b]]
+                if k in ph_on:
+                    p.used = True
+                    p.v_on.append(v[a])
+                else:
+                    p.v_off.append(v[a] - v[b])
+            p.switching |= len(ph_on) == 1
+        if p.used:
+            on_max = float(max(p.v_on))
+            offs = [float(x) for x in p.v_off]
+            p.headroom = ld.vin_min * (1 - on_max)
+            p.bootstrap = p.headroom < drive
+            p.stress_substrate = max(ld.vin_max * float(max(p.v_nodes)), ld.vin_max * on_max + drive)
+            if sw["nfet_body"] == "source":
+                p.pair = bool(offs) and min(offs) < 0 < max(offs)
+                p.stress = max(ld.vin_max * max((abs(x) for x in offs), default=0.0), drive)
+            elif sw["nfet_body"] == "substrate":
+                p.stress = p.stress_substrate
+            else:
+                raise NestedError(f"switch.nfet_body must be 'source' or 'substrate', not {sw['nfet_body']!r}")
+            p.device = "nfet_01v8" if p.stress <= rated else "nfet_g5v0d10v5"
+        out.append(p)
+    return out
+
+
+def size_widths(pos: list[Position], r_on: float, figures: dict, corner: str) -> None:
+    """W of every used position for R_on at the sizing corner (a back-to-back pair: two of 2W)."""
+    for p in pos:
+        if p.used:
+            w = figures[p.device][corner]["r_on_ohm_um"] / r_on
+            p.w = w * (4 if p.pair else 1)   # two devices in series, each twice as wide
+
+
+def gate_power(s: State, pos: list[Position], figures: dict, drive: float, corner: str = "tt") -> float:
+    """W: Eq. 15's n C_g V_sw^2 f_SW over the switches the state toggles (V_sw = the driver's |V_GS|).
+
+    The driver's supply sits |V_GS| above the switch's source (bootstrapped), so each toggle costs
+    C_g W V_sw^2; a back-to-back pair toggles both of its devices (their widths sum to p.w).
+    """
+    by = {p.name: p for p in pos}
+    toggled = {n for n, _ in s.flow.a_s if n not in s.flow.static}
+    return sum(figures[by[n].device][corner]["c_g_f_per_um"] * by[n].w for n in toggled) * drive**2 * s.f_sw
+
+
+# ---------------------------------------------------------------------------------------------
+# clock plan and ripple
+
+
+def clock_plan(design: dict) -> list[dict]:
+    """How the eight units' phases come from the 20 MHz input at each division.
+
+    Both edges of f_in are used, so the phase spacing is always half an input period:
+    /1: CLK and its inverse (four units on each); /2: a toggle flop on the rising and one on the
+    falling edge, four quadrature phases of f_in/2 (two units each); /4: a two-flop Johnson counter on
+    each edge, eight phases of f_in/4 (one unit each). No delay line, no faster clock.
+    """
+    c = design["clock"]
+    units = design["topology"]["units"]
+    out = []
+    for d in c["divisions"]:
+        nph = c["phases"][str(d)]
+        f = c["f_in"] / d
+        out.append({"division": d, "f_sw": f, "phases": nph, "units_per_phase": units // nph,
+                    "spacing_s": 1 / (f * nph),
+                    "unit_phase_deg": [360.0 * (u % nph) / nph for u in range(units)]})
+    return out
+
+
+def ripple_estimate(il: float, c_tot: float, f_sw: float, phases: int) -> float:
+    """Eq. 26 with interleaving: I_L / (C_fly f_SW), shared by `phases` evenly spaced phase groups."""
+    return il / (c_tot * f_sw * phases)
+
+
+# ---------------------------------------------------------------------------------------------
+# the whole sizing
+
+
+@dataclass
+class Sizing:
+    load: Load
+    design: dict
+    figures: dict
+    c_mim: dict              # MiM corner -> F of one unit
+    c_tot: dict              # case -> F of all flying caps
+    r_on: dict               # case -> ohm of one position
+    configs: list            # (Config, ChargeFlow) of the whole space, and of the paper's
+    states: list
+    margin: float
+    positions: list
+    eq14: list               # per step: Eq. 14 dict
+    efficiency_peak: tuple   # (eta, state index, vin, il)
+    ripple: dict             # state index -> V at IL,max
+    power: dict              # state index -> {gate, control} W at VIN,max
+    clock: list
+
+    def as_dict(self) -> dict:
+        ld = self.load
+        return {
+            "load": vars(ld) | {"corners": ld.corners},
+            "eq2_cr_range": eq2_cr_range(ld), "eq5_resolution": eq5_resolution(ld),
+            "cases": {k: {"switch_corner": m, "mim_corner": c} for k, (m, c) in CASES.items()},
+            "c_mim_f": self.c_mim, "c_tot_f": self.c_tot, "r_on_ohm": self.r_on,
+            "configurations": [_config_dict(c, f) for c, f in self.configs],
+            "states": [_state_dict(s, ld) for s in self.states],
+            "eq14": self.eq14, "margin_v": self.margin,
+            "positions": [_position_dict(p) for p in self.positions],
+            "efficiency_peak": dict(zip(("eta", "state", "vin", "il"), self.efficiency_peak)),
+            "ripple_v": self.ripple, "power_w": self.power, "clock_plan": self.clock,
+        }
+
+
+def _config_dict(c: Config, f: ChargeFlow) -> dict:
+    return {"name": c.name, "modes": list(c.modes), "bridge": c.bridge, "sp": c.sp,
+            "cr": str(c.cr), "cr_value": float(c.cr), "paper_space": c.in_space("paper"),
+            "a_c": [str(x) for x in f.a_c_vector],
+            "a_c_physical": {k: str(v) for k, v in f.a_c.items()},
+            "a_s": {f"{n}@{k}": str(v) for (n, k), v in sorted(f.a_s.items())},
+            "rho_norm": str(f.rho_norm), "k_fsl": str(f.k_fsl), "n_switching": f.n_switching}
+
+
+def _state_dict(s: State, ld: Load) -> dict:
+    return {"index": s.index, "cr": str(s.cr), "config": s.config.name, "division": s.division,
+            "f_sw": s.f_sw, "r_ssl": {k: v[0] for k, v in s.r.items()},
+            "r_fsl": {k: v[1] for k, v in s.r.items()}, "r_s": {k: s.r_s(k) for k in s.r},
+            "vout": {k: {f"{v:g}V_{i * 1e6:g}uA": s.vout(v, i, k) for v, i in ld.corners} for k in s.r}}
+
+
+def _position_dict(p: Position) -> dict:
+    return {"name": p.name, "used": p.used, "device": p.device, "pair": p.pair,
+            "switching": p.switching, "stress_v": p.stress, "stress_substrate_v": p.stress_substrate,
+            "headroom_v": p.headroom,
+            "bootstrap": p.bootstrap, "w_um": p.w}
+
+
+def corner_r_on(r_on: float, figures: dict, corner: str, devices: set) -> dict:
+    """R_on of a position in each case of CASES: sized at `corner`, scaled by the devices' r_on there
+    (the nominal case by their mean, the high and low cases by the extreme device)."""
+    out = {}
+    for k, (m, _) in CASES.items():
+        ratios = [figures[d][m]["r_on_ohm_um"] / figures[d][corner]["r_on_ohm_um"] for d in sorted(devices)]
+        out[k] = r_on * {"nom": sum(ratios) / len(ratios), "high": max(ratios), "low": min(ratios)}[k]
+    return out
+
+
+def c_total(design: dict, c_mim: float) -> float:
+    t = design["topology"]
+    return c_mim * design["flying_cap"]["mim_per_cap"] * 2 * t["stages"] * t["units"]
+
+
+def size(ld: Load, design: dict, figures: dict, c_mim: float) -> Sizing:
+    """Size the converter for `ld` with the design inputs and the measured device figures."""
+    sw = design["switch"]
+    corner = sw["sizing_corner"]
+    c_tot = {k: c_total(design, c_mim[cap]) for k, (_, cap) in CASES.items()}
+    clk = design["clock"]
+    # W is set for R_on at the sizing corner; at another corner R_on scales with the r_on of the
+    # devices the positions use, which the chosen states decide: iterate until the set is stable
+    used = {"nfet_01v8"}
+    for _ in range(3):
+        r_on = corner_r_on(sw["r_on"], figures, corner, used)
+        cands = candidates(design["topology"]["space"], c_tot, r_on, clk["f_in"], clk["divisions"])
+        states, margin = choose_states(cands, ld)
+        pos = switch_stress(states, ld, sw)
+        now = {p.device for p in pos if p.used}
+        if now == used:
+            break
+        used = now
+    else:
+        raise NestedError("the devices of the switch positions do not settle")
+    steps = [eq14(float(a.cr), a.r_s(), float(b.cr), b.r_s(), ld) for a, b in zip(states, states[1:])]
+    size_widths(pos, sw["r_on"], figures, corner)
+    ctrl = sum(design["power_budget"].values()) * 1e-6
+    power, ripple = {}, {}
+    phases = {int(k): v for k, v in clk["phases"].items()}
+    for s in states:
+        power[s.index] = {"gate": gate_power(s, pos, figures, sw["drive_vgs"]), "control": ctrl}
+        ripple[s.index] = ripple_estimate(ld.il_max, c_tot["high"], s.f_sw, phases[s.division])
+    eta = efficiency_peak(states, pos, figures, ld, sw["drive_vgs"], ctrl)
+    configs = [(c, charge_flow(c)) for c in enumerate_configs(design["topology"]["space"])]
+    return Sizing(ld, design, figures, c_mim, c_tot, r_on, configs, states, margin, pos, steps,
+                  eta, ripple, power, clock_plan(design))
+
+
+def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float, n_vin: int = 91,
+                    n_il: int = 4) -> tuple:
+    """Hand estimate: the best state inside the window at each (VIN, IL) of a grid (by count)."""
+    best = (0.0, 0, 0.0, 0.0)
+    for a in range(n_vin):
+        vin = ld.vin_min + (ld.vin_max - ld.vin_min) * a / (n_vin - 1)
+        for b in range(n_il):
+            il = ld.il_min + (ld.il_max - ld.il_min) * b / (n_il - 1)
+            for s in states:
+                vout = s.vout(vin, il)
+                if ld.lo <= vout <= ld.hi:
+                    p_in = vin * float(s.cr) * il + gate_power(s, pos, figures, drive) + ctrl
+                    eta = vout * il / p_in
+                    if eta > best[0]:
+                        best = (eta, s.index, vin, il)
+    return best
+
+
+# ---------------------------------------------------------------------------------------------
+# the paper's own case, through the same code
+
+
+def topology_range(space: str, cr_lo: float, cr_hi: float) -> tuple[F, F]:
+    """The space's CRs that reach Eq. 2's range: the first at or above each end."""
+    crs = sorted({c.cr for c in enumerate_configs(space)})
+    pick = [next((c for c in crs if c >= x - 1e-12), crs[-1]) for x in (cr_lo, cr_hi)]
+    return pick[0], pick[1]
+
+
+def range_figures(ld: Load, space: str) -> dict:
+    """Eqs. 2 and 5, the steps Eq. 5 asks for across Eq. 2's range, and the space's CRs reaching it."""
+    lo, hi = eq2_cr_range(ld)
+    res = eq5_resolution(ld)
+    tlo, thi = topology_range(space, lo, hi)
+    return {"cr_min": lo, "cr_max": hi, "resolution": res, "topology_lo": tlo, "topology_hi": thi,
+            "steps_needed": steps_needed(lo, hi, res)}
+
+
+def paper_load(scale: float = 1.0) -> Load:
+    pc = load_paper_case()["inputs"]
+    return Load(pc["vin"][0], pc["vin"][1], pc["vout"], pc["il"][0], pc["il"][1], pc["rs"]).scaled(scale)
+
+
+def paper_case() -> dict:
+    """The paper's inputs (paper_case.toml) run through this module, beside the paper's figures."""
+    pc = load_paper_case()
+    inp, fig = pc["inputs"], pc["figures"]
+    ld = paper_load()
+    configs = enumerate_configs("paper")
+    flows = {c: charge_flow(c) for c in configs}
+    fig4a, fig4b = (Config(*pc[k]["config"]) for k in ("fig4a", "fig4b"))
+    wopt = [w_opt(f, inp["c_fly"], inp["r_on_unit"], inp["c_g_unit"], inp["v_sw"], ld.il_max)
+            for c, f in flows.items() if F(1, 2) <= c.cr <= F(8, 9)]
+    # the paper's switch: the chosen W at its r_on; states at 20 MHz / 1, 2, 4 in the paper's space
+    r_on = inp["r_on_unit"] / fig["w_chosen_um"]
+    cases_c = {k: inp["c_fly"] for k in CASES}
+    cases_r = {k: r_on for k in CASES}
+    cands = candidates("paper", cases_c, cases_r, 20e6, [1, 2, 4])
+    states, margin = choose_states(cands, ld)
+    return {
+        "inputs": inp, "figures": fig, "range": range_figures(ld, "paper"),
+        "distinct_crs": len({c.cr for c in configs}), "configurations": len(configs),
+        "cr_fig4a": fig4a.cr, "a_c_7_12": flows[fig4a].a_c_vector, "config_7_12": fig4a.name,
+        "cr_fig4b": fig4b.cr, "a_c_5_9": flows[fig4b].a_c_vector, "config_5_9": fig4b.name,
+        "steps_paper_range": steps_needed(fig["cr_range"][0], fig["cr_range"][1], fig["cr_resolution"]),
+        "w_opt_range_um": (min(wopt), max(wopt)), "w_opt_median_um": sorted(wopt)[len(wopt) // 2],
+        "eq14_best_margin_v": margin, "eq14_states": [str(s.cr) for s in states],
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# the printed report
+
+
+def _fr(x) -> str:
+    return f"{str(x):>6s} ({float(x):.3f})"
+
+
+def report(sz: Sizing, paper: dict) -> list[str]:
+    ld = sz.load
+    space = sz.design["topology"]["space"]
+    L = []
+    ours, pap, ten = range_figures(ld, space), paper["range"], range_figures(paper_load(0.1), "paper")
+    pf = paper["figures"]
+    L.append(f"nested size rsc: VIN {ld.vin_min:g}-{ld.vin_max:g} V, VOUT {ld.vout:g} V +-{ld.window:.0%}, "
+             f"IL {ld.il_min * 1e6:g}-{ld.il_max * 1e6:g} uA, R_S {ld.rs:g} ohm (Eq. 2)")
+    L.append("")
+    L.append("Eqs. 2 and 5 (urso2020 Sec. II.A)        this run         paper inputs     paper load /10   paper says")
+    L.append("  (paper inputs: its R_S 50 ohm and IL 0.5-2 mA; paper load /10: IL 50-200 uA with R_S 500 ohm, the "
+             "same drops; the paper rounds Eq. 2 to 0.5-0.9, Sec. II.B: 'CR_min is about 0.5')")
+    L.append(f"  Eq. 2 CR range                          {ours['cr_min']:.3f}-{ours['cr_max']:.3f}      "
+             f"{pap['cr_min']:.3f}-{pap['cr_max']:.3f}      {ten['cr_min']:.3f}-{ten['cr_max']:.3f}      "
+             f"{pf['cr_range'][0]:g}-{pf['cr_range'][1]:g}")
+    L.append(f"  first CRs of the space at/above them    {float(ours['topology_lo']):.3f}-{float(ours['topology_hi']):.3f}      "
+             f"{float(pap['topology_lo']):.3f}-{float(pap['topology_hi']):.3f}      "
+             f"{float(ten['topology_lo']):.3f}-{float(ten['topology_hi']):.3f}      {pf['cr_range'][0]:g}-{pf['cr_range'][1]:g}")
+    L.append(f"  Eq. 5 CR resolution                     {ours['resolution']:.4f}           {pap['resolution']:.4f}           "
+             f"{ten['resolution']:.4f}           {pf['cr_resolution']:g}")
+    L.append(f"  steps Eq. 5 needs across Eq. 2          {ours['steps_needed']:<16d} {pap['steps_needed']:<16d} "
+             f"{ten['steps_needed']:<16d} {pf['steps_needed']} (= {paper['steps_paper_range']} across its rounded "
+             f"{pf['cr_range'][0]:g}-{pf['cr_range'][1]:g})")
+    met = paper["eq14_best_margin_v"] > 0
+    L.append(f"  states chosen (Eq. 14 met)              {len(sz.states):<16d} "
+             f"{(str(len(paper['eq14_states'])) if met else 'none meets'):<16s} {'-':16s} {pf['states']}")
+    L.append(f"  distinct CRs of the paper's space       {paper['distinct_crs']} of {paper['configurations']} configurations"
+             f" (paper: {pf['configurations_theory']} in theory)")
+    L.append("")
+    L.append(f"Design ({space} space; design.toml): C_fly {sz.c_tot['nom'] * 1e12:.0f} pF in "
+             f"{sz.c_tot['nom'] / sz.c_mim['tt']:.0f} x {sz.design['flying_cap']['device']} "
+             f"{sz.design['flying_cap']['mim_w']:g}x{sz.design['flying_cap']['mim_l']:g} um "
+             f"({sz.c_mim['tt'] * 1e12:.3f} pF each at tt), R_on {sz.design['switch']['r_on']:g} ohm a position at "
+             f"{sz.design['switch']['sizing_corner']}")
+    L.append("  cases: " + ", ".join(f"{k} = switches {m}, MiM {c} (R_on {sz.r_on[k]:.0f} ohm, C_fly "
+                                    f"{sz.c_tot[k] * 1e12:.0f} pF)" for k, (m, c) in CASES.items()))
+    L.append("")
+    L.append("State table (R in ohm at the nominal case, R_S [low..high] over the cases; VOUT nominal at "
+             "VIN/IL corners; Eq. 14 to the next state)")
+    hdr = ("  #  CR            configuration     f_SW   R_SSL R_FSL  R_S  [low..high]   "
+           + "  ".join(f"{v:g}V/{i * 1e6:g}u" for v, i in ld.corners)
+           + "   res    mono   step min..max  W_opt  f_opt")
+    L.append(hdr)
+    nf = sz.figures["nfet_01v8"]
+    for s, e in zip(sz.states, sz.eq14 + [None]):
+        w = w_opt(s.flow, sz.c_tot["nom"], nf[sz.design["switch"]["sizing_corner"]]["r_on_ohm_um"],
+                  nf["tt"]["c_g_f_per_um"], sz.design["switch"]["drive_vgs"], ld.il_max)
+        fo = f_opt(s.flow, sz.c_tot["nom"], sz.r_on["nom"])
+        step = ("   (last)" if e is None else
+                f"  {e['resolution'] * 1e3:5.1f}  {e['monotonicity'] * 1e3:5.1f}   {e['step_min'] * 1e3:5.1f}..{e['step_max'] * 1e3:5.1f}")
+        L.append(f"  {s.index:<2d} {_fr(s.cr)}  {s.config.name:17s} {s.f_sw / 1e6:4.0f}M  {s.r_ssl:5.0f} {s.r_fsl:5.0f} "
+                 f"{s.r_s():5.0f} [{s.r_s('low'):4.0f}..{s.r_s('high'):4.0f}]  "
+                 + "  ".join(f"{s.vout(v, i):9.3f}" for v, i in ld.corners)
+                 + f" {step}  {w:5.1f}u {fo / 1e6:5.1f}M")
+    L.append(f"  Eq. 14 margins in mV (res = 0.1 VOUT - step at VIN,max/IL,min; mono = step at VIN,min/IL,max); "
+             f"worst over all four corners and cases: {sz.margin * 1e3:.1f} mV")
+    L.append(f"  W_opt (Eq. 19) for nfet_01v8 positions, converter level; f_opt (Eq. 16) at the nominal case")
+    L.append("")
+    L.append(f"Switch stress at VIN {ld.vin_max:g} V (no-load node voltages of the chosen states; "
+             f"nfet body: {sz.design['switch']['nfet_body']}; drive |V_GS| {sz.design['switch']['drive_vgs']:g} V)")
+    L.append("  position   device           stress  (body on GND)  drive from 0..VIN,min  W (um)   toggles")
+    for p in sz.positions:
+        if not p.used:
+            continue
+        L.append(f"  {p.name:10s} {p.device + (' x2' if p.pair else ''):16s} {p.stress:5.2f} V  ({p.stress_substrate:4.2f} V)"
+                 f"        {p.headroom:4.2f} V {'bootstrap' if p.bootstrap else '         '}     {p.w:6.1f}   "
+                 f"{'yes' if p.switching else 'static'}")
+    unused = [p.name for p in sz.positions if not p.used]
+    L.append(f"  not used by any chosen state (not built): {', '.join(unused) if unused else 'none'}")
+    L.append("")
+    L.append("Clock plan (both edges of the 20 MHz input; spacing = half an input period)")
+    for c in sz.clock:
+        L.append(f"  /{c['division']}: f_SW {c['f_sw'] / 1e6:g} MHz, {c['phases']} phases x {c['units_per_phase']} units, "
+                 f"{c['spacing_s'] * 1e9:g} ns apart; unit phases {', '.join(f'{x:g}' for x in c['unit_phase_deg'])} deg")
+    L.append("")
+    L.append(f"Ripple at IL {ld.il_max * 1e6:g} uA (Eq. 26 / phases, low-C case): max "
+             f"{max(sz.ripple.values()) * 1e3:.1f} mV; gate power (Eq. 15) {min(p['gate'] for p in sz.power.values()) * 1e6:.1f}"
+             f"-{max(p['gate'] for p in sz.power.values()) * 1e6:.1f} uW; control budget "
+             f"{next(iter(sz.power.values()))['control'] * 1e6:.1f} uW")
+    eta, si, vin, il = sz.efficiency_peak
+    L.append(f"Peak efficiency (hand estimate): {eta:.1%} in state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
+    L.append("")
+    L.append("Paper case (paper_case.toml through the same code)")
+    L.append(f"  a_c at CR 7/12 ({paper['config_7_12']}): [{', '.join(map(str, paper['a_c_7_12']))}]   "
+             f"Eq. 9: [{', '.join(pf['a_c_7_12'])}]")
+    L.append(f"  a_c at CR 5/9  ({paper['config_5_9']}): [{', '.join(map(str, paper['a_c_5_9']))}]   "
+             f"Eq. 10: [{', '.join(pf['a_c_5_9'])}]")
+    lo, hi = paper["w_opt_range_um"]
+    L.append(f"  W_opt (Eq. 19) over the paper's states 1/2..8/9: {lo:.0f}-{hi:.0f} um (median "
+             f"{paper['w_opt_median_um']:.0f} um); the paper chose {pf['w_chosen_um']:g} um")
+    L.append(f"  Eq. 14 in the paper's space (W {pf['w_chosen_um']:g} um, 20 MHz / 1, 2, 4): best worst-step "
+             f"margin {paper['eq14_best_margin_v'] * 1e3:.1f} mV over the four corners "
+             f"({'met' if paper['eq14_best_margin_v'] > 0 else 'NOT met: a 1/18 CR step'})")
+    return L
+
+
+def to_json(sz: Sizing, paper: dict) -> dict:
+    def conv(x):
+        if isinstance(x, F):
+            return str(x)
+        if isinstance(x, dict):
+            return {str(k): conv(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [conv(v) for v in x]
+        return x
+    return conv(sz.as_dict() | {"paper_case": paper})
+
+
+def measured_figures(rundir: Path, design: dict) -> tuple[dict, dict]:
+    """The switch devices' r_on and C_g at the design's corners and the MiM unit's C at the RC corners,
+    measured by ngspice now (kit/unit_figures): none of them is typed in."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ...kit import unit_figures as uf
+    fc = design["flying_cap"]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        mos = ex.submit(uf.measure, Path(rundir) / "mos", tuple(design["switch"]["corners"]),
+                        uf.SWITCH_DEVICES, design["switch"]["drive_vgs"])
+        mim = ex.submit(uf.measure_mim, Path(rundir) / "mim", uf.MIM_CORNERS, fc["mim_w"], fc["mim_l"])
+        return mos.result(), mim.result()

@@ -1,0 +1,240 @@
+"""`nested size rsc`: the charge-flow model, the paper's case, the chosen states against Eq. 14 and the
+window at every corner and process case, switch stress, limits on each side, and bad input."""
+from __future__ import annotations
+
+import json
+import math
+import subprocess
+import sys
+from fractions import Fraction as F
+
+import pytest
+
+from nested_ratio.blocks.rsc import sizing as S
+from nested_ratio.blocks.rsc.topology import (Config, charge_flow, enumerate_configs, network)
+from nested_ratio.errors import NestedError
+
+LD = S.load_from_spec(rs=500)
+CLI_ARGS = ("size", "rsc", "--vin", "1.3:2.2", "--vout", "1.0", "--il", "50u:200u", "--rs", "500")
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    return S.measured_figures(tmp_path_factory.mktemp("rsc_figures"), S.load_design())
+
+
+@pytest.fixture(scope="module")
+def sized(figures):
+    return S.size(LD, S.load_design(), *figures)
+
+
+@pytest.fixture(scope="module")
+def paper():
+    return S.paper_case()
+
+
+def nested(*args, cwd):
+    return subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=cwd, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+# ---------------------------------------------------------------------------------------------
+# the model
+
+
+@pytest.mark.parametrize("space", ["paper", "cell"])
+def test_charge_flow_conserves_energy(space):
+    """Independent of the node-voltage walk that gives the CR: the charge VIN delivers per unit of
+    output charge, from KCL alone, equals the CR (a lossless converter draws q_out * CR from VIN)."""
+    for cfg in enumerate_configs(space):
+        cf = charge_flow(cfg)
+        _, sws = network(cfg)
+        from_vin = {s.name for s in sws if "vin" in (s.a, s.b)}
+        assert sum(q for (n, _), q in cf.a_s.items() if n in from_vin) == cfg.cr, cfg.name
+        assert all(q > 0 for q in cf.a_c.values()), cfg.name
+        assert 0 < cfg.cr < 1
+
+
+def test_paper_equations_9_and_10_exactly(paper):
+    pf = paper["figures"]
+    assert [str(x) for x in paper["a_c_7_12"]] == pf["a_c_7_12"]
+    assert [str(x) for x in paper["a_c_5_9"]] == pf["a_c_5_9"]
+    assert paper["cr_fig4a"] == F(7, 12) and paper["cr_fig4b"] == F(5, 9)
+
+
+def test_paper_case_figures(paper):
+    pf, r = paper["figures"], paper["range"]
+    # Eq. 2 and Eq. 5 exactly, by hand: (0.95 + 50 * 0.5m) / 2.2 and (1.05 + 50 * 2m) / 1.3, 0.1 / 2.2
+    assert r["cr_min"] == pytest.approx((0.95 + 0.025) / 2.2, rel=1e-12)
+    assert r["cr_max"] == pytest.approx((1.05 + 0.1) / 1.3, rel=1e-12)
+    assert r["resolution"] == pytest.approx(0.1 / 2.2, rel=1e-12)
+    # the paper prints them rounded: 0.5-0.9 (Sec. II.B: "about 0.5") and 0.045
+    assert abs(r["cr_min"] - pf["cr_range"][0]) < 0.06 and abs(r["cr_max"] - pf["cr_range"][1]) < 0.02
+    assert abs(r["resolution"] - pf["cr_resolution"]) / pf["cr_resolution"] < 0.02
+    assert paper["steps_paper_range"] == pf["steps_needed"]
+    # W_opt (Eq. 19) over the paper's states brackets the 130 um the paper chose, within 10 %
+    lo, hi = paper["w_opt_range_um"]
+    assert lo < pf["w_chosen_um"] < hi
+    assert abs(paper["w_opt_median_um"] / pf["w_chosen_um"] - 1) < 0.10
+    # this reading of the paper's topology: 32 configurations, 23 distinct CRs (the paper says 22)
+    assert paper["configurations"] == 32 and paper["distinct_crs"] == 23
+
+
+def test_paper_space_cannot_meet_eq14_but_the_cell_can(paper, sized):
+    """A CR step of 1/18 breaks Eq. 14 for any R_S: 2.2/18 - 0.1 needs dR > 444 ohm at 50 uA while
+    1.3/18 allows dR < 361 ohm at 200 uA. The paper's space has two such steps; the cell fills them."""
+    assert paper["eq14_best_margin_v"] < 0
+    assert sized.margin > 0
+    lo_needed = (2.2 / 18 - 0.1) / 50e-6
+    hi_allowed = (1.3 / 18) / 200e-6
+    assert lo_needed > hi_allowed
+
+
+# ---------------------------------------------------------------------------------------------
+# Eq. 14 and its limits, each side and kind
+
+
+def test_eq14_rows_and_their_limits():
+    # equal R_S: the step is VIN * dCR; at exactly 0.1 V the resolution margin is 0, 1 uV past it < 0
+    d = 0.1 / 2.2
+    assert S.eq14(0.5, 500, 0.5 + d, 500, LD)["resolution"] == pytest.approx(0, abs=1e-12)
+    assert S.eq14(0.5, 500, 0.5 + d + 1e-6 / 2.2, 500, LD)["resolution"] < 0
+    assert S.eq14(0.5, 500, 0.5 + d - 1e-6 / 2.2, 500, LD)["resolution"] > 0
+    # monotonicity: a step whose R_S rises by exactly VIN,min dCR / IL,max is flat; past it, falls
+    dr = 1.3 * 0.02 / 200e-6
+    assert S.eq14(0.5, 500, 0.52, 500 + dr, LD)["monotonicity"] == pytest.approx(0, abs=1e-12)
+    assert S.eq14(0.5, 500, 0.52, 500 + dr + 1e-3, LD)["monotonicity"] < 0
+    assert S.eq14(0.5, 500, 0.52, 500 + dr - 1e-3, LD)["monotonicity"] > 0
+    # min for max: Eq. 14 takes VIN,max with IL,min for resolution; the other pairing differs
+    e = S.eq14(0.5, 500, 0.53, 900, LD)
+    assert e["resolution"] == pytest.approx(0.1 - (2.2 * 0.03 - 400 * 50e-6))
+    assert e["resolution"] != pytest.approx(0.1 - (1.3 * 0.03 - 400 * 200e-6))
+    # a falling R_S moves the worst resolution to IL,max, which Eq. 14 as printed does not see
+    f = S.eq14(0.5, 900, 0.53, 500, LD)
+    assert f["step_max"] == pytest.approx(2.2 * 0.03 + 400 * 200e-6)
+    assert f["step_max"] > 0.1 - f["resolution"]
+
+
+def test_chosen_states_hold_at_every_corner_and_case(sized):
+    """Brute force, apart from the selection code: every step between 0 and 0.1 VOUT at all four
+    corners in every process case, and a state inside the window on a VIN x IL grid (by count)."""
+    ld = sized.load
+    st = sized.states
+    assert [float(s.cr) for s in st] == sorted(float(s.cr) for s in st)
+    for case in S.CASES:
+        for a, b in zip(st, st[1:]):
+            for v, i in ld.corners:
+                step = b.vout(v, i, case) - a.vout(v, i, case)
+                assert 0 < step < ld.step_max * ld.vout, (a.cr, b.cr, v, i, case, step)
+        for k in range(46):
+            vin = ld.vin_min + (ld.vin_max - ld.vin_min) * k / 45
+            for j in range(16):
+                il = ld.il_min + (ld.il_max - ld.il_min) * j / 15
+                assert any(ld.lo <= s.vout(vin, il, case) <= ld.hi for s in st), (vin, il, case)
+    # every f_SW is the clock input divided by 1, 2 or 4 (brief)
+    assert {s.f_sw for s in st} <= {20e6, 10e6, 5e6}
+
+
+def test_hard_corner_resolved_by_design(sized):
+    """VIN 2.2 V, IL 50 uA: the lowest state stays below the window's top in the lowest-R_S case."""
+    ld = sized.load
+    low = sized.states[0]
+    assert low.cr < F(1, 2)
+    assert low.vout(ld.vin_max, ld.il_min, "low") < ld.hi
+    # 1/2 alone would not: 1.1 V minus R_S x 50 uA needs R_S of 1 kohm
+    half = next(s for s in sized.states if s.cr == F(1, 2))
+    assert half.vout(ld.vin_max, ld.il_min, "nom") > ld.hi
+
+
+def test_margin_and_selection_catch_a_planted_error(sized):
+    """A state set with one state swapped for its neighbour, or an R_S doubled, loses the margin."""
+    st = sized.states
+    swapped = st[:3] + [st[4], st[3]] + st[5:]
+    cr = [float(s.cr) for s in swapped]
+    assert cr != sorted(cr)
+    assert min(S._edge(a, b, sized.load) for a, b in zip(swapped, swapped[1:])) < 0
+
+
+# ---------------------------------------------------------------------------------------------
+# stress, devices, clock plan, estimates
+
+
+def test_switch_stress_rule_and_hand_values(sized):
+    rated = S.load_design()["switch"]["rated_v"]
+    used = [p for p in sized.positions if p.used]
+    assert used
+    for p in used:
+        assert p.device == ("nfet_01v8" if p.stress <= rated else "nfet_g5v0d10v5"), p.name
+        assert p.w > 0
+    by = {p.name: p for p in sized.positions}
+    # a three-level stage 1 (VIN to GND): a cap holds VIN/3, the series node reaches 2/3 VIN
+    assert by["s1.t1"].stress == pytest.approx(2 / 3 * 2.2)
+    # with every body on GND most positions would see more than 1.8 V: why the p-wells are isolated
+    assert sum(p.stress_substrate > rated for p in used) > len(used) // 2
+
+
+def test_clock_plan_spacing_is_half_an_input_period(sized):
+    for c in sized.clock:
+        assert c["phases"] * c["units_per_phase"] == 8
+        assert c["spacing_s"] == pytest.approx(1 / (2 * 20e6))
+        assert len(set(c["unit_phase_deg"])) == c["phases"]
+
+
+def test_estimates_meet_the_brief(sized):
+    spec = S.load_spec("rsc")
+    assert max(sized.ripple.values()) <= spec.row("vout_ripple_pp").max
+    assert sized.efficiency_peak[0] * 100 >= spec.row("efficiency_peak").min
+
+
+# ---------------------------------------------------------------------------------------------
+# the command
+
+
+def test_cli_prints_the_tables_and_writes_json(tmp_path):
+    out = tmp_path / "rsc.json"
+    r = nested(*CLI_ARGS, "--json", str(out), cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    text = r.stdout
+    for needle in ("Eq. 2 CR range", "0.5-0.9", "0.045", "12", "State table", "Switch stress",
+                   "Clock plan", "Paper case", "Eq. 9", "Eq. 10"):
+        assert needle in text, needle
+    data = json.loads(out.read_text())
+    assert len(data["configurations"]) == len(enumerate_configs("cell"))
+    c = next(c for c in data["configurations"] if c["name"] == Config("2:1", "3:1", "2:1", "top", "parallel").name)
+    assert c["cr"] == "7/12" and c["a_c"] == ["5/12", "1/6", "1/6", "1/2"]
+    assert all("a_s" in c and "/" in c["cr"] or c["cr"] in ("1",) for c in data["configurations"])
+    assert len(data["states"]) >= 9
+
+
+@pytest.mark.parametrize("args, says", [
+    (("--vin", "2.2:1.3"), "reversed or empty"),
+    (("--vin", "1.3:1.3"), "reversed or empty"),
+    (("--il", "200u:50u"), "reversed or empty"),
+    (("--il", "-50u:200u"), "negative"),
+    (("--vout", "1.5"), "not below the VIN range"),
+    (("--vin", "abc"), "not a number"),
+])
+def test_bad_input_is_refused_and_writes_nothing(tmp_path, args, says):
+    out = tmp_path / "rsc.json"
+    base = dict(zip(CLI_ARGS[2::2], CLI_ARGS[3::2]))
+    base.update(dict(zip(args[::2], args[1::2])))
+    argv = ["size", "rsc"] + [f"{k}={v}" for k, v in base.items()] + ["--json", str(out)]
+    r = nested(*argv, cwd=tmp_path)
+    assert r.returncode == 2 and says in r.stderr, r.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_converter_is_refused(tmp_path):
+    r = nested("size", "ldo", cwd=tmp_path)
+    assert r.returncode == 2 and "unknown converter 'ldo'" in r.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_load_validation_directly():
+    with pytest.raises(NestedError, match="reversed or empty"):
+        S.Load(2.2, 1.3, 1.0, 50e-6, 200e-6, 500)
+    with pytest.raises(NestedError, match="negative"):
+        S.Load(1.3, 2.2, 1.0, -1e-6, 200e-6, 500)
+    with pytest.raises(NestedError, match="not below"):
+        S.Load(1.3, 2.2, 1.25, 50e-6, 200e-6, 500)
+    assert math.isfinite(S.eq5_resolution(LD))
