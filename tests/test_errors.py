@@ -18,11 +18,27 @@ def nested(*args, cwd):
 
 
 def test_unknown_kit_says_nokit(tmp_path):
+    # a made-up name: no real kit that is not installed here is named, even in a test
     with pytest.raises(NoKitError, match="nokit"):
-        get_kit("gf180mcuD")
-    r = nested("--kit", "sky130B", "build", "sc21", cwd=tmp_path)
-    assert r.returncode != 0 and "nokit" in r.stderr
+        get_kit("nokit")
+    r = nested("--kit", "nokit", "build", "sc21", cwd=tmp_path)
+    assert r.returncode != 0 and "'nokit' is not known" in r.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_closed_pipe_ends_quietly(tmp_path):
+    """`nested unmet | head`: the reader has gone before the writer prints. A pipe whose read end is
+    already closed makes every write fail, as `head` leaves it: no traceback, no BrokenPipeError."""
+    import os
+    r, w = os.pipe()
+    os.close(r)
+    try:
+        p = subprocess.run([sys.executable, "-m", "nested_ratio", "unmet"], cwd=tmp_path, stdout=w,
+                           stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True)
+    finally:
+        os.close(w)
+    assert "Traceback" not in p.stderr and "BrokenPipe" not in p.stderr, p.stderr
+    assert p.returncode == 0
 
 
 def test_unknown_cell_is_refused_and_writes_nothing(tmp_path):

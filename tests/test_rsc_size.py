@@ -238,3 +238,37 @@ def test_load_validation_directly():
     with pytest.raises(NestedError, match="not below"):
         S.Load(1.3, 2.2, 1.25, 50e-6, 200e-6, 500)
     assert math.isfinite(S.eq5_resolution(LD))
+
+
+# ---------------------------------------------------------------------------------------------
+# the milestone's revisions of the brief's limits
+
+
+def test_revisions_are_once_and_at_most_2x():
+    """A revised row keeps the brief's figure (text and number); its limit moved once, by 2x at most,
+    and it is printed beside the new limit. Rows not revised keep no brief number of their own."""
+    from nested_ratio.spec.gate import SPEC_TABLES, stretch_rows, unmet
+    from nested_ratio.spec import load
+    revised = []
+    for block in SPEC_TABLES:
+        for r in load(block).rows:
+            if not r.revised_from:
+                assert r.brief_limit is None, r.name
+                continue
+            revised.append(r)
+            assert r.brief_limit is not None and r.brief_limit > 0, r.name
+            new = r.max if r.max is not None else r.min
+            assert 1 < max(new / r.brief_limit, r.brief_limit / new) <= 2, r.name
+            assert "revised at the first milestone" in r.source and "milestone.md" in r.source
+            printed = [x for x in stretch_rows() + unmet() if f".{r.name}:" in x]
+            assert printed and all(f"(brief: {r.revised_from})" in x for x in printed), r.name
+    # the milestone's one revision (milestone.md): the stretch noise row
+    assert [r.name for r in revised] == ["vout_spot_noise"]
+
+
+def test_revision_check_catches_a_limit_moved_too_far():
+    """The 2x rule just past its limit, each side: 2.0x passes, 2.01x and 1/2.01x fail."""
+    def ok(new, brief):
+        return max(new / brief, brief / new) <= 2
+    assert ok(3.0e-9, 1.5e-9) and ok(0.75e-9, 1.5e-9)
+    assert not ok(3.015e-9, 1.5e-9) and not ok(1.5e-9 / 2.01, 1.5e-9)

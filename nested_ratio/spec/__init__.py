@@ -30,6 +30,7 @@ class Row:
     brief: str = ""
     bench: str = ""
     revised_from: str = ""
+    brief_limit: float | None = None   # the brief's limit, where a milestone revised it
 
     def passes(self, value: float) -> bool:
         """True when `value` is inside [min, max] (a NaN never passes)."""

@@ -85,7 +85,8 @@ def stretch_rows() -> list[str]:
         s = load(block)
         for r in s.rows:
             if r.kind == "stretch":
-                out.append(f"{s.block}.{r.name}: {r.limit_text()} -- {r.condition} -- "
+                limit = r.limit_text() + (f" (brief: {r.revised_from})" if r.revised_from else "")
+                out.append(f"{s.block}.{r.name}: {limit} -- {r.condition} -- "
                            f"{'measured by ' + r.bench if r.bench else 'not measured yet'} (gates nothing)")
     return out
 

@@ -7,10 +7,10 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 
 ## On a fresh machine
 
-Set up and run the main job (build `sc21_unit` and sign it off: layout, DRC, LVS, extraction,
+Set up and run the main job (size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC, LVS, extraction,
 geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate, unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested build sc21 && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end):
@@ -42,6 +42,19 @@ Folders follow the flow: `nested_ratio/kit` (generators, layers, device table, k
 bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl beside them) ->
 `bench` (ngspice runs, raw reader) and `spec` (tables, gate, unmet list) -> `make` (the Makefile).
 
+## Sizing the converter
+
+    nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 [--json rsc.json]
+
+turns Section II of the paper into code (`nested_ratio/blocks/rsc/sizing.py`, `topology.py`). It
+measures the switch devices' r_on and C_g (at the constant-Ron driver's |V_GS| of 1.0 V, tt/ss/ff)
+and the MiM unit (tt/ll/hh) with ngspice, then prints Eqs. 2 and 5 beside the paper's figures, and
+the same equations for the paper's own inputs. It follows them with the state table (CR, stage
+modes, f_SW, R_SSL/R_FSL/R_S, VOUT at the four VIN/IL corners, Eq. 14 margins, W_opt, f_opt), the
+switch-stress table, the clock plan, and the ripple, gate-power and efficiency estimates. `--json`
+writes all of it, every configuration included (CR as a fraction, a_c, a_s). The design decisions
+and the brief's table, confirmed or revised, are in `nested_ratio/blocks/rsc/milestone.md`.
+
 ## Blocks
 
 - `sc21_unit` (`sc21`): one 2:1 unit of the power stage. A column of six 30x30 um
@@ -49,12 +62,16 @@ bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl bes
   (W 8/8/8/4 um, L 0.15 um), a p+ tap ring around the NMOS and an n-well ring around the PMOS, seven
   labelled pins. Sizes and limits: `nested_ratio/blocks/sc21_unit/sizing.md`; rows and bench
   conditions: `nested_ratio/blocks/sc21_unit/spec.toml`.
+- `rsc` (sizing only so far): the three-stage converter. Its folder holds the spec table of the brief
+  (`spec.toml`), the design inputs (`design.toml`), the topology and charge-flow model, the sizing, the
+  paper's case (`paper_case.toml`), an ideal-switch ngspice bench of the topology (`ideal.py`) and the
+  first milestone (`milestone.md`).
 
 ## Spec tables and the unmet list
 
 Every block has one spec table (TOML, CACE-like rows: condition, min/typ/max, unit, kind, source);
-the converter's table `nested_ratio/spec/rsc.toml` holds every binding and stretch row of the brief
-with the brief's figure. Benches, checks and tests read the limits and conditions from these tables
+the converter's table `nested_ratio/blocks/rsc/spec.toml` holds every binding and stretch row of the
+brief with the brief's figure (a row revised at the first milestone keeps the brief's figure beside it). Benches, checks and tests read the limits and conditions from these tables
 only. A binding row that no bench meets yet stands in the one unmet list (`nested unmet`, printed by
 CI); stretch rows are printed and gate nothing.
 
@@ -65,4 +82,5 @@ CI); stretch rows are printed and gate nothing.
   into two grounded ones (Magic issue #550); on the MiM flying cap that would switch ~1 pF of
   fictitious plate-to-ground capacitance each cycle and cost ~13 efficiency points.
 - The Python stack is the brief's: klayout, numpy, scipy, spicelib, jinja2, pytest, all served by PyPI.
+  ngspice raw files are read with spicelib.
 - Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).

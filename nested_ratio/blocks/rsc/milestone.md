@@ -1,0 +1,131 @@
+# rsc, first milestone: the brief's table from hand analysis
+
+Every figure below is printed by `nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`
+(code: `sizing.py`, `topology.py`; design inputs: `design.toml`; limits: `spec.toml`). Device figures
+are measured by ngspice at each run (`kit/unit_figures.py`); none is typed in. Equations are those
+of `../shared/refs/urso2020_rsc_oscillator_supply.txt`, cited by number. Hand analysis takes no row
+off the unmet list: benches do.
+
+## The topology, and where this design departs from the paper's
+
+The text copy of the paper has no Fig. 3 table, so the topology is read from Sec. II.B-C and Fig. 4
+(`topology.py` docstring). The reading reproduces Eq. 9 and Eq. 10 exactly, and the paper's switch
+width (below), but gives 23 distinct CRs from 32 configurations where Table I counts 22, and no
+CR 1/2.
+
+The paper's stage modes cannot meet Eq. 14 here. A step of dCR is finer than 0.1 V at
+VIN,max = 2.2 V and IL,min = 50 uA only if R_S rises by more than (2.2 dCR - 0.1)/50 uA. It is
+monotonic at VIN,min = 1.3 V and IL,max = 200 uA only if R_S rises by less than 1.3 dCR/200 uA.
+Both hold together only for dCR < 0.4/7.5 = 0.053, whatever R_S does. The paper's modes leave two
+steps of 1/18 = 0.056 (1/2 or 5/9 at the bottom, 7/9 to 5/6 near the top) with nothing between them.
+Through the same code, its best state set misses Eq. 14 by 97 mV
+(`test_paper_space_cannot_meet_eq14_but_the_cell_can`).
+
+**Decision:** every stage is the same two-cap, nine-switch cell, so each stage offers 2:1, 3:1 and
+3:2. The paper already sizes all stages alike (Sec. II.C), so this costs one series switch per
+stage and no new capacitance. The space grows to 108 configurations and 37 CRs, which fill the
+1/18 gaps (14/27, 22/27) and add CRs below 1/2 (13/27, 4/9).
+
+## Design decisions the later blocks use
+
+- **Flying capacitance.** Each flying cap of each unit is 4 `cap_mim_m3_1` units of 30x30 um, and
+  there are 2 caps a stage, 3 stages and 8 units. That makes 192 MiM units.
+  - Total: 349 pF at tt (1.818 pF a unit), 309 pF at ll, 392 pF at hh.
+  - Per stage: 116 pF. Per cap and unit: 7.3 pF.
+  - MiM area: 0.17 mm².
+  - The stages are equal, as in the paper (Sec. VI).
+- **Switches.**
+  - **Type.** Every position is an nfet in its own p-well in deep n-well, with its body tied to its
+    source (the lower terminal). At the driver's |V_GS| = 1.0 V the measured r_on is:
+
+    | device | tt | ss |
+    |---|---|---|
+    | nfet_01v8 | 2.06 kohm um | 2.43 kohm um |
+    | pfet_01v8 | 14.4 kohm um | 19.0 kohm um |
+    | nfet_g5v0d10v5 | 19.2 kohm um | 28.2 kohm um |
+    | pfet_g5v0d10v5 | 185 kohm um | 370 kohm um |
+
+    PMOS switches would cost 7x the gate charge for the same R_on.
+  - **Why the isolated p-well.** Bodies on the substrate would put most positions above 1.8 V
+    (the "body on GND" column of the stress table), which forces thick-oxide devices and body effect.
+    In its own p-well, a position sees only its off-state V_DS.
+  - **Back-to-back pairs.** 15 of the 33 positions see their V_DS change sign between states, so
+    each is two nfets back to back, like the paper's SW3 (Sec. III.A).
+  - **Sizing.** Every position is sized for R_on = 150 ohm at ss, at converter level (8 units in
+    parallel). That is 16.2 um of nfet_01v8 a position (2.0 um a unit); a pair is two devices of
+    32.4 um. R_on is 115 ohm at tt and 75 ohm at ff. Total switch width is 1.43 mm.
+  - **W_opt.** Eq. 19 gives W_opt = 23-25 um for these positions, so the chosen 16.2 um trades a
+    little conduction loss for gate charge.
+- **Device type.** Stress is the largest voltage across any two terminals at VIN 2.2 V, from the
+  chosen states' node voltages. It is at most 1.71 V except at `gnd_b3`, the static switch from
+  stage 3's bottom to GND. That switch sees 1.96 V (8/9 of VIN) and is an nfet_g5v0d10v5 of
+  188 um. Every other position is nfet_01v8.
+- **Gate drive.** At VIN 1.3 V the rails 0..VIN give fewer than 1.0 V above the source for 30
+  of the 33 positions (the "drive from 0..VIN,min" column). The constant-Ron driver (Sec. III)
+  therefore needs a supply referenced to each switch's source: a bootstrapped rail. This is the
+  gate driver's first requirement.
+- **States.** There are 14 states, each CR once, ordered by CR. They were chosen to maximise the
+  worst Eq. 14 margin over the four (VIN, IL) corners and three process cases (switches tt/ss/ff
+  with MiM tt/ll/hh), then to use the fewest states within 5 % of that margin. From lowest to
+  highest CR:
+
+  | # | CR | f_SW |
+  |---|---|---|
+  | 1 | 13/27 | 10 MHz |
+  | 2 | 1/2 | 10 MHz |
+  | 3 | 14/27 | 20 MHz |
+  | 4 | 5/9 | 10 MHz |
+  | 5 | 7/12 | 10 MHz |
+  | 6 | 11/18 | 20 MHz |
+  | 7 | 5/8 | 20 MHz |
+  | 8 | 2/3 | 10 MHz |
+  | 9 | 19/27 | 20 MHz |
+  | 10 | 13/18 | 20 MHz |
+  | 11 | 3/4 | 20 MHz |
+  | 12 | 7/9 | 10 MHz |
+  | 13 | 22/27 | 20 MHz |
+  | 14 | 5/6 | 10 MHz |
+
+  No state needs f_in/4. R_S is 377-786 ohm nominal and 273-933 ohm over the cases.
+- **Clock plan.** Both edges of the 20 MHz input are used, so phases are always 25 ns apart.
+  - /1: CLK and its inverse, four units on each, f_SW = 20 MHz.
+  - /2: a toggle flop on each edge gives four quadrature phases of 10 MHz, two units on each.
+  - /4: a two-flop Johnson counter on each edge gives eight phases of 5 MHz, one unit on each.
+
+  This needs no delay line and no faster clock. Each unit sees f_SW = 20 MHz / division.
+- **Power budget.** Drivers and control besides gate charge come to 10.5 uW:
+
+  | item | uW |
+  |---|---|
+  | comparators | 1.0 |
+  | FSM | 0.5 |
+  | clock and phases | 3.0 |
+  | non-overlap generators | 2.0 |
+  | driver bias and level shifters | 4.0 |
+
+  Gate charge (Eq. 15, n C_g V_sw^2 f_SW) adds 8.5-21.2 uW, depending on the state.
+
+## The brief's rows, in turn
+
+| row | hand analysis | verdict |
+|---|---|---|
+| VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.949 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
+| Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 23.3 mV and 85 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
+| Peak efficiency >= 70 %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 85.2 % (state 14, VIN 1.35 V, 200 uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about 15 points to fall to 70 %. | confirmed |
+| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The ideal-switch bench gives the measured value. | confirmed |
+| Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
+| VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 23 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
+| Stretch: efficiency >= 80 % | 85.2 % by the same estimate, 5 points above the stretch line. | confirmed |
+| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.2-2.7 nV/rtHz at R_FSL 300-440 ohm. The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points, a binding row. | **revised** once, 2x: max 3.0 nV/rtHz (brief: 1.5 nV/rtHz) |
+
+## Checked independently
+
+- **Charge flow.** The charge VIN delivers, from KCL alone, equals the CR for all 108 configurations.
+- **Paper case.**
+  - Eqs. 2 and 5 agree with the hand arithmetic.
+  - Eq. 5 on the paper's rounded range (0.5-0.9) gives its 9 steps.
+  - Eq. 19 over the paper's states 1/2..8/9 gives W_opt = 120-135 um (median 127 um), against the
+    130 um the paper chose.
+- **Ideal-switch ngspice model of the topology** (`ideal.py`): VOUT/VIN at no load against the CR,
+  and R_S from two loads deep in SSL and FSL against Eq. 6, for every chosen state
+  (`tests/test_rsc_ideal.py`).
