@@ -99,3 +99,20 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("nested-ratio flow report")
         for line in REPORT:
             terminalreporter.write_line(line)
+
+
+# ---------------------------------------------------------------------------------------------
+# the converter's sizing, shared by its tests: the device figures are measured once a session
+
+
+@pytest.fixture(scope="session")
+def rsc_figures(tmp_path_factory):
+    from nested_ratio.blocks.rsc import sizing
+    return sizing.measured_figures(tmp_path_factory.mktemp("rsc_figures"), sizing.load_design())
+
+
+@pytest.fixture(scope="session")
+def rsc_sized(rsc_figures):
+    """`nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`, as the library computes it."""
+    from nested_ratio.blocks.rsc import sizing
+    return sizing.size(sizing.load_from_spec(rs=500), sizing.load_design(), *rsc_figures)

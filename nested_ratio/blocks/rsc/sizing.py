@@ -681,7 +681,8 @@ def report(sz: Sizing, paper: dict) -> list[str]:
         L.append(f"  /{c['division']}: f_SW {c['f_sw'] / 1e6:g} MHz, {c['phases']} phases x {c['units_per_phase']} units, "
                  f"{c['spacing_s'] * 1e9:g} ns apart; unit phases {', '.join(f'{x:g}' for x in c['unit_phase_deg'])} deg")
     L.append("")
-    L.append(f"Ripple at IL {ld.il_max * 1e6:g} uA (Eq. 26 / phases, low-C case): max "
+    L.append(f"Ripple at IL {ld.il_max * 1e6:g} uA (Eq. 26 / the clock plan's phases, low-C case; the ideal-switch "
+             f"bench holds it with the spec's CL): max "
              f"{max(sz.ripple.values()) * 1e3:.1f} mV; gate power (Eq. 15) {min(p['gate'] for p in sz.power.values()) * 1e6:.1f}"
              f"-{max(p['gate'] for p in sz.power.values()) * 1e6:.1f} uW; control budget "
              f"{next(iter(sz.power.values()))['control'] * 1e6:.1f} uW")

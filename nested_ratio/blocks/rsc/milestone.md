@@ -112,7 +112,7 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
 | VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.949 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
 | Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 23.3 mV and 85 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
 | Peak efficiency >= 70 %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 85.2 % (state 14, VIN 1.35 V, 200 uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about 15 points to fall to 70 %. | confirmed |
-| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The ideal-switch bench gives the measured value. | confirmed |
+| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.4-18.1 mV there. Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF. | confirmed |
 | Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
 | VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 23 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
 | Stretch: efficiency >= 80 % | 85.2 % by the same estimate, 5 points above the stretch line. | confirmed |
@@ -126,6 +126,18 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
   - Eq. 5 on the paper's rounded range (0.5-0.9) gives its 9 steps.
   - Eq. 19 over the paper's states 1/2..8/9 gives W_opt = 120-135 um (median 127 um), against the
     130 um the paper chose.
-- **Ideal-switch ngspice model of the topology** (`ideal.py`): VOUT/VIN at no load against the CR,
-  and R_S from two loads deep in SSL and FSL against Eq. 6, for every chosen state
-  (`tests/test_rsc_ideal.py`).
+- **Ideal-switch ngspice model of the topology** (`ideal.py`, `tests/test_rsc_ideal.py`). Eight
+  interleaved units, built from the switch network alone, with three runs a chosen state.
+  - **No-load VOUT/VIN** equals the CR within 0.004 % in every state. A neighbouring CR is at least
+    0.74 % away, so a swapped state fails.
+  - **Deep SSL** (0.05 f_opt): R_S is 0.44-0.75 % below `nested size`. Doubling a_c would be 75 %
+    off, so it fails.
+  - **Deep FSL** (20 f_opt): R_S is +1.98 to +2.03 % above `nested size`. That is the 1 % dead time,
+    since each phase conducts (1/2 - 0.01) T; corrected for it, the two agree within 1 %.
+  - **At each state's own f_SW and phases, with the spec's loads and CL:**
+    - R_S is 2.9-5.9 % below the table, so the table is the conservative one.
+    - The input current equals CR IL within 1 %, the premise of the efficiency estimate.
+    - VOUT at the four corners agrees with the table.
+    - Ripple at 200 uA is 12.4-18.1 mV.
+  - **Dependence on the output cap.** With CL = 20 pF instead of 4 C_tot, the SSL R_S falls 7-11 %
+    below Eq. 7, because Eq. 7 takes VOUT as a DC node; the hand figure stays the conservative one.
