@@ -150,7 +150,9 @@ def main(argv=None) -> int:
         get_kit(a.kit)
         fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
               "size": cmd_size}.get(a.cmd, cmd_step)
-        return fn(a)
+        rc = fn(a)
+        sys.stdout.flush()   # a closed pipe shows here, inside the handler, not at interpreter exit
+        return rc
     except NestedError as e:
         print(f"nested: error: {e}", file=sys.stderr)
         return 2

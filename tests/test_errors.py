@@ -33,8 +33,10 @@ def test_closed_pipe_ends_quietly(tmp_path):
     r, w = os.pipe()
     os.close(r)
     try:
+        # block-buffered stdout, as a user's shell gives it: the broken pipe then shows at the flush
+        env = {k: v for k, v in os.environ.items() if k != "PYTHONUNBUFFERED"}
         p = subprocess.run([sys.executable, "-m", "nested_ratio", "unmet"], cwd=tmp_path, stdout=w,
-                           stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True)
+                           stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, env=env)
     finally:
         os.close(w)
     assert "Traceback" not in p.stderr and "BrokenPipe" not in p.stderr, p.stderr
