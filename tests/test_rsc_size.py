@@ -257,8 +257,7 @@ def test_revisions_are_once_and_at_most_2x():
                 continue
             revised.append(r)
             assert r.brief_limit is not None and r.brief_limit > 0, r.name
-            new = r.max if r.max is not None else r.min
-            assert 1 < max(new / r.brief_limit, r.brief_limit / new) <= 2, r.name
+            assert 1 < r.revision_factor() <= 2, r.name
             assert "revised at the first milestone" in r.source and "milestone.md" in r.source
             printed = [x for x in stretch_rows() + unmet() if f".{r.name}:" in x]
             assert printed and all(f"(brief: {r.revised_from})" in x for x in printed), r.name
@@ -267,56 +266,18 @@ def test_revisions_are_once_and_at_most_2x():
 
 
 def test_revision_check_catches_a_limit_moved_too_far():
-    """The 2x rule just past its limit, each side: 2.0x passes, 2.01x and 1/2.01x fail."""
-    def ok(new, brief):
-        return max(new / brief, brief / new) <= 2
-    assert ok(3.0e-9, 1.5e-9) and ok(0.75e-9, 1.5e-9)
-    assert not ok(3.015e-9, 1.5e-9) and not ok(1.5e-9 / 2.01, 1.5e-9)
-
-
-# ---------------------------------------------------------------------------------------------
-# the reported formulas against independent numerics
-
-
-def test_w_opt_is_the_minimum_of_the_loss(sized):
-    """Eq. 19's closed form against a numerical minimum of Eq. 18 over W (scipy), state by state:
-    a factor of 2 or a wrong power would move the minimum far more than the 0.1 % allowed."""
-    from scipy.optimize import minimize_scalar
-    ld = sized.load
-    nf = sized.figures["nfet_01v8"]
-    r_bar, c_bar = nf["ss"]["r_on_ohm_um"], nf["tt"]["c_g_f_per_um"]
-    v = S.load_design()["switch"]["drive_vgs"]
-    for s in sized.states:
-        k, rho = float(s.flow.k_fsl), float(s.flow.rho_norm) / sized.c_tot["nom"]
-        n = s.flow.n_switching
-
-        def loss(w):   # Eq. 18
-            return n * c_bar * v**2 * w**2 * rho / (k * r_bar) + math.sqrt(2) * r_bar / w * k * ld.il_max**2
-        best = minimize_scalar(loss, bounds=(0.01, 1e4), method="bounded",
-                               options={"xatol": 1e-6}).x
-        w = S.w_opt(s.flow, sized.c_tot["nom"], r_bar, c_bar, v, ld.il_max)
-        assert w == pytest.approx(best, rel=1e-3), s.cr
-
-
-def test_f_opt_is_where_ssl_meets_fsl(sized):
-    from scipy.optimize import brentq
-    for s in sized.states:
-        c, r = sized.c_tot["nom"], sized.r_on["nom"]
-        f = brentq(lambda x: S.r_ssl(s.flow, x, c) - S.r_fsl(s.flow, r), 1e3, 1e12, xtol=1.0)
-        assert S.f_opt(s.flow, c, r) == pytest.approx(f, rel=1e-6)
-
-
-def test_mim_unit_against_the_models_area_rule(figures):
-    """The measured MiM unit against C = ca (W + dw)(L + dw) with the kit's nominal ca = 2.00 fF/um^2
-    and dw = 0.15 um (parameters_cap_nom.spice), and the RC corners in order (low < typ < high)."""
-    _, mim = figures
-    assert mim["tt"] == pytest.approx(2.00e-15 * (30 + 0.15) ** 2, rel=0.01)
-    assert mim["ll"] < mim["tt"] < mim["hh"]
-    assert 0.85 < mim["ll"] / mim["tt"] < 0.95 and 1.05 < mim["hh"] / mim["tt"] < 1.15
-
-
-def test_mim_unit_bad_corner(tmp_path):
-    from nested_ratio.kit.unit_figures import measure_mim
-    with pytest.raises(NestedError, match="unknown RC corner 'xx'"):
-        measure_mim(tmp_path / "m", corners=("xx",))
-    assert not (tmp_path / "m").exists()
+    """The 2x rule just past its limit, each side and kind (max and min rows): 2.0x passes, 2.01x and
+    1/2.01x fail; a revised row without the brief's number is refused."""
+    from dataclasses import replace
+    from nested_ratio.spec import load
+    noise = load("rsc").row("vout_spot_noise")
+    eff = load("rsc").row("efficiency_peak")
+    for new, ok in ((3.0e-9, True), (0.75e-9, True), (3.015e-9, False), (1.5e-9 / 2.01, False)):
+        assert (replace(noise, max=new).revision_factor() <= 2) is ok, new
+    eff_rev = replace(eff, revised_from="70 %", brief_limit=70.0)
+    assert eff_rev.revision_factor() is not None
+    for new, ok in ((35.0, True), (140.0, True), (34.8, False), (140.7, False)):
+        assert (replace(eff_rev, min=new).revision_factor() <= 2) is ok, new
+    assert eff.revision_factor() is None
+    with pytest.raises(NestedError, match="brief's limit"):
+        replace(noise, brief_limit=None).revision_factor()

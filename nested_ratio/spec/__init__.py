@@ -42,6 +42,16 @@ class Row:
             return False
         return True
 
+    def revision_factor(self) -> float | None:
+        """How far a milestone moved this row's limit from the brief's (>= 1); None if it did not.
+        The rule (brief.md): once, at the first milestone, by 2x at most."""
+        if not self.revised_from:
+            return None
+        if not self.brief_limit or self.brief_limit <= 0:
+            raise NestedError(f"row {self.name} is revised but does not hold the brief's limit as a number")
+        new = self.max if self.max is not None else self.min
+        return max(new / self.brief_limit, self.brief_limit / new)
+
     def limit_text(self) -> str:
         parts = []
         if self.min is not None:

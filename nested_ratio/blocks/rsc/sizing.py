@@ -285,7 +285,7 @@ def choose_states(cands: list[State], ld: Load, keep: float = 0.95) -> tuple[lis
 # switch positions: stress, device type, width
 
 
-def positions(space: str = "cell") -> list[str]:
+def positions() -> list[str]:
     return [f"s{i}.{p}" for i in (1, 2, 3) for p in CELL_SWITCHES] + list(STATIC_SWITCHES)
 
 
@@ -494,8 +494,9 @@ def c_total(design: dict, c_mim: float) -> float:
     return c_mim * design["flying_cap"]["mim_per_cap"] * 2 * t["stages"] * t["units"]
 
 
-def size(ld: Load, design: dict, figures: dict, c_mim: float) -> Sizing:
-    """Size the converter for `ld` with the design inputs and the measured device figures."""
+def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
+    """Size the converter for `ld` with the design inputs and the measured figures: `figures` the
+    switch devices' {device: {corner: {r_on_ohm_um, c_g_f_per_um}}}, `c_mim` the MiM unit {corner: F}."""
     sw = design["switch"]
     corner = sw["sizing_corner"]
     c_tot = {k: c_total(design, c_mim[cap]) for k, (_, cap) in CASES.items()}
