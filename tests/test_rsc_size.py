@@ -281,3 +281,51 @@ def test_revision_check_catches_a_limit_moved_too_far():
     assert eff.revision_factor() is None
     with pytest.raises(NestedError, match="brief's limit"):
         replace(noise, brief_limit=None).revision_factor()
+
+
+# ---------------------------------------------------------------------------------------------
+# the reported formulas against independent numerics
+
+
+def test_w_opt_is_the_minimum_of_the_loss(sized):
+    """Eq. 19's closed form against a numerical minimum of Eq. 18 over W (scipy), state by state:
+    a factor of 2 or a wrong power would move the minimum far more than the 0.1 % allowed."""
+    from scipy.optimize import minimize_scalar
+    ld = sized.load
+    nf = sized.figures["nfet_01v8"]
+    r_bar, c_bar = nf["ss"]["r_on_ohm_um"], nf["tt"]["c_g_f_per_um"]
+    v = S.load_design()["switch"]["drive_vgs"]
+    for s in sized.states:
+        k, rho = float(s.flow.k_fsl), float(s.flow.rho_norm) / sized.c_tot["nom"]
+        n = s.flow.n_switching
+
+        def loss(w):   # Eq. 18
+            return n * c_bar * v**2 * w**2 * rho / (k * r_bar) + math.sqrt(2) * r_bar / w * k * ld.il_max**2
+        best = minimize_scalar(loss, bounds=(0.01, 1e4), method="bounded",
+                               options={"xatol": 1e-6}).x
+        w = S.w_opt(s.flow, sized.c_tot["nom"], r_bar, c_bar, v, ld.il_max)
+        assert w == pytest.approx(best, rel=1e-3), s.cr
+
+
+def test_f_opt_is_where_ssl_meets_fsl(sized):
+    from scipy.optimize import brentq
+    for s in sized.states:
+        c, r = sized.c_tot["nom"], sized.r_on["nom"]
+        f = brentq(lambda x: S.r_ssl(s.flow, x, c) - S.r_fsl(s.flow, r), 1e3, 1e12, xtol=1.0)
+        assert S.f_opt(s.flow, c, r) == pytest.approx(f, rel=1e-6)
+
+
+def test_mim_unit_against_the_models_area_rule(figures):
+    """The measured MiM unit against C = ca (W + dw)(L + dw) with the kit's nominal ca = 2.00 fF/um^2
+    and dw = 0.15 um (parameters_cap_nom.spice), and the RC corners in order (low < typ < high)."""
+    _, mim = figures
+    assert mim["tt"] == pytest.approx(2.00e-15 * (30 + 0.15) ** 2, rel=0.01)
+    assert mim["ll"] < mim["tt"] < mim["hh"]
+    assert 0.85 < mim["ll"] / mim["tt"] < 0.95 and 1.05 < mim["hh"] / mim["tt"] < 1.15
+
+
+def test_mim_unit_bad_corner(tmp_path):
+    from nested_ratio.kit.unit_figures import measure_mim
+    with pytest.raises(NestedError, match="unknown RC corner 'xx'"):
+        measure_mim(tmp_path / "m", corners=("xx",))
+    assert not (tmp_path / "m").exists()
