@@ -88,11 +88,16 @@ def cmd_size(a) -> int:
     if a.converter != "rsc":
         raise NestedError(f"unknown converter '{a.converter}'; `nested size` knows: rsc")
     from .blocks.rsc import sizing
+    # an option not given takes its value from the spec table (VIN, IL, VOUT) or sizing (R_S)
     try:
-        vout, rs = spice_number(a.vout), spice_number(a.rs)
+        given = {k: spice_number(v) for k, v in (("vout", a.vout), ("rs", a.rs)) if v is not None}
     except ValueError as e:
         raise NestedError(str(e)) from None
-    ld = sizing.load_from_spec(vin=_range(a.vin, "--vin"), vout=vout, il=_range(a.il, "--il"), rs=rs)
+    if a.vin is not None:
+        given["vin"] = _range(a.vin, "--vin")
+    if a.il is not None:
+        given["il"] = _range(a.il, "--il")
+    ld = sizing.load_from_spec(**given)
     design = sizing.load_design()
     with tempfile.TemporaryDirectory(prefix="nested_size_") as tmp:
         mos, mim = sizing.measured_figures(Path(a.dir) if a.dir else Path(tmp), design)
@@ -134,10 +139,10 @@ def parser() -> argparse.ArgumentParser:
     sub.add_parser("unmet", help="print the one unmet list")
     z = sub.add_parser("size", help="size a converter from the paper's equations (Sec. II of urso2020)")
     z.add_argument("converter", help="rsc")
-    z.add_argument("--vin", default="1.3:2.2", help="VIN range, V (default: the spec's)")
-    z.add_argument("--vout", default="1.0", help="VOUT, V")
-    z.add_argument("--il", default="50u:200u", help="load current range, A")
-    z.add_argument("--rs", default="500", help="the R_S Eq. 2 is evaluated with, ohm")
+    z.add_argument("--vin", default=None, help="VIN range, V, e.g. 1.3:2.2 (default: the spec's)")
+    z.add_argument("--vout", default=None, help="VOUT, V (default: the spec's)")
+    z.add_argument("--il", default=None, help="load current range, A, e.g. 50u:200u (default: the spec's)")
+    z.add_argument("--rs", default=None, help="the R_S Eq. 2 is evaluated with, ohm (default 500, the brief's)")
     z.add_argument("--json", default=None, help="write the whole table (every configuration) here")
     z.add_argument("--dir", default=None, help="keep the device-figure runs here (default: a temporary folder)")
     return p

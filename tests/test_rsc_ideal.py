@@ -18,7 +18,6 @@ from __future__ import annotations
 import math
 import os
 import time
-from fractions import Fraction as F
 
 import pytest
 

@@ -329,3 +329,11 @@ def test_mim_unit_bad_corner(tmp_path):
     with pytest.raises(NestedError, match="unknown RC corner 'xx'"):
         measure_mim(tmp_path / "m", corners=("xx",))
     assert not (tmp_path / "m").exists()
+
+
+def test_defaults_are_the_spec_and_equal_the_briefs_usage_line():
+    """`nested size rsc` without options reads VIN, IL and VOUT from spec.toml: the same Load as the
+    brief's usage line `--vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`."""
+    got, usage = vars(S.load_from_spec()), vars(S.Load(1.3, 2.2, 1.0, 50e-6, 200e-6, 500.0, window=0.05,
+                                                        step_max=0.1))
+    assert got == pytest.approx(usage, rel=1e-12)

@@ -78,7 +78,10 @@ class Load:
                     self.window, self.step_max)
 
 
-def load_from_spec(vin=None, vout=None, il=None, rs=500.0) -> Load:
+RS_EQ2 = 500.0   # ohm: the R_S of the brief's usage line (`nested size rsc ... --rs 500`)
+
+
+def load_from_spec(vin=None, vout=None, il=None, rs=None) -> Load:
     """A Load whose window and step limit come from spec.toml; ranges default to its operating range."""
     spec = load_spec(BLOCK)
     reg, step = spec.row("vout_regulation"), spec.row("state_step")
@@ -86,6 +89,7 @@ def load_from_spec(vin=None, vout=None, il=None, rs=500.0) -> Load:
     vout = reg.typ if vout is None else vout
     vin = op["vin"] if vin is None else vin
     il = op["il"] if il is None else il
+    rs = RS_EQ2 if rs is None else rs
     return Load(vin[0], vin[1], vout, il[0], il[1], rs, window=(reg.max - reg.typ) / reg.typ,
                 step_max=step.max / reg.typ)
 
