@@ -110,6 +110,27 @@ def cmd_size(a) -> int:
     return 0
 
 
+def cmd_prim(a) -> int:
+    """Build a primitive, sign it off and write its views and datasheet into --dir."""
+    from .prims.guard_ring import guard_ring
+    from .prims.matched import mirror, pair
+    from .prims.signoff import signoff
+    if a.prim == "pair":
+        c = pair(a.dev, w=a.w, l=a.l, m=a.m, pattern=a.pattern, dummies=a.dummies)
+    else:
+        c = mirror(a.dev, ratio=a.ratio, w=a.w, l=a.l, dummies=a.dummies, pattern=a.pattern, m=a.m)
+    ring = a.ring
+    if ring == "auto":
+        ring = "n" if a.dev.startswith("pfet") else "p"
+    if ring != "none":
+        guard_ring(c, ring)
+    if a.mc is not None and a.mc < 2:
+        raise NestedError(f"--mc {a.mc}: the matching bench needs at least 2 samples")
+    _, verdicts = signoff(c, Path(a.dir), mc=a.mc, seed=a.seed, echo=lambda s: print(s, flush=True))
+    print(f"wrote {Path(a.dir) / (c.name + '.json')}")
+    return 0 if all(v.ok for v in verdicts) else 1
+
+
 def cmd_unmet(a) -> int:
     from .spec.gate import print_unmet
     print_unmet()
@@ -145,6 +166,28 @@ def parser() -> argparse.ArgumentParser:
     z.add_argument("--rs", default=None, help="the R_S Eq. 2 is evaluated with, ohm (default 500, the brief's)")
     z.add_argument("--json", default=None, help="write the whole table (every configuration) here")
     z.add_argument("--dir", default=None, help="keep the device-figure runs here (default: a temporary folder)")
+    pr = sub.add_parser("prim", help="build a matched primitive, sign it off, write GDS, netlists and datasheet")
+    psub = pr.add_subparsers(dest="prim", required=True)
+    for kind in ("pair", "mirror"):
+        q = psub.add_parser(kind, help=f"a matched {kind}")
+        q.add_argument("--dev", required=True, help="nfet_01v8, pfet_01v8, nfet_g5v0d10v5 or pfet_g5v0d10v5")
+        if kind == "pair":
+            q.add_argument("--w", type=float, default=2.0, help="unit width, um")
+            q.add_argument("--l", type=float, default=0.5, help="unit length, um")
+            q.add_argument("--m", type=int, default=4, help="units a device")
+            q.add_argument("--pattern", default="ABBA/BAAB", help="ABBA/BAAB, AB/BA, ABBA or ABAB")
+        else:
+            q.add_argument("--ratio", default="1:1", help="REF:OUT in units, e.g. 1:4")
+            q.add_argument("--w", type=float, default=2.0, help="unit width, um")
+            q.add_argument("--l", type=float, default=1.0, help="unit length, um")
+            q.add_argument("--m", type=int, default=None, help="units a ratio unit (default: the least that fits)")
+            q.add_argument("--pattern", default="centroid", help="centroid or interdigitated")
+        q.add_argument("--dummies", type=int, default=1, help="dummy units at each row end")
+        q.add_argument("--ring", default="auto", choices=("auto", "p", "n", "none"),
+                       help="guard ring kind (auto: p around NMOS, n around PMOS)")
+        q.add_argument("--mc", type=int, default=None, help="run the matching Monte Carlo with N samples")
+        q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
+        q.add_argument("--dir", default=".", help="output folder")
     return p
 
 
@@ -154,7 +197,7 @@ def main(argv=None) -> int:
         from .kit import get_kit
         get_kit(a.kit)
         fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
-              "size": cmd_size}.get(a.cmd, cmd_step)
+              "size": cmd_size, "prim": cmd_prim}.get(a.cmd, cmd_step)
         rc = fn(a)
         sys.stdout.flush()   # a closed pipe shows here, inside the handler, not at interpreter exit
         return rc

@@ -12,7 +12,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "prbndry": (235, 4),
+    "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20), "prbndry": (235, 4),
 }
 # pin (16) and label (5) purposes of the routing layers, read by Magic's GDS input
 PIN_PURPOSE = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}

@@ -20,6 +20,7 @@ class Verdict:
     counts: dict = field(default_factory=dict)
     details: list[str] = field(default_factory=list)
     wall: float = 0.0
+    figures: dict = field(default_factory=dict)   # measured values a datasheet keeps
 
     def line(self) -> str:
         c = ", ".join(f"{k} {v}" for k, v in self.counts.items())

@@ -1,22 +1,166 @@
-"""The library's own geometry rules, checked on the written GDS: every device group inside its
-guard ring (more rules, such as shielded clock lines, join here as primitives arrive)."""
+"""The library's own geometry rules, checked on the written GDS alone.
+
+- every transistor inside a closed guard ring of its kind (prims.guard_ring.ring_problems);
+- for matched primitives: the units are found and named from the layout itself (KLayout's netlist
+  extraction: each channel's gate net and its two source/drain nets, named by the pin labels), then
+  - the centroids of the two devices (A and B, reference and output) coincide within one grid step
+    (5 nm) on both axes, for a common-centroid pattern;
+  - every row ends, at both ends, with exactly the dummies asked for (gate, source and drain on the
+    body net).
+What is expected (the groups' drain nets, the dummies asked for) comes from the request; everything
+measured comes from the layout.
+"""
 from __future__ import annotations
 
+from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
+from ..kit.layers import GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE
 from ..prims.guard_ring import ring_problems
 from .common import Verdict, timed
 
+CENTROID_TOL_UM = GRID     # one manufacturing grid step
+ROW_GAP_NM = 500           # channel centres closer than this in y share a row (rows are microns apart)
+_CONDUCTORS = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
 
-def geometry(gds: Path, top: str) -> Verdict:
+
+@dataclass(frozen=True)
+class Unit:
+    x: int            # channel centre, database units (1 nm)
+    y: int
+    gate: str
+    sd: tuple[str, str]   # left, right source/drain nets
+
+
+def find_units(ly: db.Layout, cell: db.Cell) -> list[Unit]:
+    """Every channel (diff under poly) with its gate net and its source/drain nets, from the layout."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+
+    def mk(name: str) -> db.Region:
+        return l2n.make_layer(ly.layer(*LAYERS[name]), name)
+
+    diff, poly, tap = mk("diff"), mk("poly"), mk("tap")
+    gate, sd = diff & poly, diff - poly
+    l2n.register(gate, "gate")
+    l2n.register(sd, "sd")
+    cond = {n: mk(n) for n in _CONDUCTORS}
+    for r in (poly, sd, tap):
+        l2n.connect(r)
+        l2n.connect(r, cond["licon"])
+    for a, b in zip(_CONDUCTORS, _CONDUCTORS[1:]):
+        l2n.connect(cond[a])
+        l2n.connect(cond[a], cond[b])
+    l2n.connect(cond[_CONDUCTORS[-1]])
+    for metal in ("li", "met1", "met2", "met3", "met4"):
+        for purpose in (LABEL_PURPOSE[metal], PIN_PURPOSE[metal]):
+            idx = ly.find_layer(*purpose)
+            if idx is not None:
+                l2n.connect(cond[metal], l2n.make_text_layer(idx, f"{metal}_{purpose[1]}"))
+    l2n.extract_netlist()
+
+    def net(region: db.Region, x: int, y: int) -> str:
+        n = l2n.probe_net(region, db.DPoint(x * ly.dbu, y * ly.dbu))
+        return n.expanded_name() if n is not None else "?"
+
+    step = int(round(0.02 / ly.dbu))
+    units = []
+    for p in gate.each():
+        b = p.bbox()
+        c = b.center()
+        units.append(Unit(c.x, c.y, net(poly, c.x, c.y), (net(sd, b.left - step, c.y), net(sd, b.right + step, c.y))))
+    return sorted(units, key=lambda u: (u.y, u.x))
+
+
+def centroid_offset(units: list[Unit], groups: dict[str, str], source: str) -> tuple[dict, list[str]]:
+    """Centroid of each group (by its drain net) and the offset between the two, exact, in nm."""
+    pts: dict[str, list[Unit]] = {g: [] for g in groups}
+    by_drain = {net: g for g, net in groups.items()}
+    for u in units:
+        drains = [n for n in u.sd if n != source]
+        if len(drains) == 1 and drains[0] in by_drain:
+            pts[by_drain[drains[0]]].append(u)
+    problems = [f"no unit of {g} (drain net {groups[g]}) found in the layout" for g, us in pts.items() if not us]
+    if problems:
+        return {}, problems
+    cen = {g: (Fraction(sum(u.x for u in us), len(us)), Fraction(sum(u.y for u in us), len(us)))
+           for g, us in pts.items()}
+    a, b = list(groups)
+    return {"dx": cen[a][0] - cen[b][0], "dy": cen[a][1] - cen[b][1], "units": {g: len(us) for g, us in pts.items()}}, []
+
+
+def centroid_problems(offset: dict, groups: dict[str, str], tol_um: float = CENTROID_TOL_UM, dbu: float = 0.001) -> list[str]:
+    tol = Fraction(round(tol_um / dbu))
+    a, b = list(groups)
+    out = []
+    for axis in ("dx", "dy"):
+        d = offset[axis]
+        if abs(d) > tol:
+            out.append(f"centroids of {a} and {b} differ by {float(d) * dbu * 1e3:+.1f} nm in {axis[1]} "
+                       f"(tolerance {tol_um * 1e3:.0f} nm, one grid step)")
+    return out
+
+
+def dummy_problems(units: list[Unit], body: str, dummies: int) -> tuple[dict, list[str]]:
+    """Every row must end, at both ends, with exactly `dummies` dummy units. A row is a run of units
+    whose channel centres lie within ROW_GAP of the next in y (a unit moved a little stays in its row)."""
+    rows: list[list[Unit]] = []
+    for u in sorted(units, key=lambda u: u.y):
+        if rows and u.y - rows[-1][-1].y <= ROW_GAP_NM:
+            rows[-1].append(u)
+        else:
+            rows.append([u])
+    found, problems = [], []
+    for k, row in enumerate(rows):
+        y = row[0].y
+        row = sorted(row, key=lambda u: u.x)
+        is_dummy = [u.gate == body and u.sd == (body, body) for u in row]
+        left = next((i for i, d in enumerate(is_dummy) if not d), len(row))
+        right = next((i for i, d in enumerate(reversed(is_dummy)) if not d), len(row))
+        found.append((left, right))
+        for end, n in (("left", left), ("right", right)):
+            if n != dummies:
+                problems.append(f"row {k} (y={y / 1000:.3f} um) has {n} dummies at its {end} end, {dummies} asked")
+        if left + right >= len(row):
+            problems.append(f"row {k} holds dummies only")
+    return {"dummies_at_row_ends": found}, problems
+
+
+def matching_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, list[str]]:
+    """Centroid and dummy rules of a matched primitive; `expect` is its datasheet's request."""
+    units = find_units(ly, cell)
+    figures, problems = {"units_found": len(units)}, []
+    if expect.get("common_centroid"):
+        off, p = centroid_offset(units, expect["groups"], expect["source_net"])
+        problems += p
+        if off:
+            figures["centroid_offset_nm"] = [round(float(off["dx"]) * ly.dbu * 1e3, 3),
+                                             round(float(off["dy"]) * ly.dbu * 1e3, 3)]
+            problems += centroid_problems(off, expect["groups"], dbu=ly.dbu)
+    d, p = dummy_problems(units, expect["body_net"], expect["dummies"])
+    figures.update(d)
+    problems += p
+    return figures, problems
+
+
+def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
     t = timed()
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
-    problems = ring_problems(ly, cell)
-    v = Verdict("geometry", top, ok=not problems, counts={"guard-ring violations": len(problems)},
-                details=problems)
+    ring = ring_problems(ly, cell)
+    counts = {"guard-ring violations": len(ring)}
+    problems = list(ring)
+    figures = {}
+    if expect is not None:
+        figures, mp = matching_check(ly, cell, expect)
+        counts["matching violations"] = len(mp)
+        if "centroid_offset_nm" in figures:
+            dx, dy = figures["centroid_offset_nm"]
+            counts["centroid offset"] = f"{dx:+.1f}/{dy:+.1f} nm"
+        problems += mp
+    v = Verdict("geometry", top, ok=not problems, counts=counts, details=problems, figures=figures)
     v.wall = t()
     return v

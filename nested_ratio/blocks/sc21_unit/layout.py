@@ -1,19 +1,24 @@
 """Layout generator of sc21_unit: a column of MiM units (the flying cap) above a row of four switches.
 
 Floor plan, bottom to top: gate pins (met2) | switches, the PMOS in an n-well ring and the three NMOS
-in a p+ tap ring | five met2 buses (vss, vout, vin, bot, top) | the flying-cap column. Every switch
-terminal rises on met1 to its bus and lands there with one via1; met1 crosses the li-only rings
-freely. The flying cap's top plates are joined on met4 and come down to the `top` bus; the bottom
-plates share one met3 sheet whose met4 contact strip comes down to the `bot` bus.
+in a p+ tap ring | five met3 buses (vss, vout, vin, bot, top) | the flying-cap column. Both rings are
+the library's one ring (`draw_ring`): tap, li and a met1 strap with mcons on all four sides, so no
+signal may cross a ring on met1. Every switch terminal rises on met1 inside its ring and steps up a
+via1 to a vertical met2 riser that crosses the ring's top side and lands on its met3 bus with a via2;
+each gate goes down on met1, steps up a via1 inside the ring, and crosses the ring's bottom side on
+met2 to its met2 pin. Each ring is tied to its rail (n ring -> vin, p ring -> vss) at both ends of
+its top side: a via1 on the strap (`ring_via`) and a met2 riser up to the bus with a via2. The flying
+cap's top plates are joined on met4 and a met4 tab comes down to the `top` bus through a via3 row; the
+bottom plates share one met3 sheet whose met4 contact strip comes down to the `bot` bus the same way.
+The supply pins vin, vout and vss are met3 pins at the left end of their buses.
 
 Planted faults (tests build them from this same generator): `mim_gap` below the capm spacing,
 `open_plate` (the top plate cut off from its bus), `half_width` (one switch at half width),
-`short_vout_top` (vout strapped to the top plate), `no_ring` (the NMOS guard ring left out).
+`short_vout_top` (a met2 strap from the vout bus to the top bus), `no_ring` (the NMOS guard ring
+left out, with its ties).
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,10 +26,11 @@ import klayout.db as db
 
 from ...errors import NestedError
 from ...kit.devices import check_size
-from ...kit.layers import CUT, LAYERS
+from ...kit.layers import CUT, CUT_SPACE
+from ...prims.component import write_flat_gds
 from ...prims.device import Placed, device_cell, place
 from ...prims.draw import Canvas, snap
-from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_tie
+from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_via
 
 CELL = "sc21_unit"
 
@@ -38,14 +44,27 @@ SWITCHES = (
 L_SWITCH = 0.15
 MIM = {"w": 30.0, "l": 30.0, "units": 6}
 MIM_GAP = 1.0          # um between capm of stacked units (capm.2a asks 0.84)
-BUSES = ("vss", "vout", "vin", "bot", "top")   # bottom to top
+BUSES = ("vss", "vout", "vin", "bot", "top")   # bottom to top, met3
 BUS_WIDTH = 0.5
 BUS_PITCH = 1.0
 DEV_PITCH = 1.6        # switch centre to centre inside a group
 RING_MARGIN = 0.4      # device outline to ring
-RING_TIE_MARGIN = 0.9  # left margin of a ring, where its tie rises
 GROUP_GAP = 1.6        # n-well ring to p ring
 PIN_SIZE = 0.6
+# A switch's two source/drain strips are 0.44 um apart (centres), too close for two library via
+# pads (0.32/0.37 um, equal enclosure all round) side by side. A terminal's riser is therefore one
+# met2 strip RISER_WIDTH wide that is itself the landing of its via1 and its via2: across the strip
+# the enclosures are the rules' minimum (via1 0.065 >= m2.4 0.055, via2 0.04 = via2.4 0.04), at its
+# ends the one-direction ones (0.085, m2.5 and via2.5). Risers then clear each other by 0.16 um.
+TERM_VIA_Y = 0.30      # via1 centre of every terminal, above the diff's top (y = 0), inside the ring
+RISER_WIDTH = 0.28     # met2 riser and the met1 landing under its via1 (via.4a 0.055 across)
+RISER_END = 0.085      # riser past its via1 and via2 cuts (m2.5, via2.5)
+GATE_VIA_DROP = 0.25   # gate pad's bottom edge to the centre of its via1 pad below it
+GATE_WIDTH = 0.3       # met2 from a gate's via1 down to its pin
+VIA_CLEAR = 0.3        # via1 pad inside a ring to the ring's strap (met1 spacing 0.14 um)
+TIE_INSET = 0.3        # ring tie via1: from the end of the ring's top side
+TIE_WIDTH = 0.3        # met2 from a ring tie up to its rail
+LEFT_ROOM = 2.0        # left of the rings: the supply pins (1 um) and the short_vout_top strap
 
 
 @dataclass
@@ -99,14 +118,18 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         probe.inst.delete()
         kind = "n" if dev.startswith("pfet") else "p"
         if groups[kind] == [] and i > 0:
-            x += GROUP_GAP + 2 * RING_WIDTH + RING_MARGIN + RING_TIE_MARGIN
+            x += GROUP_GAP + 2 * RING_WIDTH + 2 * RING_MARGIN
         p = place(top, dcell, name, x, dy)
         placed[name] = p
         groups[kind].append(p)
         x += DEV_PITCH
     built.devices = placed
 
-    # --- guard rings around each group
+    # --- guard rings around each group: the one ring of the library (met1-strapped on all sides).
+    # Inside, room above the diffs for the terminals' row of via1 and below the gate pads for the
+    # gates' via1 pads, each VIA_CLEAR from the strap: signals leave the ring on met2 only.
+    via_h = CUT["via1"][0] / 2 + CUT["via1"][3]          # half a via1 pad
+    term_top = TERM_VIA_Y + CUT["via1"][0] / 2 + RISER_END
     rings = {}
     for kind, devs in groups.items():
         if not devs:
@@ -114,7 +137,9 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         bb = db.DBox()
         for p in devs:
             bb += p.bbox
-        inner = db.DBox(bb.left - RING_TIE_MARGIN, bb.bottom - RING_MARGIN, bb.right + RING_MARGIN, bb.top + RING_MARGIN)
+        gate_bot = min(p.gate.bottom for p in devs) - GATE_VIA_DROP - via_h
+        inner = db.DBox(bb.left - RING_MARGIN, min(bb.bottom - RING_MARGIN, gate_bot - VIA_CLEAR),
+                        bb.right + RING_MARGIN, max(bb.top + RING_MARGIN, term_top + VIA_CLEAR))
         if kind == "p" and f.no_ring:
             rings[kind] = None
             continue
@@ -122,8 +147,8 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     ring_top = max(r.outer.top for r in rings.values() if r)
     ring_bot = min(r.outer.bottom for r in rings.values() if r)
 
-    # --- buses
-    all_left = min(p.bbox.left for p in placed.values()) - RING_TIE_MARGIN - RING_WIDTH - 1.0
+    # --- buses (met3: they cross the met2 risers of the other nets)
+    all_left = min(p.bbox.left for p in placed.values()) - RING_MARGIN - RING_WIDTH - LEFT_ROOM
     bus_y = {net: snap(ring_top + 1.2 + i * BUS_PITCH) for i, net in enumerate(BUSES)}
 
     # --- flying cap column above the buses
@@ -155,95 +180,88 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     bus_x1 = all_left
     bus_x2 = max(caps[0].bot_contact.right, max(p.bbox.right for p in placed.values()) + 2.0)
     for net, y in bus_y.items():
-        cv.box("met2", bus_x1, y - BUS_WIDTH / 2, bus_x2, y + BUS_WIDTH / 2)
+        cv.box("met3", bus_x1, y - BUS_WIDTH / 2, bus_x2, y + BUS_WIDTH / 2)
 
-    # top plate down to the top bus: met4 tab, via3 + via2 stack
+    # top plate down to the top bus: met4 tab, via3 row onto the met3 bus
     c0 = caps[0]
     tab_x = snap(c0.top_plate.left + 1.5)
     tab_w = 2.0
     tab_lo = bus_y["top"] - 0.5
     if f.open_plate:
-        # the plate's own tab is drawn, but the stack to the bus is left out: the plate floats
+        # the plate's own tab is drawn, but it stops short of the bus, without vias: the plate floats
         cv.box("met4", tab_x, tab_lo + 1.5, tab_x + tab_w, c0.top_plate.bottom + 0.1)
     else:
         cv.box("met4", tab_x, tab_lo, tab_x + tab_w, c0.top_plate.bottom + 0.1)
-        _stack_m4_m2(cv, tab_x + tab_w / 2, bus_y["top"], tab_w)
-    # bottom plate contact strip down to the bot bus
+        _via3_row(cv, tab_x + tab_w / 2, bus_y["top"], tab_w)
+    # bottom plate contact strip down to the bot bus (met4 over the top bus, no via there)
     bc = c0.bot_contact
     cv.box("met4", bc.left, bus_y["bot"] - 0.5, bc.right, bc.bottom + 0.1)
     cv.box("met4", bc.left - 0.76, bus_y["bot"] - 0.5, bc.right, bus_y["bot"] + 0.5)
-    _stack_m4_m2(cv, bc.right - 0.62, bus_y["bot"], 1.24)
+    _via3_row(cv, bc.right - 0.62, bus_y["bot"], 1.24)
 
-    # --- switch terminals up to their buses, gates down to pins
+    # --- switch terminals up to their buses, gates down to pins; every ring crossing is on met2
     pin_y = snap(ring_bot - 1.2)
     for name, dev, w, nets, gate in SWITCHES:
         p = placed[name]
         for strip, net in zip(p.strips, nets):
-            cx = strip.center().x
-            cv.box("met1", strip.left, strip.top - 0.1, strip.right, bus_y[net])
-            cv.via_pad("via1", cx, bus_y[net])
+            _riser(cv, strip, bus_y[net])
         g = p.gate
-        cv.box("met1", g.left, pin_y, g.right, g.top - 0.05)
-        cv.via_pad("via1", g.center().x, pin_y)
+        gx, gy = g.center().x, g.bottom - GATE_VIA_DROP
+        cv.box("met1", g.left, gy, g.right, g.top - 0.05)
+        cv.via_pad("via1", gx, gy)
+        cv.box("met2", gx - GATE_WIDTH / 2, pin_y, gx + GATE_WIDTH / 2, gy)
         h = PIN_SIZE / 2
-        built.pins[gate] = ("met2", cv.pin("met2", gate, g.center().x - h, pin_y - h, g.center().x + h, pin_y + h))
+        built.pins[gate] = ("met2", cv.pin("met2", gate, gx - h, pin_y - h, gx + h, pin_y + h))
 
-    # ring ties: at each ring's top-left corner, on met1 up to the rail bus
+    # ring ties: a via1 on the strap at both ends of each ring's top side, met2 up to its rail.
+    # The strap holds the whole ring at the rail; two ties, not one corner, so no single via or
+    # riser carries the ring's current alone.
     for kind, net in (("n", "vin"), ("p", "vss")):
         r = rings.get(kind)
         if r is None:
             continue
-        tx, ty = r.outer.left + r.width / 2, r.outer.top - r.width / 2
-        ring_tie(cv, tx, ty)
-        cv.box("met1", tx - 0.145, ty, tx + 0.145, bus_y[net])
-        cv.via_pad("via1", tx, bus_y[net])
+        for tx in (r.outer.left + TIE_INSET, r.outer.right - TIE_INSET):
+            pad = ring_via(cv, r, "top", tx)
+            cv.box("met2", tx - TIE_WIDTH / 2, pad.center().y, tx + TIE_WIDTH / 2, bus_y[net])
+            cv.via_pad("via2", tx, bus_y[net])
 
-    # supply pins at the left end of their buses
+    # supply pins (met3) at the left end of their buses
     for net in ("vin", "vout", "vss"):
         y = bus_y[net]
-        built.pins[net] = ("met2", cv.pin("met2", net, bus_x1, y - BUS_WIDTH / 2, bus_x1 + 1.0, y + BUS_WIDTH / 2))
+        built.pins[net] = ("met3", cv.pin("met3", net, bus_x1, y - BUS_WIDTH / 2, bus_x1 + 1.0, y + BUS_WIDTH / 2))
 
     if f.short_vout_top:
-        sx = bus_x1 + 1.6
-        cv.box("met1", sx - 0.16, bus_y["vout"], sx + 0.16, bus_y["top"])
-        cv.via_pad("via1", sx, bus_y["vout"])
-        cv.via_pad("via1", sx, bus_y["top"])
+        # met2 from the vout bus up to the top bus, left of the rings' ties; via2 at each end
+        sx = bus_x1 + 1.4
+        cv.box("met2", sx - 0.15, bus_y["vout"], sx + 0.15, bus_y["top"])
+        cv.via_pad("via2", sx, bus_y["vout"])
+        cv.via_pad("via2", sx, bus_y["top"])
     return built
 
 
-def _stack_m4_m2(cv: Canvas, cx: float, cy: float, w: float) -> None:
-    """met4 -> via3 -> met3 pad -> via2 -> met2 at (cx, cy), cuts side by side across width w."""
-    n3 = max(1, int((w - 2 * CUT["via3"][1] + 0.2) // 0.4))
-    cv.box("met3", cx - w / 2, cy - 0.3, cx + w / 2, cy + 0.3)
-    size3, size2 = CUT["via3"][0], CUT["via2"][0]
+def _riser(cv: Canvas, strip: db.DBox, y_bus: float) -> None:
+    """A switch terminal to its bus: met1 up from the strip to a via1 inside the ring, one met2 strip
+    from there across the ring's top side to the met3 bus, and a via2 onto the bus."""
+    cx, vy = strip.center().x, TERM_VIA_Y
+    v1, v2 = CUT["via1"][0] / 2, CUT["via2"][0] / 2
+    h = RISER_WIDTH / 2
+    cv.box("met1", strip.left, strip.top - 0.1, strip.right, vy + v1 + RISER_END)   # met1 stays in the ring
+    cv.box("met1", cx - h, vy - v1 - RISER_END, cx + h, vy + v1 + RISER_END)
+    cv.box("via1", cx - v1, vy - v1, cx + v1, vy + v1)
+    cv.box("met2", cx - h, vy - v1 - RISER_END, cx + h, y_bus + v2 + RISER_END)
+    cv.box("via2", cx - v2, y_bus - v2, cx + v2, y_bus + v2)
+
+
+def _via3_row(cv: Canvas, cx: float, cy: float, w: float) -> None:
+    """A row of via3 across width w centred on (cx, cy): a met4 tab onto a met3 bus (both drawn)."""
+    size3, space3 = CUT["via3"][0], CUT_SPACE["via3"]
+    pitch = size3 + space3
+    n3 = max(1, int((w - 2 * CUT["via3"][1] + space3) // pitch))
     for i in range(n3):
-        x0 = cx - (n3 * 0.4 - 0.2) / 2 + i * 0.4
+        x0 = cx - (n3 * pitch - space3) / 2 + i * pitch
         cv.box("via3", x0, cy - size3 / 2, x0 + size3, cy + size3 / 2)
-    for i in range(n3):
-        x0 = cx - (n3 * 0.4 - 0.2) / 2 + i * 0.4
-        cv.box("via2", x0, cy - size2 / 2, x0 + size2, cy + size2 / 2)
 
 
 def write_gds(built: Built, out: Path) -> Path:
     """Write the cell flat (one level: no black box of own cells in LVS); atomically."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly = built.layout
-    top = built.cell
-    top.flatten(-1, True)
-    # the generators' placement boundaries (one per device) would each redefine the cell's own
-    bnd = ly.find_layer(*LAYERS["prbndry"])
-    if bnd is not None:
-        top.shapes(bnd).clear()
-    for c in list(ly.each_cell()):
-        if c.cell_index() != top.cell_index() and c.parent_cells() == 0:
-            ly.delete_cell(c.cell_index())
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=".tmp_", suffix=".gds")
-    os.close(fd)
-    try:
-        ly.write(tmp)
-        os.replace(tmp, out)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
-    return out
+    return write_flat_gds(built.cell, out)

@@ -1,0 +1,73 @@
+"""Matched primitives: `pair` (two devices of m units each) and `mirror` (a current mirror in a ratio).
+
+    >>> from nested_ratio import pair, guard_ring
+    >>> c = pair('nfet_01v8', w=2, l=0.5, m=4); guard_ring(c, 'p')
+
+Each returns a Component (nested_ratio.prims.component): klayout cell, LVS and simulation netlists,
+pins and devices. Ports: pair `da db ga gb s b`, mirror `ref out s b` (b: the body, dummies' rail).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ...errors import NestedError
+from ...kit.devices import check_size, device
+from .layout import Faults, Role, build
+from .patterns import (MIRROR_PATTERNS, PAIR_PATTERNS, is_common_centroid, mirror_rows, pair_rows,
+                       parse_ratio)
+
+MOS_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
+PAIR_ROLES = {"A": Role("A", "da", "ga"), "B": Role("B", "db", "gb")}
+MIRROR_ROLES = {"R": Role("ref", "ref", "ref"), "O": Role("out", "out", "ref")}
+
+
+def _mos(dev: str, w: float, l: float) -> None:
+    device(dev)   # unknown device: a clear error naming the known ones
+    if dev not in MOS_DEVICES:
+        raise NestedError(f"{dev} is not a transistor the matched primitives draw; they draw {', '.join(MOS_DEVICES)}")
+    try:
+        w, l = float(w), float(l)
+    except (TypeError, ValueError):
+        raise NestedError(f"{dev}: W and L must be numbers in um, got w={w!r} l={l!r}") from None
+    check_size(dev, w, l)
+
+
+def _tag(x: float) -> str:
+    return f"{x:g}".replace(".", "p")
+
+
+def pair(dev: str, w: float, l: float, m: int, pattern: str = "ABBA/BAAB", dummies: int = 1, *,
+         faults: Faults | None = None, workdir: Path | None = None):
+    """Two devices A and B of `m` units each (W x L a unit), common source, placed in `pattern`
+    with `dummies` dummy units at each row end tied to the body rail."""
+    _mos(dev, w, l)
+    rows = pair_rows(pattern, m)
+    name = f"pair_{dev}_w{_tag(w)}_l{_tag(l)}_m{m}_{pattern.replace('/', '_').lower()}_d{dummies}"
+    info = {"kind": "pair", "device": dev, "w_um": float(w), "l_um": float(l), "m": m, "pattern": pattern,
+            "placement": rows, "common_centroid": is_common_centroid(rows, "A", "B"),
+            "groups": {"A": "da", "B": "db"}, "source_net": "s",
+            "summary": f"{dev} pair, 2 x {m} units of W={w:g} L={l:g} um, {pattern}, {dummies} dummies a row end"}
+    return build(name, dev, float(w), float(l), rows, PAIR_ROLES, top_tracks=["s", "da", "db"],
+                 gate_tracks=["ga", "gb"], dummies=dummies, info=info, ports=["da", "db", "ga", "gb", "s", "b"], faults=faults, workdir=workdir)
+
+
+def mirror(dev: str, ratio: str = "1:1", w: float = 2.0, l: float = 1.0, dummies: int = 1,
+           pattern: str = "centroid", m: int | None = None, *, faults: Faults | None = None,
+           workdir: Path | None = None):
+    """A current mirror: reference and output in `ratio` (REF:OUT units, m units a ratio unit),
+    common source, the reference diode-connected, `dummies` at each row end."""
+    _mos(dev, w, l)
+    rows, m = mirror_rows(ratio, pattern, m)
+    r, o = parse_ratio(ratio)
+    name = f"mirror_{dev}_{r * m}to{o * m}_w{_tag(w)}_l{_tag(l)}_{pattern}_d{dummies}"
+    info = {"kind": "mirror", "device": dev, "w_um": float(w), "l_um": float(l), "ratio": f"{r}:{o}",
+            "units": {"ref": r * m, "out": o * m}, "m": m, "pattern": pattern, "placement": rows,
+            "common_centroid": is_common_centroid(rows, "R", "O"),
+            "groups": {"ref": "ref", "out": "out"}, "source_net": "s",
+            "summary": f"{dev} mirror {r}:{o} ({r * m}:{o * m} units of W={w:g} L={l:g} um), {pattern}, "
+                       f"{dummies} dummies a row end"}
+    return build(name, dev, float(w), float(l), rows, MIRROR_ROLES, top_tracks=["s", "ref", "out"],
+                 gate_tracks=["ref"], dummies=dummies, info=info, ports=["ref", "out", "s", "b"], faults=faults, workdir=workdir)
+
+
+__all__ = ["pair", "mirror", "Faults", "PAIR_PATTERNS", "MIRROR_PATTERNS"]

@@ -1,0 +1,255 @@
+"""The matched primitives: built from Magic's generators, signed off (DRC, LVS, the library's geometry
+rules), and every planted fault and limit case of tests/cases/prim_cases.toml judged by its gate."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+from conftest import REPORT
+
+from nested_ratio import guard_ring, mirror, pair
+from nested_ratio.errors import NestedError
+from nested_ratio.prims.matched import Faults, catalog, mc
+from nested_ratio.prims.signoff import geometry_expect, signoff
+from nested_ratio.signoff.drc import drc as run_drc
+from nested_ratio.signoff.geometry import geometry as run_geometry
+from nested_ratio.signoff.lvs import lvs as run_lvs
+
+CASES_FILE = Path(__file__).parent / "cases" / "prim_cases.toml"
+CASES = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
+BUILDS = catalog.builds()
+N_MC = mc.bench()["run"]["n"]
+
+
+def _case(name: str, case: dict, base: Path, cache: Path) -> dict:
+    faults = Faults(**{k: tuple(v) if isinstance(v, list) else v for k, v in case.get("faults", {}).items()})
+    c = catalog.make(BUILDS[case["of"]], args=case.get("args"), faults=faults, ring=case.get("ring"), workdir=cache)
+    out = base / name
+    gds = c.write_gds(out / f"{c.name}.gds")
+    nets = c.write_netlists(out)
+    expect = {**geometry_expect(c), **case.get("expect", {})}
+    v = {}
+    for step in case["steps"]:
+        if step == "drc":
+            v[step] = run_drc(gds, c.name, out / "drc")
+        elif step == "lvs":
+            v[step] = run_lvs(gds, c.name, nets["lvs"], out / "lvs")
+        elif step == "geometry":
+            v[step] = run_geometry(gds, c.name, expect)
+    return {"component": c, "verdicts": v, "dir": out}
+
+
+def _build(name: str, base: Path, cache: Path) -> dict:
+    """A catalog build signed off whole, as `nested prim` does it, matching Monte Carlo included."""
+    c = catalog.make(BUILDS[name], workdir=cache)
+    sheet, verdicts = signoff(c, base / name, mc=N_MC, seed=None, echo=lambda s: None)
+    return {"component": c, "verdicts": {v.step: v for v in verdicts}, "dir": base / name, "sheet": sheet}
+
+
+@pytest.fixture(scope="session")
+def prim_runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("prims")
+    cache = base / "units"
+    jobs = [(n, lambda n=n: _build(n, base, cache)) for n in BUILDS]
+    jobs += [(n, lambda n=n, c=c: _case(n, c, base, cache)) for n, c in CASES.items()]
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        done = list(ex.map(lambda j: j[1](), jobs))
+    return {j[0]: r for j, r in zip(jobs, done)}
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_primitive_signed_off(name, prim_runs):
+    r = prim_runs[name]
+    c = r["component"]
+    for step in ("drc", "lvs", "geometry"):
+        REPORT.append(f"prim {name:20s} {r['verdicts'][step].line()}")
+    drc = r["verdicts"]["drc"]
+    assert drc.ok and drc.counts == {"klayout violations": 0, "magic error tiles": 0}, drc.details
+    lvs = r["verdicts"]["lvs"]
+    assert lvs.ok and lvs.counts["result"] == "match", lvs.details
+    # pins identical: the LVS report compared them; here also the count against the ports asked
+    assert lvs.counts["pins"] == f"{len(c.ports)}/{len(c.ports)}"
+    geo = r["verdicts"]["geometry"]
+    assert geo.ok, geo.details
+    assert geo.figures["units_found"] == len(c.devices)
+    if c.info["common_centroid"]:
+        assert geo.figures["centroid_offset_nm"] == [0.0, 0.0]
+    assert c.info["ring_ties"] >= 2     # the ring is tied to the body rail at more than one point
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case_judged_as_the_cases_file_says(name, prim_runs):
+    case = CASES[name]
+    v = prim_runs[name]["verdicts"]
+    for step in case.get("caught_by", []):
+        REPORT.append(f"prim fault {name:28s} caught by {step.upper():8s}: {'YES' if not v[step].ok else 'NO'} -- "
+                      f"{v[step].line()}")
+        assert not v[step].ok, f"{name}: {step} did not catch it"
+    for step in case.get("passes", []):
+        REPORT.append(f"prim limit {name:28s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
+                      f"{v[step].line()}")
+        assert v[step].ok, v[step].details
+
+
+def test_faults_caught_for_the_right_reason(prim_runs):
+    """Each fault fails its gate on the rule it breaks, not on something else."""
+    def details(n, step):
+        return " | ".join(prim_runs[n]["verdicts"][step].details)
+    assert "centroids of A and B differ" in details("swap_one_quadrant", "geometry")
+    assert "dummies at its left end" in details("dummy_column_deleted", "geometry")
+    assert "not enclosed by a closed p+ tap guard ring" in details("ring_deleted", "geometry")
+    assert "n-well n+ tap guard ring" in details("mirror_ring_deleted", "geometry")
+    assert "propert" in details("half_width_unit", "lvs")
+    assert "net counts differ" in details("gate_drain_short", "lvs") or "badnets" in details("gate_drain_short", "lvs")
+    assert "in x" in details("centroid_x_plus_past", "geometry")
+    assert "in y" in details("centroid_y_minus_past", "geometry")
+    assert "has 2 dummies" in details("dummies_one_more_than_asked", "geometry")
+    assert "difftap.3" in details("unit_pitch_5nm_under", "drc")
+    # the measured offsets are the planted ones, with their signs
+    for n, want in (("centroid_x_plus_at_tol", [5.0, 0.0]), ("centroid_x_minus_past", [-10.0, 0.0]),
+                    ("centroid_y_plus_past", [0.0, 10.0]), ("centroid_y_minus_at_tol", [0.0, -5.0])):
+        assert prim_runs[n]["verdicts"]["geometry"].figures["centroid_offset_nm"] == want
+
+
+def test_api_as_typed_in_the_brief():
+    from nested_ratio import guard_ring as gr, pair as pr
+    c = pr('nfet_01v8', w=2, l=0.5, m=4)
+    assert "ring" not in c.info
+    out = gr(c, 'p')
+    assert out is c and c.info["ring"] == "p" and c.name.endswith("_ringp")
+    assert c.ports == ["da", "db", "ga", "gb", "s", "b"]
+    assert {p.name for p in c.pins.values()} == set(c.ports)
+    assert sum(d.role == "A" for d in c.devices) == 4 and sum(d.role == "B" for d in c.devices) == 4
+    assert sum(d.role == "dummy" for d in c.devices) == 4      # one at each end of two rows
+    assert isinstance(c.cell, db.Cell)
+    lvs, sim = c.netlist("lvs"), c.netlist("sim")
+    assert lvs.count("sky130_fd_pr__nfet_01v8 W=2 L=0.5") == 12 and "ad=" in sim and "ad=" not in lvs
+
+
+def test_placements_are_the_patterns():
+    from nested_ratio.prims.matched.patterns import is_common_centroid, mirror_rows, pair_rows
+    assert pair_rows("ABBA/BAAB", 8) == ["ABBAABBA", "BAABBAAB"]
+    assert pair_rows("AB/BA", 2) == ["AB", "BA"]
+    assert pair_rows("ABAB", 4) == ["ABABABAB"]
+    assert is_common_centroid(pair_rows("ABBA/BAAB", 4), "A", "B")
+    assert is_common_centroid(pair_rows("AB/BA", 4), "A", "B")
+    assert not is_common_centroid(pair_rows("ABAB", 2), "A", "B")
+    assert mirror_rows("1:4") == (["OOROO"], 1)
+    assert mirror_rows("2:3") == (["ORORO"], 1)
+    assert mirror_rows("1:1") == (["ORRO"], 2)          # 1+1 units cannot share a centroid: m = 2
+    for ratio in ("1:4", "2:3", "1:1", "1:3", "3:5"):
+        rows, _ = mirror_rows(ratio)
+        assert is_common_centroid(rows, "R", "O"), ratio
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: pair("nfet_01v8", 2, 0.5, 4, pattern="AABB"), "unknown pair pattern"),
+    (lambda: pair("nfet_01v8", 2, 0.5, 3), "does not fill pattern"),
+    (lambda: pair("nfet_01v8", 2, 0.5, 0), "m must be"),
+    (lambda: pair("nfet_01v8", 0.3, 0.5, 4), "illegal size"),
+    (lambda: pair("nfet_01v8", 2, 0.1, 4), "illegal size"),
+    (lambda: pair("nfet_g5v0d10v5", 2, 0.15, 4), "illegal size"),
+    (lambda: pair("nfet_01v8", 2.003, 0.5, 4), "manufacturing grid"),
+    (lambda: pair("nfet_xyz", 2, 0.5, 4), "unknown device"),
+    (lambda: pair("cap_mim_m3_1", 2, 2, 4), "not a transistor"),
+    (lambda: pair("nfet_01v8", 2, 0.5, 4, dummies=-1), "dummies"),
+    (lambda: mirror("pfet_01v8", "1:3", m=1), "both odd"),
+    (lambda: mirror("pfet_01v8", "1-4"), "not of the form"),
+    (lambda: mirror("pfet_01v8", "0:4"), "at least one unit"),
+    (lambda: mirror("pfet_01v8", "1:4", pattern="spiral"), "unknown mirror pattern"),
+    (lambda: guard_ring(pair("nfet_01v8", 2, 0.5, 4), "n"), "need a p ring"),
+    (lambda: guard_ring(pair("pfet_01v8", 2, 0.5, 4), "x"), "kind must be"),
+])
+def test_bad_requests_stop_clearly(call, words):
+    with pytest.raises(NestedError, match=words):
+        call()
+
+
+def test_cli_bad_request_writes_nothing(tmp_path):
+    for args in (["prim", "pair", "--dev", "nfet_01v8", "--m", "3"],
+                 ["prim", "mirror", "--dev", "pfet_01v8", "--ratio", "1:3", "--m", "1"],
+                 ["prim", "pair", "--dev", "nfet_01v8", "--ring", "n"],
+                 ["--kit", "nokit", "prim", "pair", "--dev", "nfet_01v8"]):
+        r = subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=tmp_path, capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL)
+        assert r.returncode == 2 and "nested: error:" in r.stderr, (args, r.stderr)
+        assert list(tmp_path.iterdir()) == [], args
+    assert "nokit" in r.stderr
+
+
+def test_rows_are_wired_alike(prim_runs):
+    """Symmetric wiring: every unit of A carries the same met1 as every unit of B (only vias move)."""
+    c = prim_runs["pair_nfet_brief"]["component"]
+    ly = db.Layout()
+    ly.read(str(prim_runs["pair_nfet_brief"]["dir"] / f"{c.name}.gds"))
+    top = ly.cell(c.name)
+    m1 = db.Region(top.begin_shapes_rec(ly.find_layer(68, 20))).merged()
+    v1 = db.Region(top.begin_shapes_rec(ly.find_layer(68, 44)))
+    sigs = {}
+    for d in c.devices:
+        if d.role not in ("A", "B"):
+            continue
+        # the unit's own slice of its row, between its body rails, half a pitch each side
+        x = round(d.center[0] / ly.dbu)
+        y0 = round(d.row * c.info["row_pitch_um"] / ly.dbu)
+        lo, hi = (round(v / ly.dbu) for v in c.info["rails_um"])
+        half = round(c.info["pitch_um"] / 2 / ly.dbu) - 10
+        win = db.Box(x - half, y0 + lo + 300, x + half, y0 + hi - 300)
+        metal = (m1 & db.Region(win)).moved(-x, -y0)
+        sigs.setdefault(d.role, set()).add((metal.area(), metal.perimeter(), (v1 & db.Region(win)).count()))
+    assert len(sigs["A"]) == 1 and sigs["A"] == sigs["B"], sigs
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_matching_beside_pelgrom(name, prim_runs):
+    """The MC figure (fixed seed, N by count) beside Pelgrom's with the kit's own coefficient, read from
+    its model files; and sigma at four times the unit area (same seed) by the kit's predicted ratio."""
+    r = prim_runs[name]
+    v = r["verdicts"]["mc"]
+    REPORT.append(f"prim {name:20s} {v.line()}")
+    for d in v.details:
+        REPORT.append(f"{'':26s}{d}")
+    assert v.ok, v.details
+    m = r["sheet"]["matching"]
+    assert m["n"] == N_MC and m["seed"] == mc.bench()["run"]["seed"]
+    lo, hi = mc.pelgrom_bounds(m["n"])
+    assert lo <= m["ratio"] <= hi
+    # against the kit's own size-corrected sigma the MC sits at 1x within the sampling error: a factor
+    # of 2, a variance for a sigma or a lost sqrt is far outside
+    assert abs(m["ratio_kit"] - 1.0) <= 1.0 - lo, m["ratio_kit"]
+    q = m["quadrupling"]
+    assert abs(q["ratio"] / q["predicted"] - 1.0) <= mc.bench()["limits"]["quadrupling_tol"]
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_datasheet_committed_is_current(name, prim_runs):
+    """The committed datasheet is what the library builds today (same verdicts, same figures)."""
+    import json
+    import math
+    c = prim_runs[name]["component"]
+    committed = catalog.datasheet_path(c.name)
+    assert committed.is_file(), f"no committed datasheet {committed}: run python -m nested_ratio.prims.matched.catalog"
+    want = json.loads(committed.read_text())
+    got = json.loads(json.dumps(prim_runs[name]["sheet"]))
+
+    def same(a, b, where="") -> list[str]:
+        if isinstance(a, dict) and isinstance(b, dict):
+            if set(a) != set(b):
+                return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
+            return [x for k in a for x in same(a[k], b[k], f"{where}.{k}")]
+        if isinstance(a, list) and isinstance(b, list):
+            if len(a) != len(b):
+                return [f"{where}: lengths {len(a)} / {len(b)}"]
+            return [x for i, (p, q) in enumerate(zip(a, b)) for x in same(p, q, f"{where}[{i}]")]
+        if isinstance(a, float) or isinstance(b, float):
+            return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
+        return [] if a == b else [f"{where}: {a!r} / {b!r}"]
+
+    diff = same(got, want)
+    assert not diff, diff[:10]

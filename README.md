@@ -7,10 +7,12 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 
 ## On a fresh machine
 
-Set up and run the main job (size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC, LVS, extraction,
-geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate, unmet list):
+Set up and run the main job (the brief's primitives signed off with their matching Monte Carlo,
+`nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC,
+LVS, extraction, geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate,
+unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end):
@@ -31,16 +33,46 @@ prints the unmet list.
 | `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
 | `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
 | `pex` | Magic R+C extraction (see below) | devices, R, C |
-| `geometry` | the library's own rule: every transistor inside a closed guard ring of its kind | zero |
+| `geometry` | the library's own rules: every transistor inside a closed guard ring of its kind (and, for a matched primitive, centroids and dummies) | zero |
 | `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every corner and temperature of the block's spec | figures |
 | `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 %; prints the unmet list | misses |
 
 Each step prints one line with its counts and wall time and exits non-zero on a miss.
 
 Folders follow the flow: `nested_ratio/kit` (generators, layers, device table, kit paths) ->
-`prims` (device placement, guard rings, drawing) -> `blocks/<block>` (schematic, layout generator,
+`prims` (components, device placement, guard rings, drawing, the matched primitives and their bench) -> `blocks/<block>` (schematic, layout generator,
 bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl beside them) ->
 `bench` (ngspice runs, raw reader) and `spec` (tables, gate, unmet list) -> `make` (the Makefile).
+
+## Matched primitives
+
+    nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p [--mc 200 --seed 1]
+    nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n [--w 2 --l 1 --pattern centroid --mc 200]
+
+    >>> from nested_ratio import pair, guard_ring; c = pair('nfet_01v8', w=2, l=0.5, m=4); guard_ring(c, 'p')
+
+A primitive is a function that returns a component (`nested_ratio/prims/component.py`): its klayout
+cell, its subcircuit in an LVS and a simulation form, its pins and its devices. `pair` places two
+devices of m units each in a pattern (`ABBA/BAAB` cross-quad, `AB/BA`, `ABBA`, `ABAB`), `mirror` a
+reference and an output in a ratio (common centroid in one row, or interdigitated), every unit from
+Magic's generator, with dummies at each row end tied to the body rail. Every unit carries the same
+met1 and crossings; only its vias move. `guard_ring(c, kind)` closes a tap ring around the component,
+strapped in met1 over its whole length and tied to the body rail at each rail end; signals cross it on
+met2/met3. The same ring (`draw_ring`) surrounds the switches of `sc21_unit`.
+
+`nested prim` writes into `--dir` (default the current folder) the GDS, both netlists and a JSON
+datasheet, and prints one verdict line a step: DRC (both decks), LVS against the primitive's own
+netlist, the library's geometry rules (the centroids of the two devices coincide within one 5 nm grid
+step, every row ends in the dummies asked for, every transistor inside a closed ring of its kind) and,
+with `--mc N`, the matching Monte Carlo. The Monte Carlo is an xschem testbench
+(`nested_ratio/prims/matched/*_mc_tb.sch`, netlisted in batch) on the kit's mismatch models, fixed
+seed, N samples by count: the pair's offset (difference of V_GS at equal currents, both sides
+diode-connected) and the mirror's current-ratio error in %. It is printed beside Pelgrom's figure with
+the kit's own threshold-mismatch coefficient read from its model files (`nested_ratio/kit/mismatch.py`),
+and run again at four times the unit area with the same seed. Bias points and limits:
+`nested_ratio/prims/matched/bench.toml`. The primitives the library ships signed off are listed in
+`nested_ratio/prims/matched/catalog.toml`; their datasheets are in `datasheets/` beside it
+(`python -m nested_ratio.prims.matched.catalog` rebuilds them; CI rebuilds and compares).
 
 ## Sizing the converter
 

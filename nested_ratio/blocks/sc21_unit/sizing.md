@@ -82,6 +82,7 @@ Gate drive measured 2.0 uW (hand 1.9 uW). The hand R_out is pessimistic by ~10 %
 assumes a stiff output; with CL = 50 pF the two interleaved caps share charge through VOUT at each
 transition and R_SSL falls (an ideal-switch pair with the same caps and timing gives 0.86 kOhm at
 CL = 50 pF and approaches 1.14 kOhm as CL grows). swap_phases at tt: efficiency 19.6 %, VOUT 0.684 V,
-ripple 104 mV: all three rows fail. The extracted netlist (Magic R+C of the layout as it stood when
-this was written) gave at tt 0.793 V, 42.6 mV and 84.0 %: the parasitics cost ~2 efficiency points,
+ripple 104 mV: all three rows fail. The extracted netlist (Magic R+C of the layout: met1-strapped
+guard rings, terminals on met2 risers to met3 buses) gave at tt 0.793 V, 42.5 mV and 84.0 %
+(ss 0.788 V, 38.5 mV, 83.4 %; ff 0.798 V, 46.5 mV, 84.4 %): the parasitics cost ~2 efficiency points,
 inside the 3-point allowance of Sec. 4.
