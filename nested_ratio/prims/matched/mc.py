@@ -337,8 +337,9 @@ def _request(dev: str, w, l, n, seed, rundir) -> tuple[dict, int, int, dict, flo
     if rundir is None:
         raise NestedError("give the run folder (rundir) of the Monte Carlo run")
     n, seed = _n_seed(run["n"] if n is None else n, run["seed"] if seed is None else seed)
+    t = _dev(dev)        # an unknown or non-MOS device is named before its size is judged
     w, l = _wl(dev, w, l)
-    return run, n, seed, _dev(dev), w, l
+    return run, n, seed, t, w, l
 
 
 def run_pair_mc(dut_spice: str, dev: str, w: float, l: float, m: int, n: int | None = None,
