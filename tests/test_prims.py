@@ -15,6 +15,7 @@ from conftest import REPORT
 
 from nested_ratio import guard_ring, mirror, pair
 from nested_ratio.errors import NestedError
+from nested_ratio.kit.layers import LAYERS
 from nested_ratio.prims.matched import Faults, catalog, mc
 from nested_ratio.prims.signoff import geometry_expect, signoff
 from nested_ratio.signoff.drc import drc as run_drc
@@ -92,7 +93,8 @@ def test_case_judged_as_the_cases_file_says(name, prim_runs):
                       f"{v[step].line()}")
         assert not v[step].ok, f"{name}: {step} did not catch it"
     for step in case.get("passes", []):
-        REPORT.append(f"prim limit {name:28s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
+        kind = "limit" if case.get("caught_by") is None and name.startswith(("centroid", "unit_pitch")) else "case "
+        REPORT.append(f"prim {kind} {name:28s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
                       f"{v[step].line()}")
         assert v[step].ok, v[step].details
 
@@ -253,3 +255,28 @@ def test_datasheet_committed_is_current(name, prim_runs):
 
     diff = same(got, want)
     assert not diff, diff[:10]
+
+
+def test_ring_of_the_wrong_kind_fails_the_ring_rule(tmp_path):
+    """An n-well ring drawn around NMOS (guard_ring refuses it; here drawn by hand) fails the ring rule,
+    as does the right ring left open by one cut across a side."""
+    from nested_ratio.prims.draw import Canvas
+    from nested_ratio.prims.guard_ring import draw_ring
+    for kind, cut in (("n", False), ("p", True), ("p", False)):
+        c = pair("nfet_01v8", 2, 0.5, 4, workdir=tmp_path / "units")
+        bb = c.cell.dbbox()
+        ring = draw_ring(Canvas(c.layout, c.cell), bb.enlarged(0.6, 0.6), kind)
+        if cut:
+            # a 0.5 um slot across the ring's left side, through tap and implant
+            side = ring.sides["left"]
+            slot = db.Region(db.Box(round((side.left - 0.3) * 1000), round(side.center().y * 1000) - 250,
+                                    round((side.right + 0.3) * 1000), round(side.center().y * 1000) + 250))
+            for lname in ("tap", "psdm", "li", "met1", "licon", "mcon"):
+                idx = c.layout.find_layer(*LAYERS[lname])
+                shapes = c.cell.shapes(idx)
+                region = db.Region(shapes) - slot
+                shapes.clear()
+                shapes.insert(region)
+        gds = c.write_gds(tmp_path / f"{kind}{cut}.gds")
+        v = run_geometry(gds, c.name)
+        assert v.ok == (kind == "p" and not cut), (kind, cut, v.details)

@@ -147,3 +147,47 @@ of = "pair_nfet_brief"
 faults = { pitch = 1.345 }
 steps = ["drc"]
 caught_by = ["drc"]
+
+# --- the other patterns and the fourth device, each signed off clean (DRC, LVS, geometry)
+
+[[case]]
+name = "pattern_ab_ba"
+of = "pair_nfet_brief"
+args = { pattern = "AB/BA", m = 2 }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
+
+[[case]]
+name = "pattern_abba_one_row"
+of = "pair_nfet_brief"
+args = { pattern = "ABBA", m = 4, dummies = 2 }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
+
+[[case]]
+name = "pattern_abab_interdigitated"   # not common-centroid: the centroid rule does not apply
+of = "pair_nfet_brief"
+args = { pattern = "ABAB", m = 4 }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
+
+[[case]]
+name = "mirror_interdigitated"
+of = "mirror_pfet_brief"
+args = { ratio = "2:3", pattern = "interdigitated" }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
+
+[[case]]
+name = "mirror_1to1_centroid"          # 1+1 units have no common centroid: m = 2 is taken (ORRO)
+of = "mirror_nfet_hv"
+args = { ratio = "1:1" }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
+
+[[case]]
+name = "pair_pfet_hv"
+of = "pair_pfet"
+args = { dev = "pfet_g5v0d10v5", w = 2.0, l = 0.5, m = 2, pattern = "AB/BA" }
+steps = ["drc", "lvs", "geometry"]
+passes = ["drc", "lvs", "geometry"]
