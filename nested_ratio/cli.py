@@ -112,20 +112,18 @@ def cmd_size(a) -> int:
 
 def cmd_prim(a) -> int:
     """Build a primitive, sign it off and write its views and datasheet into --dir."""
-    from .prims.guard_ring import guard_ring
-    from .prims.matched import mirror, pair
+    from .prims.guard_ring import guard_ring, ring_kind
+    from .prims.matched import mc, mirror, pair
     from .prims.signoff import signoff
+    if a.mc is not None:    # a bad Monte Carlo request stops before anything is built or written
+        mc.check_n_seed(a.mc, mc.bench()["run"]["seed"] if a.seed is None else a.seed)
     if a.prim == "pair":
         c = pair(a.dev, w=a.w, l=a.l, m=a.m, pattern=a.pattern, dummies=a.dummies)
     else:
         c = mirror(a.dev, ratio=a.ratio, w=a.w, l=a.l, dummies=a.dummies, pattern=a.pattern, m=a.m)
-    ring = a.ring
-    if ring == "auto":
-        ring = "n" if a.dev.startswith("pfet") else "p"
+    ring = ring_kind(a.dev) if a.ring == "auto" else a.ring
     if ring != "none":
         guard_ring(c, ring)
-    if a.mc is not None and a.mc < 2:
-        raise NestedError(f"--mc {a.mc}: the matching bench needs at least 2 samples")
     _, verdicts = signoff(c, Path(a.dir), mc=a.mc, seed=a.seed, echo=lambda s: print(s, flush=True))
     print(f"wrote {Path(a.dir) / (c.name + '.json')}")
     return 0 if all(v.ok for v in verdicts) else 1

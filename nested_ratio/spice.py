@@ -1,6 +1,8 @@
 """SPICE netlist text: cards with continuation lines joined, and a subcircuit's pin order."""
 from __future__ import annotations
 
+import re
+
 from .errors import FlowStepFailed
 
 
@@ -12,6 +14,23 @@ def cards(text: str) -> list[str]:
             out[-1] += " " + raw[1:].strip()
         else:
             out.append(raw)
+    return out
+
+
+def logical_lines(text: str) -> list[str]:
+    """The statements of a SPICE file: `+` continuations joined, comment lines and inline `;` and
+    ` $ ` comments dropped, each stripped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0]
+        s = re.split(r"\s\$\s", line, maxsplit=1)[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
+            continue
+        out.append(s)
     return out
 
 

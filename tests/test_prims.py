@@ -177,6 +177,8 @@ def test_cli_bad_request_writes_nothing(tmp_path):
     for args in (["prim", "pair", "--dev", "nfet_01v8", "--m", "3"],
                  ["prim", "mirror", "--dev", "pfet_01v8", "--ratio", "1:3", "--m", "1"],
                  ["prim", "pair", "--dev", "nfet_01v8", "--ring", "n"],
+                 ["prim", "pair", "--dev", "nfet_01v8", "--mc", "1"],
+                 ["prim", "mirror", "--dev", "pfet_01v8", "--mc", "20", "--seed", "-3"],
                  ["--kit", "nokit", "prim", "pair", "--dev", "nfet_01v8"]):
         r = subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=tmp_path, capture_output=True,
                            text=True, stdin=subprocess.DEVNULL)

@@ -24,6 +24,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..errors import NestedError
+from ..spice import logical_lines
 from . import get_kit
 from .devices import device
 
@@ -43,23 +44,6 @@ def _continuous(name: str) -> Path:
     return p
 
 
-def _logical_lines(text: str) -> list[str]:
-    """SPICE lines with `+` continuations joined, comment lines and inline `;`/`$ ` comments dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0]
-        line = re.split(r"\s\$\s", line, maxsplit=1)[0].rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if out:
-                out[-1] += " " + s[1:].strip()
-            continue
-        out.append(s)
-    return out
-
-
 def _model(dev: str) -> str:
     d = device(dev)   # NestedError on a device the library does not know
     if d.kind != "mos":
@@ -71,7 +55,7 @@ def _model(dev: str) -> str:
 def _global_params() -> dict[str, float]:
     """Every `name = number` of models_global.spice's `.param` blocks (lower-case names)."""
     out: dict[str, float] = {}
-    for line in _logical_lines(_continuous("models_global.spice").read_text()):
+    for line in logical_lines(_continuous("models_global.spice").read_text()):
         if line.lower().startswith(".param"):
             for name, val in _ASSIGN.findall(line[len(".param"):]):
                 if re.fullmatch(_NUM, val):
@@ -92,7 +76,7 @@ def vt_mismatch_coefficient(dev: str) -> float:
 def _subckt(dev: str) -> tuple[dict[str, str], str]:
     """(the subcircuit's `.param` assignments, its `delvto` expression) from models_fet.spice."""
     model = _model(dev)
-    lines = _logical_lines(_continuous("models_fet.spice").read_text())
+    lines = logical_lines(_continuous("models_fet.spice").read_text())
     start = next((i for i, ln in enumerate(lines)
                   if re.match(rf"\.subckt\s+{re.escape(model)}\s", ln + " ", re.I)), None)
     if start is None:

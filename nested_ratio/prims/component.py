@@ -125,9 +125,6 @@ class Component:
         """Write a flat copy of the cell (the component itself stays hierarchical), atomically."""
         return write_flat_gds(self.cell, path)
 
-    def bbox(self) -> db.DBox:
-        return self.cell.dbbox()
-
     # the layout's own bookkeeping, not a figure of the primitive
     _INTERNAL = ("body_ties", "rails_um")
 

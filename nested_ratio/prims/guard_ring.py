@@ -26,6 +26,11 @@ HVI_ENCLOSURE = NWELL_ENCLOSURE_HV  # hvi over the ring's tap: it must also encl
 RAIL_KIND = {"p": "NMOS", "n": "PMOS"}
 
 
+def ring_kind(model: str) -> str:
+    """The ring a device needs: p (substrate tap) around an nfet, n (n-well tap) around a pfet."""
+    return "p" if model.startswith("nfet") else "n"
+
+
 @dataclass
 class Ring:
     kind: str
@@ -129,7 +134,7 @@ def guard_ring(c, kind: str, margin: float = RING_MARGIN):
     if c.info.get("ring"):
         raise NestedError(f"{c.name} already has a {c.info['ring']} ring")
     models = {d.model for d in c.devices}
-    want = {"p" if m.startswith("nfet") else "n" for m in models}
+    want = {ring_kind(m) for m in models}
     if want != {kind}:
         need = " and ".join(sorted(want))
         raise NestedError(f"{c.name}: a {kind} ring ({'p+ tap' if kind == 'p' else 'n-well tap'}) cannot hold its "

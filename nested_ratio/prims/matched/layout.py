@@ -23,7 +23,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
-from ...kit.devices import check_size, device
+from ...kit.devices import check_size
 from ..component import Component, Dev, Pin
 from ..device import device_cell, place
 from ..draw import Canvas, snap
@@ -70,12 +70,9 @@ def build(name: str, dev: str, w: float, l: float, rows: list[str], roles: dict[
           top_tracks: list[str], gate_tracks: list[str], dummies: int, info: dict, ports: list[str],
           source: str = "s", body: str = "b", faults: Faults | None = None,
           workdir: Path | None = None) -> Component:
-    """Draw `rows` (letters keyed in `roles`, bottom row first) of dev W x L units, k dummies a row end."""
+    """Draw `rows` (letters keyed in `roles`, bottom row first) of dev W x L units, k dummies a row end.
+    The device and its size are checked by the caller (pair, mirror)."""
     f = faults or Faults()
-    d = device(dev)
-    if d.kind != "mos":
-        raise NestedError(f"{dev} is not a transistor; matched rows are built of nfet/pfet devices")
-    check_size(dev, w, l)
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise NestedError(f"dummies must be a whole number >= 0 a row end, got {dummies!r}")
     if any(len(r) != len(rows[0]) for r in rows):
@@ -128,10 +125,9 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
         for c, ch in enumerate(row):
             if ch not in letters:
                 raise NestedError(f"placement letter {ch!r} names no device")
-            prefix = ch if ch != "D" else "D"
-            k = counters.get(prefix, 0)
-            counters[prefix] = k + 1
-            names[r][c] = f"{prefix}{k}"
+            k = counters.get(ch, 0)
+            counters[ch] = k + 1
+            names[r][c] = f"{ch}{k}"
     all_names = {n for row in names for n in row}
     for what, unit in (("half_width", f.half_width), ("gate_drain_short", f.gate_drain_short)):
         if unit is not None and unit not in all_names:

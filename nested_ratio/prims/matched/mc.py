@@ -40,6 +40,7 @@ from ...kit import get_kit
 from ...kit.devices import check_size, device
 from ...kit.mismatch import size_factor, vt_mismatch_coefficient, vt_sigma_one_device
 from ...schematic import netlist_sch
+from ...spice import logical_lines
 
 HERE = Path(__file__).resolve().parent
 BENCH_FILE = HERE / "bench.toml"
@@ -87,7 +88,8 @@ def _count(x, what: str) -> int:
     return int(x)
 
 
-def _n_seed(n, seed) -> tuple[int, int]:
+def check_n_seed(n, seed) -> tuple[int, int]:
+    """The sample count and seed of a Monte Carlo request, checked (n >= 2, 0 <= seed < 2^31)."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 2:
         raise NestedError(f"the sample count n must be a whole number >= 2 (a sigma needs two samples), "
                           f"got {n!r}")
@@ -141,26 +143,13 @@ def dut_text(kind: str, dev: str, w: float, l: float, units_a: int, units_b: int
     return "\n".join(lines) + "\n"
 
 
-def _logical(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.split(";", 1)[0].strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def check_dut(kind: str, dut_spice: str, dev: str, w: float, l: float, units: dict[str, int]) -> None:
     """Stop unless `dut_spice` is the `kind` subcircuit with the fixed ports and, for each role, the
     asked number of unit devices of `dev` at W x L (a bench figure of another DUT would be wrong)."""
     name, ports = DUT_PORTS[kind]
     if not isinstance(dut_spice, str):
         raise NestedError(f"the DUT must be SPICE text, got {type(dut_spice).__name__}")
-    lines = _logical(dut_spice)
+    lines = logical_lines(dut_spice)
     head = [i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{name}\b", ln, re.I)]
     if len(head) != 1:
         raise NestedError(f"the DUT text has {'no' if not head else 'more than one'} "
@@ -336,7 +325,7 @@ def _request(dev: str, w, l, n, seed, rundir) -> tuple[dict, int, int, dict, flo
     run = bench()["run"]
     if rundir is None:
         raise NestedError("give the run folder (rundir) of the Monte Carlo run")
-    n, seed = _n_seed(run["n"] if n is None else n, run["seed"] if seed is None else seed)
+    n, seed = check_n_seed(run["n"] if n is None else n, run["seed"] if seed is None else seed)
     t = _dev(dev)        # an unknown or non-MOS device is named before its size is judged
     w, l = _wl(dev, w, l)
     return run, n, seed, t, w, l
