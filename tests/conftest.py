@@ -116,3 +116,78 @@ def rsc_sized(rsc_figures):
     """`nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`, as the library computes it."""
     from nested_ratio.blocks.rsc import sizing
     return sizing.size(sizing.load_from_spec(rs=500), sizing.load_design(), *rsc_figures)
+
+
+# ---------------------------------------------------------------------------------------------
+# the primitives: every catalog build signed off whole, and every case of the primitives' case
+# files (tests/cases/*prim*_cases.toml and <package>_cases.toml) run through the steps it names,
+# all once a session and in parallel (one folder a run; device cells from Magic cached once)
+
+PRIM_CASE_FILES = [Path(__file__).parent / "cases" / f for f in
+                   ("prim_cases.toml", "capbank_cases.toml", "clockline_cases.toml", "ladder_cases.toml")]
+
+
+def prim_cases() -> dict[str, dict]:
+    out = {}
+    for f in PRIM_CASE_FILES:
+        if not f.is_file():
+            continue
+        for c in tomllib.loads(f.read_text()).get("case", []):
+            assert c["name"] not in out, f"case name {c['name']} used twice"
+            out[c["name"]] = {**c, "file": f.name}
+    return out
+
+
+def _prim_case(name: str, case: dict, builds: dict, base: Path, cache: Path) -> dict:
+    """A variant of a catalog build (faults, args, ring) through the steps its case names: drc, lvs,
+    geometry, and "extra" (the kind's own steps, at the case's `mc` or the bench's sample count)."""
+    from nested_ratio.prims import catalog
+    from nested_ratio.prims.kinds import hooks
+    from nested_ratio.prims.signoff import geometry_expect
+    from nested_ratio.signoff.drc import drc as run_drc
+    from nested_ratio.signoff.geometry import geometry as run_geometry
+    from nested_ratio.signoff.lvs import lvs as run_lvs
+    b = builds[case["of"]]
+    c = catalog.make(b, args=case.get("args"), faults=case.get("faults"), ring=case.get("ring"), workdir=cache)
+    out = base / name
+    gds = c.write_gds(out / f"{c.name}.gds")
+    nets = c.write_netlists(out)
+    v = {}
+    for step in case["steps"]:
+        if step == "drc":
+            v[step] = run_drc(gds, c.name, out / "drc")
+        elif step == "lvs":
+            v[step] = run_lvs(gds, c.name, nets["lvs"], out / "lvs")
+        elif step == "geometry":
+            v[step] = run_geometry(gds, c.name, {**geometry_expect(c), **case.get("expect", {})})
+        elif step == "extra":
+            mc = case.get("mc", catalog.default_mc(b["prim"]))
+            for ver, _ in hooks(b["prim"]).extra_steps(c, gds, nets, out / "extra", mc, case.get("seed")):
+                v[ver.step] = ver
+        else:
+            raise ValueError(f"case {name}: unknown step {step!r}")
+    return {"component": c, "verdicts": v, "dir": out, "gds": gds}
+
+
+def _prim_build(name: str, builds: dict, base: Path, cache: Path) -> dict:
+    """A catalog build signed off whole, as `nested prim` does it, its kind's steps included."""
+    from nested_ratio.prims import catalog
+    from nested_ratio.prims.signoff import signoff
+    b = builds[name]
+    c = catalog.make(b, workdir=cache)
+    sheet, verdicts = signoff(c, base / name, mc=catalog.default_mc(b["prim"]), seed=None, echo=lambda s: None)
+    return {"component": c, "verdicts": {v.step: v for v in verdicts}, "dir": base / name, "sheet": sheet,
+            "gds": base / name / f"{c.name}.gds"}
+
+
+@pytest.fixture(scope="session")
+def prim_runs(tmp_path_factory):
+    from nested_ratio.prims import catalog
+    base = tmp_path_factory.mktemp("prims")
+    cache = base / "units"
+    builds = catalog.builds()
+    jobs = [(n, lambda n=n: _prim_build(n, builds, base, cache)) for n in builds]
+    jobs += [(n, lambda n=n, c=c: _prim_case(n, c, builds, base, cache)) for n, c in prim_cases().items()]
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        done = list(ex.map(lambda j: j[1](), jobs))
+    return {j[0]: r for j, r in zip(jobs, done)}

@@ -1,13 +1,10 @@
 """The matched primitives: built from Magic's generators, signed off (DRC, LVS, the library's geometry
-rules), and every planted fault and limit case of tests/cases/prim_cases.toml judged by its gate."""
+rules): their own figures, faults, limits and bad requests (the cases of tests/cases/prim_cases.toml
+run in test_prim_signoff.py)."""
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -16,87 +13,25 @@ from conftest import REPORT
 from nested_ratio import guard_ring, mirror, pair
 from nested_ratio.errors import NestedError
 from nested_ratio.kit.layers import LAYERS
-from nested_ratio.prims.matched import Faults, catalog, mc
-from nested_ratio.prims.signoff import geometry_expect, signoff
-from nested_ratio.signoff.drc import drc as run_drc
+from nested_ratio.prims import catalog
+from nested_ratio.prims.matched import mc
 from nested_ratio.signoff.geometry import geometry as run_geometry
-from nested_ratio.signoff.lvs import lvs as run_lvs
 
-CASES_FILE = Path(__file__).parent / "cases" / "prim_cases.toml"
-CASES = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
-BUILDS = catalog.builds()
+BUILDS = {n: b for n, b in catalog.builds().items() if b["prim"] in ("pair", "mirror")}
 N_MC = mc.bench()["run"]["n"]
 
 
-def _case(name: str, case: dict, base: Path, cache: Path) -> dict:
-    faults = Faults(**{k: tuple(v) if isinstance(v, list) else v for k, v in case.get("faults", {}).items()})
-    c = catalog.make(BUILDS[case["of"]], args=case.get("args"), faults=faults, ring=case.get("ring"), workdir=cache)
-    out = base / name
-    gds = c.write_gds(out / f"{c.name}.gds")
-    nets = c.write_netlists(out)
-    expect = {**geometry_expect(c), **case.get("expect", {})}
-    v = {}
-    for step in case["steps"]:
-        if step == "drc":
-            v[step] = run_drc(gds, c.name, out / "drc")
-        elif step == "lvs":
-            v[step] = run_lvs(gds, c.name, nets["lvs"], out / "lvs")
-        elif step == "geometry":
-            v[step] = run_geometry(gds, c.name, expect)
-    return {"component": c, "verdicts": v, "dir": out}
-
-
-def _build(name: str, base: Path, cache: Path) -> dict:
-    """A catalog build signed off whole, as `nested prim` does it, matching Monte Carlo included."""
-    c = catalog.make(BUILDS[name], workdir=cache)
-    sheet, verdicts = signoff(c, base / name, mc=N_MC, seed=None, echo=lambda s: None)
-    return {"component": c, "verdicts": {v.step: v for v in verdicts}, "dir": base / name, "sheet": sheet}
-
-
-@pytest.fixture(scope="session")
-def prim_runs(tmp_path_factory):
-    base = tmp_path_factory.mktemp("prims")
-    cache = base / "units"
-    jobs = [(n, lambda n=n: _build(n, base, cache)) for n in BUILDS]
-    jobs += [(n, lambda n=n, c=c: _case(n, c, base, cache)) for n, c in CASES.items()]
-    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
-        done = list(ex.map(lambda j: j[1](), jobs))
-    return {j[0]: r for j, r in zip(jobs, done)}
-
-
 @pytest.mark.parametrize("name", sorted(BUILDS))
-def test_primitive_signed_off(name, prim_runs):
+def test_matched_geometry_figures(name, prim_runs):
+    """The units found in the layout are the devices drawn; common-centroid builds sit at 0/0 nm; the
+    ring is tied to the body rail at more than one point."""
     r = prim_runs[name]
     c = r["component"]
-    for step in ("drc", "lvs", "geometry"):
-        REPORT.append(f"prim {name:20s} {r['verdicts'][step].line()}")
-    drc = r["verdicts"]["drc"]
-    assert drc.ok and drc.counts == {"klayout violations": 0, "magic error tiles": 0}, drc.details
-    lvs = r["verdicts"]["lvs"]
-    assert lvs.ok and lvs.counts["result"] == "match", lvs.details
-    # pins identical: the LVS report compared them; here also the count against the ports asked
-    assert lvs.counts["pins"] == f"{len(c.ports)}/{len(c.ports)}"
     geo = r["verdicts"]["geometry"]
-    assert geo.ok, geo.details
     assert geo.figures["units_found"] == len(c.devices)
     if c.info["common_centroid"]:
         assert geo.figures["centroid_offset_nm"] == [0.0, 0.0]
-    assert c.info["ring_ties"] >= 2     # the ring is tied to the body rail at more than one point
-
-
-@pytest.mark.parametrize("name", sorted(CASES))
-def test_case_judged_as_the_cases_file_says(name, prim_runs):
-    case = CASES[name]
-    v = prim_runs[name]["verdicts"]
-    for step in case.get("caught_by", []):
-        REPORT.append(f"prim fault {name:28s} caught by {step.upper():8s}: {'YES' if not v[step].ok else 'NO'} -- "
-                      f"{v[step].line()}")
-        assert not v[step].ok, f"{name}: {step} did not catch it"
-    for step in case.get("passes", []):
-        kind = "limit" if case.get("caught_by") is None and name.startswith(("centroid", "unit_pitch")) else "case "
-        REPORT.append(f"prim {kind} {name:28s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
-                      f"{v[step].line()}")
-        assert v[step].ok, v[step].details
+    assert c.info["ring_ties"] >= 2
 
 
 def test_faults_caught_for_the_right_reason(prim_runs):
@@ -229,34 +164,6 @@ def test_matching_beside_pelgrom(name, prim_runs):
     assert abs(m["ratio_kit"] - 1.0) <= 1.0 - lo, m["ratio_kit"]
     q = m["quadrupling"]
     assert abs(q["ratio"] / q["predicted"] - 1.0) <= mc.bench()["limits"]["quadrupling_tol"]
-
-
-@pytest.mark.parametrize("name", sorted(BUILDS))
-def test_datasheet_committed_is_current(name, prim_runs):
-    """The committed datasheet is what the library builds today (same verdicts, same figures)."""
-    import json
-    import math
-    c = prim_runs[name]["component"]
-    committed = catalog.datasheet_path(c.name)
-    assert committed.is_file(), f"no committed datasheet {committed}: run python -m nested_ratio.prims.matched.catalog"
-    want = json.loads(committed.read_text())
-    got = json.loads(json.dumps(prim_runs[name]["sheet"]))
-
-    def same(a, b, where="") -> list[str]:
-        if isinstance(a, dict) and isinstance(b, dict):
-            if set(a) != set(b):
-                return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
-            return [x for k in a for x in same(a[k], b[k], f"{where}.{k}")]
-        if isinstance(a, list) and isinstance(b, list):
-            if len(a) != len(b):
-                return [f"{where}: lengths {len(a)} / {len(b)}"]
-            return [x for i, (p, q) in enumerate(zip(a, b)) for x in same(p, q, f"{where}[{i}]")]
-        if isinstance(a, float) or isinstance(b, float):
-            return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
-        return [] if a == b else [f"{where}: {a!r} / {b!r}"]
-
-    diff = same(got, want)
-    assert not diff, diff[:10]
 
 
 def test_ring_of_the_wrong_kind_fails_the_ring_rule(tmp_path):

@@ -94,13 +94,64 @@ class Dev:
 
 
 @dataclass
+class Cap:
+    """One drawn MiM unit: the kit's cap_mim_m3_1 of W x L, top plate (capm/met4) and bottom plate
+    (met3, the one toward the substrate), with its role in the bank (a capacitor's letter or dummy)."""
+    name: str
+    model: str          # cap_mim_m3_1
+    w: float
+    l: float
+    top: str
+    bot: str
+    role: str
+    row: int
+    col: int
+    center: tuple[float, float] = (0.0, 0.0)
+
+    def spice(self, form: str) -> str:
+        # c0 is the top plate, c1 the bottom plate (the kit's terminal order; netgen compares it)
+        return f"X{self.name} {self.top} {self.bot} {device(self.model).model} W={self.w:g} L={self.l:g}"
+
+    def as_json(self) -> dict:
+        return {"name": self.name, "model": self.model, "w_um": self.w, "l_um": self.l,
+                "nets": {"top": self.top, "bot": self.bot}, "role": self.role, "row": self.row,
+                "col": self.col, "center_um": [round(self.center[0], 4), round(self.center[1], 4)]}
+
+
+@dataclass
+class Res:
+    """One drawn poly resistor unit (res_xhigh_po of the width its model name fixes) of length L, with
+    its two ends, its substrate terminal and its place in the string (segment or dummy)."""
+    name: str
+    model: str          # e.g. res_xhigh_po_0p35
+    w: float            # um, fixed by the model name
+    l: float            # um, the length the kit's model and netgen take
+    r0: str
+    r1: str
+    sub: str
+    role: str
+    row: int
+    col: int
+    center: tuple[float, float] = (0.0, 0.0)
+
+    def spice(self, form: str) -> str:
+        return f"X{self.name} {self.r0} {self.r1} {self.sub} {device(self.model).model} L={self.l:g} mult=1"
+
+    def as_json(self) -> dict:
+        return {"name": self.name, "model": self.model, "w_um": self.w, "l_um": self.l,
+                "nets": {"r0": self.r0, "r1": self.r1, "sub": self.sub}, "role": self.role,
+                "row": self.row, "col": self.col,
+                "center_um": [round(self.center[0], 4), round(self.center[1], 4)]}
+
+
+@dataclass
 class Component:
     name: str                       # top cell name
     layout: db.Layout
     cell: db.Cell
     ports: list[str]                # subcircuit port order
     pins: dict[str, Pin] = field(default_factory=dict)
-    devices: list[Dev] = field(default_factory=list)
+    devices: list = field(default_factory=list)   # Dev | Cap | Res: each has spice(form), as_json()
     info: dict = field(default_factory=dict)    # what was asked: kind, pattern, dummies, ring ...
 
     def netlist(self, form: str = "lvs", name: str | None = None) -> str:

@@ -27,8 +27,9 @@ RAIL_KIND = {"p": "NMOS", "n": "PMOS"}
 
 
 def ring_kind(model: str) -> str:
-    """The ring a device needs: p (substrate tap) around an nfet, n (n-well tap) around a pfet."""
-    return "p" if model.startswith("nfet") else "n"
+    """The ring a device needs: n (n-well tap) around a pfet; p (substrate tap) around an nfet and
+    around the devices that sit on the substrate (poly resistors, MiM caps)."""
+    return "n" if model.startswith("pfet") else "p"
 
 
 @dataclass

@@ -1,5 +1,6 @@
 """A primitive through its sign-off: GDS, netlists, DRC, LVS against its own netlist, the library's
-geometry rules, and (when asked) the matching Monte Carlo; all of it into one JSON datasheet.
+geometry rules, and the steps its kind adds (prims.kinds: matching Monte Carlo, capacitance from
+extraction, tap ratios); all of it into one JSON datasheet.
 
 Every step returns a Verdict and prints its one line. Files are written atomically, the datasheet
 last: a run that stops half way leaves no datasheet that looks finished.
@@ -15,6 +16,7 @@ from ..signoff.drc import drc as run_drc
 from ..signoff.geometry import geometry as run_geometry
 from ..signoff.lvs import lvs as run_lvs
 from .component import Component
+from .kinds import hooks
 
 
 def _verdict_json(v: Verdict) -> dict:
@@ -24,12 +26,13 @@ def _verdict_json(v: Verdict) -> dict:
 
 def geometry_expect(c: Component) -> dict:
     """What the geometry rules hold the layout to: the request, from the component's own record."""
-    return {k: c.info[k] for k in ("groups", "source_net", "body_net", "dummies", "common_centroid")}
+    return hooks(c.info["kind"]).geometry_expect(c)
 
 
 def signoff(c: Component, outdir: Path, steps=("drc", "lvs", "geometry"), mc: int | None = None,
-            seed: int | None = None, echo=print) -> tuple[dict, list[Verdict]]:
-    """Sign `c` off into `outdir`; returns the datasheet and the verdicts (one a step)."""
+            seed: int | None = None, echo=print, extra: bool = True) -> tuple[dict, list[Verdict]]:
+    """Sign `c` off into `outdir`; returns the datasheet and the verdicts (one a step). `extra`:
+    also run the steps the component's kind adds (mc and seed go to them)."""
     outdir = Path(outdir).resolve()
     t = timed()
     gds = c.write_gds(outdir / f"{c.name}.gds")
@@ -55,12 +58,11 @@ def signoff(c: Component, outdir: Path, steps=("drc", "lvs", "geometry"), mc: in
     if geo is not None:
         sheet["geometry"] = geo.figures
     sheet["netlists"] = {k: p.name for k, p in nets.items()}
-    if mc:
-        from .matched.matching import matching
-        v, figure = matching(c, mc, seed, work / "mc")
-        verdicts.append(v)
-        echo(v.line())
-        sheet["signoff"]["mc"] = _verdict_json(v)
-        sheet["matching"] = figure
+    if extra:
+        for v, key in hooks(c.info["kind"]).extra_steps(c, gds, nets, work, mc, seed):
+            verdicts.append(v)
+            echo(v.line())
+            sheet["signoff"][v.step] = _verdict_json(v)
+            sheet[key] = v.figures
     atomic_write(outdir / f"{c.name}.json", json.dumps(sheet, indent=1) + "\n")
     return sheet, verdicts

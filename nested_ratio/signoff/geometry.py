@@ -145,7 +145,14 @@ def matching_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, li
     return figures, problems
 
 
+RULE_NAME = {"pair": "matching", "mirror": "matching"}   # the rule's name in the verdict line
+
+
 def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
+    """The library's geometry rules on a written GDS: the guard-ring rule and the clock-shield rule on
+    every layout, then, when `expect` names a primitive kind, that kind's own rule (prims.kinds)."""
+    from ..prims.clockline import shield_problems
+    from ..prims.kinds import hooks
     t = timed()
     ly = db.Layout()
     ly.read(str(gds))
@@ -154,13 +161,19 @@ def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
     counts = {"guard-ring violations": len(ring)}
     problems = list(ring)
     figures = {}
+    shield_figs, shield = shield_problems(ly, cell)
+    if shield_figs:      # the layout has a clock line
+        counts["shield violations"] = len(shield)
+        figures["clock_shield"] = shield_figs
+    problems += shield
     if expect is not None:
-        figures, mp = matching_check(ly, cell, expect)
-        counts["matching violations"] = len(mp)
-        if "centroid_offset_nm" in figures:
-            dx, dy = figures["centroid_offset_nm"]
+        kfig, kp = hooks(expect["kind"]).geometry_rule(ly, cell, expect)
+        figures.update(kfig)
+        counts[f"{RULE_NAME.get(expect['kind'], expect['kind'])} violations"] = len(kp)
+        if "centroid_offset_nm" in kfig:
+            dx, dy = kfig["centroid_offset_nm"]
             counts["centroid offset"] = f"{dx:+.1f}/{dy:+.1f} nm"
-        problems += mp
+        problems += kp
     v = Verdict("geometry", top, ok=not problems, counts=counts, details=problems, figures=figures)
     v.wall = t()
     return v

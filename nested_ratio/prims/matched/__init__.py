@@ -70,4 +70,30 @@ def mirror(dev: str, ratio: str = "1:1", w: float = 2.0, l: float = 1.0, dummies
                  gate_tracks=["ref"], dummies=dummies, info=info, ports=["ref", "out", "s", "b"], faults=faults, workdir=workdir)
 
 
+# --- the kind's sign-off hooks (prims.kinds)
+
+def geometry_expect(c) -> dict:
+    return {"kind": c.info["kind"],
+            **{k: c.info[k] for k in ("groups", "source_net", "body_net", "dummies", "common_centroid")}}
+
+
+def geometry_rule(layout, cell, expect: dict):
+    from ...signoff.geometry import matching_check
+    return matching_check(layout, cell, expect)
+
+
+def default_mc() -> int:
+    from .mc import bench
+    return bench()["run"]["n"]
+
+
+def extra_steps(c, gds, netlists, workdir, mc, seed) -> list:
+    """The matching Monte Carlo, when a sample count is asked."""
+    if not mc:
+        return []
+    from .matching import matching
+    v, _ = matching(c, mc, seed, Path(workdir) / "mc")
+    return [(v, "matching")]
+
+
 __all__ = ["pair", "mirror", "Faults", "PAIR_PATTERNS", "MIRROR_PATTERNS"]

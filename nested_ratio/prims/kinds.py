@@ -1,0 +1,35 @@
+"""What each kind of primitive adds to the common sign-off (GDS, DRC, LVS, the geometry rules).
+
+A primitive's package (prims.matched, prims.capbank, prims.clockline, prims.ladder) provides three
+functions, looked up here by the component's `info["kind"]`:
+
+  geometry_expect(c) -> dict
+      what the kind's geometry rule holds the layout to, taken from the request (the component's
+      own record); it always holds "kind". Everything measured comes from the GDS.
+  geometry_rule(layout, cell, expect) -> (figures: dict, problems: list[str])
+      the kind's own geometry rule, run on the written GDS after the rules every layout gets
+      (guard rings, clock shields).
+  extra_steps(c, gds, netlists, workdir, mc, seed) -> list[(Verdict, sheet_key)]
+      the kind's further steps (matching Monte Carlo, capacitance from extraction, tap ratios);
+      each Verdict's figures go into the datasheet under sheet_key.
+"""
+from __future__ import annotations
+
+import importlib
+
+from ..errors import NestedError
+
+MODULES = {
+    "pair": "nested_ratio.prims.matched",
+    "mirror": "nested_ratio.prims.matched",
+    "capbank": "nested_ratio.prims.capbank",
+    "clockline": "nested_ratio.prims.clockline",
+    "ladder": "nested_ratio.prims.ladder",
+}
+
+
+def hooks(kind: str):
+    """The module that holds `kind`'s three functions."""
+    if kind not in MODULES:
+        raise NestedError(f"unknown primitive kind {kind!r}; known: {', '.join(sorted(MODULES))}")
+    return importlib.import_module(MODULES[kind])

@@ -1,0 +1,83 @@
+"""Every primitive of the catalog (prims/<package>/catalog.toml) signed off whole, its committed
+datasheet current, and every planted fault and limit case of the primitives' case files judged by
+its gate (`caught_by` must fail, `passes` must pass)."""
+from __future__ import annotations
+
+import json
+import math
+
+import pytest
+from conftest import REPORT, prim_cases
+
+from nested_ratio.prims import catalog
+
+BUILDS = catalog.builds()
+CASES = prim_cases()
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_primitive_signed_off(name, prim_runs):
+    r = prim_runs[name]
+    c = r["component"]
+    for step, v in r["verdicts"].items():
+        if step != "gds":
+            REPORT.append(f"prim {name:22s} {v.line()}")
+    drc = r["verdicts"]["drc"]
+    assert drc.ok and drc.counts == {"klayout violations": 0, "magic error tiles": 0}, drc.details
+    lvs = r["verdicts"]["lvs"]
+    assert lvs.ok and lvs.counts["result"] == "match", lvs.details
+    # pins identical: the LVS report compared them; here also the count against the ports asked
+    assert lvs.counts["pins"] == f"{len(c.ports)}/{len(c.ports)}"
+    for step, v in r["verdicts"].items():
+        assert v.ok, (step, v.details)
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case_judged_as_the_cases_file_says(name, prim_runs):
+    case = CASES[name]
+    v = prim_runs[name]["verdicts"]
+    kind = case.get("kind", "fault" if case.get("caught_by") else "case")
+    for step in case.get("caught_by", []):
+        REPORT.append(f"prim {kind:5s} {name:30s} caught by {step.upper():8s}: {'YES' if not v[step].ok else 'NO'} -- "
+                      f"{v[step].line()}")
+        assert not v[step].ok, f"{name}: {step} did not catch it"
+    for step in case.get("passes", []):
+        REPORT.append(f"prim {kind:5s} {name:30s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
+                      f"{v[step].line()}")
+        assert v[step].ok, v[step].details
+    # a case that fails must fail on the rule it names, not on something else
+    for step, words in case.get("because", {}).items():
+        text = " | ".join(v[step].details)
+        assert words in text, f"{name}: {step} failed, but not for {words!r}: {text}"
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_datasheet_committed_is_current(name, prim_runs):
+    """The committed datasheet is what the library builds today (same verdicts, same figures)."""
+    c = prim_runs[name]["component"]
+    committed = catalog.datasheet_path(c.name)
+    assert committed.is_file(), f"no committed datasheet {committed}: run python -m nested_ratio.prims.catalog"
+    want = json.loads(committed.read_text())
+    got = json.loads(json.dumps(prim_runs[name]["sheet"]))
+
+    def same(a, b, where="") -> list[str]:
+        if isinstance(a, dict) and isinstance(b, dict):
+            if set(a) != set(b):
+                return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
+            return [x for k in a for x in same(a[k], b[k], f"{where}.{k}")]
+        if isinstance(a, list) and isinstance(b, list):
+            if len(a) != len(b):
+                return [f"{where}: lengths {len(a)} / {len(b)}"]
+            return [x for i, (p, q) in enumerate(zip(a, b)) for x in same(p, q, f"{where}[{i}]")]
+        if isinstance(a, float) or isinstance(b, float):
+            return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
+        return [] if a == b else [f"{where}: {a!r} / {b!r}"]
+
+    diff = same(got, want)
+    assert not diff, diff[:10]
+
+
+def test_catalog_names_are_unique_and_cases_name_builds():
+    for name, case in CASES.items():
+        assert case["of"] in BUILDS, f"case {name} ({case['file']}) is a variant of unknown build {case['of']}"
+        assert case.get("caught_by") or case.get("passes"), f"case {name} judges nothing"
