@@ -110,21 +110,73 @@ def cmd_size(a) -> int:
     return 0
 
 
+def _points(text: str) -> list[tuple[float, float]]:
+    """A path typed as x,y:x,y:... (um)."""
+    try:
+        pts = [tuple(float(v) for v in p.split(",")) for p in text.split(":")]
+    except ValueError:
+        raise NestedError(f"--path '{text}' is not a list of points like 0,0:40,0:40,30 (um)") from None
+    if any(len(p) != 2 for p in pts):
+        raise NestedError(f"--path '{text}': every point is x,y (um)")
+    return pts
+
+
+def _taps(text: str) -> tuple[int, ...]:
+    try:
+        return tuple(int(v) for v in text.split(","))
+    except ValueError:
+        raise NestedError(f"--taps '{text}' is not a list of unit counts like 38,42") from None
+
+
+def _given(a, names: dict) -> dict:
+    """The primitive's keyword arguments the user gave; the rest keep the library's defaults (no
+    default is typed twice)."""
+    out = {}
+    for opt, (kw, conv) in names.items():
+        v = getattr(a, opt, None)
+        if v is not None:
+            out[kw] = conv(v) if conv else v
+    return out
+
+
+# option -> (keyword of the primitive, conversion); every primitive's own defaults apply when unset
+PRIM_OPTIONS = {
+    "pair": {"w": ("w", None), "l": ("l", None), "m": ("m", None), "pattern": ("pattern", None),
+             "dummies": ("dummies", None)},
+    "mirror": {"ratio": ("ratio", None), "w": ("w", None), "l": ("l", None), "m": ("m", None),
+               "pattern": ("pattern", None), "dummies": ("dummies", None)},
+    "capbank": {"dev": ("dev", None), "units": ("units", None), "pattern": ("pattern", None),
+                "dummies": ("dummies", None), "caps": ("caps", None), "w": ("w", None), "l": ("l", None)},
+    "clockline": {"path": ("path", _points), "metal": ("metal", None), "width": ("width", None),
+                  "space": ("space", None), "shield_width": ("shield_width", None),
+                  "tie_pitch": ("tie_pitch", None), "clock": ("clock", None), "ground": ("ground", None)},
+    "ladder": {"dev": ("dev", None), "l": ("l", None), "units": ("units", None), "taps": ("taps", _taps),
+               "dummies": ("dummies", None)},
+}
+
+
 def cmd_prim(a) -> int:
     """Build a primitive, sign it off and write its views and datasheet into --dir."""
     from .prims.guard_ring import guard_ring, ring_kind
-    from .prims.matched import mc, mirror, pair
+    from .prims.kinds import hooks
+    from .prims.matched import mc
     from .prims.signoff import signoff
-    if a.mc is not None:    # a bad Monte Carlo request stops before anything is built or written
+    if getattr(a, "mc", None) is not None:    # a bad Monte Carlo request stops before anything is built
         mc.check_n_seed(a.mc, mc.bench()["run"]["seed"] if a.seed is None else a.seed)
-    if a.prim == "pair":
-        c = pair(a.dev, w=a.w, l=a.l, m=a.m, pattern=a.pattern, dummies=a.dummies)
-    else:
-        c = mirror(a.dev, ratio=a.ratio, w=a.w, l=a.l, dummies=a.dummies, pattern=a.pattern, m=a.m)
-    ring = ring_kind(a.dev) if a.ring == "auto" else a.ring
+    kwargs = _given(a, PRIM_OPTIONS[a.prim])
+    if a.prim in ("pair", "mirror"):
+        kwargs = {"dev": a.dev, **kwargs}
+    c = getattr(hooks(a.prim), a.prim)(**kwargs)
+    ring = getattr(a, "ring", "none")
+    if ring == "auto":
+        ring = ring_kind(c.devices[0].model)
     if ring != "none":
         guard_ring(c, ring)
-    _, verdicts = signoff(c, Path(a.dir), mc=a.mc, seed=a.seed, echo=lambda s: print(s, flush=True))
+    mc_n = getattr(a, "mc", None)
+    if mc_n is None and a.prim == "ladder":
+        mc_n = hooks("ladder").default_mc()    # the ladder's datasheet always holds its tap sigmas
+    _, verdicts = signoff(c, Path(a.dir), mc=mc_n, seed=getattr(a, "seed", None),
+                          echo=lambda s: print(s, flush=True))
     print(f"wrote {Path(a.dir) / (c.name + '.json')}")
     return 0 if all(v.ok for v in verdicts) else 1
 
@@ -164,28 +216,55 @@ def parser() -> argparse.ArgumentParser:
     z.add_argument("--rs", default=None, help="the R_S Eq. 2 is evaluated with, ohm (default 500, the brief's)")
     z.add_argument("--json", default=None, help="write the whole table (every configuration) here")
     z.add_argument("--dir", default=None, help="keep the device-figure runs here (default: a temporary folder)")
-    pr = sub.add_parser("prim", help="build a matched primitive, sign it off, write GDS, netlists and datasheet")
+    pr = sub.add_parser("prim", help="build a primitive, sign it off, write GDS, netlists and datasheet")
     psub = pr.add_subparsers(dest="prim", required=True)
     for kind in ("pair", "mirror"):
         q = psub.add_parser(kind, help=f"a matched {kind}")
         q.add_argument("--dev", required=True, help="nfet_01v8, pfet_01v8, nfet_g5v0d10v5 or pfet_g5v0d10v5")
+        q.add_argument("--w", type=float, default=None, help="unit width, um")
+        q.add_argument("--l", type=float, default=None, help="unit length, um")
         if kind == "pair":
-            q.add_argument("--w", type=float, default=2.0, help="unit width, um")
-            q.add_argument("--l", type=float, default=0.5, help="unit length, um")
-            q.add_argument("--m", type=int, default=4, help="units a device")
-            q.add_argument("--pattern", default="ABBA/BAAB", help="ABBA/BAAB, AB/BA, ABBA or ABAB")
+            q.add_argument("--m", type=int, default=None, help="units a device")
+            q.add_argument("--pattern", default=None, help="ABBA/BAAB, AB/BA, ABBA or ABAB")
         else:
-            q.add_argument("--ratio", default="1:1", help="REF:OUT in units, e.g. 1:4")
-            q.add_argument("--w", type=float, default=2.0, help="unit width, um")
-            q.add_argument("--l", type=float, default=1.0, help="unit length, um")
+            q.add_argument("--ratio", default=None, help="REF:OUT in units, e.g. 1:4")
             q.add_argument("--m", type=int, default=None, help="units a ratio unit (default: the least that fits)")
-            q.add_argument("--pattern", default="centroid", help="centroid or interdigitated")
-        q.add_argument("--dummies", type=int, default=1, help="dummy units at each row end")
+            q.add_argument("--pattern", default=None, help="centroid or interdigitated")
+        q.add_argument("--dummies", type=int, default=None, help="dummy units at each row end")
         q.add_argument("--ring", default="auto", choices=("auto", "p", "n", "none"),
                        help="guard ring kind (auto: p around NMOS, n around PMOS)")
         q.add_argument("--mc", type=int, default=None, help="run the matching Monte Carlo with N samples")
         q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
         q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("capbank", help="a common-centroid bank of MiM units split into k capacitors")
+    q.add_argument("--dev", default=None, help="cap_mim_m3_1")
+    q.add_argument("--units", type=int, default=None, help="active units (dummies not counted)")
+    q.add_argument("--caps", type=int, default=None, help="capacitors the units are split into")
+    q.add_argument("--pattern", default=None, help="centroid")
+    q.add_argument("--dummies", default=None, help="edge (a ring of dummy units) or none")
+    q.add_argument("--w", type=float, default=None, help="unit width, um")
+    q.add_argument("--l", type=float, default=None, help="unit length, um")
+    q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("clockline", help="a clock line shielded on both sides and from below")
+    q.add_argument("--path", default=None, help="route as x,y:x,y:... in um (Manhattan)")
+    q.add_argument("--metal", default=None, help="met2, met3 or met4 (the strip is on the metal below)")
+    q.add_argument("--width", type=float, default=None, help="clock width, um")
+    q.add_argument("--space", type=float, default=None, help="clock to shield spacing, um")
+    q.add_argument("--shield-width", dest="shield_width", type=float, default=None, help="shield width, um")
+    q.add_argument("--tie-pitch", dest="tie_pitch", type=float, default=None, help="shield-to-strip via pitch, um")
+    q.add_argument("--clock", default=None, help="clock net name")
+    q.add_argument("--ground", default=None, help="ground net name")
+    q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("ladder", help="a res_xhigh_po string with taps, interdigitated, dummies at the ends")
+    q.add_argument("--dev", default=None, help="res_xhigh_po_0p35 (or another xhigh_po width)")
+    q.add_argument("--l", type=float, default=None, help="unit length, um")
+    q.add_argument("--units", type=int, default=None, help="units in the string")
+    q.add_argument("--taps", default=None, help="taps as units below each, e.g. 38,42")
+    q.add_argument("--dummies", type=int, default=None, help="dummy units at each end")
+    q.add_argument("--ring", default="auto", choices=("auto", "p", "none"), help="guard ring (auto: p)")
+    q.add_argument("--mc", type=int, default=None, help="Monte Carlo samples (default: the bench's)")
+    q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
+    q.add_argument("--dir", default=".", help="output folder")
     return p
 
 

@@ -36,7 +36,7 @@ def _tag(x: float) -> str:
     return f"{x:g}".replace(".", "p")
 
 
-def pair(dev: str, w: float, l: float, m: int, pattern: str = "ABBA/BAAB", dummies: int = 1, *,
+def pair(dev: str, w: float = 2.0, l: float = 0.5, m: int = 4, pattern: str = "ABBA/BAAB", dummies: int = 1, *,
          faults: Faults | None = None, workdir: Path | None = None):
     """Two devices A and B of `m` units each (W x L a unit), common source, placed in `pattern`
     with `dummies` dummy units at each row end tied to the body rail."""
