@@ -41,3 +41,19 @@ def subckt_pins(netlist_text: str, name: str) -> list[str]:
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
             return [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
     raise FlowStepFailed(f"the netlist holds no '.subckt {name}' line")
+
+
+def subckt_body(netlist_text: str, name: str) -> list[str]:
+    """The element statements inside `.subckt name` ... `.ends` (comments and continuations handled)."""
+    body, inside = [], False
+    for ln in logical_lines(netlist_text):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
+            inside = True
+        elif inside and tok[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(ln)
+    if not inside:
+        raise FlowStepFailed(f"the netlist holds no '.subckt {name}' line")
+    return body

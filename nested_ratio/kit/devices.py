@@ -1,7 +1,9 @@
 """The kit devices the library draws, with the size ranges Magic's generators accept.
 
 Ranges are the generators' own (sky130::<dev>_defaults: wmin/lmin, and wmax/lmax for MiM);
-tests/test_kit.py reads them back from Magic so they are not merely typed here.
+tests/test_errors.py reads them back from Magic so they are not merely typed here. A res_xhigh_po
+device has the one width its name says (its generator's wmin = wmax) and no maximum length; its
+length is the resistor body's (the kit's poly.res marker, what Magic extracts and the model takes).
 """
 from __future__ import annotations
 
@@ -30,6 +32,12 @@ DEVICES = {d.name: d for d in (
     Device("nfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
     Device("pfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
     Device("cap_mim_m3_1", "mim", wmin=2.0, lmin=2.0, wmax=30.0, lmax=30.0),
+    # 2 kohm/sq p+ poly resistors: W fixed by the name (wmin), L from 0.5 um (lmin), no maximum
+    Device("res_xhigh_po_0p35", "res", wmin=0.35, lmin=0.5),
+    Device("res_xhigh_po_0p69", "res", wmin=0.69, lmin=0.5),
+    Device("res_xhigh_po_1p41", "res", wmin=1.41, lmin=0.5),
+    Device("res_xhigh_po_2p85", "res", wmin=2.85, lmin=0.5),
+    Device("res_xhigh_po_5p73", "res", wmin=5.73, lmin=0.5),
 )}
 
 
@@ -44,6 +52,8 @@ def device(name: str) -> Device:
 def check_size(name: str, w: float, l: float, nf: int = 1) -> Device:
     """Stop on a size the generator would silently clamp (a clamped device is not the one asked for)."""
     d = device(name)
+    if d.kind == "res" and abs(w - d.wmin) > 1e-9:
+        raise NestedError(f"{name}: the width is fixed at W={d.wmin:g} um by the device; got W={w:g} um")
     if nf < 1 or int(nf) != nf:
         raise NestedError(f"{name}: nf must be a whole number >= 1, got {nf}")
     wf = w / nf

@@ -6,7 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from ..errors import FlowStepFailed
+from ..errors import FlowStepFailed, NestedError
 from . import get_kit, require_tool
 from .devices import check_size, device
 
@@ -26,6 +26,11 @@ def generate(name: str, params: dict, out_gds: Path, cell: str, kit: str | None 
     d = device(name)
     if d.kind in ("mos", "mim"):
         check_size(name, float(params["w"]), float(params["l"]), int(params.get("nf", 1)))
+    elif d.kind == "res":
+        # the resistor generator takes l (and nx, m, guard ...); its width is the name's
+        if "l" not in params:
+            raise NestedError(f"{name}: the resistor length l (um) must be given")
+        check_size(name, float(params.get("w", d.wmin)), float(params["l"]))
     magic = require_tool("magic")
     out_gds = Path(out_gds).resolve()
     out_gds.parent.mkdir(parents=True, exist_ok=True)

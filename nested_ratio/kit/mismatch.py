@@ -52,7 +52,7 @@ def _model(dev: str) -> str:
 
 
 @lru_cache(maxsize=None)
-def _global_params() -> dict[str, float]:
+def global_params() -> dict[str, float]:
     """Every `name = number` of models_global.spice's `.param` blocks (lower-case names)."""
     out: dict[str, float] = {}
     for line in logical_lines(_continuous("models_global.spice").read_text()):
@@ -66,7 +66,7 @@ def _global_params() -> dict[str, float]:
 def vt_mismatch_coefficient(dev: str) -> float:
     """The kit's matching constant A of VT (V*um) for `dev`: one-device sigma(VT) = A/sqrt(W*L*mult)."""
     key = f"sw_mm_vth0_{_model(dev)}".lower()
-    params = _global_params()
+    params = global_params()
     if key not in params:
         raise NestedError(f"the kit's models_global.spice has no '{key}' (no VT mismatch for {dev})")
     return params[key]
@@ -181,7 +181,7 @@ class _Evaluator:
 def _delvto(dev: str, w: float, l: float, agauss: float) -> float:
     local, expr = _subckt(dev)
     fixed = dict(_MISMATCH_ON, w=float(w), l=float(l))
-    return _Evaluator(local, fixed, _global_params(), agauss).expr(_strip(expr))
+    return _Evaluator(local, fixed, global_params(), agauss).expr(_strip(expr))
 
 
 def _size(w, l) -> tuple[float, float]:

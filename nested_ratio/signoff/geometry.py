@@ -164,6 +164,8 @@ def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
     shield_figs, shield = shield_problems(ly, cell)
     if shield_figs:      # the layout has a clock line
         counts["shield violations"] = len(shield)
+        counts["longest unshielded"] = (f"{shield_figs['longest_unshielded_um']:.3f} um "
+                                        f"(limit {shield_figs['unshielded_max_um']:g} um)")
         figures["clock_shield"] = shield_figs
     problems += shield
     if expect is not None:

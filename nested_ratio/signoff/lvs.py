@@ -8,11 +8,13 @@ failed pin matching.
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from pathlib import Path
 
 from ..errors import FlowStepFailed
 from ..kit import get_kit, require_tool
+from ..spice import subckt_body, subckt_pins
 from .common import TCL, Verdict, run_magic, tcl_set, timed
 
 
@@ -57,11 +59,50 @@ def judge_report(report_txt: str, report_json: list) -> tuple[bool, dict, list[s
     return (not why), counts, why
 
 
+def judge_deviceless(ext_text: str, extract_log: str, layout_ports: list[str],
+                     schematic_ports: list[str]) -> tuple[bool, dict, list[str]]:
+    """A cell without devices (a shielded wire): netgen compares nothing there ("has no elements
+    and/or nodes.  Not checked."), so it is judged from Magic's extraction itself. Each schematic pin
+    must be one net of its own and the layout must hold no other net:
+    - the extracted pins are the schematic's (of two shorted pins Magic keeps one, and warns
+      'Ports "a" and "b" are electrically shorted');
+    - each pin's name labels exactly one node of the top cell's .ext: an open leaves two nodes of
+      one name, which ext2spice writes as one net;
+    - no node on no pin (a floating piece of metal)."""
+    nodes = re.findall(r'^node "([^"]+)"', ext_text, re.M)
+    why = []
+    if sorted(layout_ports) != sorted(schematic_ports):
+        why.append(f"pin lists differ: layout {layout_ports}, schematic {schematic_ports}")
+    for p in schematic_ports:
+        k = nodes.count(p)
+        if k != 1:
+            why.append(f"pin {p} is on no net of the layout" if k == 0 else
+                       f"pin {p} is split over {k} separate nets of the layout (an open)")
+    extra = sorted(n for n in nodes if n not in schematic_ports)
+    if extra:
+        why.append(f"the layout holds {len(extra)} net(s) on no pin: {', '.join(extra[:5])}")
+    why += sorted({ln.strip() for ln in extract_log.splitlines() if "electrically shorted" in ln})
+    counts = {"nets": f"{len(nodes)}/{len(schematic_ports)}", "devices": "0/0",
+              "pins": f"{len(layout_ports)}/{len(schematic_ports)}"}
+    return (not why), counts, why
+
+
 def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
     t = timed()
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     layout_net = extract(gds, top, rundir)
+    schem_text, layout_text = Path(schematic).read_text(), layout_net.read_text()
+    if not subckt_body(schem_text, top) and not subckt_body(layout_text, top):
+        # no device on either side: netgen would say "Not checked."; judge the nets from the extraction
+        ok, counts, why = judge_deviceless((rundir / "ext" / f"{top}.ext").read_text(),
+                                           (rundir / "extract_lvs.log").read_text(),
+                                           subckt_pins(layout_text, top), subckt_pins(schem_text, top))
+        v = Verdict("lvs", top, ok, counts=counts, details=why)
+        if ok:
+            v.counts["result"] = "match"
+        v.wall = t()
+        return v
     kit = get_kit()
     netgen = require_tool("netgen")
     report = rundir / "lvs_report.out"

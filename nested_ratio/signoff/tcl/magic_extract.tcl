@@ -5,6 +5,8 @@
 #             extresist). extresist moves each coupling capacitance to the substrate at both ends
 #             (Magic issue #550), so its capacitors are not used: pex.py joins the R network of
 #             the one with the capacitors of the other.
+#   mode cap: capacitance only, every one (cthresh 0), coupling kept, flat -> <outdir>/<top>.cap.spice
+#             (signoff/capx.py: the capacitance a primitive's nets see, its devices included)
 if {[catch {
     gds read $gds
     load $top
@@ -15,6 +17,12 @@ if {[catch {
     if {$mode eq "lvs"} {
         ext2spice lvs
         ext2spice -p $outdir/ext -o $outdir/$top.spice
+    } elseif {$mode eq "cap"} {
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuits top on
+        ext2spice cthresh 0
+        ext2spice -p $outdir/ext -o $outdir/$top.cap.spice
     } else {
         ext2spice lvs
         ext2spice hierarchy off

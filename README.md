@@ -8,11 +8,12 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 ## On a fresh machine
 
 Set up and run the main job (the brief's primitives signed off with their matching Monte Carlo,
-`nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC,
+the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
+Carlo, a shielded clock line: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC,
 LVS, extraction, geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate,
 unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end):
@@ -33,14 +34,14 @@ prints the unmet list.
 | `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
 | `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
 | `pex` | Magic R+C extraction (see below) | devices, R, C |
-| `geometry` | the library's own rules: every transistor inside a closed guard ring of its kind (and, for a matched primitive, centroids and dummies) | zero |
+| `geometry` | the library's own rules: every transistor inside a closed guard ring of its kind, every clock line shielded (and, for a primitive, its kind's rule: centroids, dummies) | zero |
 | `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every corner and temperature of the block's spec | figures |
 | `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 %; prints the unmet list | misses |
 
 Each step prints one line with its counts and wall time and exits non-zero on a miss.
 
 Folders follow the flow: `nested_ratio/kit` (generators, layers, device table, kit paths) ->
-`prims` (components, device placement, guard rings, drawing, the matched primitives and their bench) -> `blocks/<block>` (schematic, layout generator,
+`prims` (components, device placement, guard rings, drawing; one package a primitive kind: `matched`, `capbank`, `clockline`, `ladder`, each with its layout, checks, benches, limits and catalog; `kinds.py` says what a kind adds to the sign-off) -> `blocks/<block>` (schematic, layout generator,
 bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl beside them) ->
 `bench` (ngspice runs, raw reader) and `spec` (tables, gate, unmet list) -> `make` (the Makefile).
 
@@ -70,9 +71,48 @@ seed, N samples by count: the pair's offset (difference of V_GS at equal current
 diode-connected) and the mirror's current-ratio error in %. It is printed beside Pelgrom's figure with
 the kit's own threshold-mismatch coefficient read from its model files (`nested_ratio/kit/mismatch.py`),
 and run again at four times the unit area with the same seed. Bias points and limits:
-`nested_ratio/prims/matched/bench.toml`. The primitives the library ships signed off are listed in
-`nested_ratio/prims/matched/catalog.toml`; their datasheets are in `datasheets/` beside it
-(`python -m nested_ratio.prims.matched.catalog` rebuilds them; CI rebuilds and compares).
+`nested_ratio/prims/matched/bench.toml`. The primitives the library ships signed off are listed in each
+primitive package's `catalog.toml` (`nested_ratio/prims/<package>/catalog.toml`); their datasheets
+are in `nested_ratio/prims/datasheets/` (`python -m nested_ratio.prims.catalog [build ...]` rebuilds
+them; CI rebuilds every one and compares).
+
+## MiM banks, shielded clock lines, resistor ladders
+
+    nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge [--caps 2 --w 10 --l 10]
+    nested prim clockline --path 0,0:40,0:40,30 --metal met2 [--width 0.4 --space 0.3 --tie-pitch 5]
+    nested prim ladder --dev res_xhigh_po_0p35 --l 10 --units 48 --taps 38,42 --dummies 1 --ring p [--mc 1000]
+
+    >>> from nested_ratio import capbank, clockline, ladder, guard_ring
+    >>> c = capbank(units=8); l = ladder(); guard_ring(l, 'p'); k = clockline(path=((0, 0), (40, 0), (40, 30)))
+
+- `capbank` (`nested_ratio/prims/capbank/`): `units` MiM units from Magic's generator split into
+  `caps` capacitors (a, b, ...) placed in point-symmetric pairs, so every capacitor's centroid is the
+  array's centre (exact fractions), inside a complete ring of dummy units whose plates are tied to
+  the `dummy` pin. Ports `top_a bot_a top_b bot_b ... dummy`; the bottom plate (met3, the kit
+  device's c1) is the one toward the substrate and never rises above met3. Every unit carries the
+  same met3 and met4 stubs across all tracks of its channel (only its via moves), and all tracks
+  have the same length. Sign-off adds the geometry rule (centroid of each capacitor within 5 nm, the
+  dummy ring complete, the unit counts) and the `cap` step: an ngspice AC bench on Magic's extraction
+  (cthresh 0) gives the capacitance matrix, each capacitor's C between its plates (routing
+  included), the ratio error (max/min - 1, at most 0.5 %) and alpha, the bottom plate's parasitic to
+  the substrate over C. Limits: `capbank/limits.toml`.
+- `clockline` (`nested_ratio/prims/clockline/`): a clock net along a Manhattan path on met2, met3 or
+  met4, a ground shield on each side on the same metal, a ground strip on the metal below, shields
+  tied to the strip every `tie_pitch`. Its rule is the library's (`clockline/shield.py`) and runs in
+  the geometry step of every layout: clock nets are found by their labels (`clk*`, `phi*`), ground
+  by `vss*`, `gnd*`; every stretch of a clock edge without a ground shield beside it within the
+  reach, or without ground under it, is measured to the nm, and one longer than 2 um fails
+  (`clockline/limits.toml`: the opening a tap needs). A cell without devices is judged in LVS from
+  Magic's extraction (each pin one net, no other net, no short), since netgen checks nothing there.
+- `ladder` (`nested_ratio/prims/ladder/`): a string of equal `res_xhigh_po` units from Magic's
+  generator (no rppd anywhere), a pin `tap<k>` after k units, ends `bot` and `top`, substrate and
+  dummies `sub`. Segments sit in nested symmetric shells in one row so each segment's centroid is the
+  row's centre (a linear gradient moves no tap ratio), a dummy at each end. The default (48 units of
+  L = 10 um, taps 38 and 42) gives 0.95 V and 1.05 V from a 1.2 V REF for the window comparators at
+  about 0.41 uW. Sign-off adds the geometry rule (each segment's centroid within 5 nm, the dummies),
+  the `dc` step (tap ratios from ngspice with the kit's models on the extracted netlist, gated at
+  0.1 % of the unit-count ratio, the schematic's printed beside) and the `mc` step (sigma of each
+  tap ratio by a fixed-seed mismatch Monte Carlo, beside the kit's sigma_unit sqrt(r(1-r)/N)).
 
 ## Sizing the converter
 
