@@ -68,3 +68,26 @@ def check_size(name: str, w: float, l: float, nf: int = 1) -> Device:
         if abs(round(v / 0.005) * 0.005 - v) > 1e-9:
             raise NestedError(f"{name}: {what}={v:g} um is off the 5 nm manufacturing grid")
     return d
+
+
+KIND_WORD = {"mos": "transistor", "mim": "MiM capacitor", "res": "resistor"}
+
+
+def of_kind(name: str, kind: str, who: str) -> Device:
+    """The device `name`, which `who` (a primitive) draws only if it is of `kind` (mos, mim, res)."""
+    d = device(name)    # unknown device: a clear error naming the known ones
+    if d.kind != kind:
+        known = ", ".join(n for n, x in DEVICES.items() if x.kind == kind)
+        raise NestedError(f"{name} is not a {KIND_WORD[kind]}, the only kind {who} takes ({known})")
+    return d
+
+
+def sized(name: str, kind: str, who: str, w, l) -> tuple[float, float]:
+    """W and L (um) of a `kind` device that `who` draws, as numbers, checked against the kit's ranges."""
+    of_kind(name, kind, who)
+    try:
+        w, l = float(w), float(l)
+    except (TypeError, ValueError):
+        raise NestedError(f"{name}: W and L must be numbers in um, got w={w!r} l={l!r}") from None
+    check_size(name, w, l)
+    return w, l

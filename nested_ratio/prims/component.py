@@ -58,6 +58,12 @@ class Pin:
                 "box_um": [round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)]}
 
 
+def _unit_json(d, nets: dict) -> dict:
+    """A drawn unit's datasheet entry (Dev, Cap, Res): the same keys for every kind of device."""
+    return {"name": d.name, "model": d.model, "w_um": d.w, "l_um": d.l, "nets": nets, "role": d.role,
+            "row": d.row, "col": d.col, "center_um": [round(d.center[0], 4), round(d.center[1], 4)]}
+
+
 @dataclass
 class Dev:
     """One drawn unit: a kit MOS of W x L (nf = 1) with its four nets and its role in the pattern."""
@@ -87,10 +93,7 @@ class Dev:
         return line
 
     def as_json(self) -> dict:
-        return {"name": self.name, "model": self.model, "w_um": self.w, "l_um": self.l,
-                "nets": {"d": self.d, "g": self.g, "s": self.s, "b": self.b}, "role": self.role,
-                "row": self.row, "col": self.col,
-                "center_um": [round(self.center[0], 4), round(self.center[1], 4)]}
+        return _unit_json(self, {"d": self.d, "g": self.g, "s": self.s, "b": self.b})
 
 
 @dataclass
@@ -113,9 +116,7 @@ class Cap:
         return f"X{self.name} {self.top} {self.bot} {device(self.model).model} W={self.w:g} L={self.l:g}"
 
     def as_json(self) -> dict:
-        return {"name": self.name, "model": self.model, "w_um": self.w, "l_um": self.l,
-                "nets": {"top": self.top, "bot": self.bot}, "role": self.role, "row": self.row,
-                "col": self.col, "center_um": [round(self.center[0], 4), round(self.center[1], 4)]}
+        return _unit_json(self, {"top": self.top, "bot": self.bot})
 
 
 @dataclass
@@ -138,10 +139,7 @@ class Res:
         return f"X{self.name} {self.r0} {self.r1} {self.sub} {device(self.model).model} L={self.l:g} mult=1"
 
     def as_json(self) -> dict:
-        return {"name": self.name, "model": self.model, "w_um": self.w, "l_um": self.l,
-                "nets": {"r0": self.r0, "r1": self.r1, "sub": self.sub}, "role": self.role,
-                "row": self.row, "col": self.col,
-                "center_um": [round(self.center[0], 4), round(self.center[1], 4)]}
+        return _unit_json(self, {"r0": self.r0, "r1": self.r1, "sub": self.sub})
 
 
 @dataclass

@@ -8,18 +8,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..errors import FlowStepFailed
-from .common import TCL, run_magic, tcl_set
+from .common import magic_extract
 
 
 def extract_cap(gds: Path, top: str, rundir: Path) -> Path:
     """`<rundir>/<top>.cap.spice`: devices and every capacitance of `top` in `gds`."""
-    rundir = Path(rundir).resolve()
-    out = rundir / f"{top}.cap.spice"
-    if out.exists():
-        out.unlink()
-    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode="cap")
-              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, "extract_cap")
-    if not out.is_file():
-        raise FlowStepFailed(f"Magic extraction wrote no capacitance netlist for {top}; see {rundir}/extract_cap.log")
-    return out
+    return magic_extract(gds, top, rundir, "cap", [f"{top}.cap.spice"])[0]

@@ -44,6 +44,24 @@ def run_magic(script_body: str, rundir: Path, name: str) -> str:
     return out
 
 
+def magic_extract(gds: Path, top: str, rundir: Path, mode: str, outputs: list[str]) -> list[Path]:
+    """Magic's extraction of `top` (tcl/magic_extract.tcl in `mode`: lvs, pex or cap) into `rundir`;
+    the netlists it must write (`outputs`, file names) are removed first, so none left from an
+    earlier run can pass for this one's."""
+    rundir = Path(rundir).resolve()
+    paths = [rundir / o for o in outputs]
+    for p in paths:
+        if p.exists():
+            p.unlink()
+    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode=mode)
+              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, f"extract_{mode}")
+    missing = [p.name for p in paths if not p.is_file()]
+    if missing:
+        raise FlowStepFailed(f"Magic extraction ({mode}) of {top} wrote no {', '.join(missing)}; "
+                             f"see {rundir}/extract_{mode}.log")
+    return paths
+
+
 def tcl_set(**kw) -> str:
     return "".join(f"set {k} {{{v}}}\n" for k, v in kw.items())
 

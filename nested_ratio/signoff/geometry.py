@@ -35,19 +35,19 @@ class Unit:
     sd: tuple[str, str]   # left, right source/drain nets
 
 
-def find_units(ly: db.Layout, cell: db.Cell) -> list[Unit]:
-    """Every channel (diff under poly) with its gate net and its source/drain nets, from the layout."""
+def stack_netlist(ly: db.Layout, cell: db.Cell, lower) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+    """KLayout's netlist extraction of `cell` over the metal stack (licon up to met4, every metal's
+    label and pin texts naming its nets). `lower(l2n, mk)` makes the caller's layers below licon (mk(
+    (layer, datatype), name) makes one) and returns {name: region} of those licon lands on; it may
+    register others of its own (a gate). Returns the extracted l2n and those regions."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
 
-    def mk(name: str) -> db.Region:
-        return l2n.make_layer(ly.layer(*LAYERS[name]), name)
+    def mk(lay: tuple, name: str) -> db.Region:
+        return l2n.make_layer(ly.layer(*lay), name)
 
-    diff, poly, tap = mk("diff"), mk("poly"), mk("tap")
-    gate, sd = diff & poly, diff - poly
-    l2n.register(gate, "gate")
-    l2n.register(sd, "sd")
-    cond = {n: mk(n) for n in _CONDUCTORS}
-    for r in (poly, sd, tap):
+    regions = lower(l2n, mk)
+    cond = {n: mk(LAYERS[n], n) for n in _CONDUCTORS}
+    for r in regions.values():
         l2n.connect(r)
         l2n.connect(r, cond["licon"])
     for a, b in zip(_CONDUCTORS, _CONDUCTORS[1:]):
@@ -60,6 +60,23 @@ def find_units(ly: db.Layout, cell: db.Cell) -> list[Unit]:
             if idx is not None:
                 l2n.connect(cond[metal], l2n.make_text_layer(idx, f"{metal}_{purpose[1]}"))
     l2n.extract_netlist()
+    return l2n, regions
+
+
+def find_units(ly: db.Layout, cell: db.Cell) -> list[Unit]:
+    """Every channel (diff under poly) with its gate net and its source/drain nets, from the layout."""
+    gates = {}
+
+    def lower(l2n, mk):
+        diff, poly, tap = mk(LAYERS["diff"], "diff"), mk(LAYERS["poly"], "poly"), mk(LAYERS["tap"], "tap")
+        gates["gate"] = diff & poly
+        sd = diff - poly
+        l2n.register(gates["gate"], "gate")
+        l2n.register(sd, "sd")
+        return {"poly": poly, "sd": sd, "tap": tap}
+
+    l2n, r = stack_netlist(ly, cell, lower)
+    gate, poly, sd = gates["gate"], r["poly"], r["sd"]
 
     def net(region: db.Region, x: int, y: int) -> str:
         n = l2n.probe_net(region, db.DPoint(x * ly.dbu, y * ly.dbu))
@@ -89,6 +106,24 @@ def centroid_offset(units: list[Unit], groups: dict[str, str], source: str) -> t
            for g, us in pts.items()}
     a, b = list(groups)
     return {"dx": cen[a][0] - cen[b][0], "dy": cen[a][1] - cen[b][1], "units": {g: len(us) for g, us in pts.items()}}, []
+
+
+def centroid_misses(groups: dict, centre: tuple[Fraction, Fraction], tol_nm: float, dbu: float,
+                    label=str) -> tuple[dict, list[str]]:
+    """Each group's centroid (of its points, database units, exactly) against `centre`, per axis:
+    the offsets in nm by group, and a problem for each axis beyond `tol_nm` (`label(group)` names it)."""
+    tol = Fraction(round(tol_nm * 1e-3 / dbu))
+    offsets, problems = {}, []
+    for g, pts in groups.items():
+        if not pts:
+            continue
+        d = [Fraction(sum(p[k] for p in pts), len(pts)) - centre[k] for k in (0, 1)]
+        offsets[g] = [round(float(v) * dbu * 1e3, 3) for v in d]
+        for axis, v in zip("xy", d):
+            if abs(v) > tol:
+                problems.append(f"centroid of {label(g)} is {float(v) * dbu * 1e3:+.1f} nm off the array's centre "
+                                f"in {axis} (tolerance {tol_nm:g} nm, one grid step)")
+    return offsets, problems
 
 
 def centroid_problems(offset: dict, groups: dict[str, str], tol_um: float = CENTROID_TOL_UM, dbu: float = 0.001) -> list[str]:

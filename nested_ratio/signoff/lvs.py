@@ -15,20 +15,12 @@ from pathlib import Path
 from ..errors import FlowStepFailed
 from ..kit import get_kit, require_tool
 from ..spice import subckt_body, subckt_pins
-from .common import TCL, Verdict, run_magic, tcl_set, timed
+from .common import Verdict, magic_extract, timed
 
 
 def extract(gds: Path, top: str, rundir: Path) -> Path:
     """Extract `top` from `gds` for LVS (devices and connectivity)."""
-    rundir = Path(rundir).resolve()
-    out = rundir / f"{top}.spice"
-    if out.exists():
-        out.unlink()
-    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode="lvs")
-              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, "extract_lvs")
-    if not out.is_file():
-        raise FlowStepFailed(f"Magic extraction wrote no netlist for {top}; see {rundir}/extract_lvs.log")
-    return out
+    return magic_extract(gds, top, rundir, "lvs", [f"{top}.spice"])[0]
 
 
 def judge_report(report_txt: str, report_json: list) -> tuple[bool, dict, list[str]]:

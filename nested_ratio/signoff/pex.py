@@ -16,7 +16,7 @@ from pathlib import Path
 from ..errors import FlowStepFailed
 from ..files import atomic_write
 from ..spice import cards as _cards
-from .common import TCL, Verdict, run_magic, tcl_set, timed
+from .common import Verdict, magic_extract, timed
 
 SUFFIX = re.compile(r"\.(t|n)\d+$")
 
@@ -71,14 +71,9 @@ def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
     t = timed()
     rundir = Path(rundir).resolve()
     out = rundir / f"{top}.pex.spice"
-    for p in (out, rundir / f"{top}.c.spice", rundir / f"{top}.r.spice"):
-        if p.exists():
-            p.unlink()
-    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode="pex")
-              + f"source {TCL / 'magic_extract.tcl'}\n", rundir, "extract_pex")
-    r_net, c_net = rundir / f"{top}.r.spice", rundir / f"{top}.c.spice"
-    if not r_net.is_file() or not c_net.is_file():
-        raise FlowStepFailed(f"Magic extraction wrote no R or C netlist for {top}; see {rundir}/extract_pex.log")
+    if out.exists():
+        out.unlink()
+    c_net, r_net = magic_extract(gds, top, rundir, "pex", [f"{top}.c.spice", f"{top}.r.spice"])
     text = join(r_net.read_text(), c_net.read_text(), top)
     lines = text.splitlines()
     n_r = sum(1 for ln in lines if _is(ln, "Rr"))

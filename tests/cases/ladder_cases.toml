@@ -86,7 +86,7 @@ kind = "limit"
 faults = { shift = [1, 0.010, 0.0] }
 steps = ["geometry"]
 caught_by = ["geometry"]
-because = { geometry = "segment 1 (4 units) has its centroid +10.0 nm from the array centre in x" }
+because = { geometry = "centroid of segment 1 (4 units) is +10.0 nm off the array's centre in x" }
 
 [[case]]
 name = "ladder_centroid_x_minus_at_tol"
@@ -103,7 +103,7 @@ kind = "limit"
 faults = { shift = [1, -0.010, 0.0] }
 steps = ["geometry"]
 caught_by = ["geometry"]
-because = { geometry = "segment 1 (4 units) has its centroid -10.0 nm from the array centre in x" }
+because = { geometry = "centroid of segment 1 (4 units) is -10.0 nm off the array's centre in x" }
 
 [[case]]
 name = "ladder_centroid_y_plus_at_tol"
@@ -120,7 +120,7 @@ kind = "limit"
 faults = { shift = [2, 0.0, 0.010] }
 steps = ["geometry"]
 caught_by = ["geometry"]
-because = { geometry = "segment 2 (6 units) has its centroid +10.0 nm from the array centre in y" }
+because = { geometry = "centroid of segment 2 (6 units) is +10.0 nm off the array's centre in y" }
 
 [[case]]
 name = "ladder_centroid_y_minus_at_tol"
@@ -137,4 +137,4 @@ kind = "limit"
 faults = { shift = [2, 0.0, -0.010] }
 steps = ["geometry"]
 caught_by = ["geometry"]
-because = { geometry = "segment 2 (6 units) has its centroid -10.0 nm from the array centre in y" }
+because = { geometry = "centroid of segment 2 (6 units) is -10.0 nm off the array's centre in y" }

@@ -23,11 +23,10 @@ from __future__ import annotations
 from pathlib import Path
 
 from ...errors import NestedError
-from ...kit.devices import check_size, device
+from ...kit.devices import sized
 from .layout import Faults, build
 from .patterns import DUMMIES, PATTERNS, bank_rows, cap_letters, is_common_centroid, with_ring
 
-MIM_DEVICES = ("cap_mim_m3_1",)
 # The unit's default size: 10 x 10 um. The kit's mismatch figure for its MiM (sw_mm_cmim / sqrt(W L),
 # models_capacitors.spice with models_global.spice) is then 0.047 % a unit, ten times below the
 # 0.5 % ratio gate for a single unit; the edge term (sw_cap_mim_dw) adds 3 % to every unit alike; and
@@ -35,18 +34,6 @@ MIM_DEVICES = ("cap_mim_m3_1",)
 # kit's maximum) would make it 250 um and the 2 x 2 minimum would put the routing's parasitics and a
 # 0.24 % unit mismatch on the same scale as the gate.
 DEFAULT_W = DEFAULT_L = 10.0
-
-
-def _mim(dev: str, w, l) -> tuple[float, float]:
-    device(dev)   # unknown device: a clear error naming the known ones
-    if dev not in MIM_DEVICES:
-        raise NestedError(f"{dev} is not a MiM capacitor; capbank draws {', '.join(MIM_DEVICES)}")
-    try:
-        w, l = float(w), float(l)
-    except (TypeError, ValueError):
-        raise NestedError(f"{dev}: W and L must be numbers in um, got w={w!r} l={l!r}") from None
-    check_size(dev, w, l)
-    return w, l
 
 
 def _tag(x: float) -> str:
@@ -58,7 +45,7 @@ def capbank(dev: str = "cap_mim_m3_1", units: int = 16, pattern: str = "centroid
             workdir: Path | None = None):
     """`units` MiM units of W x L um split into `caps` capacitors placed common-centroid (`pattern`),
     with a ring of dummies (`dummies` "edge") or none."""
-    w, l = _mim(dev, w, l)
+    w, l = sized(dev, "mim", "capbank", w, l)
     if dummies not in DUMMIES:
         raise NestedError(f"unknown capbank dummies {dummies!r}; known: "
                           + ", ".join(f"{d} ({t})" for d, t in DUMMIES.items()))

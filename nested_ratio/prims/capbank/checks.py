@@ -22,6 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...kit.layers import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
+from ...signoff.geometry import centroid_misses
 
 HERE = Path(__file__).resolve().parent
 _METALS = ("met2", "met3", "met4", "met5")
@@ -85,10 +86,6 @@ def find_units(ly: db.Layout, cell: db.Cell) -> list[Unit]:
     return sorted(units, key=lambda u: (u.y, u.x))
 
 
-def _nm(v: Fraction, dbu: float) -> float:
-    return round(float(v) * dbu * 1e3, 3)
-
-
 def bank_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, list[str]]:
     units = find_units(ly, cell)
     dbu = ly.dbu
@@ -124,18 +121,9 @@ def bank_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, list[s
 
     # centroids, exactly, against one grid step
     tol_nm = limits()["centroid_offset"]["max"]
-    tol = Fraction(round(tol_nm * 1e-3 / dbu))
-    offsets = {}
-    for x, us in members.items():
-        if not us:
-            continue
-        dx = Fraction(sum(u.x for u in us), len(us)) - cx
-        dy = Fraction(sum(u.y for u in us), len(us)) - cy
-        offsets[x] = [_nm(dx, dbu), _nm(dy, dbu)]
-        for axis, d in (("x", dx), ("y", dy)):
-            if abs(d) > tol:
-                problems.append(f"centroid of capacitor {x} is {_nm(d, dbu):+.1f} nm off the array's centre "
-                                f"in {axis} (tolerance {tol_nm:g} nm, one grid step)")
+    offsets, p = centroid_misses({x: [(u.x, u.y) for u in us] for x, us in members.items()}, (cx, cy), tol_nm, dbu,
+                                 label=lambda x: f"capacitor {x}")
+    problems += p
     figures["centroid_offset_nm_by_cap"] = offsets
     if offsets:
         # the worst axis of any capacitor, with its sign: the figure the verdict line shows

@@ -15,7 +15,7 @@ import math
 from pathlib import Path
 
 from ...errors import NestedError
-from ...kit.devices import check_size, device
+from ...kit.devices import check_size, of_kind
 from .layout import Faults, build
 from .placement import plan as make_plan
 
@@ -37,10 +37,7 @@ def _tag(x: float) -> str:
 
 
 def _request(dev, l, units, taps, dummies):
-    d = device(dev)   # unknown device: a clear error naming the known ones
-    if d.kind != "res":
-        raise NestedError(f"{dev} is not a resistor; the ladder draws res_xhigh_po units "
-                          f"({', '.join(n for n, x in _res_devices())})")
+    d = of_kind(dev, "res", "the ladder")
     if isinstance(l, bool) or not isinstance(l, (int, float)) or not math.isfinite(l):
         raise NestedError(f"{dev}: the unit length l must be a number of um, got {l!r}")
     l = float(l)
@@ -56,11 +53,6 @@ def _request(dev, l, units, taps, dummies):
         taps = (taps,)
     p = make_plan(units, taps)    # NestedError for counts that cannot be split common-centroid
     return d, l, p
-
-
-def _res_devices():
-    from ...kit.devices import DEVICES
-    return [(n, d) for n, d in DEVICES.items() if d.kind == "res"]
 
 
 def ladder(dev: str = DEFAULT_DEV, l: float = DEFAULT_L, units: int = DEFAULT_UNITS, taps=DEFAULT_TAPS,

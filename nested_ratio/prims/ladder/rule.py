@@ -22,13 +22,13 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from ...kit.layers import GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE
+from ...kit.layers import GRID, LAYERS
+from ...signoff.geometry import centroid_misses, stack_netlist
 from ..guard_ring import _holes, _region
 from .bench import limits
 from .layout import POLY_RES, RPM, URPM
 
 SIZE_TOL_UM = GRID
-_CONDUCTORS = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
 
 
 def _layer(ly: db.Layout, cell: db.Cell, lay: tuple) -> db.Region:
@@ -38,28 +38,17 @@ def _layer(ly: db.Layout, cell: db.Cell, lay: tuple) -> db.Region:
 
 def find_bodies(ly: db.Layout, cell: db.Cell) -> list[dict]:
     """Every resistor body with its centre and size (dbu) and the nets at its two ends."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    bodies = {}
 
-    def mk(lay: tuple, name: str) -> db.Region:
-        return l2n.make_layer(ly.layer(*lay), name)
+    def lower(l2n, mk):
+        poly, res_id = mk(LAYERS["poly"], "poly"), mk(POLY_RES, "poly_res")
+        bodies["body"] = poly & res_id
+        term = poly - res_id
+        l2n.register(term, "poly_term")
+        return {"poly_term": term}
 
-    poly, res_id = mk(LAYERS["poly"], "poly"), mk(POLY_RES, "poly_res")
-    body = poly & res_id
-    term = poly - res_id
-    l2n.register(term, "poly_term")
-    cond = {n: mk(LAYERS[n], n) for n in _CONDUCTORS}
-    l2n.connect(term)
-    l2n.connect(term, cond["licon"])
-    for a, b in zip(_CONDUCTORS, _CONDUCTORS[1:]):
-        l2n.connect(cond[a])
-        l2n.connect(cond[a], cond[b])
-    l2n.connect(cond[_CONDUCTORS[-1]])
-    for metal in ("li", "met1", "met2", "met3", "met4"):
-        for purpose in (LABEL_PURPOSE[metal], PIN_PURPOSE[metal]):
-            idx = ly.find_layer(*purpose)
-            if idx is not None:
-                l2n.connect(cond[metal], l2n.make_text_layer(idx, f"{metal}_{purpose[1]}"))
-    l2n.extract_netlist()
+    l2n, r = stack_netlist(ly, cell, lower)
+    body, term = bodies["body"], r["poly_term"]
     step = 20   # nm beyond the body's end: on the terminal poly
     out = []
     for p in body.merged().each():
@@ -181,18 +170,10 @@ def ladder_rule(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, list[
     x0 = Fraction(row[0]["x"] + row[-1]["x"], 2)
     y0 = Fraction(row[0]["y"] + row[-1]["y"], 2)
     tol_nm = limits()["segment_centroid_offset"]["max"]
-    ctol = Fraction(round(tol_nm * 1e-3 / dbu))
-    offsets = []
-    for k, s in enumerate(segs):
-        if not s:
-            continue
-        dx = Fraction(sum(units[i]["x"] for i in s), len(s)) - x0
-        dy = Fraction(sum(units[i]["y"] for i in s), len(s)) - y0
-        offsets.append([round(float(dx) * dbu * 1e3, 3), round(float(dy) * dbu * 1e3, 3)])
-        for axis, d in (("x", dx), ("y", dy)):
-            if abs(d) > ctol:
-                problems.append(f"segment {k} ({len(s)} units) has its centroid {float(d) * dbu * 1e3:+.1f} nm from "
-                                f"the array centre in {axis} (tolerance {tol_nm:g} nm)")
+    pts = {k: [(units[i]["x"], units[i]["y"]) for i in s] for k, s in enumerate(segs)}
+    by_seg, p = centroid_misses(pts, (x0, y0), tol_nm, dbu, label=lambda k: f"segment {k} ({len(segs[k])} units)")
+    problems += p
+    offsets = list(by_seg.values())
     figures["segment_centroid_offset_nm"] = offsets
     if offsets:
         worst = max(offsets, key=lambda o: max(abs(o[0]), abs(o[1])))

@@ -10,26 +10,17 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ...errors import NestedError
-from ...kit.devices import check_size, device
+from ...kit.devices import sized
 from .layout import Faults, Role, build
 from .patterns import (MIRROR_PATTERNS, PAIR_PATTERNS, is_common_centroid, mirror_rows, pair_rows,
                        parse_ratio)
 
-MOS_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PAIR_ROLES = {"A": Role("A", "da", "ga"), "B": Role("B", "db", "gb")}
 MIRROR_ROLES = {"R": Role("ref", "ref", "ref"), "O": Role("out", "out", "ref")}
 
 
 def _mos(dev: str, w: float, l: float) -> None:
-    device(dev)   # unknown device: a clear error naming the known ones
-    if dev not in MOS_DEVICES:
-        raise NestedError(f"{dev} is not a transistor the matched primitives draw; they draw {', '.join(MOS_DEVICES)}")
-    try:
-        w, l = float(w), float(l)
-    except (TypeError, ValueError):
-        raise NestedError(f"{dev}: W and L must be numbers in um, got w={w!r} l={l!r}") from None
-    check_size(dev, w, l)
+    sized(dev, "mos", "the matched primitives", w, l)
 
 
 def _tag(x: float) -> str:
