@@ -13,6 +13,9 @@ LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20), "prbndry": (235, 4),
+    # poly resistors: urpm marks the 2 kohm/sq xhigh_po implant, poly_res (66/13) a resistor body;
+    # rpm marks the 300 ohm/sq rppd (high_po), which the ladder must not hold
+    "urpm": (79, 20), "poly_res": (66, 13), "rpm": (86, 20),
 }
 # pin (16) and label (5) purposes of the routing layers, read by Magic's GDS input
 PIN_PURPOSE = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}

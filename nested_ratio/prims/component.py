@@ -58,6 +58,21 @@ class Pin:
                 "box_um": [round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)]}
 
 
+def unit_names(placement: list[str]) -> list[list[str]]:
+    """Each unit's name in a placement (rows of one letter a unit): the letter and its count so far,
+    row by row, left to right (A0, A1, B0 ..., D0 for dummies)."""
+    counters: dict[str, int] = {}
+    names = []
+    for row in placement:
+        out = []
+        for ch in row:
+            k = counters.get(ch, 0)
+            counters[ch] = k + 1
+            out.append(f"{ch}{k}")
+        names.append(out)
+    return names
+
+
 def _unit_json(d, nets: dict) -> dict:
     """A drawn unit's datasheet entry (Dev, Cap, Res): the same keys for every kind of device."""
     return {"name": d.name, "model": d.model, "w_um": d.w, "l_um": d.l, "nets": nets, "role": d.role,

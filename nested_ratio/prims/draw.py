@@ -73,3 +73,20 @@ class Canvas:
         pin_idx = self.layout.layer(*PIN_PURPOSE[metal])
         self.cell.shapes(pin_idx).insert(db.DText(name, db.DTrans(b.center().x, b.center().y)))
         return b
+
+
+def bridge_layers(cv: Canvas, unit: db.Cell, layers, x_extent: float, ys=(0.0,)) -> None:
+    """Units placed in a row at x = 0 .. x_extent draw implants, wells and markers with gaps below
+    those layers' spacing rules: one box of each of `layers` (names in kit.layers.LAYERS) spans the
+    unit cell's own extent of that layer along the whole row, for each row origin y in `ys`."""
+    for lname in layers:
+        idx = cv.layout.find_layer(*LAYERS[lname])
+        if idx is None:
+            continue
+        bb = db.DBox()
+        for s in unit.shapes(idx).each():
+            bb += s.dbbox()
+        if bb.empty():
+            continue
+        for y in ys:
+            cv.box(lname, bb.left, y + bb.bottom, x_extent + bb.right, y + bb.top)

@@ -37,7 +37,7 @@ import klayout.db as db
 
 from ...errors import NestedError
 from ...kit.devices import check_size
-from ..component import Cap, Component, Pin
+from ..component import Cap, Component, Pin, unit_names
 from ..device import Placed, device_cell, place
 from ..draw import Canvas, snap
 from .patterns import DUMMY
@@ -97,20 +97,6 @@ def build(name: str, dev: str, w: float, l: float, placement: list[str], letters
     with tempfile.TemporaryDirectory(prefix="nested_units_") as tmp:
         wd = Path(workdir) if workdir else Path(tmp)
         return _draw(name, dev, w, l, placement, letters, dummies, info, f, wd)
-
-
-def unit_names(placement: list[str]) -> list[list[str]]:
-    """Each unit's name (a0, a1, ..., D0, ...) in placement order, row by row, left to right."""
-    counters: dict[str, int] = {}
-    names = []
-    for row in placement:
-        out = []
-        for ch in row:
-            k = counters.get(ch, 0)
-            counters[ch] = k + 1
-            out.append(f"{ch}{k}")
-        names.append(out)
-    return names
 
 
 def _check_faults(f: Faults, placement: list[str], letters: list[str], dummies: str) -> None:

@@ -26,15 +26,12 @@ from ...kit.devices import check_size, device
 from ...kit.layers import LAYERS
 from ..component import Component, Pin, Res
 from ..device import device_cell
-from ..draw import Canvas, snap
+from ..draw import Canvas, bridge_layers, snap
 from .placement import Plan
 
-# kit GDS layers the resistor is drawn with beyond kit.layers' table (sky130A-GDS: urpm is the
-# 2 kohm/sq poly implant marker of xhigh_po, 66/13 poly "res" the resistor body id; rpm 86/20 is the
-# 300 ohm/sq (rppd, high_po) marker, which must not appear in the ladder)
-URPM = (79, 20)
-POLY_RES = (66, 13)
-RPM = (86, 20)
+# the resistor's own layers (kit.layers): urpm the xhigh_po implant, poly_res the body id, rpm the
+# rppd marker, which must not appear in the ladder
+URPM, POLY_RES, RPM = LAYERS["urpm"], LAYERS["poly_res"], LAYERS["rpm"]
 
 # the generator's own resistor-to-resistor spacing (sky130A.tcl res_xhigh_po draw: res_spacing 0.48):
 # the units sit at the pitch its nx > 1 array uses, body width + 0.48
@@ -51,7 +48,7 @@ BAR_CLEAR = 0.60       # unit outline to the end bars
 PIN_CLEAR = 0.80       # right end bar to the pin boxes
 PIN_LEN = 1.00         # met2 pin box length: 0.4 um2, above m2 min area (m2.6)
 # implant and marker layers each unit draws with gaps below their spacing rule: bridged along the row
-BRIDGED = (("psdm", LAYERS["psdm"]), ("urpm", URPM))
+BRIDGED = ("psdm", "urpm")
 
 
 @dataclass
@@ -267,7 +264,7 @@ def _draw(name, dev, l, plan: Plan, dummies, info, f: Faults, wd) -> Component:
     comp.info["body_ties"] = [(side, xe, y, RAIL_W) for y in rail_y.values()
                               for side, xe in (("left", x_lb - RAIL_W / 2), ("right", x_rb + RAIL_W / 2))]
 
-    _bridge(cv, unit, (n + 2 * dummies - 1) * pitch)
+    bridge_layers(cv, unit.cell, BRIDGED, (n + 2 * dummies - 1) * pitch)
     comp.ports = ["bot", *[f"tap{t}" for t in taps], "top", "sub"]
     long_wires = sum(1 for a, b in zip(pos_of, pos_of[1:]) if abs(a - b) != 1)
     comp.info.update({"pitch_um": pitch, "columns": n + 2 * dummies, "long_wires": long_wires,
@@ -298,17 +295,3 @@ def _tracks(nets: list, pins: set[str], x_pin_end: float) -> tuple[dict[str, int
             last_end.append(hi)
             out[net] = len(last_end) - 1
     return out, len(last_end)
-
-
-def _bridge(cv: Canvas, unit: _Unit, span: float) -> None:
-    """One box of each bridged layer over the whole row (the units' own leave gaps below spacing)."""
-    ly = cv.layout
-    for _, lay in BRIDGED:
-        idx = ly.find_layer(*lay)
-        if idx is None:
-            continue
-        bb = db.DBox()
-        for s in unit.cell.shapes(idx).each():
-            bb += s.dbbox()
-        if not bb.empty():
-            cv.box(lay, bb.left, bb.bottom, span + bb.right, bb.top)

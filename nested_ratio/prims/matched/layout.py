@@ -24,9 +24,9 @@ import klayout.db as db
 
 from ...errors import NestedError
 from ...kit.devices import check_size
-from ..component import Component, Dev, Pin
+from ..component import Component, Dev, Pin, unit_names
 from ..device import device_cell, place
-from ..draw import Canvas, snap
+from ..draw import Canvas, bridge_layers, snap
 
 UNIT_GAP = 0.30        # um between unit outlines (diff-to-diff well above difftap.3)
 TRACK_W = 0.40         # met2 track width
@@ -118,16 +118,10 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
     n_col = len(rows[0])
 
     # unit names in placement order (row by row, left to right), per role
-    counters: dict[str, int] = {}
     letters = {"D": Role("dummy", body, body), **roles}
-    names = [[None] * n_col for _ in rows]
-    for r, row in enumerate(rows):
-        for c, ch in enumerate(row):
-            if ch not in letters:
-                raise NestedError(f"placement letter {ch!r} names no device")
-            k = counters.get(ch, 0)
-            counters[ch] = k + 1
-            names[r][c] = f"{ch}{k}"
+    for ch in {ch for row in rows for ch in row} - set(letters):
+        raise NestedError(f"placement letter {ch!r} names no device")
+    names = unit_names(rows)
     all_names = {n for row in names for n in row}
     for what, unit in (("half_width", f.half_width), ("gate_drain_short", f.gate_drain_short)):
         if unit is not None and unit not in all_names:
@@ -181,7 +175,7 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
     comp.devices.sort(key=lambda d_: (d_.row, d_.col))
 
     # implants, wells and thick-oxide marks bridged along each row (the units leave gaps below spacing)
-    _bridge_row_layers(cv, ucell, rows, pitch, row_pitch)
+    bridge_layers(cv, ucell, BRIDGED, (n_col - 1) * pitch, [r * row_pitch for r in range(len(rows))])
 
     # body rails and the end bars
     x_lb = snap(-cell_w / 2 - BAR_CLEAR - RAIL_W / 2)
@@ -236,21 +230,3 @@ def _order(tracks: list[str], flip: bool, source: str) -> list[str]:
         i, j = movable[0], movable[-1]
         t[i], t[j] = t[j], t[i]
     return t
-
-
-def _bridge_row_layers(cv: Canvas, ucell: db.Cell, rows: list[str], pitch: float, row_pitch: float) -> None:
-    ly = cv.layout
-    from ...kit.layers import LAYERS
-    n_col = len(rows[0])
-    for lname in BRIDGED:
-        idx = ly.find_layer(*LAYERS[lname])
-        if idx is None:
-            continue
-        bb = db.DBox()
-        for s in ucell.shapes(idx).each():
-            bb += s.dbbox()
-        if bb.empty():
-            continue
-        for r in range(len(rows)):
-            y0 = r * row_pitch
-            cv.box(lname, bb.left, y0 + bb.bottom, (n_col - 1) * pitch + bb.right, y0 + bb.top)
