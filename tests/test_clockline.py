@@ -220,3 +220,24 @@ def test_api_and_datasheet_record():
     assert a[2] == 0.0 and b[1] == 30.0
     # collinear points are one segment
     assert clockline(path=((0, 0), (10, 0), (20, 0))).info["path_um"] == [[0.0, 0.0], [20.0, 0.0]]
+
+
+@pytest.mark.parametrize("ext, log, lports, sports, ok, words", [
+    ('node "clk" 1\nnode "vss" 1\n', "", ["clk", "vss"], ["clk", "vss"], True, ""),
+    # each kind of miss, one at a time
+    ('node "clk" 1\nnode "vss" 1\n', "", ["vss"], ["clk", "vss"], False, "pin lists differ"),
+    ('node "clk" 1\nnode "clk" 1\nnode "vss" 1\n', "", ["clk", "vss"], ["clk", "vss"], False,
+     "split over 2 separate nets"),
+    ('node "vss" 1\n', "", ["clk", "vss"], ["clk", "vss"], False, "pin clk is on no net"),
+    ('node "clk" 1\nnode "vss" 1\nnode "a_1_2#" 1\n', "", ["clk", "vss"], ["clk", "vss"], False,
+     "1 net(s) on no pin"),
+    ('node "clk" 1\nnode "vss" 1\n', 'Ports "vss" and "clk" are electrically shorted.', ["clk", "vss"],
+     ["clk", "vss"], False, "electrically shorted"),
+])
+def test_deviceless_lvs_judge_each_kind(ext, log, lports, sports, ok, words):
+    """A cell without devices is judged from Magic's extraction: a clean one passes, and each kind of
+    miss (a pin lost, an open, a pin on no net, a floating net, a short) fails on its own."""
+    from nested_ratio.signoff.lvs import judge_deviceless
+    got, counts, why = judge_deviceless(ext, log, lports, sports)
+    assert got == ok, why
+    assert ok or any(words in w for w in why), why

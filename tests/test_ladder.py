@@ -150,6 +150,12 @@ def test_ratio_gate_limits_both_signs():
     assert not lb.gate_ratio(0.5, 1.5)[0]
 
 
+def test_power_gate_limits():
+    lim = lb.limits()["power"]["max"]
+    assert lb.gate_power(lim)[0] and not lb.gate_power(lim * 1.00001)[0]      # at the limit / just past
+    assert not lb.gate_power(float("nan"))[0] and not lb.gate_power(-0.1)[0]
+
+
 def test_sigma_gate_limits_both_sides():
     n = 1000
     lo, hi = lb.sigma_band(n)
@@ -269,7 +275,8 @@ def test_dc_ratios_against_a_nodal_solve(prim_runs, unit_table):
     r_mid = float(np.interp(vref / 2, *unit_table))
     assert dc["r_total_ohm"]["schematic"] == pytest.approx(c.info["units"] * r_mid, rel=2e-4)
     # the default unit length keeps the catalog ladder within half the comparators' budget
-    assert dc["power_uw"]["extracted"] <= lb.limits()["power"]["max"]
+    ok, text = lb.gate_power(dc["power_uw"]["extracted"])
+    assert ok, text
     REPORT.append(f"ladder {BUILD}: tap ratios (tt, REF {vref} V) " + ", ".join(
         f"{t} {dc['taps'][t]['extracted']:.6f} extracted / {dc['taps'][t]['schematic']:.6f} schematic "
         f"(k/N {dc['taps'][t]['expected']:.6f}, {dc['taps'][t]['error_pct_extracted']:+.4f} %; numpy "

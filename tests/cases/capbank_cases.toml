@@ -53,6 +53,15 @@ caught_by = ["geometry"]
 because = { geometry = "capacitor a has 8 units in the layout, 9 asked" }
 
 [[case]]
+name = "capbank_unit_count_asked_7"  # the other side: one unit fewer asked than drawn
+of = "capbank_brief"
+kind = "limit"
+expect = { units_per_cap = 7 }
+steps = ["geometry"]
+caught_by = ["geometry"]
+because = { geometry = "capacitor a has 8 units in the layout, 7 asked" }
+
+[[case]]
 name = "capbank_unit_narrow"         # unit a0 drawn 9 um wide instead of 10: a is 1.2 % short
 of = "capbank_brief"
 kind = "fault"

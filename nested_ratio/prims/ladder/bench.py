@@ -83,6 +83,13 @@ def gate_ratio(measured: float, expected: float) -> tuple[bool, str]:
                 + ("pass" if ok else "FAIL"))
 
 
+def gate_power(p_uw: float) -> tuple[bool, str]:
+    """The ladder's power from REF against limits.toml's power row (the default unit length's budget)."""
+    lim = limits()["power"]["max"]
+    ok = math.isfinite(p_uw) and 0 <= p_uw <= lim * (1 + _REL)
+    return ok, f"power {p_uw:.4f} uW from REF, limit {lim:g} uW: " + ("pass" if ok else "FAIL")
+
+
 def sigma_band(n: int) -> tuple[float, float]:
     """The window of MC sigma / predicted sigma for n samples: 1 -+ k / sqrt(2 (n - 1))."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 2:
