@@ -77,3 +77,16 @@ def place(parent: db.Cell, dcell: db.Cell, name: str, x: float, y: float) -> Pla
         m4 = sorted(_boxes(layout, dcell, "met4", t), key=lambda b: b.area(), reverse=True)
         p.top_plate, p.bot_contact = m4[0], m4[1]
     return p
+
+
+def probe(parent: db.Cell, dcell: db.Cell) -> Placed:
+    """`dcell`'s terminals and outline with its origin at (0, 0), read by placing it and taking the
+    instance away again: what a generator needs to know before it places the real units."""
+    p = place(parent, dcell, "probe", 0, 0)
+    p.inst.delete()
+    return p
+
+
+def unit_cell_name(dev: str, w: float, l: float) -> str:
+    """The cell name of a kit device unit of W x L (um): one cell per size in a layout."""
+    return f"unit_{dev}_w{w:g}_l{l:g}".replace(".", "p")

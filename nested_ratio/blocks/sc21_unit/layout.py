@@ -28,7 +28,7 @@ from ...errors import NestedError
 from ...kit.devices import check_size
 from ...kit.layers import CUT, CUT_SPACE
 from ...prims.component import write_flat_gds
-from ...prims.device import Placed, device_cell, place
+from ...prims.device import Placed, device_cell, place, probe
 from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_via
 
@@ -113,9 +113,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         check_size(dev, w, L_SWITCH)
         params = {"w": w, "l": L_SWITCH, "nf": 1, "guard": 0, "topc": 0, "botc": 1}
         dcell = device_cell(ly, workdir, dev, params, f"{CELL}_{dev}_w{w:g}".replace(".", "p"))
-        probe = place(top, dcell, name, 0, 0)
-        dy = -probe.diff.top
-        probe.inst.delete()
+        dy = -probe(top, dcell).diff.top
         kind = "n" if dev.startswith("pfet") else "p"
         if groups[kind] == [] and i > 0:
             x += GROUP_GAP + 2 * RING_WIDTH + 2 * RING_MARGIN
@@ -154,19 +152,18 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     # --- flying cap column above the buses
     mim_params = {"w": MIM["w"], "l": MIM["l"], "nx": 1, "ny": 1}
     mcell = device_cell(ly, workdir, "cap_mim_m3_1", mim_params, f"{CELL}_mim_w{MIM['w']:g}")
-    probe = place(top, mcell, "probe", 0, 0)
-    unit_h = probe.capm.height()
-    met3_below = probe.capm.bottom - probe.bbox.bottom  # met3 margin under capm
-    probe.inst.delete()
+    mu = probe(top, mcell)
+    unit_h = mu.capm.height()
+    met3_below = mu.capm.bottom - mu.bbox.bottom  # met3 margin under capm
     # capm gaps between stacked units; the mim_gap fault moves the two lowest units closer
     gaps = [MIM_GAP] * (MIM["units"] - 1)
     if f.mim_gap is not None:
         gaps[0] = f.mim_gap
     bank_y0 = bus_y["top"] + 4.0          # lowest met3 edge, clear of the bus via pads (capm.2b_a 1.2)
     caps: list[Placed] = []
-    cy = bank_y0 + met3_below + unit_h / 2 - probe.capm.center().y
+    cy = bank_y0 + met3_below + unit_h / 2 - mu.capm.center().y
     for j in range(MIM["units"]):
-        caps.append(place(top, mcell, f"C{j}", -probe.capm.left + all_left, snap(cy)))
+        caps.append(place(top, mcell, f"C{j}", -mu.capm.left + all_left, snap(cy)))
         if j < len(gaps):
             cy += unit_h + gaps[j]
     # one met3 sheet under all units (a single bottom plate: capm.2b then does not apply)

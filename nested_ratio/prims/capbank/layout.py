@@ -38,7 +38,7 @@ import klayout.db as db
 from ...errors import NestedError
 from ...kit.devices import check_size
 from ..component import Cap, Component, Pin, unit_names
-from ..device import Placed, device_cell, place
+from ..device import Placed, device_cell, place, probe, unit_cell_name
 from ..draw import Canvas, snap
 from .patterns import DUMMY
 
@@ -83,10 +83,6 @@ class Faults:
 def _unit_params(w: float, l: float) -> dict:
     # one unit a cell: separate plates per unit are what keeps the capacitors' bottom plates apart
     return {"w": w, "l": l, "nx": 1, "ny": 1}
-
-
-def _cell_name(dev: str, w: float, l: float) -> str:
-    return f"unit_{dev}_w{w:g}_l{l:g}".replace(".", "p")
 
 
 def build(name: str, dev: str, w: float, l: float, placement: list[str], letters: list[str],
@@ -138,10 +134,9 @@ def _draw(name, dev, w, l, placement, letters, dummies, info, f: Faults, wd: Pat
     ly.dbu = 0.001
     top = ly.create_cell(name)
     cv = Canvas(ly, top)
-    ucell = device_cell(ly, wd, dev, _unit_params(w, l), _cell_name(dev, w, l))
-    probe = place(top, ucell, "probe", 0, 0)
-    m3, capm, tplate = probe.bbox, probe.capm, probe.top_plate
-    probe.inst.delete()
+    ucell = device_cell(ly, wd, dev, _unit_params(w, l), unit_cell_name(dev, w, l))
+    u = probe(top, ucell)
+    m3, capm, tplate = u.bbox, u.capm, u.top_plate
     k_tracks = len(letters)
     ring = 1 if dummies == "edge" else 0
     n_rows, n_cols = len(placement), len(placement[0])
@@ -184,7 +179,7 @@ def _draw(name, dev, w, l, placement, letters, dummies, info, f: Faults, wd: Pat
     other_cell = None
     if f.resize is not None:
         check_size(dev, f.resize[1], l)
-        other_cell = device_cell(ly, wd, dev, _unit_params(f.resize[1], l), _cell_name(dev, f.resize[1], l))
+        other_cell = device_cell(ly, wd, dev, _unit_params(f.resize[1], l), unit_cell_name(dev, f.resize[1], l))
     comp = Component(name, ly, top, ports=[], info=dict(info))
     placed: dict[tuple[int, int], Placed] = {}
     for (r, c), (x, y) in sorted(drawn_at.items()):

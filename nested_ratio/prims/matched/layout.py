@@ -25,7 +25,7 @@ import klayout.db as db
 from ...errors import NestedError
 from ...kit.devices import check_size
 from ..component import Component, Dev, Pin, unit_names
-from ..device import device_cell, place
+from ..device import device_cell, place, probe, unit_cell_name
 from ..draw import Canvas, bridge_layers, snap
 
 UNIT_GAP = 0.30        # um between unit outlines (diff-to-diff well above difftap.3)
@@ -95,19 +95,14 @@ def _unit_params(w: float, l: float) -> dict:
     return {"w": w, "l": l, "nf": 1, "guard": 0, "topc": 0, "botc": 1}
 
 
-def _cell_name(dev: str, w: float, l: float) -> str:
-    return f"unit_{dev}_w{w:g}_l{l:g}".replace(".", "p")
-
-
 def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, source, body, f, wd) -> Component:
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
     cv = Canvas(ly, top)
-    ucell = device_cell(ly, wd, dev, _unit_params(w, l), _cell_name(dev, w, l))
-    probe = place(top, ucell, "probe", 0, 0)
-    cell_w, cell_top, cell_bot = probe.bbox.width(), probe.bbox.top, probe.bbox.bottom
-    probe.inst.delete()
+    ucell = device_cell(ly, wd, dev, _unit_params(w, l), unit_cell_name(dev, w, l))
+    u = probe(top, ucell)
+    cell_w, cell_top, cell_bot = u.bbox.width(), u.bbox.top, u.bbox.bottom
     pitch = snap(cell_w + UNIT_GAP) if f.pitch is None else snap(f.pitch)
     n_top, n_gate = len(top_tracks), len(gate_tracks)
     yt = [snap(cell_top + TRACK_CLEAR + TRACK_W / 2 + k * TRACK_PITCH) for k in range(n_top)]
@@ -129,7 +124,7 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
     half_cell = None
     if f.half_width is not None:
         check_size(dev, w / 2, l)
-        half_cell = device_cell(ly, wd, dev, _unit_params(w / 2, l), _cell_name(dev, w / 2, l))
+        half_cell = device_cell(ly, wd, dev, _unit_params(w / 2, l), unit_cell_name(dev, w / 2, l))
     first_role = next(iter(roles))
 
     comp = Component(name, ly, top, ports=[], info=dict(info))
