@@ -33,17 +33,19 @@ def cmd_step(a) -> int:
     from .flow import Flow
     fl = Flow(a.block, a.dir)
     if a.cmd == "gds":
-        return _print(fl.gds())
-    if a.cmd == "drc":
-        return _print(fl.drc(a.gds))
-    if a.cmd == "lvs":
-        return _print(fl.lvs(a.gds))
-    if a.cmd == "pex":
+        v = fl.gds()
+    elif a.cmd == "drc":
+        v = fl.drc(a.gds)
+    elif a.cmd == "lvs":
+        v = fl.lvs(a.gds)
+    elif a.cmd == "pex":
         v, _ = fl.pex(a.gds)
-        return _print(v)
-    if a.cmd == "geometry":
-        return _print(fl.geometry(a.gds))
-    raise NestedError(f"unknown step {a.cmd}")
+    elif a.cmd == "geometry":
+        v = fl.geometry(a.gds)
+    else:
+        raise NestedError(f"unknown step {a.cmd}")
+    fl.save_verdict(v)
+    return _print(v)
 
 
 def cmd_sim(a) -> int:
@@ -61,7 +63,12 @@ def cmd_check(a) -> int:
     from .flow import Flow
     from .spec.gate import print_unmet
     fl = Flow(a.block, a.dir)
-    rc = _print(fl.check())
+    v = fl.check()
+    rc = _print(v)
+    fl.save_verdict(v)
+    sheet = fl.write_datasheet()
+    if sheet:
+        print(f"wrote {sheet} (the block's datasheet: rows, worst corners, margins, sign-off)")
     print_unmet()
     return rc
 

@@ -26,7 +26,7 @@ from .signoff.geometry import geometry as run_geometry
 from .signoff.lvs import lvs as run_lvs
 from .signoff.pex import pex as run_pex
 from .spec import load as load_spec
-from .spec.gate import gate
+from .spec.gate import bench_conditions, gate
 
 
 class Flow:
@@ -71,19 +71,27 @@ class Flow:
         return run_lvs(gds, self.cell, ref, rundir or self.dir / "lvs")
 
     def pex(self, gds: Path | None = None, rundir: Path | None = None) -> tuple[Verdict, Path]:
-        return run_pex(self._need_gds(gds), self.cell, rundir or self.dir / "pex")
+        # the spec says whether the block's wires need their resistance ([bench] pex = "rc" or "c")
+        rc = self.spec.bench.get("pex", "rc") == "rc"
+        return run_pex(self._need_gds(gds), self.cell, rundir or self.dir / "pex", resistance=rc)
 
     def geometry(self, gds: Path | None = None) -> Verdict:
         return run_geometry(self._need_gds(gds), self.cell)
 
+    def conditions(self) -> list[tuple[str, float]]:
+        """(corner, temperature) of every bench run: the spec's [bench] conditions, or every corner at
+        every temperature."""
+        return bench_conditions(self.spec)
+
     def sim_items(self, corners=None, netlists=None, extracted: Path | None = None) -> list[tuple]:
         """The bench runs `sim` makes: (netlist kind, netlist path, corner, temperature)."""
         b = self.spec.bench
-        corners = corners or b["corners"]
+        known = sorted({c for c, _ in self.conditions()})
+        corners = corners or known
         netlists = netlists or b["netlists"]
-        bad = set(corners) - set(b["corners"])
+        bad = set(corners) - set(known)
         if bad:
-            raise NestedError(f"unknown corner(s) {sorted(bad)}; the bench knows {b['corners']}")
+            raise NestedError(f"unknown corner(s) {sorted(bad)}; the bench knows {known}")
         paths = {}
         if "schematic" in netlists:
             paths["schematic"] = self.schematic_netlist(lvs=False)
@@ -92,16 +100,17 @@ class Flow:
             if not p.is_file():
                 raise NestedError(f"{p} does not exist: run `make pex` first")
             paths["extracted"] = p
-        return [(k, paths[k], c, t) for k in netlists for c in corners for t in b["temperatures"]]
+        return [(k, paths[k], c, t) for k in netlists for c, t in self.conditions() if c in corners]
 
     def sim_one(self, item: tuple, swap_phases: bool = False, rundir: Path | None = None) -> dict:
         """One bench run: ngspice's figures and the same figures from numpy, independently."""
         kind, path, corner, temp = item
         bench = block_module(self.cell, "bench")
-        fig = bench.run(path, corner, temp, rundir or self.dir / "sim", swap_phases=swap_phases, netlist_kind=kind)
-        ind = bench.measure_raw(fig["raw"])
+        opts = {"swap_phases": True} if swap_phases else {}
+        fig = bench.run(path, corner, temp, rundir or self.dir / "sim", netlist_kind=kind, **opts)
+        ind = bench.measure_raw(fig["raw"] if "raw" in fig else fig["rundir"])
         return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
-                "swap_phases": swap_phases,
+                "swap_phases": swap_phases, "bench": "tran",
                 "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
                 "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
 
@@ -111,8 +120,47 @@ class Flow:
         jobs = jobs or max(1, min(len(os.sched_getaffinity(0)), len(items)))
         with ThreadPoolExecutor(max_workers=jobs) as ex:
             runs = list(ex.map(self.sim_one, items))
+            if "mc" in self.spec.bench:
+                runs += self.mc_runs(sorted({(k, str(p)) for k, p, _, _ in items}), ex)
         atomic_write(self.dir / "sim" / "results.json", json.dumps({"block": self.cell, "runs": runs}, indent=1))
         return runs
+
+    def mc_runs(self, netlists: list[tuple[str, str]], ex, rundir: Path | None = None,
+                samples: int | None = None) -> list[dict]:
+        """The block's mismatch Monte Carlo on each (kind, netlist), its chunks spread over the pool
+        `ex`, each netlist's chunks gathered into one run of the spec gate."""
+        bench = block_module(self.cell, "bench")
+        mc = self.spec.bench["mc"]
+        chunks = bench.mc_chunks(samples)
+        jobs = [(k, Path(p), j, n) for k, p in netlists for j, n in chunks]
+        parts = list(ex.map(lambda a: bench.run_mc_chunk(a[1], rundir or self.dir / "sim", a[2], a[3], a[0]), jobs))
+        runs = []
+        for k, _ in netlists:
+            res = bench.mc_gather([pt for (kk, _, _, _), pt in zip(jobs, parts) if kk == k])
+            runs.append({"netlist": k, "corner": mc["corner"], "temp": mc["temp"], "bench": "mc",
+                         "wall_s": round(res["wall_s"], 2), "figures": res["figures"], "numpy": res["numpy"],
+                         "stats": res["stats"], "ramp_checks": res["ramp_checks"], "checks": res["checks"]})
+        return runs
+
+    def save_verdict(self, v: Verdict) -> None:
+        """A step's verdict as JSON in <dir>/verdicts/, for the datasheet `check` writes."""
+        atomic_write(self.dir / "verdicts" / f"{v.step}.json",
+                     json.dumps({"step": v.step, "ok": v.ok, "counts": {k: str(x) if not isinstance(x, (int, float))
+                                                                         else x for k, x in v.counts.items()}}))
+
+    def write_datasheet(self) -> Path | None:
+        """<dir>/sim/datasheet.json from the runs and the saved verdicts (a block whose spec has a
+        Monte Carlo keeps a datasheet; others print their rows only)."""
+        from .spec import datasheet
+        res = self.dir / "sim" / "results.json"
+        if "mc" not in self.spec.bench or not res.is_file():
+            return None
+        verdicts = {}
+        for p in sorted((self.dir / "verdicts").glob("*.json")):
+            d = json.loads(p.read_text())
+            verdicts[d["step"]] = Verdict(d["step"], self.cell, d["ok"], counts=d["counts"])
+        sheet = datasheet.build(self.spec, json.loads(res.read_text())["runs"], verdicts)
+        return datasheet.write(sheet, self.dir / "sim" / "datasheet.json")
 
     def check(self, runs: list[dict] | None = None) -> Verdict:
         if runs is None:

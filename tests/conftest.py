@@ -191,3 +191,102 @@ def prim_runs(tmp_path_factory):
     with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
         done = list(ex.map(lambda j: j[1](), jobs))
     return {j[0]: r for j, r in zip(jobs, done)}
+
+
+# ---------------------------------------------------------------------------------------------
+# the window comparators (wcomp): the clean block through every sign-off step, its corner benches on
+# both netlists, its offset Monte Carlo on both, and each planted fault of tests/cases/wcomp_faults.toml
+# through the steps it names; all once a session, in parallel (one folder and one ngspice thread a run)
+
+WCOMP_CASES_FILE = Path(__file__).parent / "cases" / "wcomp_faults.toml"
+WCOMP_FAULTS = {c["name"]: c for c in tomllib.loads(WCOMP_CASES_FILE.read_text())["case"]}
+
+
+@dataclass
+class WcompCase:
+    name: str
+    flow: Flow
+    layout: dict | None
+    schematic: dict | None
+    verdicts: dict = field(default_factory=dict)
+    runs: list = field(default_factory=list)
+    pex: Path | None = None
+    nets: dict = field(default_factory=dict)
+
+    @property
+    def gds(self) -> Path:
+        return self.flow.dir / f"wcomp_{self.name}.gds"
+
+
+def _wcomp_netlists(case: WcompCase) -> dict:
+    """The schematic's LVS and simulation netlists of a case, with its schematic fault applied."""
+    from nested_ratio.blocks.wcomp.faults import half_width_device
+    out = {}
+    for form, lvs in (("lvs", True), ("sim", False)):
+        p = case.flow.schematic_netlist(lvs=lvs)
+        if case.schematic:
+            text = half_width_device(p.read_text(), case.schematic["half_width_device"])
+            p = case.flow.dir / f"schematic_{case.name}" / (p.name)
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(text)
+        out[form] = p
+    return out
+
+
+def _wcomp_signoff(case: WcompCase, steps) -> WcompCase:
+    from nested_ratio.blocks.wcomp.layout import Faults as WF
+    from nested_ratio.signoff.lvs import lvs as run_lvs
+    fl = case.flow
+    case.verdicts["gds"] = fl.gds(WF(**case.layout) if case.layout else None, out=case.gds)
+    case.nets = _wcomp_netlists(case)
+    for step in steps:
+        if step == "drc":
+            case.verdicts["drc"] = fl.drc(case.gds, rundir=fl.dir / f"drc_{case.name}")
+        elif step == "lvs":
+            case.verdicts["lvs"] = run_lvs(case.gds, "wcomp", case.nets["lvs"], fl.dir / f"lvs_{case.name}")
+        elif step == "pex":
+            case.verdicts["pex"], case.pex = fl.pex(case.gds, rundir=fl.dir / f"pex_{case.name}")
+        elif step == "geometry":
+            case.verdicts["geometry"] = fl.geometry(case.gds)
+    return case
+
+
+WCOMP_SIGNOFF = ("drc", "lvs", "pex", "geometry")
+
+
+@pytest.fixture(scope="session")
+def wcomp_runs(tmp_path_factory):
+    from nested_ratio.spec.gate import gate
+    base = tmp_path_factory.mktemp("wcomp")
+    fl = Flow("wcomp", base)
+    n = max(1, len(os.sched_getaffinity(0)))
+    cases = {"good": WcompCase("good", fl, None, None)}
+    steps = {"good": WCOMP_SIGNOFF}
+    for name, c in WCOMP_FAULTS.items():
+        cases[name] = WcompCase(name, fl, c.get("layout"), c.get("schematic"))
+        steps[name] = tuple(s for s in c["steps"] if s in WCOMP_SIGNOFF)
+    # the schematic netlists once, before the parallel runs share them
+    fl.schematic_netlist(lvs=True), fl.schematic_netlist(lvs=False)
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        done = list(ex.map(lambda k: _wcomp_signoff(cases[k], steps[k]), cases))
+        cases = {c.name: c for c in done}
+        good = cases["good"]
+        items = fl.sim_items(extracted=good.pex)
+        sims = list(ex.map(fl.sim_one, items))
+        nets = [("schematic", str(good.nets["sim"])), ("extracted", str(good.pex))]
+        mc_runs = fl.mc_runs(nets, ex, rundir=base / "sim_mc")
+        good.runs = sims + mc_runs
+        for name, c in WCOMP_FAULTS.items():
+            if "mc" in c["steps"]:
+                cases[name].runs = fl.mc_runs([("extracted", str(cases[name].pex))], ex,
+                                              rundir=base / f"sim_mc_{name}", samples=c.get("mc_samples"))
+    good.verdicts["spec"] = fl.check(good.runs)
+    spec = fl.spec
+    for name, c in cases.items():
+        if name != "good" and c.runs:
+            # the spec gate on the Monte Carlo rows only, on the extracted netlist: what the fault can reach
+            rows = [r for r in spec.rows if r.bench == "mc"]
+            sub = type(spec)(spec.block, spec.title, spec.path, rows, dict(spec.bench, netlists=["extracted"]))
+            # (the Monte Carlo's own checks are the clean block's: a fault run has too few samples for them)
+            c.verdicts["spec"] = gate(sub, [dict(r, checks=[]) for r in c.runs])
+    return cases

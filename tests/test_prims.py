@@ -189,3 +189,22 @@ def test_ring_of_the_wrong_kind_fails_the_ring_rule(tmp_path):
         gds = c.write_gds(tmp_path / f"{kind}{cut}.gds")
         v = run_geometry(gds, c.name)
         assert v.ok == (kind == "p" and not cut), (kind, cut, v.details)
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_spines_are_mirrored_about_the_source(name, prim_runs):
+    """STYLE 5: each matched net's trunk is the mirror of its partner's about the source's, of the same
+    length; so a drain (gate) of A couples to the source and to its neighbours as B's does. An
+    extracted StrongARM showed what a difference costs: 1 fF more drain-to-source coupling on one
+    side was about 10 mV of systematic offset."""
+    c = prim_runs[name]["component"]
+    pins = c.pins
+    s = pins["s"].box
+    if c.info["kind"] == "pair":
+        mates = (("da", "db"), ("ga", "gb"))
+    else:
+        mates = (("ref", "out"),)
+    for a, b in mates:
+        pa, pb = pins[a].box, pins[b].box
+        assert pa.center().x - s.center().x == pytest.approx(s.center().x - pb.center().x, abs=1e-6)
+        assert (pa.bottom, pa.top) == pytest.approx((pb.bottom, pb.top), abs=1e-6)

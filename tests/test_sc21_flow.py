@@ -115,4 +115,5 @@ def test_make_flow_in_an_empty_folder(tmp_path, flow_runs):
     r = subprocess.run(["make", "check"], cwd=tmp_path, env=env, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stdout + r.stderr
-    assert "SPEC sc21_unit: PASS" in r.stdout and "UNMET LIST (6 rows" in r.stdout
+    from nested_ratio.spec.gate import unmet
+    assert "SPEC sc21_unit: PASS" in r.stdout and f"UNMET LIST ({len(unmet())} rows" in r.stdout

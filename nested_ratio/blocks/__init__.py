@@ -5,7 +5,7 @@ import importlib
 
 from ..errors import NestedError
 
-BLOCKS = {"sc21_unit": ("sc21",)}
+BLOCKS = {"sc21_unit": ("sc21",), "wcomp": ()}
 
 
 def block_name(name: str) -> str:

@@ -29,6 +29,10 @@ class Device:
 DEVICES = {d.name: d for d in (
     Device("nfet_01v8", "mos", wmin=0.42, lmin=0.15),
     Device("pfet_01v8", "mos", wmin=0.42, lmin=0.15),
+    # low-VT thin-oxide devices: the window comparators' latch regenerates from a 1.0 V supply,
+    # where VT(n) + |VT(p)| of the standard devices leaves it almost no drive (blocks/wcomp)
+    Device("nfet_01v8_lvt", "mos", wmin=0.42, lmin=0.15),
+    Device("pfet_01v8_lvt", "mos", wmin=0.42, lmin=0.35),
     Device("nfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
     Device("pfet_g5v0d10v5", "mos", wmin=0.42, lmin=0.5),
     Device("cap_mim_m3_1", "mim", wmin=2.0, lmin=2.0, wmax=30.0, lmax=30.0),

@@ -177,16 +177,21 @@ def _holes(rings: db.Region) -> db.Region:
 
 
 def ring_problems(layout: db.Layout, cell: db.Cell) -> list[str]:
-    """Every transistor must lie inside the hole of a closed guard ring of its kind.
+    """Every transistor and every poly resistor must lie inside the hole of a closed guard ring of
+    its kind.
 
     NMOS (n+ active) needs a p+ tap ring outside any n-well; PMOS (p+ active) needs an n+ tap ring
-    inside an n-well. Returns one line per transistor active that is not enclosed.
+    inside an n-well. A poly resistor body (poly under the kit's resistor marker 66/13: the ladder's
+    and the blocks' res_xhigh_po) sits on the substrate and needs a p+ tap ring, like an NMOS: its
+    substrate terminal is held, and substrate noise is kept off a high-impedance string. Returns one
+    line per transistor active or resistor body that is not enclosed.
     """
     diff, poly, tap = (_region(layout, cell, n) for n in ("diff", "poly", "tap"))
     nsdm, psdm, nwell = (_region(layout, cell, n) for n in ("nsdm", "psdm", "nwell"))
     actives = diff.interacting(poly)
+    p_rings = (tap & psdm) - nwell
     groups = (
-        ("NMOS", actives.not_interacting(nwell), nsdm, (tap & psdm) - nwell, "p+ tap"),
+        ("NMOS", actives.not_interacting(nwell), nsdm, p_rings, "p+ tap"),
         ("PMOS", actives.interacting(nwell), psdm, (tap & nsdm) & nwell, "n-well n+ tap"),
     )
     problems = []
@@ -200,4 +205,12 @@ def ring_problems(layout: db.Layout, cell: db.Cell) -> list[str]:
                 problems.append(f"{what} active at {where} lacks its implant: a transistor of no known kind")
             elif not db.Region(p).not_inside(holes).is_empty():
                 problems.append(f"{what} active at {where} is not enclosed by a closed {ring_name} guard ring")
+    bodies = poly & _region(layout, cell, "poly_res")
+    if not bodies.is_empty():
+        holes = _holes(p_rings.merged())
+        for p in bodies.merged().each():
+            b = p.bbox()
+            if not db.Region(p).not_inside(holes).is_empty():
+                problems.append(f"poly resistor body at ({b.center().x * um:.3f}, {b.center().y * um:.3f}) um is "
+                                "not enclosed by a closed p+ tap guard ring")
     return problems

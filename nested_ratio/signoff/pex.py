@@ -67,21 +67,28 @@ def join(r_netlist: str, c_netlist: str, top: str) -> str:
     return "\n".join(out[:ends] + caps + out[ends:]) + "\n"
 
 
-def pex(gds: Path, top: str, rundir: Path) -> tuple[Verdict, Path]:
+def pex(gds: Path, top: str, rundir: Path, resistance: bool = True) -> tuple[Verdict, Path]:
+    """R+C extraction (the default), or C only (`resistance=False`: every capacitance, coupling
+    included, for a block whose wire resistance is negligible beside its own impedances; the block's
+    spec says which, [bench] pex)."""
     t = timed()
     rundir = Path(rundir).resolve()
     out = rundir / f"{top}.pex.spice"
     if out.exists():
         out.unlink()
-    c_net, r_net = magic_extract(gds, top, rundir, "pex", [f"{top}.c.spice", f"{top}.r.spice"])
-    text = join(r_net.read_text(), c_net.read_text(), top)
+    if resistance:
+        c_net, r_net = magic_extract(gds, top, rundir, "pex", [f"{top}.c.spice", f"{top}.r.spice"])
+        text = join(r_net.read_text(), c_net.read_text(), top)
+    else:
+        (c_net,) = magic_extract(gds, top, rundir, "cap", [f"{top}.cap.spice"])
+        text = f"* {top}: devices and every capacitance from Magic's extraction (C only, see pex.py)\n" + c_net.read_text()
     lines = text.splitlines()
     n_r = sum(1 for ln in lines if _is(ln, "Rr"))
     n_c = sum(1 for ln in lines if _is(ln, "Cc"))
     n_x = sum(1 for ln in lines if _is(ln, "Xx"))
-    ok = n_x > 0 and n_c > 0 and n_r > 0
+    ok = n_x > 0 and n_c > 0 and (n_r > 0 or not resistance)
     atomic_write(out, text)
     v = Verdict("pex", top, ok, counts={"devices": n_x, "R": n_r, "C": n_c}, wall=t())
     if not ok:
-        v.details = ["the extracted netlist lacks devices, resistors or capacitors"]
+        v.details = ["the extracted netlist lacks devices, capacitors" + (" or resistors" if resistance else "")]
     return v, out

@@ -31,6 +31,9 @@ class Row:
     bench: str = ""
     revised_from: str = ""
     brief_limit: float | None = None   # the brief's limit, where a milestone revised it
+    # how close the independent figure must come to the reported one: an absolute band in the row's
+    # unit where a figure sits near zero (a threshold error, an offset); None: the gate's relative 2 %
+    agree_abs: float | None = None
 
     def passes(self, value: float) -> bool:
         """True when `value` is inside [min, max] (a NaN never passes)."""

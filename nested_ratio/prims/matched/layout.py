@@ -49,7 +49,7 @@ class Faults:
     """Layout faults the tests plant through the real generator (the netlist stays the intended one)."""
     swap: tuple[int, int, int] | None = None    # (row, col, col) of the placement: the two units exchanged
     drop_dummy_column: bool = False              # the leftmost dummy of every row left out
-    half_width: str | None = None                # unit name drawn at W/2
+    half_width: str | tuple[str, ...] | None = None   # unit name(s) drawn at W/2 (all A units: a device at W/2)
     gate_drain_short: str | None = None          # unit whose gate is strapped to its drain on met1
     shift: tuple[float, float] = (0.0, 0.0)      # every unit of the first device moved by (dx, dy) um
     pitch: float | None = None                   # unit pitch forced (um): the DRC limit cases
@@ -118,11 +118,12 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
         raise NestedError(f"placement letter {ch!r} names no device")
     names = unit_names(rows)
     all_names = {n for row in names for n in row}
-    for what, unit in (("half_width", f.half_width), ("gate_drain_short", f.gate_drain_short)):
+    half = (f.half_width,) if isinstance(f.half_width, str) else tuple(f.half_width or ())
+    for what, unit in [("half_width", u) for u in half] + [("gate_drain_short", f.gate_drain_short)]:
         if unit is not None and unit not in all_names:
             raise NestedError(f"fault {what} names unit {unit!r}, which the placement does not hold")
     half_cell = None
-    if f.half_width is not None:
+    if half:
         check_size(dev, w / 2, l)
         half_cell = device_cell(ly, wd, dev, _unit_params(w / 2, l), unit_cell_name(dev, w / 2, l))
     first_role = next(iter(roles))
@@ -138,7 +139,7 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
         dx, dy = (f.shift if ch == first_role else (0.0, 0.0))
         x = snap(c * pitch + dx)
         y = snap(y0 + dy)
-        p = place(top, half_cell if uname == f.half_width else ucell, uname, x, y)
+        p = place(top, half_cell if uname in half else ucell, uname, x, y)
         s_strip, d_strip = p.strips[0], p.strips[-1]
         g = p.gate
         if ch == "D":
@@ -184,8 +185,18 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
     comp.info["body_ties"] = [(side, xe, y, RAIL_W) for y in rails
                               for side, xe in (("left", x_lb - RAIL_W / 2), ("right", x_rb + RAIL_W / 2))]
 
-    # tracks, spines, pins
-    nets = list(dict.fromkeys([source] + [n for n in top_tracks if n != source] + gate_tracks))
+    # tracks, spines, pins. The spines stand mirrored about the source's: the first device's nets on
+    # one side (gate outermost), the second's on the other, so each net of A has the same neighbours
+    # as its partner of B (in a StrongARM the drains' coupling to the source node is a systematic
+    # offset: 3 fF of difference gave 13 mV), and each matched pair of spines spans the same rows
+    ra, rb = list(roles.values())[:2]
+    left = ([ra.gate] if ra.gate not in (ra.drain, rb.gate) else []) + [ra.drain]
+    right = ([rb.drain] if rb.drain != ra.drain else []) + ([rb.gate] if rb.gate not in (rb.drain, ra.gate) else [])
+    nets = list(dict.fromkeys(left + [source] + right + [n for n in top_tracks + gate_tracks]))
+    mates = {}
+    for a, b in ((ra.drain, rb.drain), (ra.gate, rb.gate)):
+        if a != b:
+            mates[a], mates[b] = b, a
     spine_x = {n: snap(x_rb + SPINE_CLEAR + k * SPINE_PITCH) for k, n in enumerate(nets)}
     x_start = snap(-pitch / 2)
     x_end = snap(max(spine_x.values()) + 0.5)
@@ -201,7 +212,8 @@ def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, 
         for y in ys:
             cv.box("met2", x_start, y - TRACK_W / 2, x_end, y + TRACK_W / 2)
             cv.via_pad("via2", spine_x[net], y)
-        lo, hi = min(ys) - 0.25, max(ys) + 0.25
+        both = ys + spans.get(mates.get(net, net), [])
+        lo, hi = min(both) - 0.25, max(both) + 0.25
         if hi - lo < SPINE_MIN_LEN:     # m3.6: a net with one track still gets a spine of real area
             lo, hi = snap((lo + hi) / 2 - SPINE_MIN_LEN / 2), snap((lo + hi) / 2 + SPINE_MIN_LEN / 2)
         xs = spine_x[net]

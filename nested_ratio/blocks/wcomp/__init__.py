@@ -1,0 +1,1 @@
+"""wcomp: two clocked window comparators on a res_xhigh_po ladder, with RC input filters (layout.py)."""

@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -90 100 -90 100 90 -100 90 -100 -90 {}
+T {@symname} 0 -110 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 95 0 0 0.3 0.3 {hcenter=true}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=inp dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=inn dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=clk dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=out dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=vdd dir=inout}
+B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
+L 4 -120 -60 -100 -60 {}
+T {inp} -95 -66 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+T {inn} -95 -26 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+T {clk} -95 14 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+T {out} -95 54 0 0 0.2 0.2 {}
+L 4 120 -20 100 -20 {}
+T {vdd} 95 -26 0 1 0.2 0.2 {}
+L 4 120 20 100 20 {}
+T {vss} 95 14 0 1 0.2 0.2 {}

@@ -1,0 +1,129 @@
+"""A block's datasheet: every row of its spec table at every condition (gated netlist, the schematic
+beside it, the independent figure), its worst condition and margin, the Monte Carlo statistics and
+the sign-off counts. Written by `nested check` into the build folder; the committed copy
+(nested_ratio/blocks/<block>/datasheet.json) is what the unmet list reads, and CI rebuilds it and
+compares. It holds no path and no wall time, so the same design gives the same file.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from . import PKG, Spec
+from .gate import row_conditions
+
+SIG = 6      # significant digits kept: far below any limit's resolution, above simulator noise
+
+
+def _r(x):
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return None
+    return float(f"{float(x):.{SIG}g}")
+
+
+def committed_path(block: str) -> Path:
+    return PKG / "blocks" / block / "datasheet.json"
+
+
+def margin(row, value: float) -> float:
+    """Distance to the nearest limit, positive inside (in the row's unit)."""
+    m = []
+    if row.max is not None:
+        m.append(row.max - value)
+    if row.min is not None:
+        m.append(value - row.min)
+    return min(m)
+
+
+def build(spec: Spec, runs: list[dict], verdicts: dict) -> dict:
+    """The datasheet of `spec.block` from the gate's runs and the sign-off verdicts (step -> Verdict)."""
+    b = spec.bench
+    gated = b["gated_netlist"]
+    rows = []
+    for row in spec.rows:
+        if row.kind != "cell":
+            continue
+        want = "mc" if row.bench == "mc" else "tran"
+        conds = []
+        for corner, temp in row_conditions(spec, row):
+            cell = {"corner": corner, "temp": temp}
+            for r in runs:
+                if r["corner"] == corner and float(r["temp"]) == float(temp) and r.get("bench", "tran") == want:
+                    cell[r["netlist"]] = _r(r["figures"].get(row.name))
+                    if r["netlist"] == gated:
+                        cell["independent"] = _r(r.get("numpy", {}).get(row.name))
+            conds.append(cell)
+        vals = [(c[gated], c) for c in conds if c.get(gated) is not None]
+        worst = min(vals, key=lambda vc: margin(row, vc[0])) if vals else None
+        rows.append({"name": row.name, "unit": row.unit, "min": row.min, "max": row.max,
+                     "condition": row.condition, "source": row.source, "conditions": conds,
+                     "worst": None if worst is None else {"value": worst[0], "corner": worst[1]["corner"],
+                                                          "temp": worst[1]["temp"],
+                                                          "margin": _r(margin(row, worst[0]))},
+                     "pass": bool(vals) and len(vals) == len(conds) and all(row.passes(v) for v, _ in vals)})
+    mc = {}
+    for r in runs:
+        if r.get("bench") == "mc":
+            mc[r["netlist"]] = {"corner": r["corner"], "temp": r["temp"],
+                                "seed": b["mc"]["seed"], "samples": b["mc"]["samples"],
+                                "stats": {s: {k: _r(v) if isinstance(v, float) else v for k, v in st.items()}
+                                          for s, st in r["stats"].items()},
+                                "checks": [{"name": c["name"], "ok": c["ok"]} for c in r.get("checks", [])]}
+    signoff = {step: {"ok": v.ok, "counts": {k: (str(x) if not isinstance(x, (int, float)) else x)
+                                            for k, x in v.counts.items()}}
+               for step, v in verdicts.items()}
+    spec_v = verdicts.get("spec")
+    return {"block": spec.block, "title": spec.title, "gated_netlist": gated,
+            "spec_pass": bool(spec_v.ok) if spec_v is not None else False,
+            "rows": rows, "monte_carlo": mc, "signoff": signoff}
+
+
+def write(sheet: dict, path: Path) -> Path:
+    from ..files import atomic_write
+    atomic_write(Path(path), json.dumps(sheet, indent=1, sort_keys=False) + "\n")
+    return Path(path)
+
+
+def load_committed(block: str) -> dict | None:
+    p = committed_path(block)
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def compare(new: dict, old: dict, rel: float = 1e-3, abs_floor: float = 1e-9) -> list[str]:
+    """Where `new` differs from `old`: every row's figures (relative `rel`, or within `abs_floor`
+    of zero), the verdicts, the Monte Carlo statistics. Empty when they agree."""
+    out = []
+
+    def close(a, b):
+        if a is None or b is None:
+            return a is b
+        return abs(a - b) <= max(rel * max(abs(a), abs(b)), abs_floor)
+
+    if new.get("spec_pass") != old.get("spec_pass"):
+        out.append(f"spec_pass {old.get('spec_pass')} -> {new.get('spec_pass')}")
+    old_rows = {r["name"]: r for r in old.get("rows", [])}
+    for r in new.get("rows", []):
+        o = old_rows.get(r["name"])
+        if o is None:
+            out.append(f"row {r['name']} is new")
+            continue
+        for c, oc in zip(r["conditions"], o["conditions"]):
+            for k in set(c) | set(oc):
+                if k in ("corner", "temp"):
+                    if c.get(k) != oc.get(k):
+                        out.append(f"{r['name']}: condition {oc.get(k)} -> {c.get(k)}")
+                elif not close(c.get(k), oc.get(k)):
+                    out.append(f"{r['name']} {c['corner']} {c['temp']:g}C {k}: {oc.get(k)} -> {c.get(k)}")
+    for k in set(old_rows) - {r["name"] for r in new.get("rows", [])}:
+        out.append(f"row {k} is gone")
+    for kind, m in new.get("monte_carlo", {}).items():
+        om = old.get("monte_carlo", {}).get(kind)
+        if om is None:
+            out.append(f"Monte Carlo on {kind} is new")
+            continue
+        for side, st in m["stats"].items():
+            for k, v in st.items():
+                if isinstance(v, (int, float)) and not close(v, om["stats"][side].get(k)):
+                    out.append(f"MC {kind} {side} {k}: {om['stats'][side].get(k)} -> {v}")
+    return out

@@ -9,11 +9,12 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 
 Set up and run the main job (the brief's primitives signed off with their matching Monte Carlo,
 the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
-Carlo, a shielded clock line: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and sign it off: layout, DRC,
-LVS, extraction, geometry, benches at tt/ss/ff on the schematic and extracted netlists, spec gate,
-unmet list):
+Carlo, a shielded clock line: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and the
+window comparators `wcomp` and sign each off in its own folder: layout, DRC, LVS, extraction,
+geometry, benches at the corners of its spec on the schematic and extracted netlists (and, for
+`wcomp`, its offset Monte Carlo), spec gate, datasheet, unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && nested build sc21 && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end):
@@ -34,9 +35,9 @@ prints the unmet list.
 | `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
 | `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
 | `pex` | Magic R+C extraction (see below) | devices, R, C |
-| `geometry` | the library's own rules: every transistor inside a closed guard ring of its kind, every clock line shielded (and, for a primitive, its kind's rule: centroids, dummies) | zero |
+| `geometry` | the library's own rules: every transistor and every poly resistor body inside a closed guard ring of its kind (p+ tap around NMOS and resistors, n-well tap around PMOS), every clock line shielded (and, for a primitive, its kind's rule: centroids, dummies) | zero |
 | `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every corner and temperature of the block's spec | figures |
-| `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 %; prints the unmet list | misses |
+| `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 % (or a row's own absolute band); writes the datasheet (a block with a Monte Carlo); prints the unmet list | misses |
 
 Each step prints one line with its counts and wall time and exits non-zero on a miss.
 
@@ -138,6 +139,29 @@ and the brief's table, confirmed or revised, are in `nested_ratio/blocks/rsc/mil
   (`spec.toml`), the design inputs (`design.toml`), the topology and charge-flow model, the sizing, the
   paper's case (`paper_case.toml`), an ideal-switch ngspice bench of the topology (`ideal.py`) and the
   first milestone (`milestone.md`).
+- `wcomp`: the window comparators, `below` = (VOUT < 0.95 V) and `above` = (VOUT > 1.05 V), sampled on
+  the rising edge of a 1 MHz `clk` (the state machine's rate, Sec. II.D of the paper) and held. Pins
+  `vdd vss ref vout clk below above`; VDD is VOUT (the paper runs its control from the converter's
+  output); REF is 1.2 V from a source (a bandgap is a later release; the spec states +-0.5 %).
+  - Two StrongARM latches with NOR SR latches; their input pairs are the `pair` primitive (4 + 4
+    units of 4/1 um, cross-quad, dummies, p ring); low-VT latch devices (`nfet_01v8_lvt`,
+    `pfet_01v8_lvt`: the library's device table has them) because VT(n) + |VT(p)| is about VDD.
+  - The thresholds come from the `ladder` primitive (48 units of 20 um, taps 38/42). Each comparator's
+    VOUT input goes through a resistor equal to its tap's Thevenin resistance and each of the four
+    inputs carries an equal MiM capacitor (the `capbank` primitive, 4 x 2 units of 25 x 25 um), so both
+    inputs of a comparator have one RC and the latch's kickback is common mode; the same RC takes the
+    converter's ripple off the comparators.
+  - Benches (`blocks/wcomp/bench.py`, xschem testbench `wcomp_tb.sch`, ngspice control scripts): the
+    corner bench at tt/ss/ff 27 C, ss -40 C and ff 125 C (trip points by bisection and on a slow ramp
+    with the clock running, decision time at 1 mV overdrive, supply current, power), and the offset
+    Monte Carlo (tt_mm, 40 samples a netlist in CI, fixed seeds in chunks of 10): offset = trip point
+    less the tap's own voltage, 3 sigma held to 10 mV (the brief) and to 1x..3x Pelgrom's figure of
+    the input pair; five samples also by a slow ramp read with numpy, within 1 mV of the search.
+  - Extraction is C only (`[bench] pex = "c"`): the block's sources are >= 300 kohm, so wire
+    resistance moves nothing, and Magic's resistance network would cost ~10x the simulation time.
+  - The datasheet `blocks/wcomp/datasheet.json` (every row at every condition, worst corner, margin,
+    Monte Carlo statistics, sign-off) is what the unmet list reads for `rsc.comparator_offset_3sigma`;
+    CI rebuilds it and compares. Hand analysis: `blocks/wcomp/analysis.md`.
 
 ## Spec tables and the unmet list
 
@@ -145,7 +169,11 @@ Every block has one spec table (TOML, CACE-like rows: condition, min/typ/max, un
 the converter's table `nested_ratio/blocks/rsc/spec.toml` holds every binding and stretch row of the
 brief with the brief's figure (a row revised at the first milestone keeps the brief's figure beside it). Benches, checks and tests read the limits and conditions from these tables
 only. A binding row that no bench meets yet stands in the one unmet list (`nested unmet`, printed by
-CI); stretch rows are printed and gate nothing.
+CI); stretch rows are printed and gate nothing. A binding row whose `bench` names a block's rows
+(`"wcomp: offset_3sigma_lo offset_3sigma_hi"`) is met by that block's committed datasheet: every named
+row measured at every condition on the gated netlist, that block's spec gate passed, and the worst
+figure inside the binding row's own limit. CI rebuilds the datasheet and fails when it differs;
+`NESTED_WRITE_DATASHEETS=1 python -m pytest tests/test_wcomp.py` rewrites it on purpose.
 
 ## Notes
 
