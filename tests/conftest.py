@@ -290,3 +290,31 @@ def wcomp_runs(tmp_path_factory):
             # (the Monte Carlo's own checks are the clean block's: a fault run has too few samples for them)
             c.verdicts["spec"] = gate(sub, [dict(r, checks=[]) for r in c.runs])
     return cases
+
+
+# ---------------------------------------------------------------------------------------------
+# the interface a designer types, for any block
+
+
+def make_flow(folder: Path, block: str, cell: str, runs: list) -> str:
+    """`nested build <block> && make gds drc lvs pex geometry` in an empty folder, each step PASS;
+    then `make check` on `runs` (the session's benches, written as `make sim` writes them). Returns
+    what `make check` printed."""
+    import json
+    import subprocess
+    import sys
+    env = dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio")
+    r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", block], cwd=folder,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["make", "gds", "drc", "lvs", "pex", "geometry"], cwd=folder, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for step in ("GDS", "DRC", "LVS", "PEX", "GEOMETRY"):
+        assert f"{step} {cell}: PASS" in r.stdout
+    (folder / "sim").mkdir()
+    (folder / "sim" / "results.json").write_text(json.dumps({"block": cell, "runs": runs}))
+    r = subprocess.run(["make", "check"], cwd=folder, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return r.stdout

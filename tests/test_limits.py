@@ -80,22 +80,29 @@ def test_agreement_catches_factor_two_sign_and_min_for_max():
 
 
 # --- the library's geometry rule: a transistor inside a closed guard ring of its kind ---
-def _ring_case(gap: float = 0.0, poke: float = 0.0, kind: str = "p"):
-    """A transistor-like active (diff under poly) in a ring; optionally a gap cut across the
-    ring's right side, or the ring's inner edge moved onto or into the active."""
+def _ring_case(gap: float = 0.0, poke: float = 0.0, kind: str = "p", body: str = "mos"):
+    """A transistor-like active (diff under poly), or a poly resistor body (poly under the resistor
+    marker 66/13), in a ring; optionally a gap cut across the ring's right side, or the ring's inner
+    edge moved onto or into the device."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("t")
     cv = Canvas(ly, top)
-    cv.box("diff", 0, 0, 1.0, 2.0)
-    cv.box("poly", 0.425, -0.2, 0.575, 2.2)
-    cv.box("nsdm" if kind == "p" else "psdm", -0.125, -0.125, 1.125, 2.125)
+    if body == "mos":
+        cv.box("diff", 0, 0, 1.0, 2.0)
+        cv.box("poly", 0.425, -0.2, 0.575, 2.2)
+        cv.box("nsdm" if kind == "p" else "psdm", -0.125, -0.125, 1.125, 2.125)
+        right = 2.0
+    else:
+        cv.box("poly", 0.0, 0.0, 0.35, 2.0)
+        cv.box("poly_res", 0.0, 0.0, 0.35, 2.0)
+        right = 1.35
     if kind == "n":
-        cv.box("nwell", -0.5, -0.5, 1.5, 2.5)
-    draw_ring(cv, db.DBox(-1.0 + poke, -1.0, 2.0, 3.0), kind)
+        cv.box("nwell", -1.5, -1.5, right + 0.5, 3.5)
+    draw_ring(cv, db.DBox(-1.0 + poke, -1.0, right, 3.0), kind)
     if gap > 0:
         idx = cv.li("tap")
-        cut = db.Region(db.DBox(1.9, 1.0, 3.0, 1.0 + gap).to_itype(ly.dbu))
+        cut = db.Region(db.DBox(right - 0.1, 1.0, right + 1.0, 1.0 + gap).to_itype(ly.dbu))
         rest = db.Region(top.shapes(idx)) - cut
         top.shapes(idx).clear()
         top.shapes(idx).insert(rest)
@@ -115,6 +122,16 @@ def test_ring_with_a_5nm_gap_fails(kind):
 def test_device_touching_the_ring_hole_passes_and_5nm_into_the_ring_fails():
     assert _ring_case(poke=1.0) == []          # hole edge on the active's edge
     assert len(_ring_case(poke=1.005)) == 1     # active 5 nm into the ring
+
+
+def test_resistor_ring_limits():
+    """The ring rule on poly resistor bodies: a closed p+ ring passes, with the body on the hole's
+    edge too; 5 nm of the body into the ring, a 5 nm gap in the ring, or an n-well ring fails."""
+    assert _ring_case(body="res") == []
+    assert _ring_case(poke=1.0, body="res") == []
+    assert len(_ring_case(poke=1.005, body="res")) == 1
+    assert len(_ring_case(gap=0.005, body="res")) == 1
+    assert len(_ring_case(kind="n", body="res")) == 1
 
 
 def test_wrong_kind_of_ring_fails():

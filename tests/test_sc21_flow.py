@@ -97,23 +97,7 @@ def test_fault_short_vout_top_caught_by_lvs(flow_runs):
 def test_make_flow_in_an_empty_folder(tmp_path, flow_runs):
     """The interface a designer types: `nested build sc21 && make gds drc lvs pex geometry`, then
     `make check` on the benches' figures (here the session's own runs, written as `make sim` does)."""
-    import json
-    import subprocess
-    import sys
-
-    env = dict(__import__("os").environ, NESTED=f"{sys.executable} -m nested_ratio")
-    r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", "sc21"], cwd=tmp_path,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["make", "gds", "drc", "lvs", "pex", "geometry"], cwd=tmp_path, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
-    for step in ("GDS", "DRC", "LVS", "PEX", "GEOMETRY"):
-        assert f"{step} sc21_unit: PASS" in r.stdout
-    (tmp_path / "sim").mkdir()
-    (tmp_path / "sim" / "results.json").write_text(json.dumps({"block": "sc21_unit", "runs": flow_runs["good"].runs}))
-    r = subprocess.run(["make", "check"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
+    from conftest import make_flow
     from nested_ratio.spec.gate import unmet
-    assert "SPEC sc21_unit: PASS" in r.stdout and f"UNMET LIST ({len(unmet())} rows" in r.stdout
+    out = make_flow(tmp_path, "sc21", "sc21_unit", flow_runs["good"].runs)
+    assert "SPEC sc21_unit: PASS" in out and f"UNMET LIST ({len(unmet())} rows" in out

@@ -4,11 +4,9 @@ independent checks, each planted fault caught by its gate, every gate's limit ca
 committed datasheet reproduced (the unmet list reads it)."""
 from __future__ import annotations
 
-import json
 import math
 import os
 import tomllib
-from pathlib import Path
 
 import pytest
 from conftest import REPORT, WCOMP_FAULTS
@@ -182,8 +180,8 @@ def test_every_row_passes_at_its_limit_and_fails_just_past(row):
 
 
 def test_agreement_band_edges():
-    assert agree(1.0, 1.02) and not agree(1.0, 1.0201)
-    assert agree(1.0, 0.98) and not agree(1.0, 0.9799)
+    assert agree(100.0, 102.0) and not agree(100.0, 102.001)
+    assert agree(100.0, 98.0) and not agree(100.0, 97.999)
     assert agree(0.0, 0.0005, abs_tol=0.0005) and not agree(0.0, 0.000501, abs_tol=0.0005)
     assert agree(0.0, -0.0005, abs_tol=0.0005) and not agree(0.0, -0.000501, abs_tol=0.0005)
     assert not agree(0.001, float("nan"), abs_tol=1.0)
@@ -226,9 +224,13 @@ def test_limits_are_the_sources():
     design = tomllib.loads((PKG / "blocks" / "rsc" / "design.toml").read_text())
     budget = design["power_budget"]["comparators"] * 1e-6
     ladder = {r["name"]: r for r in tomllib.loads((PKG / "prims" / "ladder" / "limits.toml").read_text())["limit"]}
+    from nested_ratio.prims.ladder import DEFAULT_L
+    from nested_ratio.blocks.wcomp.layout import LADDER_L
     assert SPEC.row("power_total").max == pytest.approx(budget)
+    # the catalog ladder's power row scaled by its unit length (the current falls as the length grows)
+    assert SPEC.row("ref_power").max == pytest.approx(ladder["power"]["max"] * 1e-6 * DEFAULT_L / LADDER_L)
     vdd = 1.0
-    assert SPEC.row("supply_current").max == pytest.approx((budget - ladder["power"]["max"] * 1e-6) / vdd)
+    assert SPEC.row("supply_current").max * vdd + SPEC.row("ref_power").max == pytest.approx(budget)
     brief = load("rsc").row("comparator_offset_3sigma").max
     assert SPEC.row("offset_3sigma_lo").max == brief == SPEC.row("offset_3sigma_hi").max
 
@@ -268,22 +270,9 @@ def test_half_width_patch_changes_one_comparator_only(tmp_path):
 
 
 def test_make_flow_in_an_empty_folder(tmp_path, wcomp_runs):
-    """`nested build wcomp && make gds drc lvs pex geometry`, then `make check` on the session's runs."""
-    import subprocess
-    import sys
-    env = dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio")
-    r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", "wcomp"], cwd=tmp_path,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["make", "gds", "drc", "lvs", "pex", "geometry"], cwd=tmp_path, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
-    for step in ("GDS", "DRC", "LVS", "PEX", "GEOMETRY"):
-        assert f"{step} wcomp: PASS" in r.stdout
-    (tmp_path / "sim").mkdir()
-    (tmp_path / "sim" / "results.json").write_text(json.dumps({"block": "wcomp", "runs": wcomp_runs["good"].runs}))
-    r = subprocess.run(["make", "check"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert "SPEC wcomp: PASS" in r.stdout and "comparator_offset_3sigma" in r.stdout.split("MET BY")[-1]
-    assert Path(tmp_path / "sim" / "datasheet.json").is_file()
+    """`nested build wcomp && make gds drc lvs pex geometry`, then `make check` on the session's runs:
+    the spec passes, the datasheet is written, and the unmet list shows the offset row met."""
+    from conftest import make_flow
+    out = make_flow(tmp_path, "wcomp", "wcomp", wcomp_runs["good"].runs)
+    assert "SPEC wcomp: PASS" in out and "comparator_offset_3sigma" in out.split("MET BY")[-1]
+    assert (tmp_path / "sim" / "datasheet.json").is_file()

@@ -19,12 +19,13 @@ left out, with its ties).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from ...errors import NestedError
+from ..common import Built, FaultSet
 from ...kit.devices import check_size
 from ...kit.layers import CUT, CUT_SPACE
 from ...prims.component import write_flat_gds
@@ -68,24 +69,12 @@ LEFT_ROOM = 2.0        # left of the rings: the supply pins (1 um) and the short
 
 
 @dataclass
-class Faults:
+class Faults(FaultSet):
     mim_gap: float | None = None
     open_plate: bool = False
     half_width: str | None = None       # switch name
     short_vout_top: bool = False
     no_ring: bool = False
-
-    def label(self) -> str:
-        on = [k for k, v in self.__dict__.items() if v not in (None, False)]
-        return ",".join(f"{k}={getattr(self, k)}" for k in on) or "none"
-
-
-@dataclass
-class Built:
-    layout: db.Layout
-    cell: db.Cell
-    pins: dict = field(default_factory=dict)   # name -> (metal, DBox)
-    devices: dict = field(default_factory=dict)
 
 
 def build(workdir: Path, faults: Faults | None = None) -> Built:

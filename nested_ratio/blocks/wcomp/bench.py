@@ -37,7 +37,6 @@ import numpy as np
 
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed, NestedError
-from ...files import atomic_write
 from ...kit import get_kit
 from ...schematic import netlist_sch
 from ...spec import load as load_spec
@@ -49,6 +48,7 @@ PINS = ("vdd", "vss", "ref", "vout", "clk", "below", "above")   # the symbol's p
 CORE = "wcomp_core"
 SIDES = {"lo": "below", "hi": "above"}      # comparator -> its output
 CLOAD = 5e-15      # F on each output: the state machine's input (a few gate loads)
+_REL = 1e-9        # the gates' slack for floating-point rounding of a value exactly at a limit
 _SAMPLE = re.compile(r"^\s*mcsample\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -345,7 +345,7 @@ def pelgrom_check(three_sigma: float, pelgrom: float) -> tuple[bool, float]:
     bench.mc.pelgrom_window (1x: the pair is in it; 3x: a variance taken for a sigma, a lost 3)."""
     lo_x, hi_x = spec().bench["mc"]["pelgrom_window"]
     r = three_sigma / pelgrom
-    return (math.isfinite(r) and lo_x <= r <= hi_x), r
+    return (math.isfinite(r) and lo_x * (1 - _REL) <= r <= hi_x * (1 + _REL)), r
 
 
 def ramp_check(diffs: list[float]) -> tuple[bool, float]:

@@ -4,10 +4,32 @@ res_xhigh_po ladder, with RC input filters.
 Floor plan. Left column, bottom to top: the ladder (`ladder(l=20)` + `guard_ring`: 48 units of L =
 20 um, taps 38/42, a dummy at each end) | the analog channel, four met2 tracks vth_lo vf_lo vth_hi
 vf_hi | the vss strap (met4) | the two input pairs (`pair` + `guard_ring`, lo left, hi right) | one
-NMOS row and one PMOS row holding both comparators' logic (lo devices left, the clock buffer's
-second inverter in the middle, hi devices right; the matched latch devices MLN1/MLN2 and MLP1/MLP2
-mirror images of each other) | the clock buffer's first inverter (MCK1N, MCK1P, gates up) at the top
-edge under the clk pin | the vdd strap (met4) along the top. Right of the column: the two filter
+NMOS row and one PMOS row holding both comparators' logic (lo's SR latch and output inverter, lo's
+StrongARM core, the clock buffer's second inverter midway between the two cores, hi's core, hi's SR
+latch) | the clock buffer's first inverter (MCK1N, MCK1P, gates up) at the top edge under the clk
+pin | the vdd strap (met4) along the top.
+
+The StrongARM cores are mirror-symmetric. Each core is centred on its comparator's axis, the x of its
+input pair's source spine (the pair's spines x, t, y stand at axis -0.8, 0, +0.8). NMOS row, left to
+right: MI2N MLN1 MT MLN2 MI1N; PMOS row: MI2P MR3 MR1 MLP1 | MLP2 MR2 MR4 MI1P; each right-half
+device is its left mate's mirror image with the mate's nets swapped (x/y, outn/outp, rn/sn), MT on
+the axis (`_check_mirror` enforces it). Each latch node has its drains on one side and its gates on
+the other (outn: drains of MLN1, MLP1, MR1 left, gates of MLN2, MLP2, MI1N, MI1P right), so the
+row tracks of outn/outp never cross the axis: each node has a drain vertical (met3, axis -/+
+LATCH_D) and a gate vertical (axis +/- LATCH_G), joined by one met2 link in the gap between the
+two rings. The two links cross at the axis and swap lines there (outn: lower line, met3 jog up;
+outp: upper line, met1 Z down), so each node has the same length on each line. x and y climb on
+the spines to the NMOS row, and to the PMOS row on their own verticals at axis -/+ XY_UP, clear of
+the links. Matched tracks sit on fixed, equal channel lines (`Row.route` fixed/extend/reserve):
+NMOS above the devices outn/outp 0, t 1 (drawn symmetric about the axis), x/y 2; below, outp/outn
+0, clki 1; PMOS above outn/outp 0, x/y 1; below outp/outn 0, clki 1; clki's gate lines run
+CLKI_EXT past each core's outer side; other nets keep off those lines and their verticals keep
+out of the cores. MT's strips (vss left, t right, the side that best balances the input pair's own
+x/y asymmetry) are screened from the latch devices by a met1 vss bar each side, and the NMOS ring's
+bottom side carries a met2 strap (vss) between the pairs' top tracks and clki's gate line. clki's
+vertical stands midway between the two axes. On the C-only extraction each matched pair then
+differs by about 0.1 fF in total C and 0.02 fF in coupling to clki (it was 1.4 fF and 1.2 fF).
+Right of the column: the two filter
 resistors RF_lo, RF_hi (each folded: two vertical res_xhigh_po bodies of L/2 side by side from the
 generator (nx = 2), in series through one met1 box over their top end pads, both terminals at the
 bottom (left vf_<c>, right vout); netgen merges the two bodies into one device of the schematic's L;
@@ -40,12 +62,13 @@ and the offset row must catch it;
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from ...errors import NestedError
+from ..common import Built, FaultSet
 from ...kit.layers import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
 from ...prims.capbank import capbank
 from ...prims.component import write_flat_gds
@@ -61,11 +84,13 @@ from .rows import Row, RowDev, dev_cell, place_dev
 CELL = "wcomp"
 
 # --- the circuit's devices (reference: the xschem LVS netlist of wcomp.sch); {c} is lo or hi, {o} below/above
-N1 = ("nfet_01v8", 0.42, 0.35)
-P1 = ("pfet_01v8", 0.84, 0.35)
+N1 = ("nfet_01v8", 0.42, 0.25)       # MI1N/MI2N
+P1 = ("pfet_01v8", 0.84, 0.25)       # MI1P/MI2P
+NS = ("nfet_01v8", 0.42, 0.15)       # the SR latch and the output inverter
+PS = ("pfet_01v8", 0.84, 0.15)
 PR = ("pfet_01v8", 0.5, 0.15)
-LN = ("nfet_01v8_lvt", 3.0, 1.0)
-LP = ("pfet_01v8_lvt", 2.0, 1.0)
+LN = ("nfet_01v8_lvt", 2.5, 1.0)
+LP = ("pfet_01v8_lvt", 1.5, 1.0)
 # name, (dev, w, l), left strip, gate, right strip (nets as placed), mirrored.
 # The StrongARM core of a comparator: one mirror-symmetric sequence about the comparator's axis
 # (the x of its input pair's source spine): every device of the right half is the mirror image of
@@ -76,7 +101,7 @@ LP = ("pfet_01v8_lvt", 2.0, 1.0)
 NMOS_CORE = [
     ("MI2N", N1, "rn_{c}", "outp_{c}", "vss", False),
     ("MLN1", LN, "x_{c}", "outp_{c}", "outn_{c}", False),
-    ("MT", ("nfet_01v8", 0.5, 2.0), "vss", "clki", "t_{c}", False),
+    ("MT", ("nfet_01v8", 0.5, 1.0), "vss", "clki", "t_{c}", False),
     ("MLN2", LN, "outp_{c}", "outn_{c}", "y_{c}", True),
     ("MI1N", N1, "vss", "outn_{c}", "sn_{c}", True),
 ]
@@ -93,18 +118,18 @@ PMOS_CORE = [
 MATES = {"MI2N": "MI1N", "MLN1": "MLN2", "MI2P": "MI1P", "MR3": "MR4", "MR1": "MR2", "MLP1": "MLP2"}
 # the SR latch and the output inverter, on the outer side of the core (lo: left, hi: right)
 NMOS_SR = [
-    ("MQA3", N1, "q_{c}", "rn_{c}", "vss", False),
-    ("MQA4", N1, "vss", "qb_{c}", "q_{c}", False),
-    ("MQB4", N1, "qb_{c}", "q_{c}", "vss", False),
-    ("MQB3", N1, "vss", "sn_{c}", "qb_{c}", False),
-    ("MON", N1, "{o}", "qb_{c}", "vss", False),
+    ("MQA3", NS, "q_{c}", "rn_{c}", "vss", False),
+    ("MQA4", NS, "vss", "qb_{c}", "q_{c}", False),
+    ("MQB4", NS, "qb_{c}", "q_{c}", "vss", False),
+    ("MQB3", NS, "vss", "sn_{c}", "qb_{c}", False),
+    ("MON", NS, "{o}", "qb_{c}", "vss", False),
 ]
 PMOS_SR = [
-    ("MQA1", P1, "vdd", "rn_{c}", "a1_{c}", False),
-    ("MQA2", P1, "a1_{c}", "qb_{c}", "q_{c}", False),
-    ("MQB1", P1, "vdd", "sn_{c}", "b1_{c}", False),
-    ("MQB2", P1, "b1_{c}", "q_{c}", "qb_{c}", False),
-    ("MOP", P1, "{o}", "qb_{c}", "vdd", False),
+    ("MQA1", PS, "vdd", "rn_{c}", "a1_{c}", False),
+    ("MQA2", PS, "a1_{c}", "qb_{c}", "q_{c}", False),
+    ("MQB1", PS, "vdd", "sn_{c}", "b1_{c}", False),
+    ("MQB2", PS, "b1_{c}", "q_{c}", "qb_{c}", False),
+    ("MOP", PS, "{o}", "qb_{c}", "vdd", False),
 ]
 MID_N = [("MCK2N", ("nfet_01v8", 0.42, 0.15), "clki", "clkb", "vss", False)]
 MID_P = [("MCK2P", ("pfet_01v8", 0.84, 0.15), "clki", "clkb", "vdd", False)]
@@ -146,23 +171,11 @@ PIN_LEN = 1.0
 
 
 @dataclass
-class Faults:
+class Faults(FaultSet):
     half_width_input: str | None = None   # "lo" | "hi" [":<unit>"]: that pair unit at W/2 (layout only)
     half_width_both: str | None = None    # "lo" | "hi": that comparator's input device A (every A unit)
                                           # at W/2; faults.half_width_device patches the schematic alike
     no_ladder_ring: bool = False
-
-    def label(self) -> str:
-        on = [k for k, v in self.__dict__.items() if v not in (None, False)]
-        return ",".join(f"{k}={getattr(self, k)}" for k in on) or "none"
-
-
-@dataclass
-class Built:
-    layout: db.Layout
-    cell: db.Cell
-    pins: dict = field(default_factory=dict)   # name -> (metal, DBox)
-    devices: dict = field(default_factory=dict)
 
 
 def _half_width(f: Faults) -> tuple[str, tuple[str, ...]] | None:
@@ -394,14 +407,14 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         kz = half + V_PITCH / 2
         for ch, n_lines in (("sd", 3), ("g", 2)):
             reserve[ch] += [(k, X - kz, X + kz) for k in range(n_lines)]
-    for c in OUT:
-        lines[(f"outn_{c}", "sd")] = lines[(f"outp_{c}", "sd")] = 0
-        lines[(f"outn_{c}", "g")] = lines[(f"outp_{c}", "g")] = 0
-        lines[(f"x_{c}", "sd")] = lines[(f"y_{c}", "sd")] = None   # per row below
+    # channel lines of the core's tracks (both rows: outn/outp nearest the devices, clki's gate
+    # line next; NMOS above: t on 1, x/y on 2; PMOS above: x/y on 1)
     lines[("clki", "g")] = 1
     extend[("clki", "g")] = [snap(axis["lo"] - half - CLKI_EXT), snap(axis["hi"] + half + CLKI_EXT)]
-    fixed_n = {k: v for k, v in lines.items() if v is not None}
-    fixed_p = dict(fixed_n)
+    for c in OUT:
+        for ch in ("sd", "g"):
+            lines[(f"outn_{c}", ch)] = lines[(f"outp_{c}", ch)] = 0
+    fixed_n, fixed_p = dict(lines), dict(lines)
     for c in OUT:
         fixed_n[(f"t_{c}", "sd")] = 1
         fixed_n[(f"x_{c}", "sd")] = fixed_n[(f"y_{c}", "sd")] = 2

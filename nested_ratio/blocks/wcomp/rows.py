@@ -7,7 +7,9 @@ track and lands with a via1; a strip on the row's supply rises through the chann
 top strap instead. Each gate falls on met1 to its net's track. Nets that share a channel line have
 disjoint spans (interval colouring). A net that leaves the row (another row, a primitive, a pin) has
 a met3 vertical at an x given by the caller; its tracks run to that x and take a via2 there, and
-`route` reports the y of each such via2 so the caller can draw the vertical.
+`route` reports the y of each such via2 so the caller can draw the vertical. For mirror-symmetric
+groups the caller can give a net's track in one channel its own vertical(s), a fixed channel line,
+extra x it must reach (a span symmetric about an axis) and line intervals other nets keep off.
 """
 from __future__ import annotations
 
@@ -117,7 +119,7 @@ def colour(spans: list[tuple[float, float, str]], gap: float = SPAN_GAP,
     for lo, hi, net in sorted(spans):
         if net in fixed:
             k = fixed[net]
-            if any(lo < e + gap and s < hi + gap for s, e in lines.get(k, [])):
+            if any(lo < e + gap - 1e-6 and s < hi + gap - 1e-6 for s, e in lines.get(k, [])):
                 raise RuntimeError(f"fixed channel line {k} of {net} overlaps another fixed net")
             lines.setdefault(k, []).append((lo, hi))
             out[net] = k
@@ -128,7 +130,7 @@ def colour(spans: list[tuple[float, float, str]], gap: float = SPAN_GAP,
         if net in fixed:
             continue
         k = 0
-        while any(lo < e + gap and s < hi + gap for s, e in busy.get(k, [])):
+        while any(lo < e + gap - 1e-6 and s < hi + gap - 1e-6 for s, e in busy.get(k, [])):
             k += 1
         busy.setdefault(k, []).append((lo, hi))
         out[net] = k

@@ -46,7 +46,7 @@ C {lab_pin.sym} 120 -510 1 0 {name=l9 sig_type=std_logic lab=outn}
 N 120 -600 180 -600 {lab=vdd}
 C {lab_pin.sym} 180 -600 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MLP1
-W=2
+W=1.5
 L=1
 nf=1
 mult=1
@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 -510 1 0 {name=l13 sig_type=std_logic lab=outn}
 N 420 -600 480 -600 {lab=vdd}
 C {lab_pin.sym} 480 -600 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=MLP2
-W=2
+W=1.5
 L=1
 nf=1
 mult=1
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1020 -510 1 0 {name=l21 sig_type=std_logic lab=outp}
 N 1020 -600 1080 -600 {lab=vdd}
 C {lab_pin.sym} 1080 -600 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MLN1
-W=3
+W=2.5
 L=1
 nf=1
 mult=1
@@ -110,7 +110,7 @@ C {lab_pin.sym} 420 -210 1 0 {name=l25 sig_type=std_logic lab=x}
 N 420 -300 480 -300 {lab=vss}
 C {lab_pin.sym} 480 -300 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MLN2
-W=3
+W=2.5
 L=1
 nf=1
 mult=1
@@ -226,7 +226,7 @@ T {tail} 600 230 0 0 0.3 0.3 {}
 T {NOR SR latch: set sn = NOT outn, reset rn = NOT outp; q = NOR(rn, qb), qb = NOR(sn, q)} 1400 -780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MI1P
 W=0.84
-L=0.35
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -242,7 +242,7 @@ N 1420 -600 1480 -600 {lab=vdd}
 C {lab_pin.sym} 1480 -600 2 0 {name=l58 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=MI1N
 W=0.42
-L=0.35
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -258,7 +258,7 @@ N 1420 -300 1480 -300 {lab=vss}
 C {lab_pin.sym} 1480 -300 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MI2P
 W=0.84
-L=0.35
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -274,7 +274,7 @@ N 1720 -600 1780 -600 {lab=vdd}
 C {lab_pin.sym} 1780 -600 2 0 {name=l66 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=MI2N
 W=0.42
-L=0.35
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8

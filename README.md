@@ -58,7 +58,8 @@ cell, its subcircuit in an LVS and a simulation form, its pins and its devices. 
 devices of m units each in a pattern (`ABBA/BAAB` cross-quad, `AB/BA`, `ABBA`, `ABAB`), `mirror` a
 reference and an output in a ratio (common centroid in one row, or interdigitated), every unit from
 Magic's generator, with dummies at each row end tied to the body rail. Every unit carries the same
-met1 and crossings; only its vias move. `guard_ring(c, kind)` closes a tap ring around the component,
+met1 and crossings; only its vias move. The met3 spines (the pins) stand mirrored about the
+source's, A's gate and drain on one side and B's on the other, each matched pair of equal length. `guard_ring(c, kind)` closes a tap ring around the component,
 strapped in met1 over its whole length and tied to the body rail at each rail end; signals cross it on
 met2/met3. The same ring (`draw_ring`) surrounds the switches of `sc21_unit`.
 

@@ -18,8 +18,8 @@ quoted here as "measured" are the schematic's at tt, 27 C, unless said otherwise
 - **StrongARM latch at VDD = 1 V.** With the standard devices, VT(n) + |VT(p)| is about 1 V, so a
   cross-coupled pair at VDD = 0.95 V has almost no drive left to regenerate. A prototype with
   standard devices took hundreds of ns at 1 mV and did not resolve at ss, -40 C. The latch is
-  therefore low-VT: nfet_01v8_lvt and pfet_01v8_lvt, both at L = 1 um (short low-VT devices leak
-  about 0.5 uA at ff, 125 C). The input pair, the reset switches, the tail and the logic stay
+  therefore low-VT: nfet_01v8_lvt 2.5/1 and pfet_01v8_lvt 1.5/1 (short low-VT devices leak about
+  0.5 uA at ff, 125 C). The input pair, the reset switches, the tail and the logic stay
   standard-VT.
 - **Tail.** The tail is a weak device, 0.5/1 um. It holds the pair near moderate inversion during
   integration, so the input stage gains enough to make the latch's mismatch small at the input
@@ -28,9 +28,11 @@ quoted here as "measured" are the schematic's at tt, 27 C, unless said otherwise
   latch and an output inverter. Equal loads on both outputs in every state mean no memory.
   A NAND SR latch driven straight from the outputs showed about 10 mV of hysteresis: the gate that
   flips adds Miller charge to one side only.
-  - The two inverters are at L = 0.35 um. Their inputs sag to mid-rail together before the latch
-    regenerates, and the long L cuts that crowbar current: at L = 0.15 um the block drew 0.73 uA at
-    ff, 125 C instead of 0.63 uA.
+  - The two inverters are at L = 0.25 um. Their inputs sag to mid-rail together before the latch
+    regenerates, and a longer L cuts that crowbar current: at L = 0.15 um the block drew 0.73 uA at
+    ff, 125 C instead of 0.63 uA (schematic).
+  - L = 0.35 um was too slow after extraction: the pfet's VT rises with L, and the inverter then
+    took 150 ns to lift its set/reset net, with the routing to the SR latch on it, at ss, -40 C.
   - The SR latch and the output inverter stay at L = 0.15 um for speed: at 0.35 um they added about
     130 ns at ss, -40 C.
 - **Polarity.**
@@ -48,11 +50,13 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
 | contributor | device | sigma(VT) | gain to the input (simulated: 10 mV in series with one gate) | at the input |
 |---|---|---|---|---|
 | input pair | 2 x 4 units of 4/1 um, cross-quad (the `pair` primitive) | A sqrt(2/(m W L)) = 1.19 mV | 1.0 | 1.19 mV |
-| latch NMOS | 2 x nfet_01v8_lvt 3/1 | 3.15 mV each | 0.3 | 0.95 mV each |
-| latch PMOS | 2 x pfet_01v8_lvt 2/1 | 7.7 mV each | 0.04 | 0.3 mV each |
+| latch NMOS | 2 x nfet_01v8_lvt 2.5/1 | 3.45 mV each | 0.3 | 1.0 mV each |
+| latch PMOS | 2 x pfet_01v8_lvt 1.5/1 | 8.9 mV each | 0.04 | 0.35 mV each |
 | reset switches, tail, logic | | | < 0.01 | - |
 
-- Root-sum-square: sigma is about 1.8 mV, so 3 sigma is about 5.4 mV against the 10 mV row.
+- Root-sum-square: sigma is about 1.8 mV, so 3 sigma is about 5.5 mV against the 10 mV row. The
+  Monte Carlo finds about 2.3 mV (the latch devices' own size terms in the kit's model add to the
+  plain Pelgrom figure).
 - The Monte Carlo (tt_mm, 40 samples a netlist in CI) measures the whole block, ladder included.
   The offset is taken as the trip point less the tap's own voltage in that sample, so the ladder's
   mismatch (its own datasheet) is not counted twice.
