@@ -74,8 +74,10 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
   is the state machine's setup time and the clock's skew.
 - The row is measured at 1 mV of overdrive past the comparator's own trip point, from settled
   inputs (the clock is held while VOUT steps), each way.
-- Measured on the schematic: about 40-70 ns at tt and about 115 ns (lo, VDD 0.95 V) at ss, -40 C.
-  Regeneration at low VDD and low temperature is the slow part.
+- Measured (datasheet.json, extracted): 57 ns (lo) and 35 ns (hi) at tt; 220 ns (lo, VDD 0.95 V) and
+  71 ns (hi) at ss, -40 C, the worst corner, with 12 % margin. The schematic gives 89 ns there.
+  After extraction the latch itself still resolves in about 100 ns. The rest is the set/reset
+  inverter lifting its net, with the routing to the SR latch on it, at 0.95 V and -40 C.
 - The first sizing missed this row: 283 ns at ss, -40 C, with the 0.5/2 tail and all the logic at
   L = 0.35 um. The tail at 0.5/1 alone gave 250 ns; the SR latch and the output inverter back at
   0.15 um gave 115 ns.
@@ -99,7 +101,12 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
   - Both inputs of a comparator then have the same RC (tau about 3.2 us lo, 2.1 us hi) and take
     the same kick, so the kickback is common mode.
   - What remains is the difference of the tap's distributed ladder against the filter's single
-    resistor, plus the other comparator's kick along the ladder: about 1 mV in steady clocking.
+    resistor, plus the other comparator's kick along the ladder. Measured in steady clocking
+    (extracted, ramp lag included): +2.1 to +2.3 mV (lo) and +0.3 to +0.6 mV (hi).
+  - Layout symmetry matters as much as the filters. The first extracted layout showed 12 mV of
+    offset in each comparator. 1.2 fF more clock coupling on one latch output, and unequal drain
+    coupling to the tail node, did it. The cores are now mirror-symmetric (matched nets within
+    0.2 fF), and the pair primitive's spines stand mirrored about its source's.
   - The same filter takes VOUT's switching ripple (40 mVpp at 5-20 MHz, rsc row) down by
     2 pi f tau > 60, to under 1 mV, so the comparators do not sample the ripple at a fixed phase.
   - The price is a delay of about tau in the loop, 2-3 us, against the 20 us load-step row.
@@ -129,7 +136,10 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
     the latch gates and the input pair's drains recharged to VDD, plus the current that flows
     while the latch regenerates.
   - Leakage adds about 0.1 uA at ff, 125 C, mostly the low-VT PMOS in the evaluation phase.
-  - Measured on the schematic: 0.42 uA at tt and 0.63 uA at ff, 125 C.
+  - Measured, extracted: 0.52 uA at tt and 0.74 uA at ff, 125 C (1.9 % margin); the schematic gives
+    0.40 and 0.61 uA.
+  - The wiring adds about 120 fF of switched capacitance. More than a third of it is the input
+    pairs' drains and sources (about 21 fF each), whose tracks run the full row for symmetry.
 - **The first sizing missed this budget.** It used 8/0.5 input units, a 4/0.5 low-VT PMOS latch
   and logic at L = 0.15, with the ladder of 10 um units. It drew 0.51 uA at tt and 1.03 uA at
   ff, 125 C. The resizing that fixed it is recorded in the closing note of issue 8.
