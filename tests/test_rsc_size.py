@@ -7,6 +7,7 @@ import math
 import subprocess
 import sys
 from fractions import Fraction as F
+from pathlib import Path
 
 import pytest
 
@@ -241,46 +242,48 @@ def test_load_validation_directly():
 
 
 # ---------------------------------------------------------------------------------------------
-# the milestone's revisions of the brief's limits
+# no limit of the brief is eased
+
+BRIEF = Path(__file__).resolve().parents[2] / "shared" / "brief.md"
+# row -> (limit side, value, the brief's words that state it)
+BRIEF_LIMITS = {
+    "vout_regulation": (("min", 0.95), ("max", 1.05), "VOUT stays within 1.0 V ±5%"),
+    "state_step": (("max", 0.1), "finer than 0.1 VOUT"),
+    "efficiency_peak": (("min", 70.0), "Peak efficiency is at least 70%"),
+    "vout_ripple_pp": (("max", 0.040), "Ripple is at most 40 mVpp at 200 uA"),
+    "comparator_offset_3sigma": (("max", 0.010), "Comparator offset is at most 10 mV at 3 sigma"),
+    "load_step_recovery": (("max", 20e-6), "VOUT recovers within 20 us"),
+    "efficiency_peak_stretch": (("min", 80.0), "efficiency of at least 80%"),
+    "vout_spot_noise": (("max", 1.5e-9), "compared with 1.5 nV/rtHz"),
+}
 
 
-def test_revisions_are_once_and_at_most_2x():
-    """A revised row keeps the brief's figure (text and number); its limit moved once, by 2x at most,
-    and it is printed beside the new limit. Rows not revised keep no brief number of their own."""
-    from nested_ratio.spec.gate import SPEC_TABLES, stretch_rows, unmet
+def test_every_limit_is_the_briefs_figure():
+    """Each rsc row's limit is the figure the brief states for it (read beside it in brief.md): none
+    eased, including the rows hand analysis expects to miss (vout_spot_noise, milestone.md)."""
     from nested_ratio.spec import load
-    revised = []
-    for block in SPEC_TABLES:
-        for r in load(block).rows:
-            if not r.revised_from:
-                assert r.brief_limit is None, r.name
-                continue
-            revised.append(r)
-            assert r.brief_limit is not None and r.brief_limit > 0, r.name
-            assert 1 < r.revision_factor() <= 2, r.name
-            assert "revised at the first milestone" in r.source and "milestone.md" in r.source
-            printed = [x for x in stretch_rows() + unmet() if f".{r.name}:" in x]
-            assert printed and all(f"(brief: {r.revised_from})" in x for x in printed), r.name
-    # the milestone's one revision (milestone.md): the stretch noise row
-    assert [r.name for r in revised] == ["vout_spot_noise"]
+    text = BRIEF.read_text()
+    rows = {r.name: r for r in load("rsc").rows}
+    assert set(rows) == set(BRIEF_LIMITS)
+    for name, (*limits, words) in BRIEF_LIMITS.items():
+        assert words in text, (name, words)
+        for side, value in limits:
+            assert getattr(rows[name], side) == pytest.approx(value, rel=1e-12), (name, side)
 
 
-def test_revision_check_catches_a_limit_moved_too_far():
-    """The 2x rule just past its limit, each side and kind (max and min rows): 2.0x passes, 2.01x and
-    1/2.01x fail; a revised row without the brief's number is refused."""
-    from dataclasses import replace
-    from nested_ratio.spec import load
-    noise = load("rsc").row("vout_spot_noise")
-    eff = load("rsc").row("efficiency_peak")
-    for new, ok in ((3.0e-9, True), (0.75e-9, True), (3.015e-9, False), (1.5e-9 / 2.01, False)):
-        assert (replace(noise, max=new).revision_factor() <= 2) is ok, new
-    eff_rev = replace(eff, revised_from="70 %", brief_limit=70.0)
-    assert eff_rev.revision_factor() is not None
-    for new, ok in ((35.0, True), (140.0, True), (34.8, False), (140.7, False)):
-        assert (replace(eff_rev, min=new).revision_factor() <= 2) is ok, new
-    assert eff.revision_factor() is None
-    with pytest.raises(NestedError, match="brief's limit"):
-        replace(noise, brief_limit=None).revision_factor()
+def test_a_revised_limit_is_refused(tmp_path):
+    """A row carrying a revision (the brief's figure kept aside, a new limit in its place) does not
+    load, whichever of the two it carries; the same row without it loads."""
+    from nested_ratio.spec import load_file
+    row = ('[[row]]\nname = "x"\nkind = "stretch"\ncondition = "c"\nmax = 3.0e-9\nunit = "V/rtHz"\n'
+           'source = "s"\n')
+    p = tmp_path / "spec.toml"
+    p.write_text('block = "t"\n' + row)
+    assert load_file(p).row("x").max == 3.0e-9
+    for extra in ('revised_from = "1.5 nV/rtHz"\n', "brief_limit = 1.5e-9\n"):
+        p.write_text('block = "t"\n' + row + extra)
+        with pytest.raises(NestedError, match="no limit of the brief is eased"):
+            load_file(p)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -15,6 +15,8 @@ from ..errors import NestedError
 
 PKG = Path(__file__).resolve().parent.parent
 KINDS = ("binding", "stretch", "cell")
+# what a revised limit would carry; refused: no limit of the brief is eased, whatever the brief allows
+EASING_KEYS = {"revised_from", "brief_limit"}
 
 
 @dataclass(frozen=True)
@@ -29,8 +31,6 @@ class Row:
     max: float | None = None
     brief: str = ""
     bench: str = ""
-    revised_from: str = ""
-    brief_limit: float | None = None   # the brief's limit, where a milestone revised it
     # how close the independent figure must come to the reported one: an absolute band in the row's
     # unit where a figure sits near zero (a threshold error, an offset); None: the gate's relative 2 %
     agree_abs: float | None = None
@@ -44,16 +44,6 @@ class Row:
         if self.max is not None and value > self.max:
             return False
         return True
-
-    def revision_factor(self) -> float | None:
-        """How far a milestone moved this row's limit from the brief's (>= 1); None if it did not.
-        The rule (brief.md): once, at the first milestone, by 2x at most."""
-        if not self.revised_from:
-            return None
-        if not self.brief_limit or self.brief_limit <= 0:
-            raise NestedError(f"row {self.name} is revised but does not hold the brief's limit as a number")
-        new = self.max if self.max is not None else self.min
-        return max(new / self.brief_limit, self.brief_limit / new)
 
     def limit_text(self) -> str:
         parts = []
@@ -90,10 +80,19 @@ def spec_path(block: str) -> Path:
 
 
 def load(block: str) -> Spec:
-    path = spec_path(block)
+    return load_file(spec_path(block))
+
+
+def load_file(path: Path) -> Spec:
+    """A spec table from its TOML file; a clear error for a malformed row or an eased limit."""
+    path = Path(path)
     data = tomllib.loads(path.read_text())
     rows = []
     for r in data.get("row", []):
+        eased = sorted(set(r) & EASING_KEYS)
+        if eased:
+            raise NestedError(f"{path}: row {r.get('name')} carries {', '.join(eased)}: no limit of the brief "
+                              "is eased; the row keeps the brief's figure")
         if r.get("kind") not in KINDS:
             raise NestedError(f"{path}: row {r.get('name')} has kind {r.get('kind')!r}, not one of {KINDS}")
         if r.get("min") is None and r.get("max") is None:

@@ -137,7 +137,7 @@ def unmet(measured: dict[tuple[str, str], bool] | None = None) -> list[str]:
                     continue
             else:
                 why = "no bench yet" if not r.bench else ("not measured in this run" if key not in measured else "measured outside its limit")
-            limit = r.limit_text() + (f" (brief: {r.revised_from})" if r.revised_from else "")
+            limit = r.limit_text()
             out.append(f"{s.block}.{r.name}: {limit} -- {r.condition} -- {why} [brief: {r.brief}]")
     return out
 
@@ -161,7 +161,7 @@ def stretch_rows() -> list[str]:
         s = load(block)
         for r in s.rows:
             if r.kind == "stretch":
-                limit = r.limit_text() + (f" (brief: {r.revised_from})" if r.revised_from else "")
+                limit = r.limit_text()
                 out.append(f"{s.block}.{r.name}: {limit} -- {r.condition} -- "
                            f"{'measured by ' + r.bench if r.bench else 'not measured yet'} (gates nothing)")
     return out

@@ -127,7 +127,7 @@ the same equations for the paper's own inputs. It follows them with the state ta
 modes, f_SW, R_SSL/R_FSL/R_S, VOUT at the four VIN/IL corners, Eq. 14 margins, W_opt, f_opt), the
 switch-stress table, the clock plan, and the ripple, gate-power and efficiency estimates. `--json`
 writes all of it, every configuration included (CR as a fraction, a_c, a_s). The design decisions
-and the brief's table, confirmed or revised, are in `nested_ratio/blocks/rsc/milestone.md`.
+and the brief's table, each row confirmed or expected to miss by hand analysis, are in `nested_ratio/blocks/rsc/milestone.md`.
 
 ## Blocks
 
@@ -168,7 +168,7 @@ and the brief's table, confirmed or revised, are in `nested_ratio/blocks/rsc/mil
 
 Every block has one spec table (TOML, CACE-like rows: condition, min/typ/max, unit, kind, source);
 the converter's table `nested_ratio/blocks/rsc/spec.toml` holds every binding and stretch row of the
-brief with the brief's figure (a row revised at the first milestone keeps the brief's figure beside it). Benches, checks and tests read the limits and conditions from these tables
+brief with the brief's figure as its limit (no limit of the brief is eased; a row hand analysis expects to miss keeps it). Benches, checks and tests read the limits and conditions from these tables
 only. A binding row that no bench meets yet stands in the one unmet list (`nested unmet`, printed by
 CI); stretch rows are printed and gate nothing. A binding row whose `bench` names a block's rows
 (`"wcomp: offset_3sigma_lo offset_3sigma_hi"`) is met by that block's committed datasheet: every named

@@ -116,7 +116,7 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
 | Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
 | VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 23 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
 | Stretch: efficiency >= 80 % | 85.2 % by the same estimate, 5 points above the stretch line. | confirmed |
-| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.2-2.7 nV/rtHz at R_FSL 300-440 ohm. The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points, a binding row. | **revised** once, 2x: max 3.0 nV/rtHz (brief: 1.5 nV/rtHz) |
+| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.2-2.7 nV/rtHz at R_FSL 300-440 ohm. The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points, a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
 
 ## Checked independently
 
