@@ -108,7 +108,7 @@ class Flow:
         bench = block_module(self.cell, "bench")
         opts = {"swap_phases": True} if swap_phases else {}
         fig = bench.run(path, corner, temp, rundir or self.dir / "sim", netlist_kind=kind, **opts)
-        ind = bench.measure_raw(fig["raw"] if "raw" in fig else fig["rundir"])
+        ind = bench.measure_raw(fig["raw"])
         return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
                 "swap_phases": swap_phases, "bench": "tran",
                 "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
@@ -144,16 +144,13 @@ class Flow:
 
     def save_verdict(self, v: Verdict) -> None:
         """A step's verdict as JSON in <dir>/verdicts/, for the datasheet `check` writes."""
-        atomic_write(self.dir / "verdicts" / f"{v.step}.json",
-                     json.dumps({"step": v.step, "ok": v.ok, "counts": {k: str(x) if not isinstance(x, (int, float))
-                                                                         else x for k, x in v.counts.items()}}))
+        atomic_write(self.dir / "verdicts" / f"{v.step}.json", json.dumps(v.as_json()))
 
     def write_datasheet(self) -> Path | None:
-        """<dir>/sim/datasheet.json from the runs and the saved verdicts (a block whose spec has a
-        Monte Carlo keeps a datasheet; others print their rows only)."""
+        """<dir>/sim/datasheet.json from the runs and the saved verdicts (None before `sim`)."""
         from .spec import datasheet
         res = self.dir / "sim" / "results.json"
-        if "mc" not in self.spec.bench or not res.is_file():
+        if not res.is_file():
             return None
         verdicts = {}
         for p in sorted((self.dir / "verdicts").glob("*.json")):

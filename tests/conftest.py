@@ -22,17 +22,20 @@ FAULT_CASES = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case
 
 @dataclass
 class Case:
-    """One layout through the flow steps a test needs, in a folder of its own."""
+    """One layout of a block (its planted layout faults, and for wcomp its schematic fault) through
+    the flow steps a test needs, in a folder of its own."""
     name: str
     flow: Flow
-    faults: Faults | None
+    faults: object | None          # the block's layout Faults, or None
+    schematic: dict | None = None  # a schematic fault (wcomp: faults.half_width_device)
     verdicts: dict = field(default_factory=dict)
     runs: list = field(default_factory=list)
     pex: Path | None = None
+    nets: dict = field(default_factory=dict)
 
     @property
     def gds(self) -> Path:
-        return self.flow.dir / f"sc21_unit_{self.name}.gds"
+        return self.flow.dir / f"{self.flow.cell}_{self.name}.gds"
 
 
 def _signoff(case: Case, steps: tuple[str, ...]) -> Case:
@@ -84,6 +87,11 @@ def flow_runs(tmp_path_factory):
         if c.runs:
             c.verdicts["spec"] = fl.check(c.runs) if c.name == "good" else _gate_tt(fl, c.runs)
     return cases
+
+
+def report_verdict(title: str, verdict) -> None:
+    """A verdict's one line in the flow report CI prints."""
+    REPORT.append(f"{title:28s} {verdict.line()}")
 
 
 def _gate_tt(fl: Flow, runs: list) -> object:
@@ -202,23 +210,7 @@ WCOMP_CASES_FILE = Path(__file__).parent / "cases" / "wcomp_faults.toml"
 WCOMP_FAULTS = {c["name"]: c for c in tomllib.loads(WCOMP_CASES_FILE.read_text())["case"]}
 
 
-@dataclass
-class WcompCase:
-    name: str
-    flow: Flow
-    layout: dict | None
-    schematic: dict | None
-    verdicts: dict = field(default_factory=dict)
-    runs: list = field(default_factory=list)
-    pex: Path | None = None
-    nets: dict = field(default_factory=dict)
-
-    @property
-    def gds(self) -> Path:
-        return self.flow.dir / f"wcomp_{self.name}.gds"
-
-
-def _wcomp_netlists(case: WcompCase) -> dict:
+def _wcomp_netlists(case: Case) -> dict:
     """The schematic's LVS and simulation netlists of a case, with its schematic fault applied."""
     from nested_ratio.blocks.wcomp.faults import half_width_device
     out = {}
@@ -233,11 +225,10 @@ def _wcomp_netlists(case: WcompCase) -> dict:
     return out
 
 
-def _wcomp_signoff(case: WcompCase, steps) -> WcompCase:
-    from nested_ratio.blocks.wcomp.layout import Faults as WF
+def _wcomp_signoff(case: Case, steps) -> Case:
     from nested_ratio.signoff.lvs import lvs as run_lvs
     fl = case.flow
-    case.verdicts["gds"] = fl.gds(WF(**case.layout) if case.layout else None, out=case.gds)
+    case.verdicts["gds"] = fl.gds(case.faults, out=case.gds)
     case.nets = _wcomp_netlists(case)
     for step in steps:
         if step == "drc":
@@ -260,10 +251,11 @@ def wcomp_runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("wcomp")
     fl = Flow("wcomp", base)
     n = max(1, len(os.sched_getaffinity(0)))
-    cases = {"good": WcompCase("good", fl, None, None)}
+    from nested_ratio.blocks.wcomp.layout import Faults as WF
+    cases = {"good": Case("good", fl, None)}
     steps = {"good": WCOMP_SIGNOFF}
     for name, c in WCOMP_FAULTS.items():
-        cases[name] = WcompCase(name, fl, c.get("layout"), c.get("schematic"))
+        cases[name] = Case(name, fl, WF(**c["layout"]) if "layout" in c else None, c.get("schematic"))
         steps[name] = tuple(s for s in c["steps"] if s in WCOMP_SIGNOFF)
     # the schematic netlists once, before the parallel runs share them
     fl.schematic_netlist(lvs=True), fl.schematic_netlist(lvs=False)

@@ -2,17 +2,13 @@
 from __future__ import annotations
 
 import pytest
-from conftest import FAULT_CASES, REPORT
-
-
-def _report(title, verdict):
-    REPORT.append(f"{title:28s} {verdict.line()}")
+from conftest import FAULT_CASES, REPORT, report_verdict
 
 
 def test_signoff_clean(flow_runs):
     good = flow_runs["good"]
     for step in ("gds", "drc", "lvs", "pex", "geometry"):
-        _report("sc21_unit", good.verdicts[step])
+        report_verdict("sc21_unit", good.verdicts[step])
     drc = good.verdicts["drc"]
     assert drc.ok, drc.details
     assert drc.counts == {"klayout violations": 0, "magic error tiles": 0}
@@ -25,7 +21,7 @@ def test_signoff_clean(flow_runs):
 def test_spec_after_extraction(flow_runs):
     good = flow_runs["good"]
     v = good.verdicts["spec"]
-    _report("sc21_unit", v)
+    report_verdict("sc21_unit", v)
     for d in v.details:
         REPORT.append(f"{'':28s}{d}")
     for r in good.runs:

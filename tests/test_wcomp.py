@@ -9,7 +9,7 @@ import os
 import tomllib
 
 import pytest
-from conftest import REPORT, WCOMP_FAULTS
+from conftest import REPORT, WCOMP_FAULTS, report_verdict
 
 from nested_ratio.blocks.wcomp import bench
 from nested_ratio.blocks.wcomp.faults import half_width_device
@@ -21,17 +21,13 @@ from nested_ratio.spec.gate import agree, bench_conditions, datasheet_verdict, u
 SPEC = load("wcomp")
 
 
-def _report(title, verdict):
-    REPORT.append(f"{title:28s} {verdict.line()}")
-
-
 # --------------------------------------------------------------------------------------------- flow
 
 
 def test_signoff_clean(wcomp_runs):
     good = wcomp_runs["good"]
     for step in ("gds", "drc", "lvs", "pex", "geometry"):
-        _report("wcomp", good.verdicts[step])
+        report_verdict("wcomp", good.verdicts[step])
     drc = good.verdicts["drc"]
     assert drc.ok and drc.counts == {"klayout violations": 0, "magic error tiles": 0}, drc.details
     lvs = good.verdicts["lvs"]
@@ -44,7 +40,7 @@ def test_signoff_clean(wcomp_runs):
 def test_spec_after_extraction(wcomp_runs):
     good = wcomp_runs["good"]
     v = good.verdicts["spec"]
-    _report("wcomp", v)
+    report_verdict("wcomp", v)
     for d in v.details:
         REPORT.append(f"{'':28s}{d}")
     for r in good.runs:

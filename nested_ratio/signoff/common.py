@@ -22,6 +22,11 @@ class Verdict:
     wall: float = 0.0
     figures: dict = field(default_factory=dict)   # measured values a datasheet keeps
 
+    def as_json(self) -> dict:
+        """The verdict's step, outcome and counts (no wall time, no details): what a datasheet keeps."""
+        return {"step": self.step, "ok": self.ok,
+                "counts": {k: x if isinstance(x, (int, float)) else str(x) for k, x in self.counts.items()}}
+
     def line(self) -> str:
         c = ", ".join(f"{k} {v}" for k, v in self.counts.items())
         return f"{self.step.upper()} {self.cell}: {'PASS' if self.ok else 'FAIL'} ({c}) [{self.wall:.1f} s]"

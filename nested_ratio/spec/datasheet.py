@@ -11,7 +11,7 @@ import math
 from pathlib import Path
 
 from . import PKG, Spec
-from .gate import row_conditions
+from .gate import find_run, row_conditions
 
 SIG = 6      # significant digits kept: far below any limit's resolution, above simulator noise
 
@@ -44,14 +44,14 @@ def build(spec: Spec, runs: list[dict], verdicts: dict) -> dict:
     for row in spec.rows:
         if row.kind != "cell":
             continue
-        want = "mc" if row.bench == "mc" else "tran"
         conds = []
         for corner, temp in row_conditions(spec, row):
             cell = {"corner": corner, "temp": temp}
-            for r in runs:
-                if r["corner"] == corner and float(r["temp"]) == float(temp) and r.get("bench", "tran") == want:
-                    cell[r["netlist"]] = _r(r["figures"].get(row.name))
-                    if r["netlist"] == gated:
+            for kind in b["netlists"]:
+                r = find_run(runs, row, kind, corner, temp)
+                if r is not None:
+                    cell[kind] = _r(r["figures"].get(row.name))
+                    if kind == gated:
                         cell["independent"] = _r(r.get("numpy", {}).get(row.name))
             conds.append(cell)
         vals = [(c[gated], c) for c in conds if c.get(gated) is not None]
@@ -70,9 +70,7 @@ def build(spec: Spec, runs: list[dict], verdicts: dict) -> dict:
                                 "stats": {s: {k: _r(v) if isinstance(v, float) else v for k, v in st.items()}
                                           for s, st in r["stats"].items()},
                                 "checks": [{"name": c["name"], "ok": c["ok"]} for c in r.get("checks", [])]}
-    signoff = {step: {"ok": v.ok, "counts": {k: (str(x) if not isinstance(x, (int, float)) else x)
-                                            for k, x in v.counts.items()}}
-               for step, v in verdicts.items()}
+    signoff = {step: {k: x for k, x in v.as_json().items() if k != "step"} for step, v in verdicts.items()}
     spec_v = verdicts.get("spec")
     return {"block": spec.block, "title": spec.title, "gated_netlist": gated,
             "spec_pass": bool(spec_v.ok) if spec_v is not None else False,

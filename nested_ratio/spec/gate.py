@@ -45,8 +45,12 @@ def row_conditions(spec: Spec, row: Row) -> list[tuple[str, float]]:
     return bench_conditions(spec)
 
 
-def _bench_of(run: dict) -> str:
-    return run.get("bench", "tran")
+def find_run(runs: list[dict], row: Row, netlist: str, corner: str, temp: float) -> dict | None:
+    """The run that measures `row` on `netlist` at (corner, temp): a Monte Carlo row's from the
+    Monte Carlo, any other row's from the corner bench (a run without a bench is a corner bench's)."""
+    want = "mc" if row.bench == "mc" else "tran"
+    return next((r for r in runs if r["netlist"] == netlist and r["corner"] == corner
+                 and float(r["temp"]) == float(temp) and r.get("bench", "tran") == want), None)
 
 
 def gate(spec: Spec, runs: list[dict]) -> Verdict:
@@ -57,12 +61,10 @@ def gate(spec: Spec, runs: list[dict]) -> Verdict:
     for row in spec.rows:
         if row.kind != "cell":
             continue
-        want = "mc" if row.bench == "mc" else "tran"
         for corner, temp in row_conditions(spec, row):
             cells = []
             for kind in b["netlists"]:
-                run = next((r for r in runs if r["netlist"] == kind and r["corner"] == corner
-                            and float(r["temp"]) == float(temp) and _bench_of(r) == want), None)
+                run = find_run(runs, row, kind, corner, temp)
                 val = None if run is None else run["figures"].get(row.name)
                 indep = None if run is None else run.get("numpy", {}).get(row.name)
                 gated = kind == b["gated_netlist"]

@@ -7,14 +7,17 @@ the run folder from spec.toml, with `dut.spice` (the netlist under test, wrapped
 bound by name). VOUT is a B source vdc + amp * stp + rate * t; VDD follows VOUT.
 
 Corner bench (control_tran.spice.j2), ngspice's own figures:
-  - the trip point of each comparator by bisection of VOUT (DC start, one evaluation edge a step);
-    threshold_error = trip - threshold;
-  - decision time: VOUT at trip -+ overdrive, stepped while the clock is held low (the RC input
-    filters settle), the first edge after each step: clk 50 % to output 50 % (meas TRIG/TARG);
-  - supply current and total power at VOUT = VDD = 1.0 V (meas AVG).
-measure_raw() takes the same figures from the raw files with numpy, independently: the trip point as
-the VOUT of the first decision that flips on a slow ramp, the decision times from interpolated
-crossings, the currents as means over whole periods.
+  - the DC-start trip point of each comparator by bisection of VOUT (one evaluation edge a step,
+    before any kickback has built up): printed beside, and the decision time's reference;
+  - decision time: VOUT at that trip point -+ overdrive, stepped while the clock is held low (the
+    RC input filters settle), the first edge after each step: clk 50 % to output 50 % (meas
+    TRIG/TARG);
+  - threshold_error: a slow ramp across each threshold with the 1 MHz clock running (the operating
+    condition), the VOUT at the edge whose decision first flips (meas WHEN, FIND) less the threshold;
+  - supply current, REF power and total power at VOUT = VDD = 1.0 V (meas AVG).
+measure_raw() takes the same figures from the raw files with numpy, on its own: the first decision
+that flips on each ramp (each read half a period after its edge), the decision times from
+interpolated crossings, the currents as means over whole periods.
 
 Offset Monte Carlo (control_mc.spice.j2): `setseed`, then a sample a loop pass (`mc_source`, `op` for
 each tap's own voltage, bisection for each trip point): offset = trip - tap voltage. The first
@@ -28,7 +31,6 @@ from __future__ import annotations
 import math
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
@@ -134,10 +136,6 @@ def _prepare(rundir: Path, netlist: Path, kind: str) -> Path:
     return netlist_sch(HERE / "wcomp_tb.sch", rundir, "wcomp_tb.spice", lvs=False, top_is_subckt=False)
 
 
-def _deck(rundir: Path, tb: Path) -> str:
-    return tb.read_text()
-
-
 def _temp_tag(temp: float) -> str:
     return _fmt(temp).replace("-", "m").replace(".", "p")
 
@@ -166,7 +164,7 @@ def run(netlist: Path, corner: str, temp: float, rundir: Path, netlist_kind: str
         tclk=_fmt(tl["tclk"]), period=_fmt(T), edge_half=_fmt(tl["edge"] / 2),
         v_window=_fmt(1.0), vref=_fmt(spec().operating["ref"]), settle_periods=2,
         t_cur=_fmt(b["current_periods"] * T), t_cur_from=_fmt(2 * T)))
-    res = run_deck(_deck(folder, tb), folder, "wcomp_tb",
+    res = run_deck(tb.read_text(), folder, "wcomp_tb",
                    expect_meas=["trip_dc_lo", "trip_dc_hi", "trip_lo", "trip_hi", "td_lo_1", "td_lo_2",
                                 "td_hi_1", "td_hi_2", "i_vdd", "i_ref", "p_total"])
     m = res.meas
@@ -177,7 +175,8 @@ def run(netlist: Path, corner: str, temp: float, rundir: Path, netlist_kind: str
             "supply_current": m["i_vdd"], "power_total": m["p_total"],
             "ref_power": -spec().operating["ref"] * m["i_ref"],
             "trip_lo": m["trip_lo"], "trip_hi": m["trip_hi"], "trip_dc_lo": m["trip_dc_lo"],
-            "trip_dc_hi": m["trip_dc_hi"], "i_ref": -m["i_ref"], "rundir": folder, "wall_s": res.wall}
+            "trip_dc_hi": m["trip_dc_hi"], "i_ref": -m["i_ref"],
+            "raw": folder, "rundir": folder, "wall_s": res.wall}   # raw: the folder of its raw files
 
 
 def _edges(t: np.ndarray, clk: np.ndarray, level: float) -> np.ndarray:
@@ -288,7 +287,7 @@ def run_mc_chunk(netlist: Path, rundir: Path, chunk: int, n: int, netlist_kind: 
         ramp_samples=int(mc["ramp_per_chunk"]), ramp_span=_fmt(mc["ramp_span"]),
         ramp_rate=_fmt(mc["ramp_step"] / Ts), t_ramp=_fmt((n_ramp + 2) * Ts), slow_max_step=_fmt(mc["slow_max_step"]),
         v_window=_fmt(1.0), tap_lo=lo_tap, tap_hi=hi_tap))
-    res = run_deck(_deck(folder, tb), folder, "wcomp_tb", expect_meas=[])
+    res = run_deck(tb.read_text(), folder, "wcomp_tb", expect_meas=[])
     samples = {"lo": [], "hi": []}
     for side, k, trip, vtap, off in _SAMPLE.findall(res.log):
         samples[side].append({"k": first + int(float(k)), "trip": float(trip), "tap": float(vtap), "offset": float(off)})
@@ -304,15 +303,11 @@ def ramp_offsets(chunk_result: dict) -> list[dict]:
     out = []
     for r in chunk_result["ramps"]:
         m = re.search(r"mcramp_(lo|hi)_(\d+)_(\S+)\.raw$", Path(r).name)
-        side, first, k = m.group(1), int(m.group(2)), first_index(m.group(3))
+        side, first, k = m.group(1), int(m.group(2)), int(round(float(m.group(3))))  # ngspice may print k as 1.0
         s = next(x for x in chunk_result["samples"][side] if x["k"] == first + k)
         trip, _ = first_flip(Path(r), SIDES[side])
         out.append({"side": side, "k": first + k, "search": s["offset"], "ramp": trip - s["tap"]})
     return out
-
-
-def first_index(text: str) -> int:
-    return int(round(float(text)))
 
 
 def offset_3sigma(offsets) -> float:
@@ -386,11 +381,3 @@ def mc_gather(parts: list[dict]) -> dict:
                                f"{mc['ramp_samples']} samples)"})
     return {"figures": figs, "numpy": indep, "stats": stats, "samples": samples, "ramp_checks": ramps,
             "checks": checks, "wall_s": sum(p["wall_s"] for p in parts)}
-
-
-def run_mc(netlist: Path, rundir: Path, netlist_kind: str | None = None, jobs: int = 1,
-           samples: int | None = None) -> dict:
-    """The whole offset Monte Carlo of one netlist: its chunks in parallel, gathered."""
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        parts = list(ex.map(lambda c: run_mc_chunk(netlist, rundir, c[0], c[1], netlist_kind), mc_chunks(samples)))
-    return mc_gather(parts)
