@@ -235,7 +235,10 @@ def _end(s: State, ld: Load) -> float:
     return s.vout(ld.vin_min, ld.il_max, "high") - ld.lo
 
 
-def choose_states(cands: list[State], ld: Load, keep: float = 0.95) -> tuple[list[State], float]:
+KEEP = 0.95   # the fewest states whose worst margin is within 1 - KEEP of the best set's
+
+
+def choose_states(cands: list[State], ld: Load, keep: float = KEEP) -> tuple[list[State], float]:
     """The ordered state set with the largest worst-case margin (Eq. 14 at all four corners, the
     window at the two range ends), then the fewest states within `keep` of that margin.
 
@@ -330,8 +333,8 @@ class Position:
 def switch_stress(states: list[State], ld: Load, sw: dict) -> list[Position]:
     """Per position, from the chosen states' no-load node voltages: stress at VIN,max and device.
 
-    Every position is an nfet: at |V_GS| = 1 V the thin nfet's r_on is about 7x the thin pfet's and
-    9x the thick nfet's (kit/unit_figures), and a gate drive of 1 V above the source cannot come from
+    Every position is an nfet: at |V_GS| = 1 V the thin pfet's r_on is about 7x the thin nfet's and
+    the thick nfet's 9x (kit/unit_figures), and a gate drive of 1 V above the source cannot come from
     the rails 0..VIN anyway for most positions at VIN,min (`headroom`), so the constant-Ron driver
     needs a supply referenced to the switch's source (bootstrapped) either way.
     Body: `source` (design.toml switch.nfet_body) puts each nfet in its own p-well in deep n-well
@@ -453,7 +456,8 @@ class Sizing:
             "c_mim_f": self.c_mim, "c_tot_f": self.c_tot, "r_on_ohm": self.r_on,
             "configurations": [_config_dict(c, f) for c, f in self.configs],
             "states": [_state_dict(s, ld) for s in self.states],
-            "eq14": self.eq14, "margin_v": self.margin,
+            "eq14": self.eq14, "margin_v": self.margin, "step_extremes_v": step_extremes(self),
+            "window_gaps": window_gaps(self.states, ld),
             "positions": [_position_dict(p) for p in self.positions],
             "efficiency_peak": dict(zip(("eta", "state", "vin", "il"), self.efficiency_peak)),
             "ripple_v": self.ripple, "power_w": self.power, "clock_plan": self.clock,
@@ -533,8 +537,12 @@ def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
                   eta, ripple, power, clock_plan(design))
 
 
-def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float, n_vin: int = 91,
-                    n_il: int = 4) -> tuple:
+EFFICIENCY_GRID = (91, 4)   # VIN x IL points the peak efficiency is sought on
+WINDOW_GRID = (46, 16)      # VIN x IL points where some state must sit inside the window
+
+
+def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float,
+                    n_vin: int = EFFICIENCY_GRID[0], n_il: int = EFFICIENCY_GRID[1]) -> tuple:
     """Hand estimate: the best state inside the window at each (VIN, IL) of a grid (by count)."""
     best = (0.0, 0, 0.0, 0.0)
     for a in range(n_vin):
@@ -549,6 +557,42 @@ def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float, n
                     if eta > best[0]:
                         best = (eta, s.index, vin, il)
     return best
+
+
+def step_extremes(sz: "Sizing") -> dict:
+    """Per process case, the smallest and the largest state step over every step of the chosen set and
+    all four (VIN, IL) corners, each case at its own R_S (Eq. 14's values)."""
+    out = {}
+    for k in CASES:
+        e = [eq14(float(a.cr), a.r_s(k), float(b.cr), b.r_s(k), sz.load) for a, b in zip(sz.states, sz.states[1:])]
+        out[k] = (min(x["step_min"] for x in e), max(x["step_max"] for x in e))
+    return out
+
+
+def range_ends(sz: "Sizing") -> dict:
+    """The window's two hard corners: VOUT of the lowest state at VIN,max and IL,min and of the highest
+    at VIN,min and IL,max, in every case. {"lowest"|"highest": (state, vin, il, {case: vout})}."""
+    ld = sz.load
+    out = {}
+    for end, s, v, i in (("lowest", sz.states[0], ld.vin_max, ld.il_min),
+                         ("highest", sz.states[-1], ld.vin_min, ld.il_max)):
+        out[end] = (s, v, i, {k: s.vout(v, i, k) for k in CASES})
+    return out
+
+
+def window_gaps(states: list[State], ld: Load, n_vin: int = WINDOW_GRID[0], n_il: int = WINDOW_GRID[1]) -> dict:
+    """Per case, the (VIN, IL) points of an n_vin x n_il grid (by count) where no state sits inside
+    the window; every list empty: the window is held everywhere on it."""
+    out = {}
+    for k in CASES:
+        out[k] = []
+        for a in range(n_vin):
+            vin = ld.vin_min + (ld.vin_max - ld.vin_min) * a / (n_vin - 1)
+            for b in range(n_il):
+                il = ld.il_min + (ld.il_max - ld.il_min) * b / (n_il - 1)
+                if not any(ld.lo <= s.vout(vin, il, k) <= ld.hi for s in states):
+                    out[k].append((vin, il))
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -667,6 +711,21 @@ def report(sz: Sizing, paper: dict) -> list[str]:
                  + f" {step}  {w:5.1f}u {fo / 1e6:5.1f}M")
     L.append(f"  Eq. 14 margins in mV (res = 0.1 VOUT - step at VIN,max/IL,min; mono = step at VIN,min/IL,max); "
              f"worst over all four corners and cases: {sz.margin * 1e3:.1f} mV")
+    ext = step_extremes(sz)
+    L.append("  every step at all four corners, per case: "
+             + ", ".join(f"{k} {a * 1e3:.1f}..{b * 1e3:.1f} mV" for k, (a, b) in ext.items())
+             + f"; over the three cases {min(a for a, _ in ext.values()) * 1e3:.1f}.."
+             f"{max(b for _, b in ext.values()) * 1e3:.1f} mV")
+    for end, (s, v, i, vo) in range_ends(sz).items():
+        L.append(f"  {end} state {s.index} ({s.cr}) at {v:g} V/{i * 1e6:g} uA: VOUT "
+                 + ", ".join(f"{k} {x:.3f} V" for k, x in vo.items())
+                 + f" (window {ld.lo:.3f}-{ld.hi:.3f} V)")
+    gaps = window_gaps(sz.states, ld)
+    n_gap = sum(map(len, gaps.values()))
+    L.append(f"  window on a {WINDOW_GRID[0]} x {WINDOW_GRID[1]} VIN x IL grid: "
+             + ("a state inside at every point, in every case" if not n_gap else
+                f"{n_gap} points with no state inside ("
+                + ", ".join(f"{k} {len(g)}" for k, g in gaps.items() if g) + ")"))
     L.append(f"  W_opt (Eq. 19) for nfet_01v8 positions, converter level; f_opt (Eq. 16) at the nominal case")
     L.append("")
     L.append(f"Switch stress at VIN {ld.vin_max:g} V (no-load node voltages of the chosen states; "
@@ -692,7 +751,8 @@ def report(sz: Sizing, paper: dict) -> list[str]:
              f"-{max(p['gate'] for p in sz.power.values()) * 1e6:.1f} uW; control budget "
              f"{next(iter(sz.power.values()))['control'] * 1e6:.1f} uW")
     eta, si, vin, il = sz.efficiency_peak
-    L.append(f"Peak efficiency (hand estimate): {eta:.1%} in state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
+    L.append(f"Peak efficiency (hand estimate, {EFFICIENCY_GRID[0]} x {EFFICIENCY_GRID[1]} VIN x IL grid): {eta:.1%} in "
+             f"state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
     L.append("")
     L.append("Paper case (paper_case.toml through the same code)")
     L.append(f"  a_c at CR 7/12 ({paper['config_7_12']}): [{', '.join(map(str, paper['a_c_7_12']))}]   "

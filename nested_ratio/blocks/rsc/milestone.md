@@ -1,10 +1,13 @@
+<!-- Rendered from milestone.md.j2 by `python -m nested_ratio.blocks.rsc.milestone`: edit the template. -->
 # rsc, first milestone: the brief's table from hand analysis
 
-Every figure below is printed by `nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`
-(code: `sizing.py`, `topology.py`; design inputs: `design.toml`; limits: `spec.toml`). Device figures
-are measured by ngspice at each run (`kit/unit_figures.py`); none is typed in. Equations are those
-of `../shared/refs/urso2020_rsc_oscillator_supply.txt`, cited by number. Hand analysis takes no row
-off the unmet list: benches do.
+Every figure below that `nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`
+computes is filled in from the same code (`sizing.py`, `topology.py`; design inputs: `design.toml`;
+limits: `spec.toml`) by `milestone.py`, and `tests/test_rsc_milestone.py` fails when this file differs
+from that rendering. Device figures are measured by ngspice at each run (`kit/unit_figures.py`); none
+is typed in. The ideal-switch bench's figures are named with the test that holds them. Equations are
+those of `../shared/refs/urso2020_rsc_oscillator_supply.txt`, cited by number. Hand analysis takes no
+row off the unmet list: benches do.
 
 ## The topology, and where this design departs from the paper's
 
@@ -45,7 +48,8 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
     | nfet_g5v0d10v5 | 19.2 kohm um | 28.2 kohm um |
     | pfet_g5v0d10v5 | 185 kohm um | 370 kohm um |
 
-    PMOS switches would cost 7x the gate charge for the same R_on.
+    PMOS switches would need 7x the width for the same R_on at tt, and 5x the gate
+    charge (W C_g).
   - **Why the isolated p-well.** Bodies on the substrate would put most positions above 1.8 V
     (the "body on GND" column of the stress table), which forces thick-oxide devices and body effect.
     In its own p-well, a position sees only its off-state V_DS.
@@ -53,13 +57,15 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
     each is two nfets back to back, like the paper's SW3 (Sec. III.A).
   - **Sizing.** Every position is sized for R_on = 150 ohm at ss, at converter level (8 units in
     parallel). That is 16.2 um of nfet_01v8 a position (2.0 um a unit); a pair is two devices of
-    32.4 um. R_on is 115 ohm at tt and 75 ohm at ff. Total switch width is 1.43 mm.
+    32.4 um. An nfet_01v8 position is 128 ohm at tt and 103 ohm at ff; the process cases
+    take R_on as 115 ohm (nominal, the mean of the used devices' tt/ss ratios) and 75 ohm (low, the
+    fastest device's ff/ss ratio; `corner_r_on`). Total switch width is 1.43 mm.
   - **W_opt.** Eq. 19 gives W_opt = 23-25 um for these positions, so the chosen 16.2 um trades a
     little conduction loss for gate charge.
 - **Device type.** Stress is the largest voltage across any two terminals at VIN 2.2 V, from the
-  chosen states' node voltages. It is at most 1.71 V except at `gnd_b3`, the static switch from
-  stage 3's bottom to GND. That switch sees 1.96 V (8/9 of VIN) and is an nfet_g5v0d10v5 of
-  188 um. Every other position is nfet_01v8.
+  chosen states' node voltages. It is at most 1.71 V except at `gnd_b3`,
+  the static switch from stage 3's bottom to GND. That switch sees 1.96 V (8/9 of VIN) and is an
+  nfet_g5v0d10v5 of 188 um. Every other position is nfet_01v8.
 - **Gate drive.** At VIN 1.3 V the rails 0..VIN give fewer than 1.0 V above the source for 30
   of the 33 positions (the "drive from 0..VIN,min" column). The constant-Ron driver (Sec. III)
   therefore needs a supply referenced to each switch's source: a bootstrapped rail. This is the
@@ -109,35 +115,40 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
 
 | row | hand analysis | verdict |
 |---|---|---|
-| VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.949 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
-| Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 23.3 mV and 85 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
+| VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.987 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
+| Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 21.1 mV and 87 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
 | Peak efficiency >= 70 %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 85.2 % (state 14, VIN 1.35 V, 200 uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about 15 points to fall to 70 %. | confirmed |
-| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.4-18.1 mV there. Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF. | confirmed |
+| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.4-18.1 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | confirmed |
 | Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
-| VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 23 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
+| VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 21 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
 | Stretch: efficiency >= 80 % | 85.2 % by the same estimate, 5 points above the stretch line. | confirmed |
-| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.2-2.7 nV/rtHz at R_FSL 300-440 ohm. The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points, a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
+| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.1-2.7 nV/rtHz at R_FSL 270-440 ohm (nominal case, 27 °C). The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 7 efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
 
 ## Checked independently
 
-- **Charge flow.** The charge VIN delivers, from KCL alone, equals the CR for all 108 configurations.
-- **Paper case.**
+- **Charge flow.** The charge VIN delivers, from KCL alone, equals the CR for all 108 configurations
+  (`test_charge_flow_conserves_energy`).
+- **Paper case** (`test_paper_equations_9_and_10_exactly`, `test_paper_case_figures`).
   - Eqs. 2 and 5 agree with the hand arithmetic.
   - Eq. 5 on the paper's rounded range (0.5-0.9) gives its 9 steps.
   - Eq. 19 over the paper's states 1/2..8/9 gives W_opt = 120-135 um (median 127 um), against the
     130 um the paper chose.
 - **Ideal-switch ngspice model of the topology** (`ideal.py`, `tests/test_rsc_ideal.py`). Eight
-  interleaved units, built from the switch network alone, with three runs a chosen state.
+  interleaved units, built from the switch network alone, with three runs a chosen state. The
+  figures below are the bench's (a batch of ngspice runs, not rendered here); the test named with
+  each holds it.
   - **No-load VOUT/VIN** equals the CR within 0.004 % in every state. A neighbouring CR is at least
-    0.74 % away, so a swapped state fails.
+    0.74 % away, so a swapped state fails (`test_no_load_ratio_is_cr`, `test_catching_power`).
   - **Deep SSL** (0.05 f_opt): R_S is 0.44-0.75 % below `nested size`. Doubling a_c would be 75 %
-    off, so it fails.
+    off, so it fails (`test_rs_matches_nested_size_in_ssl_and_fsl`, `test_catching_power`).
   - **Deep FSL** (20 f_opt): R_S is +1.98 to +2.03 % above `nested size`. That is the 1 % dead time,
-    since each phase conducts (1/2 - 0.01) T; corrected for it, the two agree within 1 %.
-  - **At each state's own f_SW and phases, with the spec's loads and CL:**
+    since each phase conducts (1/2 - 0.01) T; corrected for it, the two agree within 1 %
+    (`test_rs_matches_nested_size_in_ssl_and_fsl`).
+  - **At each state's own f_SW and phases, with the spec's loads and CL** (`test_operating_point_of_every_state`):
     - R_S is 2.9-5.9 % below the table, so the table is the conservative one.
     - The input current equals CR IL within 1 %, the premise of the efficiency estimate.
     - VOUT at the four corners agrees with the table.
     - Ripple at 200 uA is 12.4-18.1 mV.
-  - **Dependence on the output cap.** With CL = 20 pF instead of 4 C_tot, the SSL R_S falls 7-11 %
-    below Eq. 7, because Eq. 7 takes VOUT as a DC node; the hand figure stays the conservative one.
+  - **Dependence on the output cap** (seen with the same bench; no test holds it). With CL = 20 pF
+    instead of 4 C_tot, the SSL R_S falls 7-11 % below Eq. 7, because Eq. 7 takes VOUT as a DC
+    node; the hand figure stays the conservative one.
