@@ -17,9 +17,39 @@ def _print(v) -> int:
     return 0 if v.ok else 1
 
 
+# the evidence keys of the converter and its parts: the open checklist items that name one of them
+# are what `nested build rsc` and `nested check rsc` wait on
+CONVERTER = "rsc"
+# what the converter's layout is made of: its build waits on the items that need one of these
+CONVERTER_PARTS = ("block:rsc", "prim:switch", "block:fsm", "block:clock_divider", "check:soa:rsc",
+                   "check:rsc_laid_out_whole", "check:rsc_interleaved_units", "check:ron_flat_over_pvt")
+# and its check also on its rows, its planted faults and its corners
+CONVERTER_CHECK = CONVERTER_PARTS + ("row:rsc.", "case:rsc.", "check:corners:rsc")
+
+
+def _converter_gate(a, what: str) -> None:
+    """`nested build|check rsc ...` as the brief types them: until the converter exists, stop in one
+    line naming the open checklist items it waits on (exit 2, nothing written). Another block takes
+    none of the converter's options."""
+    from .blocks import BLOCKS
+    given = [f"--{k}" for k in ("stages", "units", "corners", "mc") if getattr(a, k, None) is not None]
+    if a.block != CONVERTER:
+        if given:
+            raise NestedError(f"{' '.join(given)}: only the converter ({CONVERTER}) takes "
+                              f"{'this option' if len(given) == 1 else 'these options'}; block "
+                              f"{a.block} is built and checked at its spec table's conditions")
+        return
+    if CONVERTER not in BLOCKS:
+        from .spec.checklist import blocking
+        ids = ", ".join(s.item.id for s in blocking(CONVERTER_PARTS if what == "build" else CONVERTER_CHECK))
+        raise NestedError(f"{what} {CONVERTER}: the converter is not built yet; open checklist items "
+                          f"block it: {ids} (see `nested unmet`)")
+
+
 def cmd_build(a) -> int:
     from .blocks import block_name
     from .files import atomic_write
+    _converter_gate(a, "build")
     cell = block_name(a.block)
     text = jinja2.Template((Path(__file__).with_name("make") / "block.mk.j2").read_text(),
                            keep_trailing_newline=True).render(cell=cell, kit=a.kit)
@@ -61,7 +91,8 @@ def cmd_sim(a) -> int:
 
 def cmd_check(a) -> int:
     from .flow import Flow
-    from .spec.gate import print_unmet
+    from .spec.checklist import print_unmet
+    _converter_gate(a, "check")
     fl = Flow(a.block, a.dir)
     v = fl.check()
     rc = _print(v)
@@ -69,6 +100,7 @@ def cmd_check(a) -> int:
     sheet = fl.write_datasheet()
     if sheet:
         print(f"wrote {sheet} (the block's datasheet: rows, worst corners, margins, sign-off)")
+    fl.record_evidence(v)
     print_unmet()
     return rc
 
@@ -179,19 +211,22 @@ def cmd_prim(a) -> int:
         ring = ring_kind(c.devices[0].model)
     if ring != "none":
         guard_ring(c, ring)
-    mc_n = getattr(a, "mc", None)
-    if mc_n is None and a.prim == "ladder":
-        mc_n = hooks("ladder").default_mc()    # the ladder's datasheet always holds its tap sigmas
-    _, verdicts = signoff(c, Path(a.dir), mc=mc_n, seed=getattr(a, "seed", None),
+    # a Monte Carlo runs only when asked for with --mc N, for every kind (pair, mirror, ladder);
+    # the catalog's datasheets run each kind's at its bench's default count (prims/catalog.py)
+    _, verdicts = signoff(c, Path(a.dir), mc=getattr(a, "mc", None), seed=getattr(a, "seed", None),
                           echo=lambda s: print(s, flush=True))
-    print(f"wrote {Path(a.dir) / (c.name + '.json')}")
-    return 0 if all(v.ok for v in verdicts) else 1
+    if not all(v.ok for v in verdicts):
+        return 1     # signoff printed where the failed run's views and work are kept
+    print(f"wrote {Path(a.dir) / (c.name + '.json')} (views {c.name}.gds .spice .sim.spice beside it; "
+          f"the steps' work in {c.name}.signoff/)")
+    return 0
 
 
 def cmd_unmet(a) -> int:
-    from .spec.gate import print_unmet
-    print_unmet()
-    return 0
+    """The brief's checklist against this run's evidence, the unmet list last; exit 1 only when a
+    release (version 1.0.0 on) still holds an open item."""
+    from .spec.checklist import print_unmet
+    return 0 if print_unmet() else 1
 
 
 def parser() -> argparse.ArgumentParser:
@@ -201,6 +236,8 @@ def parser() -> argparse.ArgumentParser:
     b = sub.add_parser("build", help="write the flow's Makefile for a block into a folder")
     b.add_argument("block")
     b.add_argument("--dir", default=".")
+    b.add_argument("--stages", type=int, default=None, help="converter stages (rsc: 3)")
+    b.add_argument("--units", type=int, default=None, help="interleaved converter units (rsc: 8)")
     for step in ("gds", "drc", "lvs", "pex", "geometry"):
         s = sub.add_parser(step, help=f"{step} of a block in its build folder")
         s.add_argument("block")
@@ -214,6 +251,8 @@ def parser() -> argparse.ArgumentParser:
     c = sub.add_parser("check", help="hold the simulated figures against the spec; print the unmet list")
     c.add_argument("block")
     c.add_argument("--dir", default=".")
+    c.add_argument("--corners", default=None, help="converter corners, e.g. tt,ss,ff (rsc)")
+    c.add_argument("--mc", type=int, default=None, help="converter Monte Carlo samples (rsc)")
     sub.add_parser("unmet", help="print the one unmet list")
     z = sub.add_parser("size", help="size a converter from the paper's equations (Sec. II of urso2020)")
     z.add_argument("converter", help="rsc")
@@ -269,25 +308,56 @@ def parser() -> argparse.ArgumentParser:
     q.add_argument("--taps", default=None, help="taps as units below each, e.g. 38,42")
     q.add_argument("--dummies", type=int, default=None, help="dummy units at each end")
     q.add_argument("--ring", default="auto", choices=("auto", "p", "none"), help="guard ring (auto: p)")
-    q.add_argument("--mc", type=int, default=None, help="Monte Carlo samples (default: the bench's)")
+    q.add_argument("--mc", type=int, default=None, help="run the tap-ratio Monte Carlo with N samples")
     q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
     q.add_argument("--dir", default=".", help="output folder")
     return p
 
 
+def _outputs_writable(a) -> None:
+    """Every folder the command will write into can be written, checked before any work is done."""
+    from .files import require_writable
+    if getattr(a, "dir", None) is not None:
+        require_writable(Path(a.dir), "--dir")
+    if getattr(a, "json", None) is not None:
+        if Path(a.json).is_dir():
+            raise NestedError(f"--json {a.json} is a folder; name the file to write")
+        require_writable(Path(a.json).parent, "--json")
+
+
+def _record_command(argv: list[str], rc: int) -> None:
+    """The run's evidence that this command ran to its end (spec/evidence.py; nothing without a
+    NESTED_EVIDENCE folder). The checklist's command items look for their usage line as typed."""
+    if argv[:1] == ["unmet"]:
+        return          # the reader of the evidence is no evidence
+    from .spec import evidence
+    from .spec.checklist import command_key, normalize_command
+    evidence.record(command_key(normalize_command(["nested", *argv])), rc == 0, rc=rc, argv=argv)
+
+
 def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
     a = parser().parse_args(argv)
+    rc = None
     try:
         from .kit import get_kit
         get_kit(a.kit)
+        _outputs_writable(a)
         fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
               "size": cmd_size, "prim": cmd_prim}.get(a.cmd, cmd_step)
         rc = fn(a)
         sys.stdout.flush()   # a closed pipe shows here, inside the handler, not at interpreter exit
+        _record_command(argv, rc)
         return rc
     except NestedError as e:
         print(f"nested: error: {e}", file=sys.stderr)
+        _record_command(argv, 2)
         return 2
+    except KeyboardInterrupt:
+        # Ctrl-C (or SIGINT from a script): one line, the shell's 128 + SIGINT, no traceback; every
+        # output is staged under a temporary name, so nothing left behind looks finished
+        print("nested: interrupted", file=sys.stderr)
+        return 130
     except BrokenPipeError:
         # the reader went away (`nested unmet | head`): stop quietly, as a filter does; point stdout
         # at /dev/null so the interpreter's final flush does not raise again

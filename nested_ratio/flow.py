@@ -4,7 +4,7 @@
     <dir>/gen/                  device GDS from Magic's generators
     <dir>/schematic/            xschem netlists (LVS and simulation)
     <dir>/drc/ lvs/ pex/        sign-off runs
-    <dir>/sim/<netlist>_<corner>_<temp>/   one ngspice run each
+    <dir>/sim/<netlist>_<corner>_<rc>_<temp>/   one ngspice run each (device corner, RC corner, C)
     <dir>/sim/results.json      figures of the last `sim`, read by `check`
 
 Every step returns a Verdict and prints its one line; the CLI exits non-zero on a miss.
@@ -20,6 +20,7 @@ from . import schematic
 from .blocks import block_module, block_name
 from .errors import NestedError
 from .files import atomic_write
+from .kit.models import check as check_condition
 from .signoff.common import Verdict, timed
 from .signoff.drc import drc as run_drc
 from .signoff.geometry import geometry as run_geometry
@@ -49,8 +50,17 @@ class Flow:
             raise NestedError(f"{gds} does not exist: run `make gds` (nested gds {self.cell}) first")
         return gds
 
+    def _forget_signoff(self) -> None:
+        """A new layout of the folder: the verdicts saved for the earlier one and the datasheet that
+        signed it off are gone before anything is drawn (none of them holds for the new GDS)."""
+        (self.dir / "sim" / "datasheet.json").unlink(missing_ok=True)
+        for p in (self.dir / "verdicts").glob("*.json"):
+            p.unlink(missing_ok=True)
+
     def gds(self, faults=None, out: Path | None = None) -> Verdict:
         t = timed()
+        if out is None or Path(out).resolve() == self.gds_path:
+            self._forget_signoff()
         layout = block_module(self.cell, "layout")
         built = layout.build(self.dir / "gen", faults)
         out = Path(out) if out else self.gds_path
@@ -78,15 +88,19 @@ class Flow:
     def geometry(self, gds: Path | None = None) -> Verdict:
         return run_geometry(self._need_gds(gds), self.cell)
 
-    def conditions(self) -> list[tuple[str, float]]:
-        """(corner, temperature) of every bench run: the spec's [bench] conditions, or every corner at
-        every temperature."""
-        return bench_conditions(self.spec)
+    def conditions(self) -> list[tuple[str, str, float]]:
+        """(device corner, RC corner, temperature) of every bench run: the spec's [bench] conditions,
+        each checked against the kit's names before anything runs."""
+        conds = bench_conditions(self.spec)
+        for c, rc, t in conds:
+            check_condition(c, rc, t)
+        return conds
 
     def sim_items(self, corners=None, netlists=None, extracted: Path | None = None) -> list[tuple]:
-        """The bench runs `sim` makes: (netlist kind, netlist path, corner, temperature)."""
+        """The bench runs `sim` makes: (netlist kind, netlist path, device corner, RC corner,
+        temperature); `corners` keeps the conditions of those device corners only."""
         b = self.spec.bench
-        known = sorted({c for c, _ in self.conditions()})
+        known = sorted({c for c, _, _ in self.conditions()})
         corners = corners or known
         netlists = netlists or b["netlists"]
         bad = set(corners) - set(known)
@@ -100,16 +114,16 @@ class Flow:
             if not p.is_file():
                 raise NestedError(f"{p} does not exist: run `make pex` first")
             paths["extracted"] = p
-        return [(k, paths[k], c, t) for k in netlists for c, t in self.conditions() if c in corners]
+        return [(k, paths[k], c, rc, t) for k in netlists for c, rc, t in self.conditions() if c in corners]
 
     def sim_one(self, item: tuple, swap_phases: bool = False, rundir: Path | None = None) -> dict:
         """One bench run: ngspice's figures and the same figures from numpy, independently."""
-        kind, path, corner, temp = item
+        kind, path, corner, rc, temp = item
         bench = block_module(self.cell, "bench")
         opts = {"swap_phases": True} if swap_phases else {}
-        fig = bench.run(path, corner, temp, rundir or self.dir / "sim", netlist_kind=kind, **opts)
+        fig = bench.run(path, corner, rc, temp, rundir or self.dir / "sim", netlist_kind=kind, **opts)
         ind = bench.measure_raw(fig["raw"])
-        return {"netlist": kind, "corner": corner, "temp": temp, "wall_s": round(fig["wall_s"], 2),
+        return {"netlist": kind, "corner": corner, "rc": rc, "temp": temp, "wall_s": round(fig["wall_s"], 2),
                 "swap_phases": swap_phases, "bench": "tran",
                 "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
                 "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
@@ -117,11 +131,15 @@ class Flow:
     def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
         """Run the block's bench on each netlist kind at each corner and temperature of its spec."""
         items = self.sim_items(corners, netlists, extracted)
+        # the figures and datasheet of an earlier `sim` are not this one's: gone before it runs, so a
+        # run that stops leaves neither (results.json is written whole at the end)
+        for p in ("results.json", "datasheet.json"):
+            (self.dir / "sim" / p).unlink(missing_ok=True)
         jobs = jobs or max(1, min(len(os.sched_getaffinity(0)), len(items)))
         with ThreadPoolExecutor(max_workers=jobs) as ex:
             runs = list(ex.map(self.sim_one, items))
             if "mc" in self.spec.bench:
-                runs += self.mc_runs(sorted({(k, str(p)) for k, p, _, _ in items}), ex)
+                runs += self.mc_runs(sorted({(k, str(p)) for k, p, *_ in items}), ex)
         atomic_write(self.dir / "sim" / "results.json", json.dumps({"block": self.cell, "runs": runs}, indent=1))
         return runs
 
@@ -137,7 +155,7 @@ class Flow:
         runs = []
         for k, _ in netlists:
             res = bench.mc_gather([pt for (kk, _, _, _), pt in zip(jobs, parts) if kk == k])
-            runs.append({"netlist": k, "corner": mc["corner"], "temp": mc["temp"], "bench": "mc",
+            runs.append({"netlist": k, "corner": mc["corner"], "rc": mc["rc"], "temp": mc["temp"], "bench": "mc",
                          "wall_s": round(res["wall_s"], 2), "figures": res["figures"], "numpy": res["numpy"],
                          "stats": res["stats"], "ramp_checks": res["ramp_checks"], "checks": res["checks"]})
         return runs
@@ -147,17 +165,34 @@ class Flow:
         atomic_write(self.dir / "verdicts" / f"{v.step}.json", json.dumps(v.as_json()))
 
     def write_datasheet(self) -> Path | None:
-        """<dir>/sim/datasheet.json from the runs and the saved verdicts (None before `sim`)."""
+        """<dir>/sim/datasheet.json from the runs, the saved verdicts and the folder's GDS they signed
+        off (its sha256 and layout figures); None before `sim`."""
         from .spec import datasheet
         res = self.dir / "sim" / "results.json"
         if not res.is_file():
             return None
+        verdicts = self.saved_verdicts()
+        sheet = datasheet.build(self.spec, json.loads(res.read_text())["runs"], verdicts,
+                                gds=self._need_gds(None))
+        return datasheet.write(sheet, self.dir / "sim" / "datasheet.json")
+
+    def saved_verdicts(self) -> dict[str, Verdict]:
+        """The verdicts the steps saved in <dir>/verdicts/ (step -> Verdict)."""
         verdicts = {}
         for p in sorted((self.dir / "verdicts").glob("*.json")):
             d = json.loads(p.read_text())
             verdicts[d["step"]] = Verdict(d["step"], self.cell, d["ok"], counts=d["counts"])
-        sheet = datasheet.build(self.spec, json.loads(res.read_text())["runs"], verdicts)
-        return datasheet.write(sheet, self.dir / "sim" / "datasheet.json")
+        return verdicts
+
+    def record_evidence(self, spec_verdict: Verdict) -> None:
+        """The run's evidence of this folder's flow (spec/evidence.py; nothing without NESTED_EVIDENCE):
+        the block signed off when every step saved here and the spec gate passed, and every row's
+        worst figure from the datasheet `check` wrote."""
+        from .spec import evidence
+        evidence.record_block(self.cell, {**self.saved_verdicts(), "spec": spec_verdict})
+        sheet = self.dir / "sim" / "datasheet.json"
+        if sheet.is_file():
+            evidence.record_rows(self.cell, json.loads(sheet.read_text()))
 
     def check(self, runs: list[dict] | None = None) -> Verdict:
         if runs is None:

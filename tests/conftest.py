@@ -72,15 +72,15 @@ def flow_runs(tmp_path_factory):
         good = cases["good"]
         items = fl.sim_items(extracted=good.pex)
         jobs = [(good, it, False, None) for it in items]
-        # the cases the spec gate must judge: one bench on the extracted netlist at tt
-        tt_ext = next(it for it in items if it[0] == "extracted" and it[2] == "tt")
+        # the cases the spec gate must judge: one bench on the extracted netlist at the typical condition
+        tt_ext = next(it for it in items if it[0] == "extracted" and it[2:4] == ("tt", "tt"))
         for name, c in FAULT_CASES.items():
             if "sim_tt_extracted" not in c["steps"]:
                 continue
             case = cases.setdefault(name, Case(name, fl, None))
             netlist = case.pex if "layout" in c else tt_ext[1]
             swap = c.get("bench", {}).get("swap_phases", False)
-            jobs.append((case, ("extracted", netlist, "tt", tt_ext[3]), swap, base / f"sim_{name}"))
+            jobs.append((case, ("extracted", netlist, *tt_ext[2:]), swap, base / f"sim_{name}"))
         for case, run in zip([j[0] for j in jobs], ex.map(lambda j: fl.sim_one(j[1], j[2], j[3]), jobs)):
             case.runs.append(run)
     for c in cases.values():
@@ -95,10 +95,12 @@ def report_verdict(title: str, verdict) -> None:
 
 
 def _gate_tt(fl: Flow, runs: list) -> object:
-    """The spec gate on a run at tt only: the rows each hold, at the one corner that was run."""
+    """The spec gate on a run at the typical condition only (device and RC corner tt): the rows each
+    hold, at the one condition that was run."""
     from nested_ratio.spec.gate import gate
     spec = fl.spec
-    bench = dict(spec.bench, corners=["tt"], netlists=["extracted"])
+    typical = [c for c in spec.bench["conditions"] if tuple(c[:2]) == ("tt", "tt")]
+    bench = dict(spec.bench, conditions=typical, netlists=["extracted"])
     return gate(type(spec)(spec.block, spec.title, spec.path, spec.rows, bench), runs)
 
 
@@ -295,7 +297,8 @@ def make_flow(folder: Path, block: str, cell: str, runs: list) -> str:
     import json
     import subprocess
     import sys
-    env = dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio")
+    # the flow's own evidence folder: what `make check` prints is what this flow showed built
+    env = dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio", NESTED_EVIDENCE=str(folder / "evidence"))
     r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", block], cwd=folder,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stderr
@@ -310,3 +313,34 @@ def make_flow(folder: Path, block: str, cell: str, runs: list) -> str:
                        stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stdout + r.stderr
     return r.stdout
+
+
+# ---------------------------------------------------------------------------------------------
+# the run's evidence (nested_ratio/spec/evidence.py): what this run showed built, read by the brief's
+# checklist that `nested unmet` prints after the tests. Recorded from the verdicts themselves, pass
+# or fail, so a fault no longer caught or a failed sign-off takes its item back onto the list.
+
+
+def record_case(case_set: str, name: str, case: dict, verdicts: dict) -> None:
+    """A planted fault or limit case judged as its cases file says: every `caught_by` gate failed
+    and every `passes` gate passed."""
+    from nested_ratio.spec import evidence
+    caught = {s: bool(s in verdicts and not verdicts[s].ok) for s in case.get("caught_by", [])}
+    passed = {s: bool(s in verdicts and verdicts[s].ok) for s in case.get("passes", [])}
+    wrong = [f"{s} did not catch it" for s, c in caught.items() if not c] + \
+            [f"{s} did not pass" for s, p in passed.items() if not p]
+    evidence.record(f"case:{case_set}.{name}", not wrong, caught_by=caught, passes=passed, why="; ".join(wrong))
+
+
+def record_check(name: str, ok: bool, why: str = "", **data) -> None:
+    """A test of the contract passed (the limits are the brief's, nokit is refused, ...)."""
+    from nested_ratio.spec import evidence
+    evidence.record(f"check:{name}", ok, why=why, **data)
+
+
+def nested(*args, cwd, env=None):
+    """`nested ARGS` in `cwd` as a designer runs it (no stdin; the run's environment)."""
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=cwd, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env)

@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import pytest
+from conftest import nested, record_check
 
 from nested_ratio.errors import NestedError, NoKitError
 from nested_ratio.kit import get_kit
@@ -12,9 +13,6 @@ from nested_ratio.kit.devices import DEVICES, check_size
 from nested_ratio.kit.magic_gen import generate
 
 
-def nested(*args, cwd):
-    return subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=cwd,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 def test_unknown_kit_says_nokit(tmp_path):
@@ -24,6 +22,7 @@ def test_unknown_kit_says_nokit(tmp_path):
     r = nested("--kit", "nokit", "build", "sc21", cwd=tmp_path)
     assert r.returncode != 0 and "'nokit' is not known" in r.stderr
     assert list(tmp_path.iterdir()) == []
+    record_check("nokit", True)       # the run's evidence for the brief's CI line
 
 
 def test_closed_pipe_ends_quietly(tmp_path):

@@ -331,6 +331,22 @@ def test_mc_sigma_against_the_propagation(prim_runs, tmp_path):
         + f"; sigma_unit {s_mc * 100:.3f} % single-unit MC, {s_kit * 100:.3f} % kit A/sqrt(WL)")
 
 
+def test_mc_of_1000_samples_stays_under_1_gb(prim_runs):
+    """The catalog build's Monte Carlo (1000 samples, the one CI runs anyway): ngspice's peak resident
+    memory, from the kernel (run_deck's launcher writes it at the end of the run's log), under 1 GB.
+    Each sample's circuit is removed after it (remcirc); without that ngspice kept all 1000 (2.6 GB)."""
+    from nested_ratio.bench.ngspice import peak_rss_kb
+    r, c, sheet = _run(prim_runs)
+    assert sheet["mc"]["n"] == 1000
+    kb = peak_rss_kb(r["dir"] / f"{c.name}.signoff" / "mc" / "ladder_mc.log")
+    assert kb is not None and 0 < kb * 1024 < 1e9, kb
+    REPORT.append(f"ladder {BUILD}: MC of {sheet['mc']['n']} samples, ngspice peak RSS {kb / 1024:.0f} MiB (limit 1 GB)")
+    for t in c.info["taps"]:
+        tap = sheet["mc"]["taps"][f"tap{t}"]
+        assert tap["sigma_3"] == pytest.approx(3 * tap["sigma"], rel=1e-15)
+        assert tap["sigma_3_mv_at_vref"] == pytest.approx(3 * tap["sigma_mv_at_vref"], rel=1e-12)
+
+
 def test_datasheet_holds_the_figures(prim_runs):
     r, c, sheet = _run(prim_runs)
     committed = json.loads(catalog.datasheet_path(c.name).read_text())

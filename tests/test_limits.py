@@ -10,7 +10,7 @@ from nested_ratio.prims.draw import Canvas
 from nested_ratio.prims.guard_ring import draw_ring, ring_problems
 from nested_ratio.signoff.lvs import judge_report
 from nested_ratio.spec import load
-from nested_ratio.spec.gate import AGREEMENT, agree, gate
+from nested_ratio.spec.gate import AGREEMENT, agree, bench_conditions, gate
 
 SPEC = load("sc21_unit")
 STEP = 1e-6  # relative step past a limit
@@ -35,12 +35,12 @@ def test_spec_row_limit_each_side(row, side, lim):
 
 
 def _runs(value_for):
-    """Synthetic runs at every corner and netlist of the bench, figures given by value_for(row)."""
+    """Synthetic runs at every condition and netlist of the bench, figures given by value_for(row)."""
     b = SPEC.bench
-    return [{"netlist": k, "corner": c, "temp": t,
+    return [{"netlist": k, "corner": c, "rc": rc, "temp": t,
              "figures": {r.name: value_for(r) for r in SPEC.rows},
              "numpy": {r.name: value_for(r) for r in SPEC.rows}}
-            for k in b["netlists"] for c in b["corners"] for t in b["temperatures"]]
+            for k in b["netlists"] for c, rc, t in bench_conditions(SPEC)]
 
 
 def _at_limit(r):
@@ -59,7 +59,20 @@ def test_gate_passes_at_limits_and_fails_one_step_out_per_row():
 
 
 def test_gate_fails_on_a_missing_gated_run():
-    runs = [r for r in _runs(_at_limit) if not (r["netlist"] == "extracted" and r["corner"] == "ss")]
+    for c, rc, t in bench_conditions(SPEC):
+        runs = [r for r in _runs(_at_limit) if not (r["netlist"] == "extracted" and
+                                                    (r["corner"], r["rc"], r["temp"]) == (c, rc, t))]
+        v = gate(SPEC, runs)
+        assert not v.ok and any(f"{c} {rc} {t:g}C extracted: not measured" in d for d in v.details)
+
+
+def test_gate_tells_the_rc_corner_apart():
+    """A run at the right device corner and temperature but another RC corner measures nothing the
+    gate asks for."""
+    runs = _runs(_at_limit)
+    for r in runs:
+        if r["netlist"] == "extracted" and r["corner"] != "tt":
+            r["rc"] = next(x for x in ("ll", "hh") if x != r["rc"])
     assert not gate(SPEC, runs).ok
 
 

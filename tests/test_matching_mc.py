@@ -132,6 +132,39 @@ quit
     return [float(p["v(ga)"][0] - p["v(gb)"][0]) for p in plots]
 
 
+def _device_op(rundir: Path) -> dict:
+    """One unit of the pair on its own, diode-connected at the bench's unit current at the nominal
+    corner (a deck written here, the kit's full library): the BSIM operating point's own V_GS, g_m,
+    g_ds and I_D, read from the device instance."""
+    b = tomllib.loads(BENCH_TOML.read_text())
+    d = b["device"][PAIR["dev"]]
+    w, l = PAIR["w"], PAIR["l"]
+    inst = f"@m.xu.msky130_fd_pr__{PAIR['dev']}"
+    deck = f"""* one unit of the pair, diode-connected at i_unit: its own operating point
+.lib {get_kit().model_lib} {b['run']['nominal_corner']}
+.temp {b['run']['temp_c']}
+XU g g rail rail sky130_fd_pr__{PAIR['dev']} W={w} L={l} nf=1 ad={0.29 * w} as={0.29 * w} pd={2 * (w + 0.29)} ps={2 * (w + 0.29)} mult=1
+Iu 0 g {d['i_unit']}
+Vrail rail 0 {d['rail']}
+.control
+set numdgt=10
+op
+let gm = {inst}[gm]
+let gds = {inst}[gds]
+let id = {inst}[id]
+let vgs = v(g) - v(rail)
+echo devop $&gm $&gds $&id $&vgs
+quit
+.endc
+.end
+"""
+    res = run_deck(deck, rundir, "device_op", expect_meas=[])
+    m = re.search(r"^devop\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", res.log, re.M)
+    assert m, res.log[-2000:]
+    gm, gds, i_d, vgs = (float(x) for x in m.groups())
+    return {"gm": gm, "gds": gds, "id": i_d, "vgs": vgs}
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("matching_mc")
@@ -142,12 +175,13 @@ def runs(tmp_path_factory):
     mirror = mc.dut_text("mirror", md["dev"], md["w"], md["l"], md["r"], md["o"], DUMMIES)
     jobs = {
         "pair": lambda: mc.run_pair_mc(pair, dev, w, l, m, N, SEED, base / "pair"),
-        "pair_again": lambda: mc.run_pair_mc(pair, dev, w, l, m, N, SEED, base / "pair_again"),
-        "pair_big": lambda: mc.run_pair_mc(pair_big, dev, 2 * w, 2 * l, m, N, SEED, base / "pair_big"),
+        "pair_again": lambda: mc.run_pair_mc(pair, dev, w, l, m, N, SEED, base / "pair_again", bias=False),
+        "pair_big": lambda: mc.run_pair_mc(pair_big, dev, 2 * w, 2 * l, m, N, SEED, base / "pair_big", bias=False),
         "mirror": lambda: mc.run_mirror_mc(mirror, md["dev"], md["w"], md["l"], md["r"], md["o"], N, SEED,
                                            base / "mirror"),
-        "pair_small": lambda: mc.run_pair_mc(pair, dev, w, l, m, N_SMALL, SEED, base / "pair_small"),
+        "pair_small": lambda: mc.run_pair_mc(pair, dev, w, l, m, N_SMALL, SEED, base / "pair_small", bias=False),
         "independent": lambda: _independent_pair(base / "independent", pair, N_SMALL, SEED),
+        "device_op": lambda: _device_op(base / "device_op"),
     }
     t0 = time.perf_counter()
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
@@ -182,6 +216,34 @@ def test_pair_sigma_within_gate_1(runs):
     # the pair's Pelgrom figure, recomputed from the kit file's own constant
     a, _ = _file_coefficient(PAIR["dev"])
     assert r["pelgrom"] == pytest.approx(a * math.sqrt(2 / (PAIR["m"] * PAIR["w"] * PAIR["l"])), rel=1e-12)
+
+
+def test_pair_bias_against_the_devices_own_operating_point(runs):
+    """The pair's bias (V_GS at its bench current, g_m/I_D from a 1 % current step) against one unit's
+    own BSIM operating point at the same current: g_m / I_D of the device. The step measures
+    d ln(I_D) / dV_GS of a diode, (g_m + g_ds) / I_D, over the step: within 3 % of g_m / I_D here,
+    where a factor 2 (or a log10 for ln) is far outside."""
+    b, op = runs["pair"]["bias"], runs["device_op"]
+    d = tomllib.loads(BENCH_TOML.read_text())["device"][PAIR["dev"]]
+    assert b["i_side_a"] == pytest.approx(PAIR["m"] * d["i_unit"], rel=1e-12)
+    assert op["id"] == pytest.approx(d["i_unit"], rel=1e-6)       # the device carries the unit's current
+    assert b["v_gs_v"] == pytest.approx(op["vgs"], abs=1e-5)        # each of m units at i_unit: the same V_GS
+    want = op["gm"] / op["id"]
+    assert b["gm_id_per_v"] == pytest.approx(want, rel=0.03), (b["gm_id_per_v"], want)
+    assert b["gm_id_per_v"] == pytest.approx((op["gm"] + op["gds"]) / op["id"], rel=0.03)
+    for wrong in (2 * want, want / 2, want / math.log(10)):
+        assert abs(b["gm_id_per_v"] / wrong - 1) > 0.03
+    assert mc.gm_id_from_step(0.01, 0.01 / want) == pytest.approx(want * math.log1p(0.01) / 0.01, rel=1e-12)
+    with pytest.raises(FlowStepFailed):
+        mc.gm_id_from_step(0.01, 0.0)
+    REPORT.append(f"  pair bias: V_GS {b['v_gs_v']:.4f} V, g_m/I_D {b['gm_id_per_v']:.3f} /V (step) vs "
+                  f"{want:.3f} /V (device op g_m/I_D), {(op['gm'] + op['gds']) / op['id']:.3f} /V ((g_m+g_ds)/I_D)")
+
+
+def test_sigma_3_beside_sigma(runs):
+    for k in ("pair", "mirror", "pair_big"):
+        assert runs[k]["sigma_3"] == pytest.approx(3 * runs[k]["sigma"], rel=1e-15)
+    assert "v_gs_v" not in runs["pair_big"]["bias"]          # no bias run asked for
 
 
 def test_same_seed_same_samples(runs):

@@ -1,35 +1,10 @@
-"""`nested prim` for the MiM bank, the clock line and the ladder: a thin shell over the functions. The
-brief's capbank line run as typed gives the committed datasheet; a bad request stops with a clear
-error and writes nothing."""
+"""`nested prim` for the MiM bank, the clock line and the ladder: a thin shell over the functions; a bad
+request stops with a clear error and writes nothing (the brief's capbank line as typed:
+test_brief_lines.py)."""
 from __future__ import annotations
 
-import json
-import subprocess
-import sys
-
 import pytest
-
-from nested_ratio.prims import catalog
-
-BRIEF_CAPBANK = ["prim", "capbank", "--dev", "cap_mim_m3_1", "--units", "16", "--pattern", "centroid",
-                 "--dummies", "edge"]
-
-
-def _nested(args, cwd):
-    return subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=cwd, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-
-
-def test_brief_capbank_line_gives_the_catalog_datasheet(tmp_path):
-    r = _nested(BRIEF_CAPBANK + ["--dir", "out"], tmp_path)
-    assert r.returncode == 0, r.stdout + r.stderr
-    for step in ("DRC", "LVS", "GEOMETRY", "CAP"):
-        assert any(ln.startswith(step) and ": PASS" in ln for ln in r.stdout.splitlines()), (step, r.stdout)
-    sheets = list((tmp_path / "out").glob("capbank_*.json"))
-    assert len(sheets) == 1
-    want = json.loads(catalog.datasheet_path(sheets[0].stem).read_text())
-    got = json.loads(sheets[0].read_text())
-    assert got["signoff"] == want["signoff"] and got["capacitance"] == want["capacitance"]
+from conftest import nested
 
 
 @pytest.mark.parametrize("args, words", [
@@ -47,7 +22,7 @@ def test_brief_capbank_line_gives_the_catalog_datasheet(tmp_path):
     (["--kit", "nokit", "prim", "capbank"], "nokit"),
 ])
 def test_bad_request_stops_and_writes_nothing(tmp_path, args, words):
-    r = _nested(args, tmp_path)
+    r = nested(*args, cwd=tmp_path)
     assert r.returncode == 2 and "nested: error:" in r.stderr, (args, r.stderr)
     assert words in r.stderr, (words, r.stderr)
     assert list(tmp_path.iterdir()) == [], args

@@ -2,6 +2,7 @@
 window at every corner and process case, switch stress, limits on each side, and bad input."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import subprocess
@@ -10,6 +11,7 @@ from fractions import Fraction as F
 from pathlib import Path
 
 import pytest
+from conftest import nested
 
 from nested_ratio.blocks.rsc import sizing as S
 from nested_ratio.blocks.rsc.topology import (Config, charge_flow, enumerate_configs, network)
@@ -34,9 +36,6 @@ def paper():
     return S.paper_case()
 
 
-def nested(*args, cwd):
-    return subprocess.run([sys.executable, "-m", "nested_ratio", *args], cwd=cwd, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -118,20 +117,33 @@ def test_eq14_rows_and_their_limits():
 
 def test_chosen_states_hold_at_every_corner_and_case(sized):
     """Brute force, apart from the selection code: every step between 0 and 0.1 VOUT at all four
-    corners in every process case, and a state inside the window on a VIN x IL grid (by count)."""
+    corners in every process case, and a state inside the window on a VIN x IL grid (by count). The
+    step range and the window figures `nested size` prints (and milestone.md renders) are these."""
     ld = sized.load
     st = sized.states
+    n_vin, n_il = S.WINDOW_GRID
     assert [float(s.cr) for s in st] == sorted(float(s.cr) for s in st)
     for case in S.CASES:
+        steps = []
         for a, b in zip(st, st[1:]):
             for v, i in ld.corners:
                 step = b.vout(v, i, case) - a.vout(v, i, case)
+                steps.append(step)
                 assert 0 < step < ld.step_max * ld.vout, (a.cr, b.cr, v, i, case, step)
-        for k in range(46):
-            vin = ld.vin_min + (ld.vin_max - ld.vin_min) * k / 45
-            for j in range(16):
-                il = ld.il_min + (ld.il_max - ld.il_min) * j / 15
+        assert S.step_extremes(sized)[case] == pytest.approx((min(steps), max(steps)), abs=1e-12), case
+        for k in range(n_vin):
+            vin = ld.vin_min + (ld.vin_max - ld.vin_min) * k / (n_vin - 1)
+            for j in range(n_il):
+                il = ld.il_min + (ld.il_max - ld.il_min) * j / (n_il - 1)
                 assert any(ld.lo <= s.vout(vin, il, case) <= ld.hi for s in st), (vin, il, case)
+    assert S.window_gaps(st, ld) == {k: [] for k in S.CASES}
+    # a planted gap: without the top state the low-VIN, high-IL corner has no state in the window
+    gaps = S.window_gaps(st[:-1], ld)
+    assert (ld.vin_min, ld.il_max) in gaps["high"]
+    # the window's ends, as printed: the top state at VIN,min/IL,max in the high-R_S case
+    top, v, i, vo = S.range_ends(sized)["highest"]
+    assert top is st[-1] and (v, i) == (ld.vin_min, ld.il_max)
+    assert vo["high"] == pytest.approx(float(top.cr) * v - top.r_s("high") * i, abs=1e-12)
     # every f_SW is the clock input divided by 1, 2 or 4 (brief)
     assert {s.f_sw for s in st} <= {20e6, 10e6, 5e6}
 
@@ -191,20 +203,38 @@ def test_estimates_meet_the_brief(sized):
 # the command
 
 
-def test_cli_prints_the_tables_and_writes_json(tmp_path):
-    out = tmp_path / "rsc.json"
-    r = nested(*CLI_ARGS, "--json", str(out), cwd=tmp_path)
+def test_cli_as_typed_prints_the_tables_and_the_papers_values(tmp_path):
+    """The brief's line as typed (the console script, nothing added): the tables, and the paper's
+    values beside its own (CR 0.5 to 0.9, resolution 0.045, 12 states). The CLI records the line
+    in the run's evidence; the printout is recorded here."""
+    from conftest import record_check
+    r = subprocess.run([str(Path(sys.executable).with_name("nested")), *CLI_ARGS], cwd=tmp_path,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stderr
     text = r.stdout
-    for needle in ("Eq. 2 CR range", "0.5-0.9", "0.045", "12", "State table", "Switch stress",
-                   "Clock plan", "Paper case", "Eq. 9", "Eq. 10"):
-        assert needle in text, needle
+    missing = [n for n in ("Eq. 2 CR range", "0.5-0.9", "0.045", "12", "State table", "Switch stress",
+                           "Clock plan", "Paper case", "Eq. 9", "Eq. 10") if n not in text]
+    paper = next(ln for ln in text.splitlines() if ln.strip().startswith("Eq. 2 CR range"))
+    ok = not missing and paper.rstrip().endswith("0.5-0.9")
+    record_check("size_prints_the_papers_values", ok, why=f"missing {missing}" if missing else "")
+    assert ok, (missing, paper)
+    assert list(tmp_path.iterdir()) == []          # as typed it writes nothing
+
+
+def test_cli_writes_the_whole_table_as_json(tmp_path, monkeypatch, rsc_figures):
+    """`--json`: every configuration (CR as a fraction, a_c, a_s) and the states; the device figures
+    are the session's (the command measures them the same way, test above)."""
+    from nested_ratio import cli
+    monkeypatch.setattr(S, "measured_figures", lambda *a, **k: rsc_figures)
+    out = tmp_path / "rsc.json"
+    assert cli.main([*CLI_ARGS, "--json", str(out)]) == 0
     data = json.loads(out.read_text())
     assert len(data["configurations"]) == len(enumerate_configs("cell"))
     c = next(c for c in data["configurations"] if c["name"] == Config("2:1", "3:1", "2:1", "top", "parallel").name)
     assert c["cr"] == "7/12" and c["a_c"] == ["5/12", "1/6", "1/6", "1/2"]
     assert all("a_s" in c and "/" in c["cr"] or c["cr"] in ("1",) for c in data["configurations"])
     assert len(data["states"]) >= 9
+    assert out.stat().st_mode & 0o777 == 0o644
 
 
 @pytest.mark.parametrize("args, says", [
@@ -245,10 +275,10 @@ def test_load_validation_directly():
 # no limit of the brief is eased
 
 BRIEF = Path(__file__).resolve().parents[2] / "shared" / "brief.md"
-# row -> (limit side, value, the brief's words that state it)
+# row -> (limit side, value, ...; the brief's words that state them): every limit a row sets
 BRIEF_LIMITS = {
-    "vout_regulation": (("min", 0.95), ("max", 1.05), "VOUT stays within 1.0 V ±5%"),
-    "state_step": (("max", 0.1), "finer than 0.1 VOUT"),
+    "vout_regulation": (("min", 0.95), ("typ", 1.0), ("max", 1.05), "VOUT stays within 1.0 V ±5%"),
+    "state_step": (("min", 0.0), ("max", 0.1), "monotonic and finer than 0.1 VOUT"),
     "efficiency_peak": (("min", 70.0), "Peak efficiency is at least 70%"),
     "vout_ripple_pp": (("max", 0.040), "Ripple is at most 40 mVpp at 200 uA"),
     "comparator_offset_3sigma": (("max", 0.010), "Comparator offset is at most 10 mV at 3 sigma"),
@@ -256,19 +286,79 @@ BRIEF_LIMITS = {
     "efficiency_peak_stretch": (("min", 80.0), "efficiency of at least 80%"),
     "vout_spot_noise": (("max", 1.5e-9), "compared with 1.5 nV/rtHz"),
 }
+SIDES = ("min", "typ", "max")
 
 
-def test_every_limit_is_the_briefs_figure():
+def limit_differences(rows: dict, text: str, limits: dict = BRIEF_LIMITS) -> list[str]:
+    """Every way the rows' limits differ from the brief's figures, exactly (no tolerance): a row
+    missing or extra, the brief's words absent, a limit not the brief's figure, or a limit the brief
+    does not state. Empty: every limit is the brief's own."""
+    out = [f"{n}: a row the brief does not state" for n in sorted(set(rows) - set(limits))]
+    out += [f"{n}: the brief's row is missing" for n in sorted(set(limits) - set(rows))]
+    for name, (*sides, words) in limits.items():
+        if words not in text:
+            out.append(f"{name}: the brief does not say {words!r}")
+        if name not in rows:
+            continue
+        want = dict(sides)
+        for side in SIDES:
+            got = getattr(rows[name], side)
+            if side not in want:
+                if got is not None:
+                    out.append(f"{name}.{side} = {got!r}: a limit the brief does not state")
+            elif got is None or got != want[side]:
+                out.append(f"{name}.{side} = {got!r}, the brief's figure is {want[side]!r}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def rsc_rows():
+    from nested_ratio.spec import load
+    return {r.name: r for r in load("rsc").rows}
+
+
+def test_every_limit_is_the_briefs_figure(rsc_rows):
     """Each rsc row's limit is the figure the brief states for it (read beside it in brief.md): none
     eased, including the rows hand analysis expects to miss (vout_spot_noise, milestone.md)."""
-    from nested_ratio.spec import load
+    diff = limit_differences(rsc_rows, BRIEF.read_text())
+    from conftest import record_check
+    record_check("rsc_limits_are_the_briefs", not diff, why="; ".join(map(str, diff)))
+    assert diff == []
+
+
+def _just_past(value: float) -> dict:
+    """Limits just past `value` on each side: the next float, and one part in 1e6 (1e-12 at zero)."""
+    step = abs(value) * 1e-6 or 1e-12
+    return {"above": (math.nextafter(value, math.inf), value + step),
+            "below": (math.nextafter(value, -math.inf), value - step)}
+
+
+@pytest.mark.parametrize("name, side", [(n, s) for n, (*sides, _) in BRIEF_LIMITS.items() for s, _ in sides])
+@pytest.mark.parametrize("direction", ["above", "below"])
+def test_a_limit_just_past_the_briefs_figure_fails(rsc_rows, name, side, direction):
+    """The comparison on rows with one limit moved just past the brief's figure, above and below (the
+    next float, and 1 ppm), or dropped: each is the one difference it reports."""
     text = BRIEF.read_text()
-    rows = {r.name: r for r in load("rsc").rows}
-    assert set(rows) == set(BRIEF_LIMITS)
-    for name, (*limits, words) in BRIEF_LIMITS.items():
-        assert words in text, (name, words)
-        for side, value in limits:
-            assert getattr(rows[name], side) == pytest.approx(value, rel=1e-12), (name, side)
+    value = dict(BRIEF_LIMITS[name][:-1])[side]
+    for past in _just_past(value)[direction] + ((None,) if direction == "above" else ()):
+        bad = dict(rsc_rows, **{name: dataclasses.replace(rsc_rows[name], **{side: past})})
+        diff = limit_differences(bad, text)
+        assert len(diff) == 1 and diff[0].startswith(f"{name}.{side} = "), (past, diff)
+
+
+def test_the_limit_comparison_sees_rows_words_and_unstated_limits(rsc_rows):
+    """A row dropped or added, the brief's words gone, and a limit the brief does not state each fail."""
+    text = BRIEF.read_text()
+    first = next(iter(rsc_rows))
+    assert limit_differences({k: v for k, v in rsc_rows.items() if k != first}, text) == [
+        f"{first}: the brief's row is missing"]
+    extra = dataclasses.replace(rsc_rows["vout_ripple_pp"], name="extra")
+    assert limit_differences(dict(rsc_rows, extra=extra), text) == ["extra: a row the brief does not state"]
+    words = BRIEF_LIMITS["vout_ripple_pp"][-1]
+    assert limit_differences(rsc_rows, text.replace(words, "")) == [
+        f"vout_ripple_pp: the brief does not say {words!r}"]
+    unstated = dict(rsc_rows, vout_ripple_pp=dataclasses.replace(rsc_rows["vout_ripple_pp"], min=0.0))
+    assert limit_differences(unstated, text) == ["vout_ripple_pp.min = 0.0: a limit the brief does not state"]
 
 
 def test_a_revised_limit_is_refused(tmp_path):

@@ -15,8 +15,9 @@ from nested_ratio import schematic
 from nested_ratio.bench.ngspice import parse_meas, read_raw, run_deck, spice_number
 from nested_ratio.blocks.sc21_unit import bench
 from nested_ratio.errors import FlowStepFailed, ToolMissing
-from nested_ratio.kit import get_kit
+from nested_ratio.kit.models import library_corner
 from nested_ratio.spec import load
+from nested_ratio.spec.gate import bench_conditions
 from nested_ratio.spice import cards, subckt_pins
 
 SPEC = load("sc21_unit")
@@ -48,14 +49,18 @@ def runs(tmp_path_factory):
     return tmp_path_factory.mktemp("sc21_runs")
 
 
+# the typical condition of the table: device corner tt, RC corner tt, its temperature
+TYPICAL = next(tuple(c) for c in B["conditions"] if tuple(c[:2]) == ("tt", "tt"))
+
+
 @pytest.fixture(scope="module")
 def tt(netlists, runs):
-    return bench.run(netlists["sim"], "tt", SPEC.bench["temperatures"][0], runs)
+    return bench.run(netlists["sim"], *TYPICAL, runs)
 
 
 @pytest.fixture(scope="module")
 def swapped(netlists, runs):
-    return bench.run(netlists["sim"], "tt", SPEC.bench["temperatures"][0], runs, swap_phases=True)
+    return bench.run(netlists["sim"], *TYPICAL, runs, swap_phases=True)
 
 
 # --------------------------------------------------------------------------------------------
@@ -174,7 +179,8 @@ def _deck_conditions(deck: str) -> dict:
             continue
         key = tok[0].lower()
         if key == ".lib":
-            got["lib"], got["corner"] = tok[1], tok[2]
+            got["lib"], got["section"] = tok[1], tok[2]
+            got["corner"], got["rc"] = library_corner(ln)
         elif key == ".temp":
             got["temp"] = spice_number(tok[1])
         elif key == "vvin":
@@ -203,41 +209,42 @@ def _deck_conditions(deck: str) -> dict:
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_deck_conditions_are_the_spec(netlists, swap):
+def test_deck_conditions_are_the_spec(netlists, swap, tmp_path):
     T = 1 / B["fsw"]
     t_from = B["settle_periods"] * T
     t_to = (B["settle_periods"] + B["measure_periods"]) * T
-    assert B["corners"] and B["temperatures"]
-    for corner in B["corners"]:
-        for temp in B["temperatures"]:
-            deck = bench.render_deck(netlists["sim"], corner, temp, swap_phases=swap)
-            d = _deck_conditions(deck)
-            assert d["lib"] == str(get_kit().model_lib) and d["corner"] == corner
-            assert d["temp"] == temp
-            for k in ("vin", "il", "cl", "vout_start"):
-                assert d[k] == pytest.approx(B[k], rel=1e-9), k
-            assert d["tmax"] == pytest.approx(T / B["steps_per_period"], rel=1e-9)
-            assert d["tstep"] == d["tmax"] and d["tstart"] == 0
-            assert d["tstop"] == pytest.approx(t_to, rel=1e-9)
-            assert len(d["windows"]) == 1   # every figure over the same window
-            assert list(d["windows"])[0] == (pytest.approx(t_from, rel=1e-9), pytest.approx(t_to, rel=1e-9))
-            assert d["p_out"] == [pytest.approx(B["il"])]
-            assert d["p_vin"] == [pytest.approx(B["vin"])]
-            assert d["p_drive"] == [pytest.approx(B["drive_high"]), pytest.approx(B["measure_periods"] * T)]
-            # eight gate sources, one a gate, levels 0 / drive_high, edges edge_time, period 1/fsw
-            assert sorted(d["pulses"]) == sorted(bench.gate_names())
-            dead = -B["dead_time"] if swap else B["dead_time"]
-            for name, p in d["pulses"].items():
-                assert sorted((p["v1"], p["v2"])) == [0.0, pytest.approx(B["drive_high"])], name
-                assert (p["v1"] > p["v2"]) == name.endswith("in_top_b"), name  # pfet gate: complement
-                assert p["tr"] == p["tf"] == pytest.approx(B["edge_time"]), name
-                assert p["per"] == pytest.approx(T), name
-                start, end = p["td"], p["td"] + p["tr"] + p["pw"] + p["tf"]
-                series = name.endswith(("in_top_b", "bot_out"))
-                phase1 = series == name.startswith("a_")
-                want = (dead, T / 2 - dead) if phase1 else (T / 2 + dead, T - dead)
-                assert start == pytest.approx(want[0] % T, abs=1e-15), name
-                assert end - start == pytest.approx(want[1] - want[0], abs=1e-15), name
+    assert B["conditions"]
+    for corner, rc, temp in bench_conditions(SPEC):
+        folder = tmp_path / f"{corner}_{rc}_{temp:g}"
+        deck = bench.render_deck(netlists["sim"], corner, rc, temp, folder, swap_phases=swap)
+        d = _deck_conditions(deck)
+        # the library is the one composed in the run's folder, of the condition's two corners
+        assert Path(d["lib"]).parent == folder.resolve() and (d["corner"], d["rc"]) == (corner, rc)
+        assert d["temp"] == temp
+        for k in ("vin", "il", "cl", "vout_start"):
+            assert d[k] == pytest.approx(B[k], rel=1e-9), k
+        assert d["tmax"] == pytest.approx(T / B["steps_per_period"], rel=1e-9)
+        assert d["tstep"] == d["tmax"] and d["tstart"] == 0
+        assert d["tstop"] == pytest.approx(t_to, rel=1e-9)
+        assert len(d["windows"]) == 1   # every figure over the same window
+        assert list(d["windows"])[0] == (pytest.approx(t_from, rel=1e-9), pytest.approx(t_to, rel=1e-9))
+        assert d["p_out"] == [pytest.approx(B["il"])]
+        assert d["p_vin"] == [pytest.approx(B["vin"])]
+        assert d["p_drive"] == [pytest.approx(B["drive_high"]), pytest.approx(B["measure_periods"] * T)]
+        # eight gate sources, one a gate, levels 0 / drive_high, edges edge_time, period 1/fsw
+        assert sorted(d["pulses"]) == sorted(bench.gate_names())
+        dead = -B["dead_time"] if swap else B["dead_time"]
+        for name, p in d["pulses"].items():
+            assert sorted((p["v1"], p["v2"])) == [0.0, pytest.approx(B["drive_high"])], name
+            assert (p["v1"] > p["v2"]) == name.endswith("in_top_b"), name  # pfet gate: complement
+            assert p["tr"] == p["tf"] == pytest.approx(B["edge_time"]), name
+            assert p["per"] == pytest.approx(T), name
+            start, end = p["td"], p["td"] + p["tr"] + p["pw"] + p["tf"]
+            series = name.endswith(("in_top_b", "bot_out"))
+            phase1 = series == name.startswith("a_")
+            want = (dead, T / 2 - dead) if phase1 else (T / 2 + dead, T - dead)
+            assert start == pytest.approx(want[0] % T, abs=1e-15), name
+            assert end - start == pytest.approx(want[1] - want[0], abs=1e-15), name
 
 
 def test_template_holds_no_numbers():
@@ -257,13 +264,13 @@ def test_instance_is_bound_by_pin_name(tmp_path):
     pins = ["sw_bot_vss", "VSS", "vout", "sw_in_top_b", "vin", "sw_bot_out", "sw_top_out"]
     net = tmp_path / "sc21_unit.spice"
     net.write_text(".subckt sc21_unit " + " ".join(pins[:4]) + "\n+ " + " ".join(pins[4:]) + "\n.ends\n")
-    deck = bench.render_deck(net, "tt", 27)
+    deck = bench.render_deck(net, *TYPICAL, tmp_path)
     line = next(ln for ln in deck.splitlines() if ln.startswith("Xa "))
     assert line.split()[1:] == ["a_bot_vss", "0", "vout", "a_in_top_b", "vin", "a_bot_out", "a_top_out",
                                 "sc21_unit"]
     net.write_text(".subckt sc21_unit " + " ".join(pins + ["VSUBS"]) + "\n.ends\n")
     with pytest.raises(FlowStepFailed, match="VSUBS"):
-        bench.render_deck(net, "tt", 27)
+        bench.render_deck(net, *TYPICAL, tmp_path)
 
 
 # --------------------------------------------------------------------------------------------

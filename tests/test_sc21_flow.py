@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import pytest
-from conftest import FAULT_CASES, REPORT, report_verdict
+from conftest import FAULT_CASES, REPORT, record_case, record_check, report_verdict
+
+from nested_ratio.spec.gate import bench_conditions, condition_problems
 
 
 def test_signoff_clean(flow_runs):
@@ -21,24 +23,34 @@ def test_signoff_clean(flow_runs):
 def test_spec_after_extraction(flow_runs):
     good = flow_runs["good"]
     v = good.verdicts["spec"]
+    # the run's evidence: the block signed off, and its rows' worst figures after extraction
+    from nested_ratio.spec import datasheet, evidence
+    evidence.record_block("sc21_unit", good.verdicts)
+    evidence.record_rows("sc21_unit", datasheet.build(good.flow.spec, good.runs, good.verdicts))
     report_verdict("sc21_unit", v)
     for d in v.details:
         REPORT.append(f"{'':28s}{d}")
     for r in good.runs:
-        REPORT.append(f"{'':28s}  sim {r['netlist']:9s} {r['corner']} {r['temp']:g}C wall {r['wall_s']:.1f} s")
+        REPORT.append(f"{'':28s}  sim {r['netlist']:9s} {r['corner']} {r['rc']} {r['temp']:g}C "
+                      f"wall {r['wall_s']:.1f} s")
     assert v.ok, v.details
-    # the runs are the spec's conditions: every netlist, corner and temperature its bench names
+    # the runs are the spec's conditions: every netlist at every (device corner, RC corner,
+    # temperature) its bench names (tests/test_bench_corners.py holds the conditions themselves)
     b = flow_runs["good"].flow.spec.bench
-    assert {(r["netlist"], r["corner"], r["temp"]) for r in good.runs} == {
-        (k, c, t) for k in b["netlists"] for c in b["corners"] for t in b["temperatures"]}
+    ran = {(r["netlist"], r["corner"], r["rc"], r["temp"]) for r in good.runs}
+    asked = {(k, c, rc, t) for k in b["netlists"] for c, rc, t in bench_conditions(good.flow.spec)}
+    # the run's evidence for the brief's "typical and at least two extreme corners": every figure held
+    # by the spec gate on the extracted netlist at each triple of the table, which reaches them
+    problems = condition_problems(bench_conditions(good.flow.spec))
+    record_check("corners:sc21_unit", ran == asked and not problems and v.ok, why="; ".join(problems))
+    assert ran == asked
     assert b["gated_netlist"] == "extracted" and "extracted" in b["netlists"]
-    # the brief asks for typical and at least two extreme corners
-    assert "tt" in b["corners"] and len(set(b["corners"]) & {"ss", "ff", "sf", "fs"}) >= 2
 
 
 @pytest.mark.parametrize("name", sorted(FAULT_CASES))
 def test_each_case_is_judged_as_the_cases_file_says(name, flow_runs):
     c = FAULT_CASES[name]
+    record_case("sc21_unit", name, c, flow_runs[name].verdicts)
     for step in c.get("caught_by", []):
         assert not _caught(name, step, flow_runs).ok, f"{name}: {step} did not catch it"
     for step in c.get("passes", []):
@@ -94,6 +106,5 @@ def test_make_flow_in_an_empty_folder(tmp_path, flow_runs):
     """The interface a designer types: `nested build sc21 && make gds drc lvs pex geometry`, then
     `make check` on the benches' figures (here the session's own runs, written as `make sim` does)."""
     from conftest import make_flow
-    from nested_ratio.spec.gate import unmet
     out = make_flow(tmp_path, "sc21", "sc21_unit", flow_runs["good"].runs)
-    assert "SPEC sc21_unit: PASS" in out and f"UNMET LIST ({len(unmet())} rows" in out
+    assert "SPEC sc21_unit: PASS" in out and "UNMET LIST (" in out

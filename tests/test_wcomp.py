@@ -9,14 +9,15 @@ import os
 import tomllib
 
 import pytest
-from conftest import REPORT, WCOMP_FAULTS, report_verdict
+from conftest import REPORT, WCOMP_FAULTS, record_case, record_check, report_verdict
 
 from nested_ratio.blocks.wcomp import bench
 from nested_ratio.blocks.wcomp.faults import half_width_device
 from nested_ratio.errors import NestedError
 from nested_ratio.spec import PKG, load
 from nested_ratio.spec import datasheet as ds
-from nested_ratio.spec.gate import agree, bench_conditions, datasheet_verdict, unmet
+from nested_ratio.spec import checklist, evidence
+from nested_ratio.spec.gate import agree, bench_conditions, condition_problems
 
 SPEC = load("wcomp")
 
@@ -40,6 +41,13 @@ def test_signoff_clean(wcomp_runs):
 def test_spec_after_extraction(wcomp_runs):
     good = wcomp_runs["good"]
     v = good.verdicts["spec"]
+    # the run's evidence: the block signed off, its offset Monte Carlo (fixed seeds, by count) on both
+    # netlists with every check of it passed
+    evidence.record_block("wcomp", good.verdicts)
+    mc_runs = [r for r in good.runs if r.get("bench") == "mc"]
+    mc_ok = {r["netlist"] for r in mc_runs} == set(SPEC.bench["netlists"]) and all(
+        c["ok"] for r in mc_runs for c in r.get("checks", []))
+    evidence.record("mc:wcomp", mc_ok, n=SPEC.bench["mc"]["samples"], seed=SPEC.bench["mc"]["seed"])
     report_verdict("wcomp", v)
     for d in v.details:
         REPORT.append(f"{'':28s}{d}")
@@ -53,8 +61,8 @@ def test_spec_after_extraction(wcomp_runs):
             for c in r["ramp_checks"]:
                 REPORT.append(f"{'':28s}    sample {c['k']:2d} {c['side']}: search {c['search'] * 1e3:+.3f} mV, "
                               f"ramp {c['ramp'] * 1e3:+.3f} mV")
-        REPORT.append(f"{'':28s}  sim {r['netlist']:9s} {r.get('bench', 'tran'):4s} {r['corner']} {r['temp']:g}C "
-                      f"wall {r['wall_s']:.1f} s")
+        REPORT.append(f"{'':28s}  sim {r['netlist']:9s} {r.get('bench', 'tran'):4s} {r['corner']} {r['rc']} "
+                      f"{r['temp']:g}C wall {r['wall_s']:.1f} s")
     assert v.ok, v.details
 
 
@@ -62,30 +70,41 @@ def test_runs_are_the_spec_conditions(wcomp_runs):
     """The benches ran exactly the table's conditions, netlists, seed and sample count."""
     runs = wcomp_runs["good"].runs
     b = SPEC.bench
-    tran = {(r["netlist"], r["corner"], float(r["temp"])) for r in runs if r.get("bench") == "tran"}
-    assert tran == {(k, c, t) for k in b["netlists"] for c, t in bench_conditions(SPEC)}
+    tran = {(r["netlist"], r["corner"], r["rc"], float(r["temp"])) for r in runs if r.get("bench") == "tran"}
+    asked = {(k, c, rc, t) for k in b["netlists"] for c, rc, t in bench_conditions(SPEC)}
+    # the run's evidence for the brief's "typical and at least two extreme corners" (the spec gate held
+    # every figure on the extracted netlist at each triple, which reaches them)
+    problems = condition_problems(bench_conditions(SPEC))
+    record_check("corners:wcomp", tran == asked and not problems and wcomp_runs["good"].verdicts["spec"].ok,
+                 why="; ".join(problems))
+    assert tran == asked
     mc = [r for r in runs if r.get("bench") == "mc"]
     assert {r["netlist"] for r in mc} == set(b["netlists"])
     for r in mc:
-        assert (r["corner"], r["temp"]) == (b["mc"]["corner"], b["mc"]["temp"])
+        assert (r["corner"], r["rc"], r["temp"]) == (b["mc"]["corner"], b["mc"]["rc"], b["mc"]["temp"])
         for side in bench.SIDES:
             assert r["stats"][side]["n"] == b["mc"]["samples"] >= 40
     assert b["gated_netlist"] == "extracted"
 
 
 def test_conditions_reach_every_corner():
-    """Typical and both process extremes, and both extreme temperatures (the brief; issue 8)."""
+    """Typical and both process extremes, both extreme temperatures (the brief; issue 8), and the
+    RC corners the rows are worst at: high R and C (the input filters' slowest settling, the
+    threshold's largest ramp lag) and low R (the ladder's largest current)."""
     conds = bench_conditions(SPEC)
-    corners = {c for c, _ in conds}
-    temps = {t for _, t in conds}
-    assert ("tt", 27.0) in conds and {"ss", "ff"} <= corners
+    corners = {c for c, _, _ in conds}
+    temps = {t for _, _, t in conds}
+    rcs = {rc for _, rc, _ in conds}
+    assert ("tt", "tt", 27.0) in conds and {"ss", "ff"} <= corners
     assert {-40.0, 125.0} <= temps
+    assert "hh" in rcs and rcs & {"ll", "lh"}
 
 
 @pytest.mark.parametrize("name", sorted(WCOMP_FAULTS))
 def test_each_fault_is_judged_as_the_cases_file_says(name, wcomp_runs):
     c = WCOMP_FAULTS[name]
     case = wcomp_runs[name]
+    record_case("wcomp", name, c, case.verdicts)
     for step in c.get("caught_by", []):
         v = case.verdicts[step]
         REPORT.append(f"fault wcomp {name:18s} caught by {step.upper():8s}: {'YES' if not v.ok else 'NO'} -- {v.line()}")
@@ -120,12 +139,36 @@ def test_deleted_ladder_ring_is_caught_on_every_resistor_body(wcomp_runs):
 
 def _sheet(wcomp_runs) -> dict:
     good = wcomp_runs["good"]
-    return ds.build(SPEC, good.runs, good.verdicts)
+    return ds.build(SPEC, good.runs, good.verdicts, gds=good.gds)
+
+
+def test_datasheet_records_the_gds_it_signs_off(wcomp_runs):
+    """The sha256 of the GDS the session's verdicts were made on, its box and the active area of
+    each kind of device in it, the tools' versions, and three sigma beside each Monte Carlo sigma."""
+    import hashlib
+    good = wcomp_runs["good"]
+    sheet = _sheet(wcomp_runs)
+    assert sheet["gds_sha256"] == hashlib.sha256(good.gds.read_bytes()).hexdigest()
+    lay = sheet["layout"]
+    x0, y0, x1, y1 = lay["bbox_um"]
+    assert lay["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-9)
+    for kind in ("mos_gate", "mim", "res_body"):        # the comparators, the filter caps, the ladder
+        a = lay["active"][kind]
+        assert 0 < a["fraction_of_bbox"] < 1 and a["area_um2"] == pytest.approx(a["fraction_of_bbox"] * lay["area_um2"],
+                                                                                    rel=1e-4), kind
+    assert set(sheet["tools"]) >= {"magic", "netgen", "klayout", "ngspice", "xschem", "pdk"}
+    for kind, m in sheet["monte_carlo"].items():
+        for side, st in m["stats"].items():
+            assert st["sigma_3"] == pytest.approx(3 * st["sigma"], rel=2e-6), (kind, side)
+    REPORT.append(f"wcomp layout {x1 - x0:.2f} x {y1 - y0:.2f} um = {lay['area_um2']:.0f} um2; active "
+                  + ", ".join(f"{k} {v['area_um2']:.1f} um2 ({v['fraction_of_bbox'] * 100:.2f} %)"
+                              for k, v in lay["active"].items()) + f"; gds sha256 {sheet['gds_sha256'][:12]}")
 
 
 def test_datasheet_is_reproduced(wcomp_runs, tmp_path):
     """The committed datasheet (what the unmet list reads) is what this run measures."""
     sheet = _sheet(wcomp_runs)
+    evidence.record_rows("wcomp", sheet)       # the run's evidence: every row's worst figure after extraction
     out = ds.write(sheet, tmp_path / "datasheet.json")
     if os.environ.get("NESTED_WRITE_DATASHEETS") == "1":       # regenerate on purpose, then review the diff
         ds.write(sheet, ds.committed_path("wcomp"))
@@ -135,30 +178,43 @@ def test_datasheet_is_reproduced(wcomp_runs, tmp_path):
     assert not diff, "\n".join(diff[:20])
     for r in sheet["rows"]:
         w = r["worst"]
-        REPORT.append(f"wcomp {r['name']:20s} worst {w['value']:.4g} {r['unit']} at {w['corner']} {w['temp']:g}C, "
+        REPORT.append(f"wcomp {r['name']:20s} worst {w['value']:.4g} {r['unit']} at {w['corner']} {w['rc']} "
+                      f"{w['temp']:g}C, "
                       f"margin {w['margin']:.4g} {r['unit']}")
 
 
-def test_unmet_list_no_longer_holds_the_comparator_offset():
-    rsc = load("rsc")
-    ok, why = datasheet_verdict(rsc.row("comparator_offset_3sigma").bench, rsc.row("comparator_offset_3sigma"))
-    assert ok, why
-    assert not any("comparator_offset_3sigma" in u for u in unmet())
+def _offset_evidence(lo: float, hi: float, signed_off: bool = True, netlist: str = "extracted") -> dict:
+    ev = {"block:wcomp": {"ok": signed_off}}
+    for n, v in (("offset_3sigma_lo", lo), ("offset_3sigma_hi", hi)):
+        ev[f"row:wcomp.{n}"] = {"ok": True, "value": v, "netlist": netlist, "corner": "tt_mm", "temp": 27.0}
+    return ev
 
 
-def test_datasheet_verdict_holds_the_brief_row_not_the_block_row(tmp_path, monkeypatch):
-    """A datasheet figure past the rsc row's limit keeps the row in the unmet list; one at it passes."""
-    rsc = load("rsc")
-    row = rsc.row("comparator_offset_3sigma")
-    sheet = {"spec_pass": True, "rows": [{"name": n, "worst": {"value": v, "corner": "tt_mm", "temp": 27.0}}
-                                          for n, v in (("offset_3sigma_lo", row.max), ("offset_3sigma_hi", row.max))]}
-    monkeypatch.setattr(ds, "load_committed", lambda block: sheet)
-    assert datasheet_verdict(row.bench, row)[0]
-    sheet["rows"][1]["worst"]["value"] = row.max * (1 + 1e-6)
-    assert not datasheet_verdict(row.bench, row)[0]
-    sheet["rows"][1]["worst"]["value"] = row.max
-    sheet["spec_pass"] = False
-    assert not datasheet_verdict(row.bench, row)[0]
+def _offset_item():
+    return next(i for i in checklist.items() if i.row == "rsc.comparator_offset_3sigma")
+
+
+def test_comparator_offset_row_is_built_from_this_runs_sheet(wcomp_runs):
+    """The brief's offset row leaves the unmet list on this run's wcomp figures (signed off, the
+    extracted Monte Carlo), held to the rsc row's own limit."""
+    sheet = _sheet(wcomp_runs)
+    rows = {r["name"]: r["worst"]["value"] for r in sheet["rows"]}
+    ev = _offset_evidence(rows["offset_3sigma_lo"], rows["offset_3sigma_hi"],
+                          signed_off=all(v.ok for v in wcomp_runs["good"].verdicts.values()))
+    st = checklist.status(_offset_item(), ev)
+    assert st.built, st.why
+
+
+def test_offset_row_holds_the_brief_limit_not_the_block_row():
+    """A figure past the rsc row's limit keeps the row on the list, one at it passes; a block not signed
+    off in the run, or a figure of the schematic only, keeps it on too."""
+    row = load("rsc").row("comparator_offset_3sigma")
+    it = _offset_item()
+    assert checklist.status(it, _offset_evidence(row.max, row.max)).built
+    assert not checklist.status(it, _offset_evidence(row.max, row.max * (1 + 1e-6))).built
+    assert not checklist.status(it, _offset_evidence(row.max * (1 + 1e-6), row.max)).built
+    assert not checklist.status(it, _offset_evidence(row.max, row.max, signed_off=False)).built
+    assert not checklist.status(it, _offset_evidence(row.max, row.max, netlist="schematic")).built
 
 
 # --------------------------------------------------------------------------------------------- limits
@@ -270,5 +326,9 @@ def test_make_flow_in_an_empty_folder(tmp_path, wcomp_runs):
     the spec passes, the datasheet is written, and the unmet list shows the offset row met."""
     from conftest import make_flow
     out = make_flow(tmp_path, "wcomp", "wcomp", wcomp_runs["good"].runs)
-    assert "SPEC wcomp: PASS" in out and "comparator_offset_3sigma" in out.split("MET BY")[-1]
+    # `make check` records the block's sign-off and rows as evidence (an evidence folder of its own
+    # here), so the list it prints shows the brief's offset row built on them
+    built, unmet = out.split("UNMET LIST")
+    assert "SPEC wcomp: PASS" in out and "row_comparator_offset_3sigma" in built
+    assert "row_comparator_offset_3sigma" not in unmet
     assert (tmp_path / "sim" / "datasheet.json").is_file()

@@ -1,8 +1,8 @@
 * one MiM flying-cap unit (rendered by nested_ratio.kit.unit_figures; do not edit)
-* {{ device }} W={{ w }} um L={{ l }} um, RC corner {{ corner }}, {{ temp }} C
+* {{ device }} W={{ w }} um L={{ l }} um, device corner {{ corner }}, RC corner {{ rc }}, {{ temp }} C
 * c_ac:   Im(I) / (2 pi f V_ac) of the AC analysis (primary)
 * c_tran: charge the source delivers over a 0 -> 1 V ramp, divided by 1 V (independent)
-.lib {{ model_lib }} {{ corner }}
+{{ model_lib_line }}
 .temp {{ temp }}
 Vac top 0 DC 0 AC 1
 Xac top 0 {{ model }} W={{ w }} L={{ l }}

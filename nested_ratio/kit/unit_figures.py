@@ -2,7 +2,8 @@
 
 The converter sizing (Urso et al. 2020, Eqs. 15-19) needs two figures a switch device, both per um
 of channel width, at minimum channel length (the device table's lmin) and at the gate drive of the
-constant-Ron gate driver, |V_GS| = VGS_DRIVE, at 27 C and the corners asked (tt, ss, ff by default):
+constant-Ron gate driver, |V_GS| = VGS_DRIVE, at the corners asked (tt, ss, ff by default) with
+unit_figures.toml's RC corner and temperature (the kit's library composed for each, kit.models):
 
   r_on_ohm_um   = R_on * W: channel resistance in deep triode, |V_DS| = VDS_PROBE, body = source.
   c_g_f_per_um  = Q_g / (V_GS * W): the gate charge the driver delivers to turn the switch on from
@@ -20,6 +21,7 @@ from __future__ import annotations
 import math
 import os
 import shutil
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,13 +31,12 @@ import numpy as np
 from ..bench.ngspice import read_raw, run_deck
 from ..errors import FlowStepFailed, NestedError
 from ..spec.gate import agree
-from . import get_kit
 from .devices import check_size, device
+from .models import library_line, rc_corners
 
 # Urso Sec. III: the constant-Ron gate driver holds the switch's |V_GS| at about 1 V
 VGS_DRIVE = 1.0
 VDS_PROBE = 0.010          # V: |V_DS| of the r_on point, deep in triode at VGS_DRIVE
-TEMP_C = 27.0
 W_UNIT = 10.0              # um: wide enough that currents and charges are far above numeric noise
 SWITCH_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")   # the MOS corners of the kit's model library
@@ -55,6 +56,9 @@ TOL_R_ON = 0.02
 TOL_C_G = 0.02
 
 HERE = Path(__file__).resolve().parent
+# where the benches run: the switch figures' RC corner and temperature, the MiM unit's device corner,
+# RC corners and temperature (one table, unit_figures.toml)
+SETTINGS = tomllib.loads((HERE / "unit_figures.toml").read_text())
 
 
 def _fmt(x: float) -> str:
@@ -84,7 +88,9 @@ def _validate(corners, devices, vgs) -> tuple[tuple[str, ...], tuple[str, ...], 
     return corners, devices, float(vgs)
 
 
-def _render(template: str, corner: str, devices, vgs: float, **extra) -> str:
+def _render(template: str, corner: str, devices, vgs: float, folder: Path, **extra) -> str:
+    """A switch-figure deck at (corner, [switch] rc, [switch] temp_c); its composed model library is
+    written into `folder` (the run's own)."""
     devs = []
     for name in devices:
         check_size(name, W_UNIT, device(name).lmin)   # a size the kit can draw, on its grid
@@ -94,7 +100,8 @@ def _render(template: str, corner: str, devices, vgs: float, **extra) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     return env.get_template(template).render(
-        model_lib=str(get_kit().model_lib), corner=corner, temp=_fmt(TEMP_C), w=_fmt(W_UNIT),
+        model_lib_line=library_line(folder, corner, SETTINGS["switch"]["rc"]), corner=corner,
+        rc=SETTINGS["switch"]["rc"], temp=_fmt(SETTINGS["switch"]["temp_c"]), w=_fmt(W_UNIT),
         vgs=_fmt(vgs), vds=_fmt(VDS_PROBE), devices=devs, **extra)
 
 
@@ -123,11 +130,12 @@ def measure(rundir: Path, corners=("tt", "ss", "ff"), devices=SWITCH_DEVICES, vg
 
     def one(corner: str) -> dict:
         name = f"unit_figures_{corner}"
-        deck = _render("unit_figures.spice.j2", corner, devices, vgs,
+        folder = _fresh(rundir / name)
+        deck = _render("unit_figures.spice.j2", corner, devices, vgs, folder,
                        t_ramp=_fmt(T_RAMP), t_settle=_fmt(T_SETTLE), t_stop=_fmt(T_STOP),
                        t_step=_fmt(T_STEP))
         want = [f"{f}_{d}" for d in devices for f in FIGURES + ("qg", "qgset")]
-        m = run_deck(deck, _fresh(rundir / name), name, expect_meas=want).meas
+        m = run_deck(deck, folder, name, expect_meas=want).meas
         for d in devices:
             q, q_set = m[f"qg_{d}"], m[f"qgset_{d}"]
             if not abs(q - q_set) <= SETTLED * abs(q):
@@ -152,10 +160,11 @@ def check(rundir: Path, corners=("tt", "ss", "ff"), devices=SWITCH_DEVICES, vgs=
 
     def one(corner: str) -> dict:
         name = f"unit_figures_check_{corner}"
-        deck = _render("unit_figures_check.spice.j2", corner, devices, vgs, raw_name=f"{name}.raw",
+        folder = _fresh(rundir / name)
+        deck = _render("unit_figures_check.spice.j2", corner, devices, vgs, folder, raw_name=f"{name}.raw",
                        vds_max=_fmt(CHECK_VDS_MAX), vds_step=_fmt(CHECK_VDS_STEP),
                        vgs_points=points, f_ac=_fmt(CHECK_FREQ))
-        res = run_deck(deck, _fresh(rundir / name), name, expect_meas=[])
+        res = run_deck(deck, folder, name, expect_meas=[])
         plots = read_raw(res.raw)
         if len(plots) != 1 + CHECK_POINTS:
             raise FlowStepFailed(f"{res.raw}: {len(plots)} plots, expected 1 DC sweep + {CHECK_POINTS} AC")
@@ -200,26 +209,31 @@ def disagreements(primary: dict, independent: dict, tol_r: float = TOL_R_ON,
 # the MiM flying-cap unit
 
 MIM_DEVICE = "cap_mim_m3_1"
-MIM_CORNERS = ("tt", "ll", "hh")   # typical, cap low, cap high (the kit's RC corners)
+MIM_CORNERS = tuple(SETTINGS["mim"]["rc_corners"])   # RC corners: typical, cap low, cap high
 MIM_F_AC = 1e6
 
 
 def measure_mim(rundir: Path, corners=MIM_CORNERS, w: float = 30.0, l: float = 30.0) -> dict:
-    """{corner: farads} of one MiM unit W x L: AC (primary) held against a transient charge (2 %)."""
-    bad = [c for c in corners if c not in MIM_CORNERS]
+    """{RC corner: farads} of one MiM unit W x L at unit_figures.toml's [mim] device corner and
+    temperature: AC (primary) held against a transient charge (2 %)."""
+    bad = [c for c in corners if c not in rc_corners()]
     if bad or not corners:
         raise NestedError(f"MiM unit: unknown RC corner {', '.join(map(repr, bad))}; known: "
-                          f"{', '.join(MIM_CORNERS)}")
+                          f"{', '.join(rc_corners())}")
     check_size(MIM_DEVICE, w, l)
     rundir = Path(rundir).resolve()
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined)
 
-    def one(corner: str) -> float:
-        name = f"mim_unit_{corner}"
+    mim = SETTINGS["mim"]
+
+    def one(rc: str) -> float:
+        name = f"mim_unit_{rc}"
+        folder = _fresh(rundir / name)
         deck = env.get_template("mim_unit.spice.j2").render(
-            model_lib=str(get_kit().model_lib), corner=corner, temp=_fmt(TEMP_C), device=MIM_DEVICE,
-            model=device(MIM_DEVICE).model, w=_fmt(w), l=_fmt(l), f_ac=_fmt(MIM_F_AC))
-        m = run_deck(deck, _fresh(rundir / name), name, expect_meas=["c_ac", "c_tran"]).meas
+            model_lib_line=library_line(folder, mim["corner"], rc), corner=mim["corner"], rc=rc,
+            temp=_fmt(mim["temp_c"]), device=MIM_DEVICE, model=device(MIM_DEVICE).model, w=_fmt(w), l=_fmt(l),
+            f_ac=_fmt(MIM_F_AC))
+        m = run_deck(deck, folder, name, expect_meas=["c_ac", "c_tran"]).meas
         if not agree(m["c_ac"], m["c_tran"]):
             raise FlowStepFailed(f"{name}: MiM unit C from AC {m['c_ac']:g} F and from charge "
                                  f"{m['c_tran']:g} F disagree by more than 2 %")

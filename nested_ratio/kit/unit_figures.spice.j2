@@ -1,11 +1,11 @@
 * unit figures of the switch devices (rendered by nested_ratio.kit.unit_figures; do not edit)
-* corner {{ corner }}, {{ temp }} C; every device W={{ w }} um at its minimum L; gate drive |V_GS| = {{ vgs }} V
+* corner {{ corner }}, RC corner {{ rc }}, {{ temp }} C; every device W={{ w }} um at its minimum L; gate drive |V_GS| = {{ vgs }} V
 * r_on = R_on * W in deep triode (|V_DS| = {{ vds }} V, body = source), from an operating point
 * c_g  = Q_g / (V_GS * W): gate charge the driver delivers to turn the switch on (d = s = b), from a
 *        transient of a gate ramp 0 -> V_GS, integrated after the ramp has settled
 * PMOS: source and body at 0, gate and drain at the negative of the NMOS values (|V| the same)
 
-.lib {{ model_lib }} {{ corner }}
+{{ model_lib_line }}
 .temp {{ temp }}
 {% for d in devices %}
 * {{ d.name }} (L={{ d.l }} um)

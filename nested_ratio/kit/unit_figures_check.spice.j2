@@ -1,11 +1,11 @@
 * independent check of the switch devices' unit figures (rendered by nested_ratio.kit.unit_figures; do not edit)
-* corner {{ corner }}, {{ temp }} C; every device W={{ w }} um at its minimum L; gate drive |V_GS| = {{ vgs }} V
+* corner {{ corner }}, RC corner {{ rc }}, {{ temp }} C; every device W={{ w }} um at its minimum L; gate drive |V_GS| = {{ vgs }} V
 * Other analyses than the primary deck, so an error in one is not repeated in the other:
 *  r_on: DC sweep of V_DS over -{{ vds_max }}..+{{ vds_max }} V at the gate drive; numpy fits I_D(V_DS)
 *  c_g : small-signal Cgg at {{ f_ac }} Hz at {{ vgs_points | length }} gate biases from 0 to V_GS; numpy integrates Cgg dV_GS
 * Every plot goes into one raw file: the DC sweep first, then one single-frequency AC plot a gate bias.
 
-.lib {{ model_lib }} {{ corner }}
+{{ model_lib_line }}
 .temp {{ temp }}
 
 * one V_DS source for every device: the sweep is symmetric about 0, so both polarities see it whole

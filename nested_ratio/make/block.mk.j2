@@ -27,14 +27,17 @@ geometry: $(CELL).gds
 
 signoff: drc lvs pex geometry
 
-sim: pex/$(CELL).pex.spice
+# check needs the figures of sim, and sim the extracted netlist of pex: `make check` in an empty
+# folder runs gds, pex, sim and check in that order; sim reruns when the extraction is newer
+sim: pex sim/results.json
+sim/results.json: pex/$(CELL).pex.spice
 	$(N) sim $(CELL)
 
-check:
+check: sim
 	$(N) check $(CELL)
 
 unmet:
 	$(N) unmet
 
 clean:
-	rm -rf $(CELL).gds gen schematic drc lvs pex sim
+	rm -rf $(CELL).gds gen schematic drc lvs pex sim verdicts

@@ -17,13 +17,13 @@ compares.
 """
 from __future__ import annotations
 
-import shutil
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
 from ..errors import NestedError
+from ..files import atomic_write
 from .guard_ring import guard_ring
 from .kinds import MODULES, hooks
 
@@ -84,9 +84,8 @@ def rebuild(dest: Path = DATASHEETS, echo=print, only: list[str] | None = None) 
             if not all(v.ok for v in verdicts):
                 raise NestedError(f"catalog build {name} does not sign off: "
                                   + "; ".join(v.line() for v in verdicts if not v.ok))
-            dest.mkdir(parents=True, exist_ok=True)
             p = dest / f"{c.name}.json"
-            shutil.copyfile(Path(tmp) / name / f"{c.name}.json", p)
+            atomic_write(p, (Path(tmp) / name / f"{c.name}.json").read_text())    # whole, or not at all
             out.append(p)
     return out
 

@@ -6,14 +6,12 @@ below the top cell). `write_gds` writes it flat, so LVS sees one level and no bl
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from ..files import atomic_write
+from ..files import atomic_write, staged
 from ..kit.devices import device
 from ..kit.layers import LAYERS
 
@@ -35,15 +33,19 @@ def write_flat_gds(cell: db.Cell, path: Path) -> Path:
     for c in list(ly.each_cell()):
         if c.cell_index() != top.cell_index():
             ly.delete_cell(c.cell_index())
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp_", suffix=".gds")
-    os.close(fd)
-    try:
-        ly.write(tmp)
-        os.replace(tmp, path)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    with staged(path, suffix=".gds") as tmp:
+        ly.write(str(tmp), gds_options())
     return path
+
+
+def gds_options() -> db.SaveLayoutOptions:
+    """GDS without the writer's time stamps (klayout writes the time of writing into the library and
+    every cell header unless told not to): the same layout gives the same bytes, so a datasheet's
+    gds_sha256 names the layout and nothing else."""
+    o = db.SaveLayoutOptions()
+    o.format = "GDS2"
+    o.gds2_write_timestamps = False
+    return o
 
 
 @dataclass
@@ -192,9 +194,15 @@ class Component:
     # the layout's own bookkeeping, not a figure of the primitive
     _INTERNAL = ("body_ties", "rails_um")
 
-    def datasheet(self) -> dict:
+    def datasheet(self, gds: Path | None = None) -> dict:
+        """The request, ports, pins and devices; with `gds` (the written layout) also its sha256,
+        bounding box, area and active device area, measured from that file (signoff.footprint)."""
         info = {k: (round(v, 4) if isinstance(v, float) else v) for k, v in self.info.items()
                 if k not in self._INTERNAL}
-        return {"cell": self.name, **info,
-                "ports": self.ports, "pins": [p.as_json() for p in self.pins.values()],
-                "devices": [d.as_json() for d in self.devices]}
+        sheet = {"cell": self.name, **info,
+                 "ports": self.ports, "pins": [p.as_json() for p in self.pins.values()],
+                 "devices": [d.as_json() for d in self.devices]}
+        if gds is not None:
+            from ..signoff.footprint import footprint
+            sheet.update(footprint(gds, self.name))
+        return sheet

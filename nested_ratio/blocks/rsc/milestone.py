@@ -25,6 +25,7 @@ from pathlib import Path
 import jinja2
 
 from ...errors import NestedError
+from ...kit.unit_figures import SETTINGS
 from ...spec import load as load_spec
 from . import sizing as S
 from .topology import CELL_CAPS, enumerate_configs
@@ -34,7 +35,9 @@ TEMPLATE = "milestone.md.j2"
 OUT = HERE / "milestone.md"
 
 K_B = 1.380649e-23
-T_K = 273.15 + 27.0            # the benches' temperature (kit/unit_figures.TEMP_C)
+# the temperature the switches' R_FSL is measured at (kit/unit_figures.toml [switch] temp_c): the
+# thermal-noise floor sqrt(4 k T R_FSL) is taken there
+T_K = 273.15 + SETTINGS["switch"]["temp_c"]
 # the paper's two CR steps of 1/18 (its Table I: 1/2 to 5/9, 7/9 to 5/6) that the cell space fills
 PAPER_GAPS = ((F(1, 2), F(5, 9)), (F(7, 9), F(5, 6)))
 # TOOLNOTES.md, mismatch Monte Carlo: sigma(dVgs) of an nfet_01v8 pair at W, L (um)

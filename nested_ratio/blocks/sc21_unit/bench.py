@@ -1,8 +1,10 @@
 """Bench tran_pair of sc21_unit: two cells in antiphase on one VOUT, figures from ngspice and numpy.
 
-`run()` renders tran_pair.spice.j2 from the [bench] table of spec.toml, runs it in its own folder and
-returns the spec rows' figures as ngspice's `meas` gives them. `measure_raw()` takes the same three
-figures from the raw waveforms in numpy, independently, over the same whole switching periods.
+`run()` renders tran_pair.spice.j2 from the [bench] table of spec.toml at one condition (device
+corner, RC corner, temperature: the kit's library composed for it in the run's own folder,
+kit.models), runs it in its own folder and returns the spec rows' figures as ngspice's `meas` gives
+them. `measure_raw()` takes the same three figures from the raw waveforms in numpy, independently,
+over the same whole switching periods.
 
 Efficiency = P_out / (P_VIN + P_drive) * 100 %, with
   P_out   = avg(v(vout)) * IL                 (the load is a DC sink, so this is exact),
@@ -22,7 +24,7 @@ import numpy as np
 
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed
-from ...kit import get_kit
+from ...kit.models import Condition, library_line
 from ...spice import subckt_pins
 from ...spec import load as load_spec
 
@@ -89,10 +91,11 @@ def instance_nodes(netlist_text: str, cell: str, subckt: str = BLOCK) -> list[st
     return [net[p] for p in low]
 
 
-def render_deck(netlist: Path, corner: str, temp: float, swap_phases: bool = False,
+def render_deck(netlist: Path, corner: str, rc: str, temp: float, folder: Path, swap_phases: bool = False,
                 bench: dict | None = None, raw_name: str = "tran_pair.raw",
                 netlist_kind: str | None = None) -> str:
-    """The bench deck for one netlist, corner and temperature, from the [bench] table."""
+    """The bench deck for one netlist at (device corner, RC corner, temperature), from the [bench]
+    table; the model library composed for the corners is written into `folder` (the run's own)."""
     bench = bench or bench_conditions()
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
@@ -122,10 +125,10 @@ def render_deck(netlist: Path, corner: str, temp: float, swap_phases: bool = Fal
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     return env.get_template(TEMPLATE).render(
-        block=BLOCK, bench_name=bench.get("name", "tran_pair"), corner=corner, temp=_fmt(temp),
+        block=BLOCK, bench_name=bench.get("name", "tran_pair"), corner=corner, rc=rc, temp=_fmt(temp),
         netlist=str(netlist), netlist_name=netlist.name,
         netlist_kind=netlist_kind or netlist_kind_of(netlist), swap_phases=swap_phases,
-        model_lib=str(get_kit().model_lib), subckt=BLOCK,
+        model_lib_line=library_line(folder, corner, rc), subckt=BLOCK,
         vin=_fmt(bench["vin"]), il=_fmt(bench["il"]), cl=_fmt(bench["cl"]),
         vout_start=_fmt(bench["vout_start"]), drive_high=_fmt(hi), edge_time=_fmt(bench["edge_time"]),
         period=_fmt(T), gates=gates,
@@ -140,25 +143,20 @@ def netlist_kind_of(netlist: Path) -> str:
     return "schematic" if Path(netlist).name.endswith(".sim.spice") else "extracted"
 
 
-def _temp_tag(temp: float) -> str:
-    t = _fmt(temp)
-    return t.replace("-", "m").replace(".", "p")
-
-
-def run(netlist: Path, corner: str, temp: float, rundir: Path, swap_phases: bool = False,
+def run(netlist: Path, corner: str, rc: str, temp: float, rundir: Path, swap_phases: bool = False,
         netlist_kind: str | None = None) -> dict:
-    """Simulate the bench in `rundir/<kind>_<corner>_<temp>[_swap]` (a fresh folder every run).
+    """Simulate the bench in `rundir/<kind>_<corner>_<rc>_<temp>[_swap]` (a fresh folder every run).
 
     Returns {"vout_avg": V, "vout_ripple_pp": V, "efficiency": %} from ngspice's meas, plus "raw"
     (the raw file), "rundir", "wall_s" and the power terms p_out, p_vin, p_drive (W).
     """
     kind = netlist_kind or netlist_kind_of(netlist)
-    name = f"{kind}_{corner}_{_temp_tag(temp)}" + ("_swap" if swap_phases else "")
+    name = f"{kind}_{Condition(corner, rc, temp).tag()}" + ("_swap" if swap_phases else "")
     folder = Path(rundir).resolve() / name
     if folder.exists():
         shutil.rmtree(folder)  # one run folder per run: nothing of an earlier run is reused
     folder.mkdir(parents=True)
-    deck = render_deck(netlist, corner, temp, swap_phases, raw_name=f"{name}.raw", netlist_kind=kind)
+    deck = render_deck(netlist, corner, rc, temp, folder, swap_phases, raw_name=f"{name}.raw", netlist_kind=kind)
     res = run_deck(deck, folder, name)
     m = res.meas
     return {

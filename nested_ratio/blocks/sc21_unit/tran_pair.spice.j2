@@ -1,12 +1,13 @@
 * {{ block }} bench {{ bench_name }} (rendered by nested_ratio.blocks.{{ block }}.bench; do not edit)
 * two cells in antiphase share vout; non-overlapping gate drives from sources; DC sink IL and CL on vout
-* corner {{ corner }}, temperature {{ temp }} C, netlist {{ netlist_kind }}: {{ netlist_name }}
+* device corner {{ corner }}, RC corner {{ rc }}, temperature {{ temp }} C, netlist {{ netlist_kind }}: {{ netlist_name }}
 {%- if swap_phases %}
 * FAULT swap_phases: the phases overlap by dead_time instead of being separated by it
 {%- endif %}
 * Every number below comes from the [bench] table of spec.toml (or is derived from it in bench.py).
+* The kit's model library composed for the two corners (kit/models.py), in this run's folder:
 
-.lib {{ model_lib }} {{ corner }}
+{{ model_lib_line }}
 .include {{ netlist }}
 .temp {{ temp }}
 * Gear integration: with the default trapezoidal rule the current of each gate source chatters in

@@ -39,7 +39,7 @@ import numpy as np
 
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed, NestedError
-from ...kit import get_kit
+from ...kit.models import Condition, library_line
 from ...schematic import netlist_sch
 from ...spec import load as load_spec
 from ...spice import subckt_pins
@@ -49,7 +49,6 @@ HERE = Path(__file__).resolve().parent
 PINS = ("vdd", "vss", "ref", "vout", "clk", "below", "above")   # the symbol's port order
 CORE = "wcomp_core"
 SIDES = {"lo": "below", "hi": "above"}      # comparator -> its output
-CLOAD = 5e-15      # F on each output: the state machine's input (a few gate loads)
 _REL = 1e-9        # the gates' slack for floating-point rounding of a value exactly at a limit
 _SAMPLE = re.compile(r"^\s*mcsample\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
@@ -99,7 +98,8 @@ def _timeline(b: dict) -> dict:
     e = b["clk_edge"]
     # decision run, VOUT = trip + amp * stp: 3 periods far (s0 = -10 overdrives) on the side the output
     # starts from; a gap of 12 periods (the input filters settle: tau 2-3 us, 12 us leave < 2 % of a
-    # step) in which VOUT steps to one overdrive across; the first edge after it (15.25 T) decides
+    # step; at the hh RC corner tau is ~4 us and ~5 % is left, so the figure there is the pessimistic
+    # one, analysis.md Sec. 6) in which VOUT steps to one overdrive across; the first edge after it (15.25 T) decides
     # from settled inputs; then VOUT goes far (sfar) on that side for 2 periods, so the output holds
     # whatever the running clock's kickback does; a second gap steps it to one overdrive back, and
     # the first edge after it (30.25 T) decides the other way
@@ -119,12 +119,15 @@ def _sides(b: dict, span: float) -> list[dict]:
             {"name": "hi", "out": "above", "th": th["hi"], "amp_sign": 1, "ramp_from": _fmt(th["hi"] - span)}]
 
 
-def _settings(what: str, corner: str, temp: float, kind: str, netlist: Path, b: dict) -> str:
+def _settings(what: str, corner: str, rc: str, temp: float, kind: str, netlist: Path, b: dict,
+              folder: Path) -> str:
+    """settings.spice of a run at (device corner, RC corner, temperature); the model library composed
+    for the corners is written into `folder` (the run's own)."""
     tl = _timeline(b)
     return _env().get_template("settings.spice.j2").render(
-        what=what, corner=corner, temp=_fmt(temp), netlist_kind=kind, netlist_name=Path(netlist).name,
-        model_lib=str(get_kit().model_lib), vref=_fmt(spec().operating["ref"]), vdc0=_fmt(1.0),
-        cload=_fmt(CLOAD), **{k: _fmt(v) for k, v in tl.items() if not k.startswith(("t_dec", "t_gap"))})
+        what=what, corner=corner, rc=rc, temp=_fmt(temp), netlist_kind=kind, netlist_name=Path(netlist).name,
+        model_lib_line=library_line(folder, corner, rc), vref=_fmt(spec().operating["ref"]), vdc0=_fmt(1.0),
+        cload=_fmt(b["cload"]), **{k: _fmt(v) for k, v in tl.items() if not k.startswith(("t_dec", "t_gap"))})
 
 
 def _prepare(rundir: Path, netlist: Path, kind: str) -> Path:
@@ -136,25 +139,21 @@ def _prepare(rundir: Path, netlist: Path, kind: str) -> Path:
     return netlist_sch(HERE / "wcomp_tb.sch", rundir, "wcomp_tb.spice", lvs=False, top_is_subckt=False)
 
 
-def _temp_tag(temp: float) -> str:
-    return _fmt(temp).replace("-", "m").replace(".", "p")
-
-
 # ---------------------------------------------------------------------------------------------
 # the corner bench
 
 
-def run(netlist: Path, corner: str, temp: float, rundir: Path, netlist_kind: str | None = None) -> dict:
-    """The corner bench in `rundir/<kind>_<corner>_<temp>`; ngspice's figures by row name, plus the
-    run folder and wall time."""
+def run(netlist: Path, corner: str, rc: str, temp: float, rundir: Path, netlist_kind: str | None = None) -> dict:
+    """The corner bench in `rundir/<kind>_<corner>_<rc>_<temp>`; ngspice's figures by row name, plus
+    the run folder and wall time."""
     b = spec().bench
     kind = netlist_kind or netlist_kind_of(netlist)
-    folder = Path(rundir).resolve() / f"{kind}_{corner}_{_temp_tag(temp)}"
+    folder = Path(rundir).resolve() / f"{kind}_{Condition(corner, rc, temp).tag()}"
     tb = _prepare(folder, netlist, kind)
     tl = _timeline(b)
     T = tl["period"]
     n_ramp = int(round(2 * b["ramp_span"] / b["ramp_step"]))
-    (folder / "settings.spice").write_text(_settings("corner bench", corner, temp, kind, netlist, b))
+    (folder / "settings.spice").write_text(_settings("corner bench", corner, rc, temp, kind, netlist, b, folder))
     (folder / "control.spice").write_text(_env().get_template("control_tran.spice.j2").render(
         sides=_sides(b, b["ramp_span"]), span=b["search_span"], steps=int(b["search_steps"]),
         tstep=_fmt(b["print_step"]), tsearch=_fmt(b["search_time"]), max_step=_fmt(b["max_step"]),
@@ -279,7 +278,8 @@ def run_mc_chunk(netlist: Path, rundir: Path, chunk: int, n: int, netlist_kind: 
     Ts = int(mc["slow_periods"]) * T       # the check ramp's clock: one decision a slow period
     n_ramp = int(round(2 * mc["ramp_span"] / mc["ramp_step"]))
     lo_tap, hi_tap = tap_nodes(netlist)
-    (folder / "settings.spice").write_text(_settings("offset Monte Carlo", mc["corner"], mc["temp"], kind, netlist, b))
+    (folder / "settings.spice").write_text(_settings("offset Monte Carlo", mc["corner"], mc["rc"], mc["temp"], kind,
+                                                     netlist, b, folder))
     (folder / "control.spice").write_text(_env().get_template("control_mc.spice.j2").render(
         first=first, n=n, seed=int(mc["seed"]) + chunk, sides=_sides(b, mc["ramp_span"]),
         span=b["search_span"], steps=int(b["search_steps"]), tstep=_fmt(b["print_step"]),

@@ -1,8 +1,9 @@
 * wcomp bench settings (rendered by nested_ratio.blocks.wcomp.bench; do not edit)
-* {{ what }}: corner {{ corner }}, temperature {{ temp }} C, netlist {{ netlist_kind }}: {{ netlist_name }}
+* {{ what }}: device corner {{ corner }}, RC corner {{ rc }}, temperature {{ temp }} C, netlist {{ netlist_kind }}: {{ netlist_name }}
 * Every number comes from blocks/wcomp/spec.toml ([operating], [bench], [bench.mc]) or is derived
-* from it in bench.py.
-.lib {{ model_lib }} {{ corner }}
+* from it in bench.py. The kit's model library composed for the two corners (kit/models.py), in
+* this run's folder:
+{{ model_lib_line }}
 .include dut.spice
 .temp {{ temp }}
 * Gear integration and tight tolerances: a decision near the trip point hangs on microvolts at the

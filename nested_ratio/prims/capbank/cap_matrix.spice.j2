@@ -1,8 +1,9 @@
 * capacitance matrix of {{ cell }} from Magic's extraction (rendered by prims.capbank.capacitance; do not edit)
 * every net on its own 0 V source; each analysis drives one net with 1 V AC, and the current into
 * every other net's source is j*omega times the mutual capacitance between the two (all other nets
-* held at AC ground): c_<driven>_<other> = Im(I) / (2 pi f). Corner {{ corner }}, {{ temp }} C.
-.lib {{ model_lib }} {{ corner }}
+* held at AC ground): c_<driven>_<other> = Im(I) / (2 pi f). Device corner {{ corner }}, RC corner
+* {{ rc }}, {{ temp }} C (bench.toml [cap]; the kit's library composed for the corners, kit/models.py).
+{{ model_lib_line }}
 .temp {{ temp }}
 .include {{ netlist }}
 Xbank {{ ports | join(' ') }} {{ cell }}

@@ -18,6 +18,8 @@ from __future__ import annotations
 
 import math
 import shutil
+import tomllib
+from functools import lru_cache
 from pathlib import Path
 
 import jinja2
@@ -25,7 +27,7 @@ import jinja2
 from ...bench.ngspice import run_deck, spice_number
 from ...errors import FlowStepFailed
 from ...files import atomic_write
-from ...kit import get_kit
+from ...kit.models import library_line
 from ...signoff.capx import extract_cap
 from ...signoff.common import Verdict, timed
 from ...spice import cards, subckt_pins
@@ -33,12 +35,15 @@ from .checks import limits
 
 HERE = Path(__file__).resolve().parent
 SUBSTRATE = "VSUBS"     # Magic's name for the substrate node in sky130A extraction
-CORNER = "tt"           # the kit's typical corner (the MiM model has no MOS corner; RC corners ll/hh scale all units alike)
-TEMP_C = 27.0
-F_HZ = 1e6              # far below any RC corner of the bank: no series resistance is extracted anyway
 RECIPROCITY = 1e-6      # C(top->bot) and C(bot->top) are one number; a larger difference is a broken bench
 # floating-point rounding allowance of the ratio gate: a ratio exactly at the limit passes
 ROUNDING = 1e-12
+
+
+@lru_cache(maxsize=1)
+def settings() -> dict:
+    """bench.toml's [cap] table: the run's device corner, RC corner, temperature and frequency."""
+    return tomllib.loads((HERE / "bench.toml").read_text())["cap"]
 
 
 def with_substrate_port(netlist: str, cell: str) -> tuple[str, list[str]]:
@@ -64,11 +69,13 @@ def cap_matrix(netlist: Path, cell: str, rundir: Path) -> dict[tuple[str, str], 
     bench_netlist = rundir / "bank.spice"
     atomic_write(bench_netlist, text)
     nets = [p.lower() for p in ports]
+    s = settings()
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     deck = env.get_template("cap_matrix.spice.j2").render(
-        cell=cell, corner=CORNER, temp=f"{TEMP_C:g}", model_lib=str(get_kit().model_lib),
-        netlist=str(bench_netlist), ports=nets, nets=nets, f_hz=f"{F_HZ:g}")
+        cell=cell, corner=s["corner"], rc=s["rc"], temp=f"{s['temp_c']:g}",
+        model_lib_line=library_line(rundir, s["corner"], s["rc"]),
+        netlist=str(bench_netlist), ports=nets, nets=nets, f_hz=f"{s['f_hz']:g}")
     res = run_deck(deck, rundir, "cap_matrix")
     m = {}
     for d in nets:
@@ -146,7 +153,8 @@ def cap_step(c, gds: Path, rundir: Path) -> Verdict:
     n_dev = sum(1 for ln in cards(net.read_text()) if ln[:1] and ln[:1] in "Xx")
     unit_w, unit_l = c.info["w_um"], c.info["l_um"]
     fig.update({"ratio_error_pct": float(f"{err_pct:.6g}"), "ratio_limit_pct": limits()["ratio_error"]["max"],
-                "corner": CORNER, "temp_c": TEMP_C, "f_hz": F_HZ, "substrate_net": SUBSTRATE,
+                "corner": settings()["corner"], "rc": settings()["rc"], "temp_c": settings()["temp_c"],
+                "f_hz": settings()["f_hz"], "substrate_net": SUBSTRATE,
                 "extracted_devices": n_dev, "extracted_c_cards": sum(1 for ln in cards(net.read_text())
                                                                       if ln[:1] and ln[:1] in "Cc"),
                 "unit_um": [unit_w, unit_l], "units_per_cap": c.info["units_per_cap"]})

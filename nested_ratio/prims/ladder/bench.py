@@ -1,6 +1,7 @@
 """The ladder's benches: the DC tap ratios and the mismatch Monte Carlo, with their gates.
 
-DC (dc.spice.j2): REF on top, bot and sub at 0 V, the kit's combined model library at tt; one
+DC (dc.spice.j2): REF on top, bot and sub at 0 V, the kit's models at bench.toml's [dc] device and
+RC corner (kit.models composes the library in the run's folder) and temperature; one
 ngspice `op` holds both the Magic-extracted netlist (signoff.pex: devices, wire R and C) and the
 schematic simulation netlist. Each tap ratio (V_tap - V_bot) / (V_top - V_bot) is held to its
 unit-count ratio k/units within limits.toml's tap_ratio_error (gated on the extracted netlist, the
@@ -28,8 +29,8 @@ import numpy as np
 from ...bench.ngspice import run_deck
 from ...errors import FlowStepFailed, NestedError
 from ...files import atomic_write
-from ...kit import get_kit
 from ...kit.mismatch import global_params
+from ...kit.models import library_line
 from ...signoff.common import Verdict, timed
 from ...signoff.pex import pex
 from ...spice import subckt_pins
@@ -163,8 +164,9 @@ def dc_run(c, extracted: Path | None, rundir: Path) -> dict:
         missing = [p for p in ("bot", "top", "sub", *taps) if p not in d["ports"]]
         if missing:
             raise FlowStepFailed(f"the {d['tag']} netlist of {c.name} has no port(s) {', '.join(missing)}")
-    deck = _render("dc.spice.j2", cell=c.name, vref=_fmt(s["vref"]), corner=s["corner"], temp=_fmt(s["temp_c"]),
-                   model_lib=get_kit().model_lib, duts=duts, taps=taps)
+    deck = _render("dc.spice.j2", cell=c.name, vref=_fmt(s["vref"]), corner=s["corner"], rc=s["rc"],
+                   temp=_fmt(s["temp_c"]), model_lib_line=library_line(rundir, s["corner"], s["rc"]),
+                   duts=duts, taps=taps)
     names = [f"{d['tag']}_i_ref" for d in duts] + [f"{d['tag']}_ratio_{t}" for d in duts for t in taps]
     res = run_deck(deck, rundir, "ladder_dc", expect_meas=names)
     out = {}
@@ -209,7 +211,7 @@ def dc_step(c, gds: Path, netlists: dict, rundir: Path) -> Verdict:
     counts["R"] = f"{r['ext']['r_total_ohm'] / 1e6:.4f} Mohm"
     counts["P"] = f"{r['ext']['power_uw']:.4f} uW"
     row = limits()["tap_ratio_error"]
-    figures = {"vref_v": s["vref"], "corner": s["corner"], "temp_c": s["temp_c"], "taps": taps,
+    figures = {"vref_v": s["vref"], "corner": s["corner"], "rc": s["rc"], "temp_c": s["temp_c"], "taps": taps,
                "limit_tap_ratio_error_pct": [row["min"], row["max"]], "limit_source": row["source"],
                "r_total_ohm": {"extracted": r["ext"]["r_total_ohm"], "schematic": r["sch"]["r_total_ohm"]},
                "power_uw": {"extracted": r["ext"]["power_uw"], "schematic": r["sch"]["power_uw"]},
@@ -260,12 +262,13 @@ def mc_run(c, rundir: Path, n: int | None = None, seed: int | None = None, netli
     dut = rundir / "dut.sim.spice"
     atomic_write(dut, netlist if netlist is not None else c.netlist("sim"))
     taps = _taps(c)
-    deck = _render("mc.spice.j2", cell=c.name, vref=_fmt(s["vref"]), corner=m["corner"], temp=_fmt(m["temp_c"]),
-                   model_lib=get_kit().model_lib, dut_file=dut, subckt=c.name,
+    deck = _render("mc.spice.j2", cell=c.name, vref=_fmt(s["vref"]), corner=m["corner"], rc=m["rc"],
+                   temp=_fmt(m["temp_c"]), model_lib_line=library_line(rundir, m["corner"], m["rc"]),
+                   dut_file=dut, subckt=c.name,
                    ports=subckt_pins(dut.read_text(), c.name), taps=taps, seed=seed, n=n)
     res = run_deck(deck, rundir, "ladder_mc", expect_meas=[])
     samples = parse_samples(res.log, n, len(taps), f"ladder MC in {rundir}")
-    return {"n": n, "seed": seed, "corner": m["corner"], "temp_c": m["temp_c"], "taps": taps,
+    return {"n": n, "seed": seed, "corner": m["corner"], "rc": m["rc"], "temp_c": m["temp_c"], "taps": taps,
             "samples": samples, "wall_s": res.wall}
 
 
@@ -275,7 +278,8 @@ def mc_step(c, netlists: dict, rundir: Path, n: int | None, seed: int | None) ->
     units, dev = c.info["units"], c.info["device"]
     s_u = sigma_unit(dev, c.info["w_um"], c.info["l_um"])
     vref = settings()["dc"]["vref"]
-    figures = {"n": r["n"], "seed": r["seed"], "corner": r["corner"], "temp_c": r["temp_c"], "netlist": "schematic",
+    figures = {"n": r["n"], "seed": r["seed"], "corner": r["corner"], "rc": r["rc"], "temp_c": r["temp_c"],
+               "netlist": "schematic",
                "mismatch_constant_um": mismatch_constant(dev), "sigma_unit_rel": s_u, "taps": {}}
     ok, details, counts = True, [], {"N": r["n"], "seed": r["seed"]}
     for j, name in enumerate(r["taps"]):
@@ -287,7 +291,8 @@ def mc_step(c, netlists: dict, rundir: Path, n: int | None, seed: int | None) ->
         g_ok, text = gate_sigma(sigma, pred, r["n"])
         ok &= g_ok
         details.append(f"{name}: {text}")
-        figures["taps"][name] = {"expected": want, "mean": mean, "sigma": sigma, "sigma_mv_at_vref": sigma * vref * 1e3,
+        figures["taps"][name] = {"expected": want, "mean": mean, "sigma": sigma, "sigma_3": 3 * sigma,
+                                 "sigma_mv_at_vref": sigma * vref * 1e3, "sigma_3_mv_at_vref": 3 * sigma * vref * 1e3,
                                  "sigma_predicted": pred, "sigma_over_predicted": sigma / pred}
         counts[f"sigma {name}"] = f"{sigma * 100:.4f} % of REF ({sigma * vref * 1e3:.3f} mV), kit {pred * 100:.4f} %"
     lo, hi = sigma_band(r["n"])
@@ -306,12 +311,14 @@ _UNIT_SAMPLE = re.compile(r"^\s*unitsample\s+(\S+)\s+(\S+)\s*$", re.M)
 
 def unit_sweep(dev: str, l: float, dv: float, rundir: Path, vlo: float = -0.2, vhi: float = 1.4,
                vstep: float = 0.01) -> tuple[np.ndarray, np.ndarray]:
-    """One unit's resistance (ohm) at tt against V(r1) - V(sub) (V), with dv across it."""
+    """One unit's resistance (ohm) at the DC bench's corners against V(r1) - V(sub) (V), with dv
+    across it."""
     from ...bench.ngspice import read_raw
     from ...kit.devices import device
     s = settings()["dc"]
     deck = _render("unit.spice.j2", mode="sweep", model=device(dev).model, l=_fmt(l), corner=s["corner"],
-                   temp=_fmt(s["temp_c"]), model_lib=get_kit().model_lib, dv=_fmt(dv), vlo=_fmt(vlo),
+                   rc=s["rc"], temp=_fmt(s["temp_c"]), model_lib_line=library_line(rundir, s["corner"], s["rc"]),
+                   dv=_fmt(dv), vlo=_fmt(vlo),
                    vhi=_fmt(vhi), vstep=_fmt(vstep), n=0, seed=0)
     res = run_deck(deck, Path(rundir), "unit_sweep", expect_meas=[])
     plot = read_raw(res.raw)[0]
@@ -319,11 +326,12 @@ def unit_sweep(dev: str, l: float, dv: float, rundir: Path, vlo: float = -0.2, v
 
 
 def unit_mc(dev: str, l: float, dv: float, rundir: Path, n: int, seed: int, v_r1: float = 0.0) -> np.ndarray:
-    """n mismatch samples (tt_mm) of one unit's resistance (ohm)."""
+    """n mismatch samples (the Monte Carlo's corners) of one unit's resistance (ohm)."""
     from ...kit.devices import device
     m = settings()["mc"]
     deck = _render("unit.spice.j2", mode="mc", model=device(dev).model, l=_fmt(l), corner=m["corner"],
-                   temp=_fmt(m["temp_c"]), model_lib=get_kit().model_lib, dv=_fmt(dv), vlo=_fmt(v_r1),
+                   rc=m["rc"], temp=_fmt(m["temp_c"]), model_lib_line=library_line(rundir, m["corner"], m["rc"]),
+                   dv=_fmt(dv), vlo=_fmt(v_r1),
                    vhi=_fmt(v_r1), vstep=1, n=n, seed=seed)
     res = run_deck(deck, Path(rundir), "unit_mc", expect_meas=[])
     got = _UNIT_SAMPLE.findall(res.log)

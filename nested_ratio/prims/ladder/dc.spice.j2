@@ -1,8 +1,8 @@
 * ladder DC bench (rendered by nested_ratio.prims.ladder.bench; do not edit)
-* {{ cell }}: REF {{ vref }} V on top, bot at 0 V, sub at 0 V; kit models {{ corner }}, {{ temp }} C
+* {{ cell }}: REF {{ vref }} V on top, bot at 0 V, sub at 0 V; kit models {{ corner }}, RC corner {{ rc }}, {{ temp }} C
 * one deck, one library load: the Magic-extracted netlist (devices, wire R, C) and the schematic
 * simulation netlist side by side, each with its own sources
-.lib {{ model_lib }} {{ corner }}
+{{ model_lib_line }}
 .temp {{ temp }}
 {% for dut in duts %}
 .include {{ dut.file }}

@@ -1,8 +1,10 @@
 * ladder mismatch Monte Carlo (rendered by nested_ratio.prims.ladder.bench; do not edit)
-* {{ cell }}: REF {{ vref }} V on top, bot and sub at 0 V; kit models {{ corner }} (mismatch on), {{ temp }} C
+* {{ cell }}: REF {{ vref }} V on top, bot and sub at 0 V; kit models {{ corner }} (mismatch on), RC corner {{ rc }}, {{ temp }} C
 * setseed once, then one mc_source (new mismatch draws) and one op a sample; the same seed gives
-* the same samples
-.lib {{ model_lib }} {{ corner }}
+* the same samples. Each sample's circuit is removed after it (remcirc): mc_source loads a new one
+* and ngspice keeps every earlier one otherwise (~2.6 GB at 1000 samples; ~80 MB with remcirc, the
+* samples unchanged)
+{{ model_lib_line }}
 .temp {{ temp }}
 .include {{ dut_file }}
 Vtop top 0 {{ vref }}
@@ -22,6 +24,7 @@ while k < {{ n }}
   echo mcsample $&k{% for t in taps %} $&r{{ loop.index0 }}{% endfor %}
 
   destroy all
+  remcirc
   let k = k + 1
 end
 quit

@@ -7,13 +7,16 @@ The DUT is a primitive's simulation netlist, a SPICE subcircuit with fixed ports
 
 The testbenches are xschem schematics beside this file (pair_mc_tb.sch, mirror_mc_tb.sch), netlisted
 in batch for every run. Their code block includes `dut.spice` and `mc_settings.spice`, which Python
-writes into the run folder: the kit's model library at the corner, the temperature, the bias as
-`.param` (signed: one testbench serves NMOS and PMOS) and the control values as `.csparam` (the
-sample count, the seed). The control block runs the kit's mismatch Monte Carlo: `setseed`, then a
-sample a loop pass (`mc_source`, `op`, the figure, `echo mcsample <k> <value>`, `destroy all`).
+writes into the run folder: the kit's model library composed for the bench's device and RC corners
+(kit.models, written into the same folder), the temperature, the bias as `.param` (signed: one
+testbench serves NMOS and PMOS) and the control values as `.csparam` (the sample count, the seed).
+The control block runs the kit's mismatch Monte Carlo: `setseed`, then a sample a loop pass
+(`mc_source`, `op`, the figure, `echo mcsample <k> <value>`, `destroy all`).
 
 - pair:   each side diode-connected outside the DUT, each carrying m * i_unit; the sample is
-          V(ga) - V(gb), the difference of V_GS at equal drain currents (V).
+          V(ga) - V(gb), the difference of V_GS at equal drain currents (V). Its bias point comes
+          from a separate nominal op pair: V_GS at the bench current, and g_m/I_D =
+          ln(1 + delta) / |V_GS(I (1 + delta)) - V_GS(I)| as for the mirror.
 - mirror: r * i_unit into the reference, out held at |V_DS| = vds_out; the sample is the mirror
           error (I_out / (o/r * I_ref) - 1) * 100 (%). g_m/I_D of the reference comes from a separate
           nominal op pair: ln(1 + delta) / |V(ref, I_ref (1 + delta)) - V(ref, I_ref)|.
@@ -36,9 +39,9 @@ import numpy as np
 
 from ...bench.ngspice import run_deck, spice_number
 from ...errors import FlowStepFailed, NestedError
-from ...kit import get_kit
 from ...kit.devices import check_size, device
 from ...kit.mismatch import size_factor, vt_mismatch_coefficient, vt_sigma_one_device
+from ...kit.models import library_line
 from ...schematic import netlist_sch
 from ...spice import logical_lines
 
@@ -281,10 +284,12 @@ def quadrupling(small: dict, big: dict) -> dict:
 # runs
 
 
-def _settings(corner: str, params: dict[str, float], csparams: dict[str, float]) -> str:
+def _settings(corner: str, rundir: Path, params: dict[str, float], csparams: dict[str, float]) -> str:
+    """mc_settings.spice of a run at the device corner `corner` and bench.toml's RC corner and
+    temperature; the composed model library is written into `rundir` (the run's own folder)."""
     b = bench()["run"]
     lines = ["* written by nested_ratio.prims.matched.mc: this run's settings (bench.toml)",
-             f".lib {get_kit().model_lib} {corner}",
+             library_line(rundir, corner, b["rc"]),
              f".temp {_fmt(b['temp_c'])}",
              ".param " + " ".join(f"{k}={_fmt(v)}" for k, v in params.items())]
     lines += [f".csparam {k}={_fmt(v) if isinstance(v, float) else v}" for k, v in csparams.items()]
@@ -331,34 +336,70 @@ def _request(dev: str, w, l, n, seed, rundir) -> tuple[dict, int, int, dict, flo
     return run, n, seed, t, w, l
 
 
+def _log_value(log: str, tag: str, where: str) -> float:
+    """The number of the last `<tag> <number>` line of a run's log (a finite one)."""
+    got = re.findall(rf"^\s*{tag}\s+(\S+)\s*$", log, re.M)
+    try:
+        v = float(got[-1])
+    except (IndexError, ValueError):
+        raise FlowStepFailed(f"{where} printed no '{tag} <number>'") from None
+    if not math.isfinite(v):
+        raise FlowStepFailed(f"{where}: {tag} is {v!r}")
+    return v
+
+
+def gm_id_from_step(delta: float, dv: float) -> float:
+    """g_m/I_D (1/V) of a diode-connected device from its V_GS at I and at I (1 + delta):
+    d ln(I_D) / dV_GS = ln(1 + delta) / |dV_GS|."""
+    if not (math.isfinite(dv) and dv != 0 and delta > 0):
+        raise FlowStepFailed(f"g_m/I_D from a step of {delta!r} in current and {dv!r} V in V_GS: not a step")
+    return math.log1p(delta) / abs(dv)
+
+
 def run_pair_mc(dut_spice: str, dev: str, w: float, l: float, m: int, n: int | None = None,
-                seed: int | None = None, rundir: Path | None = None) -> dict:
+                seed: int | None = None, rundir: Path | None = None, bias: bool = True) -> dict:
     """Mismatch MC of a pair: sigma and mean of V(ga) - V(gb) at equal currents m * i_unit a side.
 
-    Returns a JSON-ready dict: figure, unit, sigma, mean, n, seed, bias, pelgrom, kit-size-corrected
-    figure, ratios, gate 1 and the samples. n and seed default to bench.toml's.
+    Returns a JSON-ready dict: figure, unit, sigma (and sigma_3, three of it), mean, n, seed, bias,
+    pelgrom, kit-size-corrected figure, ratios, gate 1 and the samples. n and seed default to
+    bench.toml's. With `bias`, a second run in <rundir>/gmid at the nominal corner gives the bias
+    point: V_GS of a side at its bench current and g_m/I_D (V_GS again at (1 + gm_delta) times it).
     """
     run, n, seed, t, w, l = _request(dev, w, l, n, seed, rundir)
     m = _count(m, "m (units a side)")
     check_dut("pair", dut_spice, dev, w, l, {"A": m, "B": m})
     pol = polarity(dev)
     i_side = pol * m * t["i_unit"]
-    settings = _settings(run["corner"], {"i_side": i_side, "v_rail": t["rail"]},
-                         {"nsamples": n, "seed": seed})
+    params = {"i_side": i_side, "v_rail": t["rail"]}
+    settings = _settings(run["corner"], rundir, params,
+                         {"nsamples": n, "seed": seed, "gm_delta": 0.0, "i_side": i_side})
     res = _run("pair_mc_tb", dut_spice, settings, rundir, "pair_mc")
     samples = parse_samples(res.log, n, f"pair MC in {rundir}")
     sigma, mean = _stats(samples)
     pel, kit = pelgrom_pair(dev, w, l, m), kit_pair(dev, w, l, m)
     ok, text = gate_pelgrom(sigma, pel, n)
+    point = {"i_unit_a": t["i_unit"], "i_side_a": abs(i_side), "v_rail_v": t["rail"]}
+    wall = res.wall
+    if bias:
+        delta = float(run["gm_delta"])
+        where = f"pair bias run in {Path(rundir) / 'gmid'}"
+        nom = _run("pair_mc_tb", dut_spice,
+                   _settings(run["nominal_corner"], Path(rundir) / "gmid", params,
+                             {"nsamples": 0, "seed": seed, "gm_delta": delta, "i_side": i_side}),
+                   Path(rundir) / "gmid", "pair_gmid")
+        point |= {"corner": run["nominal_corner"], "v_gs_v": _log_value(nom.log, "opvgs", where),
+                  "gm_id_per_v": gm_id_from_step(delta, _log_value(nom.log, "gmdv", where)),
+                  "gm_id_delta": delta}
+        wall += nom.wall
     return {"figure": "pair_offset", "definition": "V(ga) - V(gb), both sides diode-connected at equal current",
             "unit": "V", "device": dev, "w_um": w, "l_um": l, "m": m,
-            "sigma": sigma, "mean": mean, "n": n, "seed": seed,
-            "corner": run["corner"], "temp_c": run["temp_c"],
-            "bias": {"i_unit_a": t["i_unit"], "i_side_a": abs(i_side), "v_rail_v": t["rail"]},
+            "sigma": sigma, "sigma_3": 3 * sigma, "mean": mean, "n": n, "seed": seed,
+            "corner": run["corner"], "rc": run["rc"], "temp_c": run["temp_c"],
+            "bias": point,
             "a_vt_v_um": vt_mismatch_coefficient(dev), "pelgrom": pel, "kit_size_corrected": kit,
             "ratio": sigma / pel, "ratio_kit": sigma / kit,
             "gate_pelgrom": {"ok": ok, "text": text},
-            "wall_s": res.wall, "rundir": str(Path(rundir).resolve()), "samples": samples}
+            "wall_s": wall, "rundir": str(Path(rundir).resolve()), "samples": samples}
 
 
 def run_mirror_mc(dut_spice: str, dev: str, w: float, l: float, r: int, o: int, n: int | None = None,
@@ -378,12 +419,13 @@ def run_mirror_mc(dut_spice: str, dev: str, w: float, l: float, r: int, o: int, 
     csp = {"i_ref": i_ref, "out_ratio": o / r}
     rundir = Path(rundir)
     res = _run("mirror_mc_tb", dut_spice,
-               _settings(run["corner"], params, csp | {"nsamples": n, "seed": seed, "gm_delta": 0.0}),
+               _settings(run["corner"], rundir / "mc", params, csp | {"nsamples": n, "seed": seed, "gm_delta": 0.0}),
                rundir / "mc", "mirror_mc")
     samples = parse_samples(res.log, n, f"mirror MC in {rundir / 'mc'}")
     delta = float(run["gm_delta"])
     nom = _run("mirror_mc_tb", dut_spice,
-               _settings(run["nominal_corner"], params, csp | {"nsamples": 0, "seed": seed, "gm_delta": delta}),
+               _settings(run["nominal_corner"], rundir / "gmid", params,
+                         csp | {"nsamples": 0, "seed": seed, "gm_delta": delta}),
                rundir / "gmid", "mirror_gmid")
     dv = _GMDV.findall(nom.log)
     try:
@@ -398,8 +440,8 @@ def run_mirror_mc(dut_spice: str, dev: str, w: float, l: float, r: int, o: int, 
     ok, text = gate_pelgrom(sigma, pel, n)
     return {"figure": "mirror_error", "definition": "(I_out / (o/r * I_ref) - 1) * 100",
             "unit": "%", "device": dev, "w_um": w, "l_um": l, "r": r, "o": o,
-            "sigma": sigma, "mean": mean, "n": n, "seed": seed,
-            "corner": run["corner"], "temp_c": run["temp_c"],
+            "sigma": sigma, "sigma_3": 3 * sigma, "mean": mean, "n": n, "seed": seed,
+            "corner": run["corner"], "rc": run["rc"], "temp_c": run["temp_c"],
             "bias": {"i_ref_a": abs(i_ref), "i_unit_a": t["i_unit"], "vds_out_v": t["vds_out"],
                      "v_rail_v": t["rail"]},
             "gm_id_per_v": gm_id, "gm_id_delta": delta, "gm_id_corner": run["nominal_corner"],

@@ -41,7 +41,8 @@ C {code_shown.sym} -560 240 0 0 {name=MC only_toplevel=false value="
 .include mc_settings.spice
 .control
 if nsamples > 0
-* mismatch Monte Carlo: one mc_source (new mismatch draws) and one op a sample;
+* mismatch Monte Carlo: one mc_source (new mismatch draws) and one op a sample, each sample's
+* circuit removed after it (remcirc: ngspice keeps every one mc_source loads otherwise);
 * -i(vout) is the current the DUT draws into out (a source's current is taken into its + node)
   setseed $&seed
   let k = 0
@@ -51,6 +52,7 @@ if nsamples > 0
     let mirror_error = (-i(vout) / (out_ratio * i_ref) - 1) * 100
     echo mcsample $&k $&mirror_error
     destroy all
+    remcirc
     let k = k + 1
   end
 end

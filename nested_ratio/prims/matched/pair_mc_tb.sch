@@ -9,6 +9,7 @@ T {pair_mc_tb: mismatch Monte Carlo of a matched pair (pair_dut)} -560 -320 0 0 
 T {each side diode-connected here (da=ga, db=gb) and fed the same current i_side (signed: into the
 drain for NMOS, out of it for PMOS); sources and body on the rail v_rail (0 for NMOS, VDD for PMOS).
 sample = V(ga) - V(gb): the difference of V_GS at equal drain currents.
+bias (nominal corner, gm_delta > 0): V_GS of side A at i_side and at i_side * (1 + gm_delta).
 dut.spice and mc_settings.spice are written into the run folder by nested_ratio.prims.matched.mc} -560 -270 0 0 0.25 0.25 {}
 C {pair_dut.sym} 0 0 0 0 {name=x1}
 N -100 -60 -160 -60 {lab=ga}
@@ -43,16 +44,33 @@ C {code_shown.sym} -560 140 0 0 {name=MC only_toplevel=false value="
 .include dut.spice
 .include mc_settings.spice
 .control
-* mismatch Monte Carlo: one mc_source (new mismatch draws) and one op a sample
-setseed $&seed
-let k = 0
-while k < nsamples
-  mc_source
+if nsamples > 0
+* mismatch Monte Carlo: one mc_source (new mismatch draws) and one op a sample; each sample's
+* circuit removed after it (remcirc: ngspice keeps every one mc_source loads otherwise)
+  setseed $&seed
+  let k = 0
+  while k < nsamples
+    mc_source
+    op
+    let offset = v(ga) - v(gb)
+    echo mcsample $&k $&offset
+    destroy all
+    remcirc
+    let k = k + 1
+  end
+end
+if gm_delta > 0
+* the bias (nominal corner): V_GS of side A at i_side, then V(ga) again at i_side * (1 + gm_delta)
+* on both sides: g_m/I_D = ln(1 + gm_delta) / |dV_GS|
   op
-  let offset = v(ga) - v(gb)
-  echo mcsample $&k $&offset
-  destroy all
-  let k = k + 1
+  set first_op = $curplot
+  let vgs_a = v(ga) - v(rail)
+  echo opvgs $&vgs_a
+  alter ia dc = i_side * (1 + gm_delta)
+  alter ib dc = i_side * (1 + gm_delta)
+  op
+  let dv_gs = v(ga) - \{$first_op\}.v(ga)
+  echo gmdv $&dv_gs
 end
 quit
 .endc

@@ -11,19 +11,21 @@ Set up and run the main job (the brief's primitives signed off with their matchi
 the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
 Carlo, a shielded clock line: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and the
 window comparators `wcomp` and sign each off in its own folder: layout, DRC, LVS, extraction,
-geometry, benches at the corners of its spec on the schematic and extracted netlists (and, for
-`wcomp`, its offset Monte Carlo), spec gate, datasheet, unmet list):
+geometry, benches at the corner triples of its spec on the schematic and extracted netlists (and, for
+`wcomp`, its offset Monte Carlo), spec gate, datasheet; the run keeps its evidence in `run/evidence`,
+and the last `make check` prints the brief's checklist and the unmet list on it):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
-printed at the end):
+printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
+prints the checklist on their evidence, as CI does):
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -v tests
 
 Both need the EDA tools on PATH (Magic, netgen, KLayout, xschem, ngspice) and `PDK_ROOT` pointing at
-the folder that holds `sky130A`. `bash .ci/run` is CI: it installs what it uses, runs the tests and
-prints the unmet list.
+the folder that holds `sky130A`. `bash .ci/run` is CI: it installs what it uses, runs the tests with
+their evidence in `.evidence/`, and prints the brief's checklist and the unmet list last.
 
 ## The flow of a block
 
@@ -31,20 +33,22 @@ prints the unmet list.
 
 | target | what runs | verdict |
 |---|---|---|
-| `gds` | Magic's own device generators (batch Tcl) draw every transistor and MiM unit; klayout.db places, wires, rings and labels them; the GDS is written flat and atomically | pins, devices |
+| `gds` | Magic's own device generators (batch Tcl) draw every transistor and MiM unit; klayout.db places, wires, rings and labels them; the GDS is written flat, atomically and without time stamps (the same layout gives the same bytes); a new layout removes the folder's saved verdicts and datasheet | pins, devices |
 | `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
 | `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
 | `pex` | Magic R+C extraction (see below) | devices, R, C |
 | `geometry` | the library's own rules: every transistor and every poly resistor body inside a closed guard ring of its kind (p+ tap around NMOS and resistors, n-well tap around PMOS), every clock line shielded (and, for a primitive, its kind's rule: centroids, dummies) | zero |
-| `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every corner and temperature of the block's spec | figures |
-| `check` | every figure against its spec row on the extracted netlist, ngspice against numpy within 2 % (or a row's own absolute band); writes the datasheet (a block with a Monte Carlo); prints the unmet list | misses |
+| `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every condition of the block's spec: a triple of device corner, RC corner (the kit's library composed for the pair, `kit/models.py`) and temperature; needs `pex`, removes the earlier results and datasheet first | figures |
+| `check` | needs `sim` (`make check` in an empty folder runs gds, pex, sim, check); every figure against its spec row on the extracted netlist, ngspice against numpy within 2 % (or a row's own absolute band); writes the datasheet; records the block's sign-off and rows as evidence (with `NESTED_EVIDENCE`); prints the checklist and the unmet list | misses |
 
 Each step prints one line with its counts and wall time and exits non-zero on a miss.
 
 Folders follow the flow: `nested_ratio/kit` (generators, layers, device table, kit paths) ->
 `prims` (components, device placement, guard rings, drawing; one package a primitive kind: `matched`, `capbank`, `clockline`, `ladder`, each with its layout, checks, benches, limits and catalog; `kinds.py` says what a kind adds to the sign-off) -> `blocks/<block>` (schematic, layout generator,
 bench, spec table, hand analysis) -> `signoff` (drc, lvs, pex, geometry; Tcl beside them) ->
-`bench` (ngspice runs, raw reader) and `spec` (tables, gate, unmet list) -> `make` (the Makefile).
+`bench` (ngspice runs, raw reader) and `spec` (tables, gate, datasheets, the run's evidence, the
+brief's checklist and its unmet list) -> `make` (the Makefile). The brief's checklist itself is
+`nested_ratio/brief.toml`.
 
 ## Matched primitives
 
@@ -77,6 +81,21 @@ and run again at four times the unit area with the same seed. Bias points and li
 primitive package's `catalog.toml` (`nested_ratio/prims/<package>/catalog.toml`); their datasheets
 are in `nested_ratio/prims/datasheets/` (`python -m nested_ratio.prims.catalog [build ...]` rebuilds
 them; CI rebuilds every one and compares).
+
+A run leaves nothing that looks finished unless it finished. What an earlier run of the same name
+left in `--dir` is removed when a run starts; everything is made in `<name>.partial/`; only when
+every step passed do `<name>.gds`, `<name>.spice`, `<name>.sim.spice` and `<name>.json` get their
+final names (the datasheet last) and the work becomes `<name>.signoff/`. A failed run is kept whole
+in `<name>.failed/`, an interrupted one (Ctrl-C: one line `nested: interrupted`, exit 130) in
+`<name>.partial/`, with nothing under a final name. An output folder that cannot be written is
+refused in one `nested: error:` line before any work is done.
+
+Every datasheet (primitives and blocks) records `gds_sha256`, the sha256 of the GDS it signs off;
+its `layout` (bounding box, area, and the active area of MOS gates diff AND poly, MiM capm and poly
+resistor bodies poly AND poly_res, each as a fraction of the box); the `tools` it was made with
+(Magic, netgen, KLayout and its Python module, ngspice, xschem, and the kit's open_pdks release and
+commit and sky130_fd_pr commit); the pair's bias point (V_GS and g_m/I_D at its bench current, the
+latter checked against the device's own operating point); and `sigma_3` beside every `sigma`.
 
 ## MiM banks, shielded clock lines, resistor ladders
 
@@ -113,8 +132,10 @@ them; CI rebuilds every one and compares).
   L = 10 um, taps 38 and 42) gives 0.95 V and 1.05 V from a 1.2 V REF for the window comparators at
   about 0.41 uW. Sign-off adds the geometry rule (each segment's centroid within 5 nm, the dummies),
   the `dc` step (tap ratios from ngspice with the kit's models on the extracted netlist, gated at
-  0.1 % of the unit-count ratio, the schematic's printed beside) and the `mc` step (sigma of each
-  tap ratio by a fixed-seed mismatch Monte Carlo, beside the kit's sigma_unit sqrt(r(1-r)/N)).
+  0.1 % of the unit-count ratio, the schematic's printed beside) and, with `--mc N` (the catalog
+  build runs 1000), the `mc` step (sigma of each tap ratio by a fixed-seed mismatch Monte Carlo,
+  beside the kit's sigma_unit sqrt(r(1-r)/N); ngspice drops each sample's circuit, so 1000 samples
+  peak at about 23 MB).
 
 ## Sizing the converter
 
@@ -127,7 +148,10 @@ the same equations for the paper's own inputs. It follows them with the state ta
 modes, f_SW, R_SSL/R_FSL/R_S, VOUT at the four VIN/IL corners, Eq. 14 margins, W_opt, f_opt), the
 switch-stress table, the clock plan, and the ripple, gate-power and efficiency estimates. `--json`
 writes all of it, every configuration included (CR as a fraction, a_c, a_s). The design decisions
-and the brief's table, each row confirmed or expected to miss by hand analysis, are in `nested_ratio/blocks/rsc/milestone.md`.
+and the brief's table, each row confirmed or expected to miss by hand analysis, are in
+`nested_ratio/blocks/rsc/milestone.md`. Its figures are printed by the same code: the file is
+rendered from `milestone.md.j2` and the sizing (`python -m nested_ratio.blocks.rsc.milestone`
+rewrites it, `--check` only compares), and CI fails when the committed file is not the rendering.
 
 ## Blocks
 
@@ -153,7 +177,8 @@ and the brief's table, each row confirmed or expected to miss by hand analysis, 
     inputs of a comparator have one RC and the latch's kickback is common mode; the same RC takes the
     converter's ripple off the comparators.
   - Benches (`blocks/wcomp/bench.py`, xschem testbench `wcomp_tb.sch`, ngspice control scripts): the
-    corner bench at tt/ss/ff 27 C, ss -40 C and ff 125 C (trip points by bisection and on a slow ramp
+    corner bench at tt/tt/27 C and at each row's worst triple of device corner, RC corner and
+    temperature, ss/hh/-40 C, ff/lh/125 C and ff/ll/125 C (trip points by bisection and on a slow ramp
     with the clock running, decision time at 1 mV overdrive, supply current, power), and the offset
     Monte Carlo (tt_mm, 40 samples a netlist in CI, fixed seeds in chunks of 10): offset = trip point
     less the tap's own voltage, 3 sigma held to 10 mV (the brief) and to 1x..3x Pelgrom's figure of
@@ -161,20 +186,43 @@ and the brief's table, each row confirmed or expected to miss by hand analysis, 
   - Extraction is C only (`[bench] pex = "c"`): the block's sources are >= 300 kohm, so wire
     resistance moves nothing, and Magic's resistance network would cost ~10x the simulation time.
   - The datasheet `blocks/wcomp/datasheet.json` (every row at every condition, worst corner, margin,
-    Monte Carlo statistics, sign-off) is what the unmet list reads for `rsc.comparator_offset_3sigma`;
-    CI rebuilds it and compares. Hand analysis: `blocks/wcomp/analysis.md`.
+    Monte Carlo statistics, sign-off) is committed; CI rebuilds it and compares. The brief's
+    `rsc.comparator_offset_3sigma` is met by the offset rows the same run measures (the checklist,
+    below). Hand analysis: `blocks/wcomp/analysis.md`.
 
-## Spec tables and the unmet list
+## Spec tables, the brief's checklist and the unmet list
 
 Every block has one spec table (TOML, CACE-like rows: condition, min/typ/max, unit, kind, source);
 the converter's table `nested_ratio/blocks/rsc/spec.toml` holds every binding and stretch row of the
-brief with the brief's figure as its limit (no limit of the brief is eased; a row hand analysis expects to miss keeps it). Benches, checks and tests read the limits and conditions from these tables
-only. A binding row that no bench meets yet stands in the one unmet list (`nested unmet`, printed by
-CI); stretch rows are printed and gate nothing. A binding row whose `bench` names a block's rows
-(`"wcomp: offset_3sigma_lo offset_3sigma_hi"`) is met by that block's committed datasheet: every named
-row measured at every condition on the gated netlist, that block's spec gate passed, and the worst
-figure inside the binding row's own limit. CI rebuilds the datasheet and fails when it differs;
-`NESTED_WRITE_DATASHEETS=1 python -m pytest tests/test_wcomp.py` rewrites it on purpose.
+brief with the brief's figure as its limit (no limit of the brief is eased; a row hand analysis
+expects to miss keeps it and stays printed). Benches, checks and tests read the limits and
+conditions from these tables only.
+
+The one unmet list is the brief's whole checklist, `nested_ratio/brief.toml`: every row, cell, view,
+planted fault, usage line and CI promise of `../shared/brief.md`, next release included, each with
+the brief's own words (a test finds each in brief.md) and the evidence that makes it built. Nothing
+there is marked built by hand. A run that keeps evidence points `NESTED_EVIDENCE` at a folder of its
+own (`.ci/run` empties `.evidence/` first); producers write one record a fact
+(`nested_ratio/spec/evidence.py`): the tests when they see a primitive or block signed off (DRC,
+LVS, PEX, geometry, spec gate), a planted fault caught by the gate its cases file names, a row
+measured on the extracted netlist, a fixed-seed Monte Carlo; `nested check` for its block's
+sign-off and rows; the CLI when a command ran to its end (the usage lines count only as typed). An
+item is built when every record it needs is there and passed (the last record of a key wins); a
+binding row also needs its figure inside the brief's limit, a stretch row is built once measured and
+prints its figure beside its limit, gating nothing. A binding row whose spec `bench` names another
+block's rows (`"wcomp: offset_3sigma_lo offset_3sigma_hi"`) is measured by those rows of the same
+run, held to the binding row's own limit, with that block signed off in the run.
+
+    nested unmet        # the built items with their evidence, then the unmet list grouped, last
+
+prints the list grouped (rows, cells, views, faults, commands, CI, next release), each open item
+with the brief's words and why it is open, and ends with the release line. CI prints it last. Below
+version 1.0.0 it exits 0; from the first release on (1.0.0) an open item makes it exit 1, and `.ci/run`
+takes its exit status, so no release is cut while the list holds an item.
+
+`nested build rsc --stages 3 --units 8` and `nested check rsc --corners tt,ss,ff --mc 40`, the
+brief's converter lines, are accepted as typed; until the converter exists each stops in one line
+naming the open checklist items it waits on, exits 2 and writes nothing.
 
 ## Notes
 
@@ -184,4 +232,7 @@ figure inside the binding row's own limit. CI rebuilds the datasheet and fails w
   fictitious plate-to-ground capacitance each cycle and cost ~13 efficiency points.
 - The Python stack is the brief's: klayout, numpy, scipy, spicelib, jinja2, pytest, all served by PyPI.
   ngspice raw files are read with spicelib.
-- Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).
+- Outputs are written under a temporary name and renamed into place when whole, with the mode
+  `open()` gives (0666 less the umask: 0644 under the usual 022).
+- Every ngspice run's log ends with its peak memory (`nested: ngspice peak RSS N kB`).
+- Never committed: GDS, waveforms, extraction output, logs, run evidence (`.gitignore`).

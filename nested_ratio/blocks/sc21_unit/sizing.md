@@ -86,3 +86,35 @@ ripple 104 mV: all three rows fail. The extracted netlist (Magic R+C of the layo
 guard rings, terminals on met2 risers to met3 buses) gave at tt 0.793 V, 42.5 mV and 84.0 %
 (ss 0.788 V, 38.5 mV, 83.4 %; ff 0.798 V, 46.5 mV, 84.4 %): the parasitics cost ~2 efficiency points,
 inside the 3-point allowance of Sec. 4.
+
+## 6. Corners: where each row is worst
+
+The bench runs at triples [device corner, RC corner, temperature] (spec.toml `[bench] conditions`;
+the kit's library composed for each pair by kit/models.py). R_SSL = 1/(8 C f) takes the MiM's RC
+corner (ll: C about 11 % low), R_FSL the switches' device corner and temperature. Extracted netlist,
+every device corner with the low-C and high-C MiM corners at both temperature extremes:
+
+| device, RC, C | vout_avg | vout_ripple_pp | efficiency | P_drive |
+|---|---|---|---|---|
+| tt tt 27 | 0.7930 V | 42.5 mV | 83.96 % | 2.26 uW |
+| ss ll -40 | **0.7771 V** | 40.3 mV | 82.42 % | 2.16 uW |
+| ss ll 125 | 0.7780 V | 42.3 mV | **82.29 %** | 2.28 uW |
+| ss hh -40 / 125 | 0.7928 / 0.7957 V | 32.7 / 36.1 mV | 84.06 / 84.14 % | |
+| ff ll -40 | 0.7883 V | **51.5 mV** | 83.51 % | 2.28 uW |
+| ff ll 125 | 0.7838 V | 46.8 mV | 82.73 % | 2.40 uW |
+| ff hh -40 / 125 | 0.8083 / 0.8032 V | 45.2 / 40.8 mV | 85.60 / 84.75 % | |
+| sf ll -40 / 125 | 0.7855 / 0.7831 V | 49.1 / 46.9 mV | 83.29 / 82.85 % | |
+| sf hh -40 / 125 | 0.8049 / 0.8026 V | 42.8 / 41.1 mV | 85.33 / 84.88 % | |
+| fs ll -40 / 125 | 0.7792 / 0.7797 V | 41.0 / 43.0 mV | 82.57 / 82.34 % | |
+| fs hh -40 / 125 | 0.7951 / 0.7977 V | 33.0 / 36.7 mV | 84.23 / 84.23 % | |
+
+- vout_avg is lowest at ss ll -40 C: the low-C MiM raises R_SSL, and cold raises the VT of S2 and S3,
+  whose overdrive is only ~0.16 V (Sec. 1); hot is 0.9 mV higher.
+- efficiency is lowest at ss ll 125 C: the same conduction loss, with the gate drive and the
+  leakage both higher hot (cold 0.13 points higher). The high-C MiM (hh) is 1.5-2 points better
+  at every device corner: the bottom-plate and drive losses do not outweigh R_SSL.
+- vout_ripple_pp is highest at ff ll -40 C: the fastest refills (the droop runs longest between
+  them) and the least flying capacitance.
+
+The bench runs the typical triple and these three; each row keeps its margin there (0.75 V:
+27 mV; 72 mV: 20.5 mV; 80 %: 2.3 points).

@@ -121,7 +121,7 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
     0.25 mV a period from 6 mV below the threshold; the kickback's steady state is built over the
     first ten periods, long before the crossing. The ramp lags the DC trip point by
     0.25 mV/us * tau, about 0.5-0.8 mV, which is included in the figure.
-  - Whether the converter's state steps (23-85 mV, milestone.md) fit the window these errors leave
+  - Whether the converter's state steps (21-87 mV over the three process cases, milestone.md) fit the window these errors leave
     is the converter's regulation row (rsc.vout_regulation), not this block's.
 
 ## 5. Power
@@ -143,3 +143,33 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
 - **The first sizing missed this budget.** It used 8/0.5 input units, a 4/0.5 low-VT PMOS latch
   and logic at L = 0.15, with the ladder of 10 um units. It drew 0.51 uA at tt and 1.03 uA at
   ff, 125 C. The resizing that fixed it is recorded in the closing note of issue 8.
+
+## 6. Corners: where each row is worst
+
+- The corner bench runs at triples [device corner, RC corner, temperature] (spec.toml `[bench]
+  conditions`; the kit's library composed for each pair by `kit/models.py`). The RC corner moves
+  the ladder and the filter resistors together (xhigh_po: -15 % at l, +15 % at h) and the filter
+  MiM capacitors (about -11 % / +11 %).
+- Extracted netlist, the triples tried:
+
+| device, RC, C | thr. error lo / hi | decision time lo / hi | supply current | ref power | power total |
+|---|---|---|---|---|---|
+| tt tt 27 | +2.06 / +0.31 mV | 56.8 / 34.9 ns | 0.520 uA | 0.207 uW | 0.727 uW |
+| ss hh -40 | +2.06 / **+0.56** mV | **227.8** / **70.7** ns | 0.486 uA | 0.180 uW | 0.666 uW |
+| ss ll -40 | +2.06 / +0.31 mV | 218.6 / 70.7 ns | 0.486 uA | 0.242 uW | 0.728 uW |
+| ff ll 125 | **+2.56** / +0.31 mV | 31.2 / 23.4 ns | 0.735 uA | 0.243 uW | 0.978 uW |
+| ff lh 125 | +2.31 / +0.31 mV | 31.4 / 23.5 ns | **0.736 uA** | **0.243 uW** | **0.979 uW** |
+| ff hh 125 | +2.31 / +0.31 mV | 32.2 / 23.9 ns | 0.735 uA | 0.181 uW | 0.916 uW |
+
+- Decision time: the least drive is ss, -40 C (Sec. 3). The RC corner enters through the input
+  filters. VOUT steps by 11 mV while the clock is held for 12 us; at hh the filters' tau is about
+  1.28 times typical (~4 us lo), so about 5 % of the step, some 0.6 mV of the 1 mV overdrive, has
+  not arrived at the deciding edge. ss hh -40 C is the slowest, 228 ns against 250 ns.
+- Supply current, REF power and total power: ff, 125 C leaks most (Sec. 5). The low-R corner
+  draws 1/0.85 of the ladder's typical current from REF, and the high-C filters add a little kick.
+  ff lh 125 C is the highest of all three, with ff ll 125 C within 0.2 %.
+- Threshold error: the figures move in whole ramp steps (0.25 mV). The lo comparator's is largest at
+  ff ll 125 C, the hi comparator's at ss hh -40 C; both are far inside +-5 mV.
+- The bench runs the typical triple and ss hh -40 C, ff lh 125 C and ff ll 125 C. The margins there:
+  decision time 22 ns (8.9 %), supply current 14 nA (1.9 %), REF power 6.6 nW (2.6 %), total power
+  21 nW (2.1 %).
