@@ -219,6 +219,7 @@ def test_a_release_with_open_items_fails_ci_and_before_it_ci_prints_the_list(mon
     assert re.search(r"^nested unmet\nurc=\$\?$", ci, re.M) and ci.rstrip().endswith("exit $urc")
     version = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["version"]
     assert checklist.release_of(version) is None or checklist.release_of(version) < checklist.FIRST_RELEASE
+    monkeypatch.undo()                 # back to the run's own evidence folder before recording in it
     record_check("release_gate", True)
 
 

@@ -109,8 +109,12 @@ def test_sigint_during_the_pair_monte_carlo(tmp_path):
     `nested: interrupted`, no traceback, nothing under a final name (and the earlier run's datasheet
     and views, planted here, removed when the run started)."""
     _plant_earlier_run(tmp_path, PAIR_NAME)
+    # Ctrl-C reaches the program as it does from a terminal: a job started in the background by a
+    # non-interactive shell (as CI may start this suite) inherits SIGINT ignored, and Python then
+    # installs no KeyboardInterrupt at all; the child gets the default disposition back
     p = subprocess.Popen([sys.executable, "-m", "nested_ratio", *PAIR_ARGS], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+                         stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL,
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         for line in p.stdout:                        # the last step line before the Monte Carlo
             if line.startswith("GEOMETRY"):

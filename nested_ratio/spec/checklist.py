@@ -126,7 +126,11 @@ def _measured(rec: dict | None, key: str) -> tuple[float | None, str]:
 
 
 def _where(rec: dict) -> str:
-    return " ".join(str(rec[k]) + ("C" if k == "temp" else "") for k in ("corner", "rc", "temp") if rec.get(k) is not None)
+    """Where a row record's figure was measured: device corner, RC corner, temperature."""
+    parts = [str(rec[k]) for k in ("corner", "rc") if rec.get(k) is not None]
+    if isinstance(rec.get("temp"), (int, float)):
+        parts.append(f"{rec['temp']:g}C")
+    return " ".join(parts)
 
 
 def row_status(it: Item, ev: dict) -> Status:
