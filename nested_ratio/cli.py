@@ -85,7 +85,7 @@ def cmd_sim(a) -> int:
     runs = fl.sim(corners=corners, jobs=a.jobs)
     for r in runs:
         figs = "  ".join(f"{k} {v:.4g}" for k, v in r["figures"].items())
-        print(f"SIM {fl.cell} {r['netlist']:9s} {r['corner']} {r['temp']:g}C: {figs}  [{r['wall_s']:.1f} s]")
+        print(f"SIM {fl.cell} {r['netlist']:9s} {r['corner']} {r.get('rc', '')} {r['temp']:g}C: {figs}  [{r['wall_s']:.1f} s]")
     return 0
 
 
