@@ -75,9 +75,10 @@ class Flow:
     def schematic_netlist(self, lvs: bool) -> Path:
         return schematic.netlist(self.cell, self.dir / "schematic", lvs=lvs)
 
-    def lvs(self, gds: Path | None = None, rundir: Path | None = None) -> Verdict:
+    def lvs(self, gds: Path | None = None, rundir: Path | None = None, ref: Path | None = None) -> Verdict:
+        """LVS of the GDS against the xschem netlist (or `ref`, a netlist given in its place)."""
         gds = self._need_gds(gds)
-        ref = self.schematic_netlist(lvs=True)
+        ref = Path(ref) if ref else self.schematic_netlist(lvs=True)
         return run_lvs(gds, self.cell, ref, rundir or self.dir / "lvs")
 
     def pex(self, gds: Path | None = None, rundir: Path | None = None) -> tuple[Verdict, Path]:

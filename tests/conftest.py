@@ -38,14 +38,16 @@ class Case:
         return self.flow.dir / f"{self.flow.cell}_{self.name}.gds"
 
 
-def _signoff(case: Case, steps: tuple[str, ...]) -> Case:
+def _signoff(case: Case, steps: tuple[str, ...], lvs_ref: Path | None = None) -> Case:
+    """The case's layout through the sign-off steps named, each in a folder of its own; LVS against
+    the block's xschem netlist, or `lvs_ref` (a schematic carrying the case's own fault)."""
     fl = case.flow
     case.verdicts["gds"] = fl.gds(case.faults, out=case.gds)
     for step in steps:
         if step == "drc":
             case.verdicts["drc"] = fl.drc(case.gds, rundir=fl.dir / f"drc_{case.name}")
         elif step == "lvs":
-            case.verdicts["lvs"] = fl.lvs(case.gds, rundir=fl.dir / f"lvs_{case.name}")
+            case.verdicts["lvs"] = fl.lvs(case.gds, rundir=fl.dir / f"lvs_{case.name}", ref=lvs_ref)
         elif step == "pex":
             case.verdicts["pex"], case.pex = fl.pex(case.gds, rundir=fl.dir / f"pex_{case.name}")
         elif step == "geometry":
@@ -228,20 +230,8 @@ def _wcomp_netlists(case: Case) -> dict:
 
 
 def _wcomp_signoff(case: Case, steps) -> Case:
-    from nested_ratio.signoff.lvs import lvs as run_lvs
-    fl = case.flow
-    case.verdicts["gds"] = fl.gds(case.faults, out=case.gds)
     case.nets = _wcomp_netlists(case)
-    for step in steps:
-        if step == "drc":
-            case.verdicts["drc"] = fl.drc(case.gds, rundir=fl.dir / f"drc_{case.name}")
-        elif step == "lvs":
-            case.verdicts["lvs"] = run_lvs(case.gds, "wcomp", case.nets["lvs"], fl.dir / f"lvs_{case.name}")
-        elif step == "pex":
-            case.verdicts["pex"], case.pex = fl.pex(case.gds, rundir=fl.dir / f"pex_{case.name}")
-        elif step == "geometry":
-            case.verdicts["geometry"] = fl.geometry(case.gds)
-    return case
+    return _signoff(case, steps, lvs_ref=case.nets["lvs"])
 
 
 WCOMP_SIGNOFF = ("drc", "lvs", "pex", "geometry")
