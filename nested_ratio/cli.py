@@ -85,7 +85,9 @@ def cmd_sim(a) -> int:
     runs = fl.sim(corners=corners, jobs=a.jobs)
     for r in runs:
         figs = "  ".join(f"{k} {v:.4g}" for k, v in r["figures"].items())
-        print(f"SIM {fl.cell} {r['netlist']:9s} {r['corner']} {r.get('rc', '')} {r['temp']:g}C: {figs}  [{r['wall_s']:.1f} s]")
+        soa = (f"  SOA {'PASS' if r['soa']['ok'] else 'FAIL'} ({r['soa']['counts'].get('worst', '')})"
+               if "soa" in r else "")
+        print(f"SIM {fl.cell} {r['netlist']:9s} {r['corner']} {r.get('rc', '')} {r['temp']:g}C: {figs}{soa}  [{r['wall_s']:.1f} s]")
     return 0
 
 
@@ -191,6 +193,8 @@ PRIM_OPTIONS = {
                   "tie_pitch": ("tie_pitch", None), "clock": ("clock", None), "ground": ("ground", None)},
     "ladder": {"dev": ("dev", None), "l": ("l", None), "units": ("units", None), "taps": ("taps", _taps),
                "dummies": ("dummies", None)},
+    "switch": {"dev": ("dev", None), "w": ("w", None), "kind": ("kind", None), "l": ("l", None),
+               "nf": ("nf", None)},
 }
 
 
@@ -215,7 +219,8 @@ def cmd_prim(a) -> int:
     # the catalog's datasheets run each kind's at its bench's default count (prims/catalog.py)
     _, verdicts = signoff(c, Path(a.dir), mc=getattr(a, "mc", None), seed=getattr(a, "seed", None),
                           echo=lambda s: print(s, flush=True))
-    if not all(v.ok for v in verdicts):
+    from .prims.kinds import gating
+    if not all(v.ok for v in gating(c.info["kind"], verdicts)):
         return 1     # signoff printed where the failed run's views and work are kept
     print(f"wrote {Path(a.dir) / (c.name + '.json')} (views {c.name}.gds .spice .sim.spice beside it; "
           f"the steps' work in {c.name}.signoff/)")
@@ -309,6 +314,16 @@ def parser() -> argparse.ArgumentParser:
     q.add_argument("--dummies", type=int, default=None, help="dummy units at each end")
     q.add_argument("--ring", default="auto", choices=("auto", "p", "none"), help="guard ring (auto: p)")
     q.add_argument("--mc", type=int, default=None, help="run the tap-ratio Monte Carlo with N samples")
+    q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
+    q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("switch", help="a switch position: nfet(s) in an isolated p-well with the constant-Ron "
+                                       "driver and level shifter; extracted and benched (R_on, timing, energy, SOA)")
+    q.add_argument("--dev", default=None, help="nfet_01v8 or nfet_g5v0d10v5")
+    q.add_argument("--w", type=float, default=None, help="width of one device (one interleaved unit's), um")
+    q.add_argument("--kind", default=None, choices=("single", "b2b"), help="one device, or two back to back")
+    q.add_argument("--l", type=float, default=None, help="channel length, um (default: the device's minimum)")
+    q.add_argument("--nf", type=int, default=None, help="fingers a device (default: about square)")
+    q.add_argument("--mc", type=int, default=None, help="run the R_on Monte Carlo with N samples")
     q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
     q.add_argument("--dir", default=".", help="output folder")
     return p

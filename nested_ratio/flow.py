@@ -127,7 +127,8 @@ class Flow:
         return {"netlist": kind, "corner": corner, "rc": rc, "temp": temp, "wall_s": round(fig["wall_s"], 2),
                 "swap_phases": swap_phases, "bench": "tran",
                 "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
-                "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind}}
+                "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind},
+                **({"soa": fig["soa"]} if "soa" in fig else {})}   # the bench's SOA sign-off, if it runs one
 
     def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
         """Run the block's bench on each netlist kind at each corner and temperature of its spec."""

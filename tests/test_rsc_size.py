@@ -430,3 +430,128 @@ def test_defaults_are_the_spec_and_equal_the_briefs_usage_line():
     got, usage = vars(S.load_from_spec()), vars(S.Load(1.3, 2.2, 1.0, 50e-6, 200e-6, 500.0, window=0.05,
                                                         step_max=0.1))
     assert got == pytest.approx(usage, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------------------------
+# the switches as drawn: widths from r_on measured at the drawn width (sizing.solve_drawn)
+
+
+def test_drawn_widths_meet_r_on_on_the_grid(sized, tmp_path):
+    """Every used position: one unit's device on the kit's grid (check_size), fingers no wider than
+    finger_w_max, measured at its own finger width at every corner, meeting R_on at the sizing corner;
+    and a finger one grid step narrower misses it, with r_on measured at that width by a run of its
+    own here (no slack beyond the grid)."""
+    from nested_ratio.kit import unit_figures as uf
+    from nested_ratio.kit.devices import check_size, device
+    sw, units = sized.design["switch"], sized.design["topology"]["units"]
+    corner, target = sw["sizing_corner"], sw["r_on"]
+    used = [p for p in sized.positions if p.used]
+    narrower = {p.kind: uf.Probe(p.device, round(p.w_finger - S.GRID_UM, 3)) for p in used}
+    below = uf.measure(tmp_path, (corner,), tuple(set(narrower.values())), sw["drive_vgs"], charge=False)
+    for p in used:
+        check_size(p.device, p.w_finger, device(p.device).lmin)
+        assert 1 <= p.nf and device(p.device).wmin <= p.w_finger <= sw["finger_w_max"], p.name
+        series = 2 if p.pair else 1
+        assert p.w == pytest.approx(units * series * p.nf * p.w_finger, rel=1e-12), p.name
+        f = sized.figures[p.kind]
+        assert {f[c]["w_finger_um"] for c in sw["corners"]} == {p.w_finger}, p.name
+        r = f[corner]["r_on_ohm_um"]
+        r_pos = series * r / (units * p.nf * p.w_finger)
+        assert r_pos <= target, (p.name, r_pos)
+        rb = below[narrower[p.kind]][corner]["r_on_ohm_um"]
+        assert series * rb / (units * p.nf * (p.w_finger - S.GRID_UM)) > target, (p.name, p.w_finger, rb)
+        assert S.position_r_on(sized.figures, p.kind, corner, units) == pytest.approx(r_pos, rel=1e-12)
+    # the high case's R_on is the largest used kind's at the sizing corner: the target, met
+    assert sized.r_on["high"] <= target and sized.r_on["high"] > target * 0.99
+    # the thick position is fingered, each finger its own measured width
+    thick = next(p for p in used if p.device == "nfet_g5v0d10v5")
+    assert thick.nf > 1 and thick.w_finger * thick.nf > sw["finger_w_max"]
+
+
+def _synthetic(r0: dict, edge: float | None = None):
+    """r_on per um against W (um) with a narrow-width rise, and optionally a step (a model bin edge)."""
+    def r(d, w):
+        return r0[d] * (1 + 0.3 / w) * (1.04 if edge is not None and w < edge else 1.0)
+
+    def measure_at(widths, n):
+        return {(d, w): r(d, w) for d, w in widths}
+    return r, measure_at
+
+
+R0 = {"nfet_01v8": 2400.0, "pfet_01v8": 18000.0, "nfet_g5v0d10v5": 27000.0, "pfet_g5v0d10v5": 300000.0}
+
+
+def _brute(r, d, series, sw, units):
+    """The fewest fingers, then the narrowest finger on the grid up to finger_w_max, meeting R_on with
+    r_on at that finger's own width, by scanning every grid width."""
+    from nested_ratio.kit.devices import device
+    n_grid = round(sw["finger_w_max"] / S.GRID_UM)
+    lo = round(device(d).wmin / S.GRID_UM)
+    for nf in range(1, 1000):
+        for k in range(lo, n_grid + 1):
+            w = round(k * S.GRID_UM, 3)
+            if series * r(d, w) / (units * nf * w) <= sw["r_on"]:
+                return nf, w
+    raise AssertionError("no width meets R_on")
+
+
+@pytest.mark.parametrize("edge", [None, 2.6])
+def test_solve_drawn_is_the_brute_force_width(edge):
+    """The fixed-point solve against a scan of every grid width, on a synthetic r_on(W) (no ngspice):
+    the same fingers and finger width for every kind; with a step in r_on(W) it still settles within
+    its rounds and meets R_on."""
+    design = S.load_design()
+    sw, units = design["switch"], design["topology"]["units"]
+    r, measure_at = _synthetic(R0, edge)
+    rounds = []
+    got = S.solve_drawn(lambda w, n: rounds.append(n) or measure_at(w, n), design)
+    assert set(got) == set(S.switch_kinds())
+    for k, (d, series) in S.switch_kinds().items():
+        nf, w = got[k]
+        wl = w - S.GRID_UM
+        assert series * r(d, w) / (units * nf * w) <= sw["r_on"] < series * r(d, wl) / (units * nf * wl), k
+        if edge is None:
+            assert (nf, w) == _brute(r, d, series, sw, units), k
+    assert max(rounds) < S.DRAWN_ROUNDS
+
+
+def test_solve_drawn_catches_a_width_it_did_not_measure():
+    """Planted: r_on answered for another width than asked (always W_UNIT's, as the old sizing took
+    it) gives a narrower device whose own r_on misses R_on; the solve with the true r_on does not."""
+    from nested_ratio.kit.unit_figures import W_UNIT
+    design = S.load_design()
+    sw, units = design["switch"], design["topology"]["units"]
+    r, measure_at = _synthetic(R0)
+    wrong = S.solve_drawn(lambda ws, n: {(d, w): r(d, W_UNIT) for d, w in ws}, design)
+    right = S.solve_drawn(measure_at, design)
+    nf, w = wrong["nfet_01v8"]
+    assert r("nfet_01v8", w) / (units * nf * w) > sw["r_on"]
+    assert right["nfet_01v8"][1] > wrong["nfet_01v8"][1]
+
+
+def test_measured_figures_follow_the_designs_drive_and_widths(tmp_path, monkeypatch):
+    """Every switch deck runs at design.toml's drive_vgs (here moved to 0.9 V, as the driver may set
+    it), and the figures returned are those of the solved widths, each kind at its own."""
+    import copy
+    from nested_ratio.kit import unit_figures as uf
+    design = copy.deepcopy(S.load_design())
+    design["switch"]["drive_vgs"] = 0.9
+    r, _ = _synthetic(R0)
+    calls = []
+
+    def fake_measure(rundir, corners, devices, vgs=None, *, charge=True):
+        calls.append((tuple(corners), tuple(devices), vgs, charge))
+        return {p: {c: {"r_on_ohm_um": r(p.device, p.w) * (1.2 if c == "ss" else 1.0), "c_g_f_per_um": 1e-15}
+                    for c in corners} for p in devices}
+    monkeypatch.setattr(uf, "measure", fake_measure)
+    monkeypatch.setattr(uf, "measure_mim", lambda *a, **k: {"tt": 1.8e-12, "ll": 1.6e-12, "hh": 2.0e-12})
+    figs, _ = S.measured_figures(tmp_path, design)
+    assert calls and {v for _, _, v, _ in calls} == {0.9}
+    *solve, final = calls
+    assert all(c == (design["switch"]["sizing_corner"],) and not q for c, _, _, q in solve)
+    assert final[0] == tuple(design["switch"]["corners"]) and final[3]
+    for k, (d, series) in S.switch_kinds().items():
+        dr = S.drawn(figs, k)
+        assert uf.Probe(d, dr["w_finger_um"]) in final[1] and dr["series"] == series
+        assert figs[k]["ss"]["r_on_ohm_um"] == pytest.approx(1.2 * r(d, dr["w_finger_um"]))
+        assert S.position_r_on(figs, k, "ss", design["topology"]["units"]) <= design["switch"]["r_on"]

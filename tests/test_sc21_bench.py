@@ -167,6 +167,35 @@ def test_raw_holds_the_samples_ngspice_measured(tt):
     assert vout.max() - vout.min() == pytest.approx(meas["vout_pp"], rel=1e-6)
 
 
+def test_soa_scan_of_the_run_agrees_with_numpy(tt):
+    """Every transient run carries its SOA sign-off (signoff/soa.py) over both cells' five devices; the
+    worst |V| of each device type, taken here straight from the raw file over the brief's terminal
+    lists (DEVICES) and every pair the ratings table lists, is the scan's own figure."""
+    from nested_ratio.signoff import soa
+    rec = tt["soa"]
+    assert rec["cell"] == "sc21_unit" and rec["counts"]["devices"] == 2 * (len(DEVICES) + 1)
+    plot = read_raw(tt["raw"])[0]
+    ratings = soa.load_ratings()
+
+    def node(cell, n):
+        if n == "vss":
+            return np.zeros(len(plot.scale))
+        name = n if n in ("vin", "vout") else f"{cell}_{n[3:]}" if n.startswith("sw_") else f"x{cell}.{n}"
+        return plot[f"v({name})"]
+    worst = {}
+    for cell in bench.CELLS:
+        # the four switches, and the flying cap XC1 (c0 top plate, c1 bottom plate)
+        for model, nodes in [(d[0], d[5]) for d in DEVICES.values()] + [("sky130_fd_pr__cap_mim_m3_1", ("top", "bot"))]:
+            r = ratings.devices[model.lower()]
+            v = dict(zip(r.terminals, (node(cell, n) for n in nodes)))
+            for pair, (a, b) in r.pairs.items():
+                margin = r.max_v[pair] - float(np.abs(v[a] - v[b]).max())
+                worst[r.device] = min(worst.get(r.device, np.inf), margin)
+    assert {k: pytest.approx(m, abs=1e-9) for k, m in worst.items()} == \
+        {k: f["margin_v"] for k, f in rec["figures"].items() if isinstance(f, dict) and "margin_v" in f}
+    assert rec["ok"] == (min(worst.values()) >= -ratings.tolerance_v)
+
+
 # --------------------------------------------------------------------------------------------
 # the deck reads its conditions from spec.toml and nowhere else
 

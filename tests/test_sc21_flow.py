@@ -47,6 +47,30 @@ def test_spec_after_extraction(flow_runs):
     assert b["gated_netlist"] == "extracted" and "extracted" in b["netlists"]
 
 
+def test_soa_on_every_transient_run(flow_runs):
+    """The SOA sign-off (signoff/soa.py) of every bench run of the clean cell, schematic and extracted
+    at every condition: no device past its rating (kit/ratings.toml) at any time of any run."""
+    from nested_ratio.signoff import soa
+    good = flow_runs["good"]
+    tran = [r for r in good.runs if r.get("bench", "tran") == "tran"]
+    recs = [(f"{r['netlist']} {r['corner']} {r['rc']} {r['temp']:g}C", r["soa"]) for r in tran if "soa" in r]
+    v = soa.merge(recs, "sc21_unit")
+    report_verdict("sc21_unit", v)
+    for d in v.details:
+        REPORT.append(f"{'':28s}{d}")
+    kinds = {r["netlist"] for r in tran if "soa" in r}
+    every = len(recs) == len(tran) and kinds == set(good.flow.spec.bench["netlists"])
+    why = ("a transient run carries no SOA verdict" if not every else "" if v.ok else
+           f"{v.counts['over rating']} device(s) past their ratings over {v.counts['runs failed']} run(s); "
+           f"worst {v.counts.get('worst')}")
+    record_check("soa:sc21_unit", v.ok and every, why=why, worst=v.counts.get("worst"), runs=len(recs))
+    # the verdict itself is the checklist's (brief.toml cell_thick_oxide_switches needs it): a cell
+    # past a rating stands on the one unmet list with its worst device, rather than as a test failure
+    # (sc21_unit runs its thin-oxide switches at VIN = gate drive = 1.8 V, the rating itself: every
+    # edge's overshoot crosses it; issue 14's note)
+    assert every, "every transient run, on both netlists, carries its SOA verdict"
+
+
 @pytest.mark.parametrize("name", sorted(FAULT_CASES))
 def test_each_case_is_judged_as_the_cases_file_says(name, flow_runs):
     c = FAULT_CASES[name]

@@ -16,6 +16,8 @@ LAYERS = {
     # poly resistors: urpm marks the 2 kohm/sq xhigh_po implant, poly_res (66/13) a resistor body;
     # rpm marks the 300 ohm/sq rppd (high_po), which the ladder must not hold
     "urpm": (79, 20), "poly_res": (66, 13), "rpm": (86, 20),
+    # deep n-well: the floor of an isolated p-well (prims.switch)
+    "dnwell": (64, 18),
 }
 # pin (16) and label (5) purposes of the routing layers, read by Magic's GDS input
 PIN_PURPOSE = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -37,3 +39,14 @@ CUT_LAYERS = {"licon": ("tap", "li"), "mcon": ("li", "met1"), "via1": ("met1", "
               "via2": ("met2", "met3"), "via3": ("met3", "met4")}
 IMPLANT_ENCLOSURE = 0.125   # nsdm/psdm over tap
 NWELL_ENCLOSURE = 0.18      # nwell over n-tap and p-diff
+
+# An isolated p-well: deep n-well under it, an n-well ring over the deep n-well's edge (um). Magic's
+# drc(full) names nwell.5a/7 and dnwell.2/3; the mr deck checks the same as nwell.6 and dnwell.1/2.
+DNWELL_WIDTH = 3.0            # dnwell.2 (Magic; mr dnwell.1)
+DNWELL_SPACE = 6.3            # dnwell.3 (Magic; mr dnwell.2)
+NWELL_OVER_DNWELL_OUT = 0.4   # nwell.5a: the n-well ring past the deep n-well's edge, outside
+NWELL_OVER_DNWELL_IN = 1.03   # nwell.7 (Magic) / nwell.6 (mr): the ring's hole inside the deep n-well's edge
+DNWELL_TO_NWELL = 4.5         # nwell.7: an n-well that is not the ring, from the deep n-well
+PTAP_TO_NWELL = 0.13          # diff/tap.11
+MV_NTAP_TO_PTAP = 0.76        # diff/tap.20 (+17, 19): a thick-oxide n-tap in an n-well to any p-tap
+TAP_REACH = 15.0              # LU.2, LU.2.1: every n-diff within this of a p-tap of its own well

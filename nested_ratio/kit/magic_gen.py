@@ -25,7 +25,9 @@ def generate(name: str, params: dict, out_gds: Path, cell: str, kit: str | None 
     k = get_kit(kit)
     d = device(name)
     if d.kind in ("mos", "mim"):
-        check_size(name, float(params["w"]), float(params["l"]), int(params.get("nf", 1)))
+        # Magic's w is one finger's width: the device's W is w x nf
+        nf = int(params.get("nf", 1))
+        check_size(name, float(params["w"]) * nf, float(params["l"]), nf)
     elif d.kind == "res":
         # the resistor generator takes l (and nx, m, guard ...); its width is the name's
         if "l" not in params:

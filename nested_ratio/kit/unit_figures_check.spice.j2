@@ -1,5 +1,6 @@
 * independent check of the switch devices' unit figures (rendered by nested_ratio.kit.unit_figures; do not edit)
-* corner {{ corner }}, RC corner {{ rc }}, {{ temp }} C; every device W={{ w }} um at its minimum L; gate drive |V_GS| = {{ vgs }} V
+* corner {{ corner }}, RC corner {{ rc }}, {{ temp }} C; gate drive |V_GS| = {{ vgs }} V; every device nf=1 at its minimum L,
+* W as drawn (its own below), with the drawn device's junction geometry (prims/component.py Dev)
 * Other analyses than the primary deck, so an error in one is not repeated in the other:
 *  r_on: DC sweep of V_DS over -{{ vds_max }}..+{{ vds_max }} V at the gate drive; numpy fits I_D(V_DS)
 *  c_g : small-signal Cgg at {{ f_ac }} Hz at {{ vgs_points | length }} gate biases from 0 to V_GS; numpy integrates Cgg dV_GS
@@ -11,13 +12,13 @@
 * one V_DS source for every device: the sweep is symmetric about 0, so both polarities see it whole
 Vds vds 0 DC 0
 {% for d in devices %}
-* {{ d.name }} (L={{ d.l }} um); Vid_ is the drain ammeter: i(Vid_) is the current INTO the drain
+* {{ d.name }}: {{ d.device }} W={{ d.w }} um L={{ d.l }} um; Vid_ is the drain ammeter: i(Vid_) is the current INTO the drain
 Vsg_{{ d.name }} sg_{{ d.name }} 0 DC {{ d.vg }}
 Vid_{{ d.name }} vds sd_{{ d.name }} DC 0
-Xs_{{ d.name }} sd_{{ d.name }} sg_{{ d.name }} 0 0 {{ d.model }} W={{ w }} L={{ d.l }}
+{{ d.x_s }}
 * AC: d = s = b = 0, gate biased by Vac_ (altered per point), 1 V AC on the gate
 Vac_{{ d.name }} ag_{{ d.name }} 0 DC 0 AC 1
-Xa_{{ d.name }} 0 ag_{{ d.name }} 0 0 {{ d.model }} W={{ w }} L={{ d.l }}
+{{ d.x_a }}
 {% endfor %}
 .control
 set appendwrite

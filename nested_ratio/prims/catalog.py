@@ -25,11 +25,11 @@ from pathlib import Path
 from ..errors import NestedError
 from ..files import atomic_write
 from .guard_ring import guard_ring
-from .kinds import MODULES, hooks
+from .kinds import MODULES, gating, hooks
 
 HERE = Path(__file__).resolve().parent
 DATASHEETS = HERE / "datasheets"
-PACKAGES = ("matched", "capbank", "clockline", "ladder")
+PACKAGES = ("matched", "capbank", "clockline", "ladder", "switch")
 
 
 def catalogs() -> list[Path]:
@@ -81,9 +81,10 @@ def rebuild(dest: Path = DATASHEETS, echo=print, only: list[str] | None = None) 
                 continue
             c = make(b)
             sheet, verdicts = signoff(c, Path(tmp) / name, mc=default_mc(b["prim"]), seed=None, echo=echo)
-            if not all(v.ok for v in verdicts):
+            gate = gating(b["prim"], verdicts)
+            if not all(v.ok for v in gate):
                 raise NestedError(f"catalog build {name} does not sign off: "
-                                  + "; ".join(v.line() for v in verdicts if not v.ok))
+                                  + "; ".join(v.line() for v in gate if not v.ok))
             p = dest / f"{c.name}.json"
             atomic_write(p, (Path(tmp) / name / f"{c.name}.json").read_text())    # whole, or not at all
             out.append(p)

@@ -1,7 +1,7 @@
 """What each kind of primitive adds to the common sign-off (GDS, DRC, LVS, the geometry rules).
 
-A primitive's package (prims.matched, prims.capbank, prims.clockline, prims.ladder) provides three
-functions, looked up here by the component's `info["kind"]`:
+A primitive's package (prims.matched, prims.capbank, prims.clockline, prims.ladder, prims.switch)
+provides three functions, looked up here by the component's `info["kind"]`:
 
   geometry_expect(c) -> dict
       what the kind's geometry rule holds the layout to, taken from the request (the component's
@@ -25,6 +25,7 @@ MODULES = {
     "capbank": "nested_ratio.prims.capbank",
     "clockline": "nested_ratio.prims.clockline",
     "ladder": "nested_ratio.prims.ladder",
+    "switch": "nested_ratio.prims.switch",
 }
 
 
@@ -33,3 +34,17 @@ def hooks(kind: str):
     if kind not in MODULES:
         raise NestedError(f"unknown primitive kind {kind!r}; known: {', '.join(sorted(MODULES))}")
     return importlib.import_module(MODULES[kind])
+
+
+def row_steps(kind: str) -> tuple[str, ...]:
+    """The kind's steps that are spec rows (`ROW_STEPS` of its package): their verdicts go into the
+    datasheet and the run's evidence, and a miss stands on the one unmet list (brief.toml names the
+    evidence) instead of stopping the sign-off; every other step gates it."""
+    return tuple(getattr(hooks(kind), "ROW_STEPS", ()))
+
+
+def gating(kind: str, verdicts) -> list:
+    """The verdicts that decide a sign-off: all but the kind's row steps."""
+    rows = row_steps(kind)
+    return [v for v in verdicts if v.step not in rows]
+

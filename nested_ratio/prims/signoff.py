@@ -34,7 +34,7 @@ from ..signoff.drc import drc as run_drc
 from ..signoff.geometry import geometry as run_geometry
 from ..signoff.lvs import lvs as run_lvs
 from .component import Component
-from .kinds import hooks
+from .kinds import gating, hooks
 
 
 def _verdict_json(v: Verdict) -> dict:
@@ -107,12 +107,16 @@ def signoff(c: Component, outdir: Path, steps=("drc", "lvs", "geometry"), mc: in
     except BaseException:
         echo(f"the run of {c.name} stopped; its work is kept in {stage}/ (nothing under a final name)")
         raise
-    if all(v.ok for v in verdicts):
+    rows = [v for v in verdicts if v.step not in {g.step for g in gating(c.info["kind"], verdicts)}]
+    if all(v.ok for v in gating(c.info["kind"], verdicts)):
         _publish(stage, outdir, c.name)
+        for v in rows:
+            if not v.ok:
+                echo(f"{c.name}: its {v.step} are not all met; they stand on the unmet list (`nested unmet`)")
     else:
         failed = run_folder(outdir, c.name, "failed")
         os.replace(stage, failed)
-        bad = ", ".join(v.step for v in verdicts if not v.ok)
+        bad = ", ".join(v.step for v in gating(c.info["kind"], verdicts) if not v.ok)
         echo(f"FAILED {c.name} ({bad}): nothing under a final name; views, datasheet and work kept in {failed}/")
     return sheet, verdicts
 

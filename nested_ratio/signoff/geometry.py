@@ -1,6 +1,8 @@
 """The library's own geometry rules, checked on the written GDS alone.
 
 - every transistor inside a closed guard ring of its kind (prims.guard_ring.ring_problems);
+- every deep n-well closed by a tied n-well ring with a body tap in its p-well, and every device the
+  request names as isolated inside one (prims.switch.isolation);
 - for matched primitives: the units are found and named from the layout itself (KLayout's netlist
   extraction: each channel's gate net and its two source/drain nets, named by the pin labels), then
   - the centroids of the two devices (A and B, reference and output) coincide within one grid step
@@ -180,7 +182,7 @@ def matching_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, li
     return figures, problems
 
 
-RULE_NAME = {"pair": "matching", "mirror": "matching"}   # the rule's name in the verdict line
+RULE_NAME = {"pair": "matching", "mirror": "matching", "switch": "finger"}   # the rule's name in the verdict line
 
 
 def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
@@ -203,6 +205,12 @@ def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
                                         f"(limit {shield_figs['unshielded_max_um']:g} um)")
         figures["clock_shield"] = shield_figs
     problems += shield
+    from ..prims.switch.isolation import isolation_problems
+    iso_figs, iso = isolation_problems(ly, cell, (expect or {}).get("isolated"))
+    if iso_figs:         # the layout has a deep n-well, or its request names devices to isolate
+        counts["isolation violations"] = len(iso)
+        figures["isolation"] = iso_figs
+    problems += iso
     if expect is not None:
         kfig, kp = hooks(expect["kind"]).geometry_rule(ly, cell, expect)
         figures.update(kfig)

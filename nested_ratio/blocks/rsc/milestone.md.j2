@@ -42,33 +42,38 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
   - The stages are equal, as in the paper (Sec. VI).
 - **Switches.**
   - **Type.** Every position is an nfet in its own p-well in deep n-well, with its body tied to its
-    source (the lower terminal). At the driver's |V_GS| = {{ sw.drive_vgs|f(".1f") }} V the measured r_on is:
+    source (the lower terminal). The r_on below is measured at the driver's |V_GS| = {{ sw.drive_vgs|f("g") }} V on each
+    device as drawn: one interleaved unit's device of a position sized as below, Magic's nf=1 device
+    with its drawn source/drain geometry, at its own finger width. r_on per um rises as W narrows, so
+    the width is solved to a fixed point on the kit's 5 nm grid (`sizing.solve_drawn`); a unit device
+    wider than {{ sw.finger_w_max|f("g") }} um is drawn as equal fingers (`design.toml` switch.finger_w_max).
 
-    | device | tt | ss |
-    |---|---|---|
-{% for d, tt, ss in r_on_table %}
-    | {{ d }} | {{ tt|sig(3) }} kohm um | {{ ss|sig(3) }} kohm um |
+    | kind | a unit, as drawn | tt | {{ sw.sizing_corner }} |
+    |---|---|---|---|
+{% for k, d, tt, ss in r_on_table %}
+    | {{ k }} | {% if d.series > 1 %}{{ d.series }} x ({% endif %}{{ d.nf }} x {{ d.w_finger_um|f("g") }} um{% if d.series > 1 %}){% endif %} | {{ tt|sig(3) }} kohm um | {{ ss|sig(3) }} kohm um |
 {% endfor %}
 
-    PMOS switches would need {{ pfet_width|f(".0f") }}x the width for the same R_on at tt, and {{ pfet_charge|f(".0f") }}x the gate
-    charge (W C_g).
+    PMOS switches would need {{ pfet_width|f(".0f") }}x the width for the same R_on at {{ sw.sizing_corner }}, and {{ pfet_charge|f(".0f") }}x the gate
+    charge (W C_g at tt).
   - **Why the isolated p-well.** Bodies on the substrate would put most positions above {{ sw.rated_v|f("g") }} V
     (the "body on GND" column of the stress table), which forces thick-oxide devices and body effect.
     In its own p-well, a position sees only its off-state V_DS.
   - **Back-to-back pairs.** {{ n_pairs }} of the {{ n_used }} positions see their V_DS change sign between states, so
     each is two nfets back to back, like the paper's SW3 (Sec. III.A).
   - **Sizing.** Every position is sized for R_on = {{ sw.r_on|f("g") }} ohm at {{ sw.sizing_corner }}, at converter level ({{ topo.units }} units in
-    parallel). That is {{ w_single|f(".1f") }} um of nfet_01v8 a position ({{ w_unit|f(".1f") }} um a unit); a pair is two devices of
-    {{ w_pair_device|f(".1f") }} um. An nfet_01v8 position is {{ r_on_nfet.tt|f(".0f") }} ohm at tt and {{ r_on_nfet.ff|f(".0f") }} ohm at ff; the process cases
-    take R_on as {{ r_on_case.nom|f(".0f") }} ohm (nominal, the mean of the used devices' tt/{{ sw.sizing_corner }} ratios) and {{ r_on_case.low|f(".0f") }} ohm (low, the
-    fastest device's ff/{{ sw.sizing_corner }} ratio; `corner_r_on`). Total switch width is {{ w_total_mm|f(".2f") }} mm.
+    parallel), on the devices as drawn. That is {{ w_single|f(".1f") }} um of nfet_01v8 a position ({{ w_unit|f("g") }} um a unit); a pair is
+    two devices of {{ w_pair_device|f(".1f") }} um ({{ w_pair_unit|f("g") }} um a unit). An nfet_01v8 position is {{ r_on_nfet[sw.sizing_corner]|f(".1f") }} ohm at {{ sw.sizing_corner }} (the
+    grid rounds the width up), {{ r_on_nfet.tt|f(".0f") }} ohm at tt and {{ r_on_nfet.ff|f(".0f") }} ohm at ff; the process cases take R_on as {{ r_on_case.nom|f(".0f") }} ohm
+    (nominal, the mean of the used kinds' drawn R_on at tt) and {{ r_on_case.low|f(".0f") }} ohm (low, the fastest kind's at
+    ff; `corner_r_on`). Total switch width is {{ w_total_mm|f(".2f") }} mm.
   - **W_opt.** Eq. 19 gives W_opt = {{ w_opt[0]|f(".0f") }}-{{ w_opt[1]|f(".0f") }} um for these positions, so the chosen {{ w_single|f(".1f") }} um trades a
     little conduction loss for gate charge.
 - **Device type.** Stress is the largest voltage across any two terminals at VIN {{ ld.vin_max|f("g") }} V, from the
   chosen states' node voltages. It is at most {{ stress_thin|f(".2f") }} V except at `{{ thick.name }}`,
   {{ thick_where }}. That switch sees {{ thick.stress|f(".2f") }} V ({{ thick_frac }} of VIN) and is an
-  {{ thick.device }} of {{ thick.w|f(".0f") }} um. Every other position is nfet_01v8.
-- **Gate drive.** At VIN {{ ld.vin_min|f("g") }} V the rails 0..VIN give fewer than {{ sw.drive_vgs|f(".1f") }} V above the source for {{ n_bootstrap }}
+  {{ thick.device }} of {{ thick.w|f(".0f") }} um ({{ thick.nf }} fingers of {{ thick.w_finger|f("g") }} um a unit). Every other position is nfet_01v8.
+- **Gate drive.** At VIN {{ ld.vin_min|f("g") }} V the rails 0..VIN give fewer than {{ sw.drive_vgs|f("g") }} V above the source for {{ n_bootstrap }}
   of the {{ n_used }} positions (the "drive from 0..VIN,min" column). The constant-Ron driver (Sec. III)
   therefore needs a supply referenced to each switch's source: a bootstrapped rail. This is the
   gate driver's first requirement.
@@ -110,7 +115,7 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
 | VOUT {{ reg.typ|f(".1f") }} V +-{{ ((reg.max - reg.typ) / reg.typ * 100)|f(".0f") }} % over VIN {{ operating.vin[0]|f("g") }}-{{ operating.vin[1]|f("g") }} V, IL {{ (operating.il[0] * 1e6)|f("g") }}-{{ (operating.il[1] * 1e6)|f("g") }} uA | {% if window_held %}Some state sits inside the window at every point of a {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL, in all three cases{% else %}A {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL has points with no state inside the window{% endif %}. The top state ({{ hi_end[0].cr }}) gives {{ hi_end[3].high|f(".3f") }} V at {{ hi_end[1]|f("g") }} V and {{ (hi_end[2] * 1e6)|f("g") }} uA in the high-R_S case. **Known hard corner ({{ lo_end[1]|f("g") }} V, {{ (lo_end[2] * 1e6)|f("g") }} uA):** CR 1/2 alone gives {{ half_vout|f(".2f") }} V, since it would need R_S of {{ half_rs_kohm|sig(1) }} kohm. It is resolved by design: state {{ lo_end[0].index }} is CR {{ lo_end[0].cr }} ({{ lowest_modes }}, a ratio the cell allows) at {{ (lo_end[0].f_sw / 1e6)|f(".0f") }} MHz, giving {{ lo_end[3].nom|f(".3f") }} V ({{ lo_end[3].low|f(".3f") }} V at the lowest R_S). No revision. | {{ verdict(window_held) }} |
 | Every state step monotonic (Eq. 14) and finer than {{ spec.state_step.max|f("g") }} VOUT | Every step lies between {{ step_lo_mv|f(".1f") }} mV and {{ step_hi_mv|f(".0f") }} mV at all four corners in every case. The worst margin is {{ margin_mv|f(".1f") }} mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | {{ verdict(steps_ok) }} |
 | Peak efficiency >= {{ spec.efficiency_peak.min|f("g") }} %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + {{ ctrl_uw|f(".1f") }} uW), best state in the window on a {{ eff_grid[0] }} x {{ eff_grid[1] }} grid: {{ eta_pct|f(".1f") }} % (state {{ eta_state }}, VIN {{ eta_vin|f(".2f") }} V, {{ eta_il_ua|f(".0f") }} uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about {{ (eta_pct - spec.efficiency_peak.min)|f(".0f") }} points to fall to {{ spec.efficiency_peak.min|f("g") }} %. | {{ verdict(eta_pct >= spec.efficiency_peak.min) }} |
-| Ripple <= {{ (spec.vout_ripple_pp.max * 1e3)|f("g") }} mVpp at {{ (ld.il_max * 1e6)|f("g") }} uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: {% if ripple_mv[0]|f(".1f") == ripple_mv[1]|f(".1f") %}{{ ripple_mv[1]|f(".1f") }} mV in every state{% else %}{{ ripple_mv[0]|f(".1f") }}-{{ ripple_mv[1]|f(".1f") }} mV{% endif %}{% if f_phases_mhz|length == 1 %}, because f_SW N_phases is {{ f_phases_mhz[0]|f("g") }} MHz at every division{% endif %}. The converter has no output cap of its own; the row is held with the load's {{ cl_pf|f("g") }} pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.4-18.1 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | {{ verdict(ripple_mv[1] <= spec.vout_ripple_pp.max * 1e3) }} |
+| Ripple <= {{ (spec.vout_ripple_pp.max * 1e3)|f("g") }} mVpp at {{ (ld.il_max * 1e6)|f("g") }} uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: {% if ripple_mv[0]|f(".1f") == ripple_mv[1]|f(".1f") %}{{ ripple_mv[1]|f(".1f") }} mV in every state{% else %}{{ ripple_mv[0]|f(".1f") }}-{{ ripple_mv[1]|f(".1f") }} mV{% endif %}{% if f_phases_mhz|length == 1 %}, because f_SW N_phases is {{ f_phases_mhz[0]|f("g") }} MHz at every division{% endif %}. The converter has no output cap of its own; the row is held with the load's {{ cl_pf|f("g") }} pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.2-17.7 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | {{ verdict(ripple_mv[1] <= spec.vout_ripple_pp.max * 1e3) }} |
 | Comparator offset <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma {{ pair_sigma_mv|f(".1f") }} mV at W {{ pair_wl[0]|f("g") }} um, L {{ pair_wl[1]|f("g") }} um), so A_VT is about {{ a_vt_mv_um|f(".0f") }} mV um. 3 sigma <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV needs WL >= {{ wl_min|f(".1f") }} um² an input device; W {{ cmp_wl[0]|f("g") }} um, L {{ cmp_wl[1]|f("g") }} um gives {{ cmp_3sigma_mv|f(".1f") }} mV. | {{ verdict(cmp_ok) }} |
 | VOUT back within {{ (spec.load_step_recovery.max * 1e6)|f("g") }} us after a {{ (ld.il_min * 1e6)|f("g") }} -> {{ (ld.il_max * 1e6)|f("g") }} uA step | The FSM moves one state a {{ fsm_mhz|f("g") }} MHz cycle. The step drops VOUT by at most {{ dil_ua|f("g") }} uA x {{ rs_max|f(".0f") }} ohm = {{ drop_mv|f(".0f") }} mV, and a state step is at least {{ step_lo_mv|f(".0f") }} mV, so it takes at most {{ moves }} moves plus one cycle of latency: about {{ recovery_us|f(".0f") }} us. | {{ verdict(recovery_ok) }} |
 | Stretch: efficiency >= {{ spec.efficiency_peak_stretch.min|f("g") }} % | {{ eta_pct|f(".1f") }} % by the same estimate, {{ (eta_pct - spec.efficiency_peak_stretch.min)|f(".0f") }} points {{ "above" if eta_pct >= spec.efficiency_peak_stretch.min else "below" }} the stretch line. | {{ verdict(eta_pct >= spec.efficiency_peak_stretch.min) }} |
@@ -131,16 +136,16 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
   each holds it.
   - **No-load VOUT/VIN** equals the CR within 0.004 % in every state. A neighbouring CR is at least
     0.74 % away, so a swapped state fails (`test_no_load_ratio_is_cr`, `test_catching_power`).
-  - **Deep SSL** ({{ bench.ssl.f_factor|f("g") }} f_opt): R_S is 0.44-0.75 % below `nested size`. Doubling a_c would be 75 %
+  - **Deep SSL** ({{ bench.ssl.f_factor|f("g") }} f_opt): R_S is 0.44-0.76 % below `nested size`. Doubling a_c would be 75 %
     off, so it fails (`test_rs_matches_nested_size_in_ssl_and_fsl`, `test_catching_power`).
-  - **Deep FSL** ({{ bench.fsl.f_factor|f("g") }} f_opt): R_S is +1.98 to +2.03 % above `nested size`. That is the {{ (bench.dead_fraction * 100)|f("g") }} % dead time,
+  - **Deep FSL** ({{ bench.fsl.f_factor|f("g") }} f_opt): R_S is +1.97 to +2.02 % above `nested size`. That is the {{ (bench.dead_fraction * 100)|f("g") }} % dead time,
     since each phase conducts (1/2 - {{ bench.dead_fraction|f("g") }}) T; corrected for it, the two agree within 1 %
     (`test_rs_matches_nested_size_in_ssl_and_fsl`).
   - **At each state's own f_SW and phases, with the spec's loads and CL** (`test_operating_point_of_every_state`):
-    - R_S is 2.9-5.9 % below the table, so the table is the conservative one.
+    - R_S is 2.7-5.8 % below the table, so the table is the conservative one.
     - The input current equals CR IL within 1 %, the premise of the efficiency estimate.
     - VOUT at the four corners agrees with the table.
-    - Ripple at {{ (ld.il_max * 1e6)|f("g") }} uA is 12.4-18.1 mV.
+    - Ripple at {{ (ld.il_max * 1e6)|f("g") }} uA is 12.2-17.7 mV.
   - **Dependence on the output cap** (seen with the same bench; no test holds it). With CL = 20 pF
     instead of {{ bench.ssl.cl_per_c_tot|f("g") }} C_tot, the SSL R_S falls 7-11 % below Eq. 7, because Eq. 7 takes VOUT as a DC
     node; the hand figure stays the conservative one.

@@ -98,24 +98,26 @@ def facts(sz: S.Sizing, paper: dict) -> dict:
           "c_stage_pf": sz.c_tot["nom"] / topo["stages"] * 1e12, "c_cap_unit_pf": sz.c_tot["nom"] / caps * 1e12,
           "mim_mm2": n_mim * fc["mim_w"] * fc["mim_l"] * 1e-6}
 
-    # switches
+    # switches, each kind as drawn (sizing.measured_figures): one unit's device, nf fingers of w_finger
+    units, corner = topo["units"], sw["sizing_corner"]
     nf, pf_ = fig["nfet_01v8"], fig["pfet_01v8"]
-    w_single = nf[sw["sizing_corner"]]["r_on_ohm_um"] / sw["r_on"]
-    nfet_ratio = {m: nf[m]["r_on_ohm_um"] / nf[sw["sizing_corner"]]["r_on_ohm_um"] * sw["r_on"] for m in ("tt", "ff")}
-    w_opt = [S.w_opt(s.flow, sz.c_tot["nom"], nf[sw["sizing_corner"]]["r_on_ohm_um"], nf["tt"]["c_g_f_per_um"],
+    dr = {k: S.drawn(fig, k) for k in fig}
+    w_dev = {k: d["nf"] * d["w_finger_um"] for k, d in dr.items()}     # um, one unit's device
+    w_opt = [S.w_opt(s.flow, sz.c_tot["nom"], nf[corner]["r_on_ohm_um"], nf["tt"]["c_g_f_per_um"],
                      sw["drive_vgs"], ld.il_max) for s in sz.states]
     thick = [p for p in used if p.device != "nfet_01v8"]
     if [p.name for p in thick] != list(THICK_WHERE):
         raise NestedError(f"the prose names {', '.join(THICK_WHERE)} as the only thick-oxide position(s); the "
                           f"sizing now gives {', '.join(p.name for p in thick) or 'none'}: revise {TEMPLATE}")
-    r |= {"sw": sw, "r_on_table": [(d, fig[d]["tt"]["r_on_ohm_um"] / 1e3, fig[d]["ss"]["r_on_ohm_um"] / 1e3)
-                                   for d in fig],
-          "pfet_width": pf_["tt"]["r_on_ohm_um"] / nf["tt"]["r_on_ohm_um"],
-          "pfet_charge": (pf_["tt"]["r_on_ohm_um"] * pf_["tt"]["c_g_f_per_um"])
-          / (nf["tt"]["r_on_ohm_um"] * nf["tt"]["c_g_f_per_um"]),
+    r |= {"sw": sw, "r_on_table": [(k, dr[k], fig[k]["tt"]["r_on_ohm_um"] / 1e3, fig[k][corner]["r_on_ohm_um"] / 1e3)
+                                   for k in fig],
+          "pfet_width": w_dev["pfet_01v8"] / w_dev["nfet_01v8"],
+          "pfet_charge": (w_dev["pfet_01v8"] * pf_["tt"]["c_g_f_per_um"]) / (w_dev["nfet_01v8"] * nf["tt"]["c_g_f_per_um"]),
           "n_pairs": sum(p.pair for p in used), "n_used": len(used),
-          "w_single": w_single, "w_unit": w_single / topo["units"], "w_pair_device": 2 * w_single,
-          "r_on_case": sz.r_on, "r_on_nfet": nfet_ratio, "w_total_mm": sum(p.w for p in used) / 1e3,
+          "w_single": units * w_dev["nfet_01v8"], "w_unit": w_dev["nfet_01v8"],
+          "w_pair_device": units * w_dev[S.kind_name("nfet_01v8", 2)], "w_pair_unit": w_dev[S.kind_name("nfet_01v8", 2)],
+          "r_on_case": sz.r_on, "r_on_nfet": {m: S.position_r_on(fig, "nfet_01v8", m, units) for m in ("tt", corner, "ff")},
+          "w_total_mm": sum(p.w for p in used) / 1e3,
           "w_opt": (min(w_opt), max(w_opt)),
           "stress_thin": max(p.stress for p in used if p.device == "nfet_01v8"),
           "thick": thick[0], "thick_where": THICK_WHERE[thick[0].name],

@@ -7,7 +7,9 @@ node voltages the stress and device type of every switch position.
 
 Conventions: converter-level figures (the eight interleaved units in parallel): C_tot is all the
 flying capacitance, R_on the resistance of one switch position with its eight unit switches in
-parallel. VOUT = CR * VIN - R_S * IL (Eq. 1).
+parallel. VOUT = CR * VIN - R_S * IL (Eq. 1). Switches are sized on the devices as drawn: one unit's
+device (nf=1 fingers on the kit's grid), its r_on and C_g measured at its own finger width
+(solve_drawn, measured_figures), since r_on per um rises as W narrows.
 """
 from __future__ import annotations
 
@@ -327,16 +329,23 @@ class Position:
     stress_substrate: float = 0.0   # V at VIN,max if the body were the substrate (GND)
     headroom: float = 0.0     # V: the |V_GS| an nfet gets from the rails 0..VIN at VIN,min
     bootstrap: bool = False   # the rails cannot give the driver's |V_GS|: a bootstrapped supply
-    w: float = 0.0            # um, converter level (eight units)
+    w: float = 0.0            # um, converter level (eight units; a pair's two devices summed)
+    nf: int = 0               # nf=1 fingers of one unit's device (each device of a pair)
+    w_finger: float = 0.0     # um, one finger as drawn (on the kit's grid; r_on measured at it)
+
+    @property
+    def kind(self) -> str:
+        """Its drawn kind, the key of its figures: the device, or two back to back (switch_kinds)."""
+        return kind_name(self.device, 2 if self.pair else 1)
 
 
 def switch_stress(states: list[State], ld: Load, sw: dict) -> list[Position]:
     """Per position, from the chosen states' no-load node voltages: stress at VIN,max and device.
 
-    Every position is an nfet: at |V_GS| = 1 V the thin pfet's r_on is about 7x the thin nfet's and
-    the thick nfet's 9x (kit/unit_figures), and a gate drive of 1 V above the source cannot come from
-    the rails 0..VIN anyway for most positions at VIN,min (`headroom`), so the constant-Ron driver
-    needs a supply referenced to the switch's source (bootstrapped) either way.
+    Every position is an nfet: at the driver's |V_GS| the thin pfet's r_on is several times the thin
+    nfet's and the thick nfet's more (the measured figures, milestone.md), and that drive above the
+    source cannot come from the rails 0..VIN anyway for most positions at VIN,min (`headroom`), so the
+    constant-Ron driver needs a supply referenced to the switch's source (bootstrapped) either way.
     Body: `source` (design.toml switch.nfet_body) puts each nfet in its own p-well in deep n-well
     with the body on its source, the lower terminal, as the paper does for its pfets (Sec. III.A):
     the stress is then V_DS off (or the drive), and where V_DS changes sign between states the
@@ -377,12 +386,138 @@ def switch_stress(states: list[State], ld: Load, sw: dict) -> list[Position]:
     return out
 
 
-def size_widths(pos: list[Position], r_on: float, figures: dict, corner: str) -> None:
-    """W of every used position for R_on at the sizing corner (a back-to-back pair: two of 2W)."""
+# the devices a position can be (switch_stress), each drawn once per interleaved unit, alone or as two
+# back to back; their figures are measured as drawn (measured_figures)
+POSITION_DEVICES = ("nfet_01v8", "nfet_g5v0d10v5")
+# a finger's width on 10 nm steps: Magic's generator centres the diffusion on the device's origin, so a
+# width of an odd number of the kit's 5 nm grid steps is drawn one step wider (seen: 4.265 um drawn as
+# 4.27 um; prims/switch records the drawn width); on 10 nm steps the drawn width is the one sized
+GRID_UM = 0.010
+
+
+def kind_name(device: str, series: int) -> str:
+    """A drawn kind: the device alone, or `<device> x2` for two back to back (a pair)."""
+    return device if series == 1 else f"{device} x{series}"
+
+
+def switch_kinds() -> dict[str, tuple[str, int]]:
+    """{kind: (device, devices in series)}: every switch device alone (the device-type comparison of
+    milestone.md), and a back-to-back pair of each device a position can be."""
+    from ...kit.unit_figures import SWITCH_DEVICES
+    return {kind_name(d, 1): (d, 1) for d in SWITCH_DEVICES} | {kind_name(d, 2): (d, 2) for d in POSITION_DEVICES}
+
+
+def drawn(figures: dict, kind: str) -> dict:
+    """How a kind is drawn: {device, series, nf, w_finger_um} (the same at every corner of figures)."""
+    first = next(iter(figures[kind].values()))
+    return {k: first[k] for k in ("device", "series", "nf", "w_finger_um")}
+
+
+def position_r_on(figures: dict, kind: str, corner: str, units: int) -> float:
+    """ohm: a position of `kind` at converter level, its drawn devices at `corner` (units in parallel,
+    each `series` devices of nf fingers in series)."""
+    f = figures[kind][corner]
+    return f["series"] * f["r_on_ohm_um"] / (units * f["nf"] * f["w_finger_um"])
+
+
+def _grid_up(w: float) -> float:
+    return round(math.ceil(w / GRID_UM - 1e-6) * GRID_UM, 3)
+
+
+def unit_device(r_on_ohm_um: float, series: int, sw: dict, units: int) -> tuple[tuple[int, float], float]:
+    """((nf, w_finger), need) of one unit's device of a kind for R_on = sw["r_on"] at converter level,
+    given the r_on per um of a finger: `need` is the width one device must have (um, off the grid),
+    split into the fewest equal fingers no wider than sw["finger_w_max"], each rounded up to the grid."""
+    need = series * r_on_ohm_um / (units * sw["r_on"])
+    nf = max(1, math.ceil(need / sw["finger_w_max"] - 1e-9))
+    return (nf, _grid_up(need / nf)), need
+
+
+DRAWN_ROUNDS = 10   # rounds of the width solve before it is called unsettled (4 seen at 1.0 V)
+
+
+def solve_drawn(measure_at, design: dict) -> dict[str, tuple[int, float]]:
+    """{kind: (nf, w_finger)}: for every kind of switch_kinds, the unit device on the grid that meets
+    R_on at the sizing corner with r_on measured at its own finger width, while a finger one grid step
+    narrower misses it with r_on measured at that width.
+
+    r_on per um depends on W, so the width is a fixed point: w -> unit_device(r_on(w)). Each round
+    measures every unsettled kind's candidate and its two grid neighbours in one deck
+    (`measure_at(widths, round)` -> {(device, w): r_on_ohm_um}); the chain of the update through the
+    measured widths then either stops at a width that gives itself, or cycles (take the widest of the
+    cycle: its own r_on meets R_on), and that width is kept once the step below it is measured and
+    misses; or the chain leaves the measured widths, and the next candidate is a Newton step on the
+    measured slope. The first candidate is one finger of the largest width.
+    """
+    sw, units = design["switch"], design["topology"]["units"]
+    from ...kit.devices import device
+    kinds = switch_kinds()
+    fmax = sw["finger_w_max"]
+    for d, _ in kinds.values():
+        if fmax < device(d).wmin or abs(_grid_up(fmax) - fmax) > 1e-9:
+            raise NestedError(f"switch.finger_w_max {fmax:g} um must be on the {GRID_UM * 1e3:g} nm grid and at "
+                              f"least {d}'s minimum width {device(d).wmin:g} um")
+    r: dict[tuple[str, float], float] = {}
+    cand = {k: fmax for k in kinds}
+    out: dict[str, tuple[int, float]] = {}
+    for n in range(DRAWN_ROUNDS):
+        ask = set()
+        for k in set(kinds) - set(out):
+            d = kinds[k][0]
+            ask |= {(d, w) for w in (round(cand[k] + i * GRID_UM, 3) for i in (-1, 0, 1))
+                    if w >= device(d).wmin - 1e-9 and (d, w) not in r}
+        if ask:
+            r |= {(d, round(w, 3)): v for (d, w), v in measure_at(sorted(ask), n).items()}
+        for k in sorted(set(kinds) - set(out)):
+            d, series = kinds[k]
+
+            def update(w):      # (nf, w_finger) that r_on measured at w asks for, and the width needed
+                return unit_device(r[(d, round(w, 3))], series, sw, units)
+
+            # follow the update through the measured widths (the state is fingers and finger width)
+            seen, x = [], update(cand[k])[0]
+            while (d, x[1]) in r and x not in seen:
+                seen.append(x)
+                x = update(x[1])[0]
+            if x in seen:
+                nf, w = max(seen[seen.index(x):], key=lambda y: y[0] * y[1])
+                # settled only when one grid step narrower misses R_on with its own r_on
+                wl = round(w - GRID_UM, 3)
+                misses = (d, wl) in r and series * r[(d, wl)] / (units * nf * wl) > sw["r_on"]
+                if wl < device(d).wmin - 1e-9 or misses:
+                    out[k] = (nf, w)
+                else:                           # not measured yet, or it meets: look there next round
+                    cand[k] = wl if (d, wl) in r else w
+                continue
+            # it left the measured widths at x: a Newton step on g(w) = need(w) / nf - w from the
+            # candidate, the slope from its neighbours (the narrow-width effect: need falls slowly as w
+            # grows); where that lands on a width already measured, x itself
+            w0, nf = cand[k], x[0]
+            nb = [w for w in (round(w0 - GRID_UM, 3), round(w0 + GRID_UM, 3)) if (d, w) in r]
+            slope = ((update(nb[1])[1] - update(nb[0])[1]) / nf / (nb[1] - nb[0])) if len(nb) == 2 else 0.0
+            if not -1.0 <= slope <= 0.0:    # a bin edge of the models between the neighbours
+                slope = 0.0
+            nxt = max(_grid_up(w0 - (update(w0)[1] / nf - w0) / (slope - 1)), device(d).wmin)
+            cand[k] = x[1] if (d, nxt) in r else nxt
+        if len(out) == len(kinds):
+            break
+    else:
+        raise NestedError(f"the drawn switch widths do not settle in {DRAWN_ROUNDS} rounds: "
+                          + ", ".join(sorted(set(kinds) - set(out))))
+    for k, (nf, wf) in out.items():      # the invariant the rest of the sizing rests on
+        d, series = kinds[k]
+        assert series * r[(d, wf)] / (units * nf * wf) <= sw["r_on"] * (1 + 1e-9), (k, nf, wf)
+    return out
+
+
+def size_widths(pos: list[Position], figures: dict, units: int) -> None:
+    """W of every used position as drawn: `units` unit devices (two a unit for a back-to-back pair),
+    each nf fingers of w_finger (measured_figures solved them for R_on at the sizing corner)."""
     for p in pos:
         if p.used:
-            w = figures[p.device][corner]["r_on_ohm_um"] / r_on
-            p.w = w * (4 if p.pair else 1)   # two devices in series, each twice as wide
+            d = drawn(figures, p.kind)
+            p.nf, p.w_finger = d["nf"], d["w_finger_um"]
+            p.w = units * d["series"] * p.nf * p.w_finger
 
 
 def gate_power(s: State, pos: list[Position], figures: dict, drive: float, corner: str = "tt") -> float:
@@ -393,7 +528,7 @@ def gate_power(s: State, pos: list[Position], figures: dict, drive: float, corne
     """
     by = {p.name: p for p in pos}
     toggled = {n for n, _ in s.flow.a_s if n not in s.flow.static}
-    return sum(figures[by[n].device][corner]["c_g_f_per_um"] * by[n].w for n in toggled) * drive**2 * s.f_sw
+    return sum(figures[by[n].kind][corner]["c_g_f_per_um"] * by[n].w for n in toggled) * drive**2 * s.f_sw
 
 
 # ---------------------------------------------------------------------------------------------
@@ -453,7 +588,7 @@ class Sizing:
             "load": vars(ld) | {"corners": ld.corners},
             "eq2_cr_range": eq2_cr_range(ld), "eq5_resolution": eq5_resolution(ld),
             "cases": {k: {"switch_corner": m, "mim_corner": c} for k, (m, c) in CASES.items()},
-            "c_mim_f": self.c_mim, "c_tot_f": self.c_tot, "r_on_ohm": self.r_on,
+            "c_mim_f": self.c_mim, "c_tot_f": self.c_tot, "r_on_ohm": self.r_on, "switch_figures": self.figures,
             "configurations": [_config_dict(c, f) for c, f in self.configs],
             "states": [_state_dict(s, ld) for s in self.states],
             "eq14": self.eq14, "margin_v": self.margin, "step_extremes_v": step_extremes(self),
@@ -481,20 +616,19 @@ def _state_dict(s: State, ld: Load) -> dict:
 
 
 def _position_dict(p: Position) -> dict:
-    return {"name": p.name, "used": p.used, "device": p.device, "pair": p.pair,
+    return {"name": p.name, "used": p.used, "device": p.device, "pair": p.pair, "kind": p.kind,
+            "nf": p.nf, "w_finger_um": p.w_finger,
             "switching": p.switching, "stress_v": p.stress, "stress_substrate_v": p.stress_substrate,
             "headroom_v": p.headroom,
             "bootstrap": p.bootstrap, "w_um": p.w}
 
 
-def corner_r_on(r_on: float, figures: dict, corner: str, devices: set) -> dict:
-    """R_on of a position in each case of CASES: sized at `corner`, scaled by the devices' r_on there
-    (the nominal case by their mean, the high and low cases by the extreme device)."""
-    out = {}
-    for k, (m, _) in CASES.items():
-        ratios = [figures[d][m]["r_on_ohm_um"] / figures[d][corner]["r_on_ohm_um"] for d in sorted(devices)]
-        out[k] = r_on * {"nom": sum(ratios) / len(ratios), "high": max(ratios), "low": min(ratios)}[k]
-    return out
+def corner_r_on(figures: dict, kinds: set, units: int) -> dict:
+    """R_on of a position in each case of CASES, from the drawn devices of the kinds the positions use:
+    the nominal case the mean over the kinds at its switch corner, the high case the largest, the low
+    case the smallest (Eq. 8 takes one R_on for every position)."""
+    agg = {"nom": lambda x: sum(x) / len(x), "high": max, "low": min}
+    return {k: agg[k]([position_r_on(figures, kd, m, units) for kd in sorted(kinds)]) for k, (m, _) in CASES.items()}
 
 
 def c_total(design: dict, c_mim: float) -> float:
@@ -504,27 +638,35 @@ def c_total(design: dict, c_mim: float) -> float:
 
 def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
     """Size the converter for `ld` with the design inputs and the measured figures: `figures` the
-    switch devices' {device: {corner: {r_on_ohm_um, c_g_f_per_um}}}, `c_mim` the MiM unit {corner: F}."""
+    switch kinds as drawn, {kind: {corner: {r_on_ohm_um, c_g_f_per_um, device, series, nf,
+    w_finger_um}}} (measured_figures), `c_mim` the MiM unit {corner: F}."""
     sw = design["switch"]
     corner = sw["sizing_corner"]
+    units = design["topology"]["units"]
     c_tot = {k: c_total(design, c_mim[cap]) for k, (_, cap) in CASES.items()}
     clk = design["clock"]
-    # W is set for R_on at the sizing corner; at another corner R_on scales with the r_on of the
-    # devices the positions use, which the chosen states decide: iterate until the set is stable
-    used = {"nfet_01v8"}
+    # every kind is drawn for R_on at the sizing corner (measured_figures); at another corner R_on
+    # follows the drawn devices of the kinds the positions use, which the chosen states decide:
+    # iterate until the set is stable
+    used = {kind_name("nfet_01v8", 1)}
     for _ in range(3):
-        r_on = corner_r_on(sw["r_on"], figures, corner, used)
+        r_on = corner_r_on(figures, used, units)
         cands = candidates(design["topology"]["space"], c_tot, r_on, clk["f_in"], clk["divisions"])
         states, margin = choose_states(cands, ld)
         pos = switch_stress(states, ld, sw)
-        now = {p.device for p in pos if p.used}
+        now = {p.kind for p in pos if p.used}
         if now == used:
             break
         used = now
     else:
         raise NestedError("the devices of the switch positions do not settle")
+    over = {k: position_r_on(figures, k, corner, units) for k in used}
+    over = {k: r for k, r in over.items() if not r <= sw["r_on"] * (1 + 1e-9)}
+    if over:
+        raise NestedError("drawn switches above the R_on target at " + corner + ": "
+                          + ", ".join(f"{k} {r:.1f} ohm" for k, r in over.items()) + f" > {sw['r_on']:g} ohm")
     steps = [eq14(float(a.cr), a.r_s(), float(b.cr), b.r_s(), ld) for a, b in zip(states, states[1:])]
-    size_widths(pos, sw["r_on"], figures, corner)
+    size_widths(pos, figures, units)
     ctrl = sum(design["power_budget"].values()) * 1e-6
     power, ripple = {}, {}
     phases = {int(k): v for k, v in clk["phases"].items()}
@@ -691,6 +833,18 @@ def report(sz: Sizing, paper: dict) -> list[str]:
              f"{sz.design['switch']['sizing_corner']}")
     L.append("  cases: " + ", ".join(f"{k} = switches {m}, MiM {c} (R_on {sz.r_on[k]:.0f} ohm, C_fly "
                                     f"{sz.c_tot[k] * 1e12:.0f} pF)" for k, (m, c) in CASES.items()))
+    sw, units = sz.design["switch"], sz.design["topology"]["units"]
+    cs = tuple(sw["corners"])
+    L.append(f"  switch devices as drawn (one unit's device a position, nf=1 fingers of at most {sw['finger_w_max']:g} um, "
+             f"each measured at its own width; |V_GS| {sw['drive_vgs']:g} V; {'/'.join(cs)}):")
+    L.append(f"    {'kind':18s} {'a unit':>13s}  {'r_on (ohm*um)':>22s}  {'C_g (fF/um)':>17s}  R_on a position (ohm)")
+    for k in sz.figures:
+        d = drawn(sz.figures, k)
+        f = sz.figures[k]
+        L.append(f"    {k:18s} {d['nf']:3d} x {d['w_finger_um']:6.3f} um  "
+                 + " ".join(f"{f[c]['r_on_ohm_um']:7.0f}" for c in cs) + "  "
+                 + " ".join(f"{f[c]['c_g_f_per_um'] * 1e15:5.3f}" for c in cs) + "  "
+                 + " ".join(f"{position_r_on(sz.figures, k, c, units):5.1f}" for c in cs))
     L.append("")
     L.append("State table (R in ohm at the nominal case, R_S [low..high] over the cases; VOUT nominal at "
              "VIN/IL corners; Eq. 14 to the next state)")
@@ -730,13 +884,13 @@ def report(sz: Sizing, paper: dict) -> list[str]:
     L.append("")
     L.append(f"Switch stress at VIN {ld.vin_max:g} V (no-load node voltages of the chosen states; "
              f"nfet body: {sz.design['switch']['nfet_body']}; drive |V_GS| {sz.design['switch']['drive_vgs']:g} V)")
-    L.append("  position   device           stress  (body on GND)  drive from 0..VIN,min  W (um)   toggles")
+    L.append("  position   device           stress  (body on GND)  drive from 0..VIN,min  W (um)  a unit's device  toggles")
     for p in sz.positions:
         if not p.used:
             continue
-        L.append(f"  {p.name:10s} {p.device + (' x2' if p.pair else ''):16s} {p.stress:5.2f} V  ({p.stress_substrate:4.2f} V)"
-                 f"        {p.headroom:4.2f} V {'bootstrap' if p.bootstrap else '         '}     {p.w:6.1f}   "
-                 f"{'yes' if p.switching else 'static'}")
+        L.append(f"  {p.name:10s} {p.kind:16s} {p.stress:5.2f} V  ({p.stress_substrate:4.2f} V)"
+                 f"        {p.headroom:4.2f} V {'bootstrap' if p.bootstrap else '         '}     {p.w:6.1f}  "
+                 f"{p.nf:3d} x {p.w_finger:6.3f} um   {'yes' if p.switching else 'static'}")
     unused = [p.name for p in sz.positions if not p.used]
     L.append(f"  not used by any chosen state (not built): {', '.join(unused) if unused else 'none'}")
     L.append("")
@@ -781,13 +935,40 @@ def to_json(sz: Sizing, paper: dict) -> dict:
 
 
 def measured_figures(rundir: Path, design: dict) -> tuple[dict, dict]:
-    """The switch devices' r_on and C_g at the design's corners and the MiM unit's C at the RC corners,
-    measured by ngspice now (kit/unit_figures): none of them is typed in."""
+    """The switch devices' r_on and C_g as drawn, at the design's corners and gate drive, and the MiM
+    unit's C at the RC corners, measured by ngspice now (kit/unit_figures): none of them is typed in.
+
+    The drawn widths come first (solve_drawn, at the sizing corner), then every kind is measured at
+    its own finger width at every corner. {kind: {corner: {r_on_ohm_um, c_g_f_per_um, device, series,
+    nf, w_finger_um}}}, {MiM corner: F}.
+    """
     from concurrent.futures import ThreadPoolExecutor
     from ...kit import unit_figures as uf
-    fc = design["flying_cap"]
+    fc, sw = design["flying_cap"], design["switch"]
+    corners = tuple(design["switch"]["corners"])
+    if sw["sizing_corner"] not in corners:
+        raise NestedError(f"switch.sizing_corner {sw['sizing_corner']!r} is not among switch.corners {list(corners)}")
+    rundir = Path(rundir)
+
+    def at_sizing_corner(widths, n):
+        probes = {uf.Probe(d, w): (d, w) for d, w in widths}
+        got = uf.measure(rundir / "mos" / f"solve_{n}", (sw["sizing_corner"],), tuple(probes), sw["drive_vgs"],
+                         charge=False)
+        return {probes[p]: v[sw["sizing_corner"]]["r_on_ohm_um"] for p, v in got.items()}
+
     with ThreadPoolExecutor(max_workers=2) as ex:
-        mos = ex.submit(uf.measure, Path(rundir) / "mos", tuple(design["switch"]["corners"]),
-                        uf.SWITCH_DEVICES, design["switch"]["drive_vgs"])
-        mim = ex.submit(uf.measure_mim, Path(rundir) / "mim", uf.MIM_CORNERS, fc["mim_w"], fc["mim_l"])
-        return mos.result(), mim.result()
+        mim = ex.submit(uf.measure_mim, rundir / "mim", uf.MIM_CORNERS, fc["mim_w"], fc["mim_l"])
+        kinds = switch_kinds()
+        solved = solve_drawn(at_sizing_corner, design)
+        probe = {k: uf.Probe(kinds[k][0], wf) for k, (_, wf) in solved.items()}
+        mos = uf.measure(rundir / "mos" / "drawn", corners, tuple(dict.fromkeys(probe.values())), sw["drive_vgs"])
+        figures = {k: {c: dict(mos[probe[k]][c], device=kinds[k][0], series=kinds[k][1], nf=solved[k][0],
+                               w_finger_um=solved[k][1]) for c in corners} for k in kinds}
+        return figures, mim.result()
+
+
+def drawn_probes(figures: dict) -> dict:
+    """{kind: kit.unit_figures.Probe} of measured_figures' result: the device each kind's figures were
+    measured on (for the independent check, tests/test_unit_figures.py)."""
+    from ...kit.unit_figures import Probe
+    return {k: Probe(drawn(figures, k)["device"], drawn(figures, k)["w_finger_um"]) for k in figures}

@@ -16,6 +16,7 @@ source's net v*i would hand the discharge energy back and flatter the efficiency
 """
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -25,6 +26,7 @@ import numpy as np
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed
 from ...kit.models import Condition, library_line
+from ...signoff import soa
 from ...spice import subckt_pins
 from ...spec import load as load_spec
 
@@ -124,7 +126,7 @@ def render_deck(netlist: Path, corner: str, rc: str, temp: float, folder: Path, 
 
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
-    return env.get_template(TEMPLATE).render(
+    values = dict(
         block=BLOCK, bench_name=bench.get("name", "tran_pair"), corner=corner, rc=rc, temp=_fmt(temp),
         netlist=str(netlist), netlist_name=netlist.name,
         netlist_kind=netlist_kind or netlist_kind_of(netlist), swap_phases=swap_phases,
@@ -136,6 +138,18 @@ def render_deck(netlist: Path, corner: str, rc: str, temp: float, folder: Path, 
         tmax=_fmt(tm["tmax"]), tstop=_fmt(tm["tstop"]), tstart=_fmt(tm["tstart"]),
         t_from=_fmt(tm["t_from"]), t_to=_fmt(tm["t_to"]), t_window=_fmt(tm["t_window"]),
         raw_name=raw_name)
+    template = env.get_template(TEMPLATE)
+    # The SOA scan after the run reads every device terminal of the cells: the raw file gets those the
+    # figures' vectors do not already include (a vector written twice makes the raw file unreadable).
+    # The deck's one include (the netlist) is absolute: the folder only names where the deck lies.
+    deck = template.render(values, soa_vectors=[])
+    written = {v.lower() for v in _WRITE.search(deck).group(1).split()}
+    need = soa.saved_vectors(Path(folder) / TEMPLATE, DUTS, text=deck)
+    return template.render(values, soa_vectors=[v for v in need if v not in written])
+
+
+DUTS = tuple(f"x{c}" for c in CELLS)    # the cells' instances in the deck (X{{ c.name }})
+_WRITE = re.compile(r"^\s*write\s+\S+((?:[ \t]+\S+)*)[ \t]*$", re.M | re.I)
 
 
 def netlist_kind_of(netlist: Path) -> str:
@@ -148,7 +162,8 @@ def run(netlist: Path, corner: str, rc: str, temp: float, rundir: Path, swap_pha
     """Simulate the bench in `rundir/<kind>_<corner>_<rc>_<temp>[_swap]` (a fresh folder every run).
 
     Returns {"vout_avg": V, "vout_ripple_pp": V, "efficiency": %} from ngspice's meas, plus "raw"
-    (the raw file), "rundir", "wall_s" and the power terms p_out, p_vin, p_drive (W).
+    (the raw file), "rundir", "wall_s", the power terms p_out, p_vin, p_drive (W) and "soa", the SOA
+    sign-off of the run (signoff/soa.py: every device of both cells, as_record's JSON form).
     """
     kind = netlist_kind or netlist_kind_of(netlist)
     name = f"{kind}_{Condition(corner, rc, temp).tag()}" + ("_swap" if swap_phases else "")
@@ -159,12 +174,15 @@ def run(netlist: Path, corner: str, rc: str, temp: float, rundir: Path, swap_pha
     deck = render_deck(netlist, corner, rc, temp, folder, swap_phases, raw_name=f"{name}.raw", netlist_kind=kind)
     res = run_deck(deck, folder, name)
     m = res.meas
+    # the SOA sign-off of every transient run: each device of both cells over the whole transient
+    verdict = soa.soa_scan(folder / f"{name}.cir", res.raw, dut=DUTS, cell=BLOCK)
     return {
         "vout_avg": m["vout_avg"],
         "vout_ripple_pp": m["vout_pp"],
         "efficiency": 100.0 * m["eta"],
         "p_out": m["p_out"], "p_vin": m["p_vin"], "p_drive": m["p_drive"],
         "raw": res.raw, "rundir": folder, "wall_s": res.wall,
+        "soa": soa.as_record(verdict),
     }
 
 

@@ -68,7 +68,9 @@ print p_out
 print p_vin
 print p_drive
 print eta
-write {{ raw_name }} v(vout) i(vvin){% for g in gates %} v({{ g.name }}) i(V{{ g.name }}){% endfor %}
+* the raw file: the figures' vectors, then every device terminal of the cells the SOA scan reads
+* (signoff/soa.py; ngspice's own node names, subcircuit-internal ones included)
+write {{ raw_name }} v(vout) i(vvin){% for g in gates %} v({{ g.name }}) i(V{{ g.name }}){% endfor %}{% for v in soa_vectors %} {{ v }}{% endfor %}
 quit
 .endc
 .end

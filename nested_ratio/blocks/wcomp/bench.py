@@ -42,12 +42,11 @@ from ...errors import FlowStepFailed, NestedError
 from ...kit.models import Condition, library_line
 from ...schematic import netlist_sch
 from ...spec import load as load_spec
-from ...spice import subckt_pins
+from ...bench.dut import write_dut as _write_dut
 
 BLOCK = "wcomp"
 HERE = Path(__file__).resolve().parent
 PINS = ("vdd", "vss", "ref", "vout", "clk", "below", "above")   # the symbol's port order
-CORE = "wcomp_core"
 SIDES = {"lo": "below", "hi": "above"}      # comparator -> its output
 _REL = 1e-9        # the gates' slack for floating-point rounding of a value exactly at a limit
 _SAMPLE = re.compile(r"^\s*mcsample\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
@@ -73,21 +72,8 @@ def netlist_kind_of(netlist: Path) -> str:
 
 def write_dut(netlist: Path, rundir: Path, kind: str) -> None:
     """dut.spice: the netlist's `.subckt wcomp` renamed wcomp_core, and a `wcomp` wrapper with the
-    symbol's port order whose instance binds every port by name."""
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise FlowStepFailed(f"bench netlist {netlist} does not exist")
-    text = netlist.read_text()
-    pins = subckt_pins(text, BLOCK)
-    low = [p.lower() for p in pins]
-    if sorted(low) != sorted(PINS):
-        raise FlowStepFailed(f".subckt {BLOCK} of {netlist.name} has ports {pins}; the bench needs {list(PINS)}")
-    core = re.sub(rf"^(\.subckt\s+){BLOCK}\b", rf"\g<1>{CORE}", text, flags=re.M | re.I)
-    core = re.sub(rf"^(\.ends\s+){BLOCK}\b", rf"\g<1>{CORE}", core, flags=re.M | re.I)
-    (rundir / "dut_core.spice").write_text(core)
-    (rundir / "dut.spice").write_text(_env().get_template("dut.spice.j2").render(
-        netlist_kind=kind, netlist_name=netlist.name, core=CORE, core_file="dut_core.spice",
-        pins=list(PINS), nodes=low))
+    symbol's port order whose instance binds every port by name (bench/dut.py)."""
+    _write_dut(netlist, rundir, BLOCK, PINS, kind)
 
 
 def _timeline(b: dict) -> dict:

@@ -1,0 +1,271 @@
+"""The switch position with its constant-Ron driver (prims/switch): its rows after extraction at every
+bench point, beside the schematic's; the R_on Monte Carlo; the independent figures; the SOA scan of
+every transient; the drive cost per state against the first milestone's budget; the gates' cases
+just past each limit; the bench's conditions read back from its decks; the planted faults.
+
+The catalog builds switch_single and switch_b2b run through prim_runs (conftest): one sign-off each,
+its kind's steps included (steps.py). The faults run the bench on the schematic netlist alone.
+"""
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+from conftest import REPORT, record_case, record_check
+
+from nested_ratio.errors import NestedError
+from nested_ratio.prims.switch import bench, energy
+from nested_ratio.prims.switch.steps import gate_rows
+
+THIN = ("switch_single", "switch_b2b")
+CASES_FILE = Path(__file__).parent / "cases" / "switch_bench_faults.toml"
+
+
+def _v(r, step):
+    return r["verdicts"][step]
+
+
+def test_rows_after_extraction(prim_runs):
+    """R_on, t_on and t_off at every bench point on the extracted netlist, held to the spec (the
+    gate's verdict goes to the run's evidence: check:switch_rows, which the brief's "constant-Ron gate
+    driver" needs, so a miss stands on the unmet list with its figure); printed beside the
+    schematic's, with the Monte Carlo's figure, its seed and count."""
+    misses = []
+    for name in THIN:
+        misses += [f"{name}: {d}" for d in _report_rows(name, prim_runs[name])]
+    record_check("switch_rows", not misses, why="; ".join(misses[:4]) + (f" (+{len(misses) - 4} more)" if len(misses) > 4 else ""))
+
+
+def _report_rows(name, r) -> list[str]:
+    rows = _v(r, "rows")
+    f = rows.figures
+    REPORT.append(f"switch {name}: rows per point (extracted | schematic)")
+    for t in f["table"]:
+        p = t["point"]
+        e, s = t["extracted"], t["schematic"]
+        REPORT.append(f"  {p['corner']} {p['temp']:g}C VIN {p['vin']:g} source {p['vs']:.3g} V: "
+                      f"R_on {e['r_on']:.1f} | {s['r_on']:.1f} ohm, t_on {e['t_on'] * 1e9:.2f} | "
+                      f"{s['t_on'] * 1e9:.2f} ns, t_off {e['t_off'] * 1e9:.2f} | {s['t_off'] * 1e9:.2f} ns")
+    mc = f["mc"]
+    REPORT.append(f"  Monte Carlo {mc['corner']} {mc['temp']}C, {mc['samples']} samples, seed {mc['seed']} "
+                  f"(chunks of {mc['chunk']}, chunk j seed + j): R_on {mc['r_on_min']:.1f} .. {mc['r_on_max']:.1f} ohm, "
+                  f"mean {mc['r_on_mean']:.1f}, sigma {mc['r_on_sigma']:.2f}, spread max/min {mc['spread']:.3f}")
+    x = f["extracted"]
+    REPORT.append(f"  worst: R_on {x['r_on']['min']:.1f} .. {x['r_on']['max']:.1f} ohm ({x['r_on']['limit']}; "
+                  f"spread {x['r_on']['max'] / x['r_on']['min']:.2f}), t_on {x['t_on']['max'] * 1e9:.2f} ns, "
+                  f"t_off {x['t_off']['max'] * 1e9:.2f} ns (max 2 ns)")
+    assert mc["samples"] >= 40
+    for d in rows.details:
+        REPORT.append(f"  MISS {d}")
+    return list(rows.details)
+
+
+def test_ron_flat_over_pvt(prim_runs):
+    """The constant-Ron driver's point: every corner, temperature, VIN, source voltage and Monte
+    Carlo sample inside the range the state table is proven over, for both cells; the conventional
+    0..VIN drive beside it (Urso Fig. 9(b))."""
+    ok, spreads = True, {}
+    for name in THIN:
+        rows = _v(prim_runs[name], "rows")
+        x = rows.figures["extracted"]["r_on"]
+        spreads[name] = x["max"] / x["min"]
+        ok &= not [d for d in rows.details if d.startswith("r_on")]
+        conv = _v(prim_runs[name], "energy").figures["conventional"]
+        for vin in sorted({c["vin"] for c in conv}):
+            rs = [c["r_on"] for c in conv if c["vin"] == vin]
+            REPORT.append(f"switch {name}: conventional drive 0..VIN at VIN {vin:g} V: R_on {min(rs):.1f} .. "
+                          f"{max(rs):.3g} ohm over the sources 0..8/9 VIN (constant-Ron driver: "
+                          f"{x['min']:.1f} .. {x['max']:.1f} ohm)")
+    # the verdict stands on the unmet list when the window is missed (brief.toml cell_gate_driver)
+    record_check("ron_flat_over_pvt", ok, spreads={k: round(v, 3) for k, v in spreads.items()},
+                 why="" if ok else "R_on outside the window the state table is proven over (test_rows_after_extraction)")
+
+
+@pytest.mark.parametrize("name", THIN)
+def test_independent_figures(name, prim_runs):
+    """ngspice's figures against numpy's on the same raw files, and R_on against a DC deck of the
+    switch alone at the gate voltage the transient reached; the Monte Carlo's mean against the typical
+    run; the charge a cycle at 10 and 20 MHz (a charge, not a current: the same at both)."""
+    r = prim_runs[name]
+    chk = _v(r, "check")
+    assert chk.ok, chk.details
+    rows = _v(r, "rows").figures
+    typ = rows["table"][0]
+    assert typ["point"]["corner"] == "tt" and typ["point"]["vin"] == bench.spec().bench["mc"]["vin"]
+    assert abs(rows["mc"]["r_on_mean"] / typ["extracted"]["r_on"] - 1) < 0.1
+    q = _v(r, "energy").figures["per_cycle"]
+    q10, q20 = (q[k]["q_vh"] for k in sorted(q))
+    assert 0.7 < q10 / q20 < 1.3
+
+
+def test_soa_on_every_transient(prim_runs):
+    """Every transient of both cells, schematic and extracted, every point: no device past its rating."""
+    vs = {name: _v(prim_runs[name], "soa") for name in THIN}
+    for name, v in vs.items():
+        REPORT.append(f"switch {name}: {v.line()}; {v.details[0] if v.details else ''}")
+    bad = [f"{n}: {d}" for n, v in vs.items() if not v.ok for d in v.details]
+    record_check("soa:switch", not bad, why="; ".join(bad[:3]))
+    assert not bad, bad
+
+
+def test_drive_loss_per_state(prim_runs, tmp_path):
+    """The measured drive cost of every state beside the first milestone's budget, and the
+    efficiency `nested size` then estimates at VIN 1.3 V, 200 uA."""
+    per_kind = {k: {float(f): fig for f, fig in _v(prim_runs[f"switch_{k}"], "energy").figures["per_cycle"].items()}
+                for k in ("single", "b2b")}
+    for k, figs in per_kind.items():
+        for f, fig in sorted(figs.items()):
+            e = energy.cycle_energy(fig, fig["vin"], fig["vctl"], fig["vrep"])
+            REPORT.append(f"switch {k}: at {f / 1e6:g} MHz, VIN {fig['vin']:g} V a cycle: q_vh {fig['q_vh'] * 1e15:.1f} fC, "
+                          f"q_vctl {fig['q_vctl'] * 1e15:.1f} fC, q_vrep {fig['q_vrm'] * 1e15:.1f} fC, "
+                          f"q_vin {fig['q_vin'] * 1e15:.2f} fC: {e * 1e15:.0f} fJ; static on/off from vh "
+                          f"{fig['i_vh_on'] * 1e9:.2f} / {fig['i_vh_off'] * 1e9:.2f} nA")
+    d = energy.drive_loss(per_kind, tmp_path)
+    for s in d["states"]:
+        REPORT.append(f"  state {s['state']:2d} CR {s['cr']:>5s} {s['f_sw'] / 1e6:4.0f} MHz: drive {s['p_drive_w'] * 1e6:7.1f} uW "
+                      f"(budget {s['budget_w'] * 1e6:5.1f} uW: drivers 4.0 + gate charge {s['budget_gate_w'] * 1e6:.1f})"
+                      + (f"; not measured: {', '.join(s['unmeasured'])}" if s["unmeasured"] else ""))
+    e = d["efficiency"]
+    REPORT.append(f"  efficiency at VIN {d['vin']:g} V, {d['il'] * 1e6:g} uA: {e['eta'] * 100:.1f} % with the measured "
+                  f"drive (state {e['state']}); {e['eta_budget'] * 100:.1f} % with the budget")
+    over = [s for s in d["states"] if s["p_drive_w"] > s["budget_w"]]
+    worst = max(d["states"], key=lambda s: s["p_drive_w"] / s["budget_w"])
+    # the drive cost is the efficiency row's business: it stands on the unmet list (brief.toml
+    # row_efficiency_peak needs it) while any state's drive exceeds the first milestone's budget
+    record_check("drive_loss_within_budget", not over,
+                 why=(f"{len(over)} of {len(d['states'])} states over the budget; worst state {worst['state']}: "
+                      f"{worst['p_drive_w'] * 1e6:.0f} uW against {worst['budget_w'] * 1e6:.1f} uW; efficiency "
+                      f"estimate {e['eta'] * 100:.1f} % at VIN {d['vin']:g} V, {d['il'] * 1e6:g} uA") if over else "")
+    # independent: a state's loss recomputed by hand from the cells' energy a cycle, its toggled
+    # positions and f_SW (the static part is pW: left out here)
+    s0 = d["states"][0]
+    e1 = energy.cycle_energy(per_kind["single"][min(per_kind["single"])], 1.3, 1.0,
+                             per_kind["single"][min(per_kind["single"])]["vrep"])
+    assert all(s["p_drive_w"] > 0 for s in d["states"])
+    assert s0["p_drive_w"] > 0.5 * 8 * s0["toggled"] * e1 * s0["f_sw"] * 0.5
+
+
+# ---------------------------------------------------------------------------------------------
+# the gates' cases just past each limit, each side and kind
+
+
+def _run(r_on, t_on=1e-9, t_off=1e-9):
+    return {"r_on": r_on, "t_on": t_on, "t_off": t_off, "point": {"corner": "tt"}}
+
+
+def test_gate_cases_just_past_each_limit():
+    s = bench.spec()
+    lo, hi = s.row("r_on").min, s.row("r_on").max
+    tmax = s.row("t_on").max
+    assert not gate_rows([_run(lo), _run(hi), _run(100, tmax, tmax)], None)[1]          # at the limits
+    assert gate_rows([_run(lo * (1 - 1e-6))], None)[1]                                    # below min
+    assert gate_rows([_run(hi * (1 + 1e-6))], None)[1]                                    # above max
+    assert gate_rows([_run(100, tmax * (1 + 1e-6))], None)[1]                             # t_on late
+    assert gate_rows([_run(100, 1e-9, tmax * (1 + 1e-6))], None)[1]                       # t_off late
+    assert gate_rows([_run(100)], {"r_on": [100, hi * (1 + 1e-6)]})[1]                    # an MC sample
+    assert gate_rows([_run(100)], {"r_on": [lo * (1 - 1e-6)]})[1]
+    assert gate_rows([_run(math.nan)], None)[1]                                           # a lost figure
+
+
+def test_limits_are_the_sources(tmp_path):
+    """r_on's window is the range `nested size` proves the state table over: its high case is the
+    design's R_on target and its low case the sizing's low process case; t_on/t_off are at most a
+    twelfth of the 20 MHz clock's half period."""
+    from nested_ratio.blocks.rsc import sizing
+    design = sizing.load_design()
+    mos, mim = sizing.measured_figures(tmp_path, design)
+    sz = sizing.size(sizing.load_from_spec(), design, mos, mim)
+    s = bench.spec()
+    assert s.row("r_on").max == design["switch"]["r_on"]
+    assert abs(s.row("r_on").min - sz.r_on["low"]) < 1.0, sz.r_on
+    half = 0.5 / design["clock"]["f_in"]
+    assert s.row("t_on").max <= half / 12 + 1e-15 and s.row("t_off").max <= half / 12 + 1e-15
+    record_check("switch_limits_are_the_sources", True)
+
+
+def test_bench_decks_read_back(tmp_path):
+    """Each point's deck holds the spec's corner, temperature, VIN, source voltage, replica and
+    frequency (the settings the benches run at, read back from what ngspice reads)."""
+    sch = tmp_path / "cell.sim.spice"
+    sch.write_text(".subckt cellx a b en vdd_ctl vss vh vrep vin\nR1 a b 1k\n.ends cellx\n")
+    op = bench.spec().operating
+    for p in bench.points():
+        d = tmp_path / p.tag()
+        tl = bench.prepare(d, sch, "cellx", p, "read-back")
+        text = (d / "settings.spice").read_text()
+        assert re.search(rf"^\.temp {p.temp:g}$", text, re.M)
+        lib = (d / "settings.spice").read_text().split("\n")
+        assert any(ln.startswith(".lib") and ln.rstrip().endswith(f"{p.corner}_{p.rc}") for ln in lib), lib[:8]
+        params = dict(re.findall(r"(\w+)=(\S+)", " ".join(ln for ln in lib if ln.startswith(".param"))))
+        assert float(params["vin"]) == p.vin and abs(float(params["vs"]) - p.vin * p.vs_fraction) < 1e-6
+        assert float(params["ibias"]) == op["replica"]["ibias"] and float(params["wrep"]) == op["replica"]["w"]
+        assert abs(tl["period"] - 1 / p.f) < 1e-18
+    assert {p.corner for p in bench.points()} == {"tt", "ss", "ff", "sf", "fs"}
+    assert {p.temp for p in bench.points()} == {-40.0, 27.0, 125.0}
+    assert {p.vin for p in bench.points()} == set(op["vin"]) - {1.75} | {1.75}
+    record_check("bench_spec_values:switch", True)
+
+
+def test_bad_requests(tmp_path):
+    """A schematic whose device the library does not draw, and a netlist without the bench's ports."""
+    from nested_ratio.errors import FlowStepFailed
+    from nested_ratio.prims.switch.driver import parse
+    with pytest.raises(NestedError, match="does not draw"):
+        parse("XM1 a b c d sky130_fd_pr__nfet_99v9 W=1 L=1\n")
+    net = tmp_path / "x.sim.spice"
+    net.write_text(".subckt cellx a b en vss\n.ends cellx\n")
+    with pytest.raises(FlowStepFailed, match="ports"):
+        bench.write_dut(net, "cellx", tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------
+# planted faults on the schematic netlist: each caught by its gate
+
+FAULTS = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_planted_fault(fault, switch_fault_runs):
+    case = FAULTS[fault]
+    verdicts = switch_fault_runs[fault]
+    record_case("switch_bench", fault, case, verdicts)
+    for step in case.get("caught_by", []):
+        assert not verdicts[step].ok, f"{fault}: {step} did not catch it"
+    for step in case.get("passes", []):
+        assert verdicts[step].ok, f"{fault}: {step} did not pass: {verdicts[step].details}"
+
+
+@pytest.fixture(scope="module")
+def switch_fault_runs(tmp_path_factory):
+    """Each fault of switch_bench_faults.toml through the bench at the CI points (schematic netlist)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from nested_ratio.prims import catalog
+    from nested_ratio.signoff.common import Verdict
+    from nested_ratio.prims.switch.steps import jobs
+    base = tmp_path_factory.mktemp("switch_faults")
+    builds = catalog.builds()
+    out = {}
+    for name, case in FAULTS.items():
+        c = catalog.make(builds[case["of"]], workdir=base / "units")
+        nets = c.write_netlists(base / name)
+        sim = nets["sim"]
+        for dev, model in case.get("netlist", {}).get("model", {}).items():
+            text, n = re.subn(rf"^({dev}\s.*?sky130_fd_pr__)\w+", rf"\g<1>{model}", sim.read_text(), flags=re.M)
+            assert n == 1, f"{name}: no device {dev} in {sim}"
+            sim.write_text(text)
+        scale = case.get("bench", {}).get("replica_w_scale", 1.0)
+        with ThreadPoolExecutor(jobs()) as ex:
+            runs = list(ex.map(lambda p: bench.run_point(sim, c.name, p, base / name / p.tag(), replica_w_scale=scale),
+                               bench.points()))
+        figs, problems = gate_rows(runs, None)
+        soa_bad = [r["soa"]["line"] for r in runs if not r["soa"]["ok"]]
+        out[name] = {"rows": Verdict("rows", c.name, not problems, details=problems, figures=figs),
+                     "soa": Verdict("soa", c.name, not soa_bad, details=soa_bad)}
+        REPORT.append(f"switch fault {name}: rows {'PASS' if not problems else 'FAIL'} "
+                      f"({problems[0] if problems else 'R_on ' + format(figs['r_on']['min'], '.1f') + '..' + format(figs['r_on']['max'], '.1f')}); "
+                      f"soa {'PASS' if not soa_bad else 'FAIL (' + soa_bad[0] + ')'}")
+    return out

@@ -9,13 +9,13 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 
 Set up and run the main job (the brief's primitives signed off with their matching Monte Carlo,
 the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
-Carlo, a shielded clock line: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and the
+Carlo, a shielded clock line, the converter's two thin-oxide switch positions with their constant-Ron driver, extracted and benched with their R_on Monte Carlo: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and the
 window comparators `wcomp` and sign each off in its own folder: layout, DRC, LVS, extraction,
 geometry, benches at the corner triples of its spec on the schematic and extracted netlists (and, for
 `wcomp`, its offset Monte Carlo), spec gate, datasheet; the run keeps its evidence in `run/evidence`,
 and the last `make check` prints the brief's checklist and the unmet list on it):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --mc 40 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
@@ -137,12 +137,68 @@ latter checked against the device's own operating point); and `sigma_3` beside e
   beside the kit's sigma_unit sqrt(r(1-r)/N); ngspice drops each sample's circuit, so 1000 samples
   peak at about 23 MB).
 
+## Switch positions with their constant-Ron driver
+
+    nested prim switch --dev nfet_01v8 --w 2.31 --kind single [--mc 40 --seed 20261217]
+    nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b
+    nested prim switch --dev nfet_g5v0d10v5 --w 23.85 --nf 5
+
+    >>> from nested_ratio.prims.switch import switch; c = switch('nfet_01v8', w=2.31, kind='b2b')
+
+`switch` (`nested_ratio/prims/switch/`) is one position of the converter, as drawn in one
+interleaved unit. It holds:
+- the switch itself: an nfet, or two back to back sharing their source, in its own p-well over
+  deep n-well with its body on its source;
+- its constant-Ron gate driver and its level shifter, drawn from the xschem schematic
+  `switch_driver.sch` (one driver for both kinds).
+
+Ports are `a b en vdd_ctl vss vh vrep vin`:
+- `en`, `vdd_ctl`: the control domain, VOUT, high = on;
+- `vh`: the drive rail, VIN + VOUT;
+- `vrep`: the shared replica reference;
+- `vin`: the level shifter's cascode bias.
+
+How the driver works (`analysis.md` beside it has the reasons and the two rail schemes compared):
+- V_GS is vrep, from one replica nfet_01v8 for the whole converter, carried onto each switch's
+  source by a flying cap into a reservoir.
+- A thick-oxide transmission gate shares the reservoir onto the gate.
+- A thick nfet pulls the gate to the source (Urso Sec. III, Fig. 9(c)).
+
+Sign-off adds to DRC, LVS and geometry (the isolation rule: every isolated device inside its deep
+n-well, whose ring is closed and tied):
+- extraction;
+- the benches (`bench.py`, testbench `switch_tb.sch`) on the schematic and extracted netlists at
+  the points of `spec.toml`:
+  - R_on at converter level, at the end of an on phase at 20 MHz;
+  - t_on (en to 90 % of that conductance) and t_off (en to 10 %);
+  - the charge a cycle from every supply and the static currents;
+- the spec gate on the extracted figures;
+- a fixed-seed R_on Monte Carlo (40 samples);
+- the independent figures: numpy on every raw file, and a DC deck of the switch alone at the gate
+  voltage the transient reached;
+- the SOA scan of every transient;
+- the conventional 0..VIN drive beside (Fig. 9(b)).
+
+`--full` sweeps (all 5 corners x 3 temperatures x 3 VIN x 4 source voltages) sit behind
+`nested_ratio.prims.switch.bench.points(full=True)`.
+
+## Safe operating area
+
+Every transient bench of sc21_unit and of the switch is scanned by `nested_ratio/signoff/soa.py`.
+The scan reads every device's |V_GS|, |V_DS|, |V_GB|, |V_DB| (and |V_GD|, |V_SB|), and every
+MiM's plate voltage, over the whole run. It holds them against `kit/ratings.toml`:
+- 1.8 V for every pair of the 01v8 devices;
+- 5.0 V gate and 10.5 V drain for the g5v0d10v5 devices, as the kit documents them.
+
+A failure names the device, the pair, the voltage and the time. A cell past a rating stands on
+the unmet list (brief item "switches that see more than 1.8 V ...").
+
 ## Sizing the converter
 
     nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 [--json rsc.json]
 
 turns Section II of the paper into code (`nested_ratio/blocks/rsc/sizing.py`, `topology.py`). It
-measures the switch devices' r_on and C_g (at the constant-Ron driver's |V_GS| of 1.0 V, tt/ss/ff)
+measures the switch devices' r_on and C_g as drawn (each at the width one interleaved unit's device has, found as a fixed point on the 5 nm grid; at design.toml's drive_vgs, tt/ss/ff)
 and the MiM unit (tt/ll/hh) with ngspice, then prints Eqs. 2 and 5 beside the paper's figures, and
 the same equations for the paper's own inputs. It follows them with the state table (CR, stage
 modes, f_SW, R_SSL/R_FSL/R_S, VOUT at the four VIN/IL corners, Eq. 14 margins, W_opt, f_opt), the

@@ -39,34 +39,41 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
   - The stages are equal, as in the paper (Sec. VI).
 - **Switches.**
   - **Type.** Every position is an nfet in its own p-well in deep n-well, with its body tied to its
-    source (the lower terminal). At the driver's |V_GS| = 1.0 V the measured r_on is:
+    source (the lower terminal). The r_on below is measured at the driver's |V_GS| = 1 V on each
+    device as drawn: one interleaved unit's device of a position sized as below, Magic's nf=1 device
+    with its drawn source/drain geometry, at its own finger width. r_on per um rises as W narrows, so
+    the width is solved to a fixed point on the kit's 5 nm grid (`sizing.solve_drawn`); a unit device
+    wider than 5 um is drawn as equal fingers (`design.toml` switch.finger_w_max).
 
-    | device | tt | ss |
-    |---|---|---|
-    | nfet_01v8 | 2.06 kohm um | 2.43 kohm um |
-    | pfet_01v8 | 14.4 kohm um | 19.0 kohm um |
-    | nfet_g5v0d10v5 | 19.2 kohm um | 28.2 kohm um |
-    | pfet_g5v0d10v5 | 185 kohm um | 370 kohm um |
+    | kind | a unit, as drawn | tt | ss |
+    |---|---|---|---|
+    | nfet_01v8 | 1 x 2.31 um | 2.30 kohm um | 2.77 kohm um |
+    | pfet_01v8 | 4 x 3.88 um | 14.1 kohm um | 18.6 kohm um |
+    | nfet_g5v0d10v5 | 5 x 4.77 um | 19.4 kohm um | 28.6 kohm um |
+    | pfet_g5v0d10v5 | 53 x 4.96 um | 161 kohm um | 315 kohm um |
+    | nfet_01v8 x2 | 2 x (1 x 4.27 um) | 2.18 kohm um | 2.56 kohm um |
+    | nfet_g5v0d10v5 x2 | 2 x (10 x 4.77 um) | 19.4 kohm um | 28.6 kohm um |
 
-    PMOS switches would need 7x the width for the same R_on at tt, and 5x the gate
-    charge (W C_g).
+    PMOS switches would need 7x the width for the same R_on at ss, and 5x the gate
+    charge (W C_g at tt).
   - **Why the isolated p-well.** Bodies on the substrate would put most positions above 1.8 V
     (the "body on GND" column of the stress table), which forces thick-oxide devices and body effect.
     In its own p-well, a position sees only its off-state V_DS.
   - **Back-to-back pairs.** 15 of the 33 positions see their V_DS change sign between states, so
     each is two nfets back to back, like the paper's SW3 (Sec. III.A).
   - **Sizing.** Every position is sized for R_on = 150 ohm at ss, at converter level (8 units in
-    parallel). That is 16.2 um of nfet_01v8 a position (2.0 um a unit); a pair is two devices of
-    32.4 um. An nfet_01v8 position is 128 ohm at tt and 103 ohm at ff; the process cases
-    take R_on as 115 ohm (nominal, the mean of the used devices' tt/ss ratios) and 75 ohm (low, the
-    fastest device's ff/ss ratio; `corner_r_on`). Total switch width is 1.43 mm.
-  - **W_opt.** Eq. 19 gives W_opt = 23-25 um for these positions, so the chosen 16.2 um trades a
+    parallel), on the devices as drawn. That is 18.5 um of nfet_01v8 a position (2.31 um a unit); a pair is
+    two devices of 34.2 um (4.27 um a unit). An nfet_01v8 position is 149.6 ohm at ss (the
+    grid rounds the width up), 124 ohm at tt and 104 ohm at ff; the process cases take R_on as 118 ohm
+    (nominal, the mean of the used kinds' drawn R_on at tt) and 75 ohm (low, the fastest kind's at
+    ff; `corner_r_on`). Total switch width is 1.53 mm.
+  - **W_opt.** Eq. 19 gives W_opt = 25-28 um for these positions, so the chosen 18.5 um trades a
     little conduction loss for gate charge.
 - **Device type.** Stress is the largest voltage across any two terminals at VIN 2.2 V, from the
   chosen states' node voltages. It is at most 1.71 V except at `gnd_b3`,
   the static switch from stage 3's bottom to GND. That switch sees 1.96 V (8/9 of VIN) and is an
-  nfet_g5v0d10v5 of 188 um. Every other position is nfet_01v8.
-- **Gate drive.** At VIN 1.3 V the rails 0..VIN give fewer than 1.0 V above the source for 30
+  nfet_g5v0d10v5 of 191 um (5 fingers of 4.77 um a unit). Every other position is nfet_01v8.
+- **Gate drive.** At VIN 1.3 V the rails 0..VIN give fewer than 1 V above the source for 30
   of the 33 positions (the "drive from 0..VIN,min" column). The constant-Ron driver (Sec. III)
   therefore needs a supply referenced to each switch's source: a bootstrapped rail. This is the
   gate driver's first requirement.
@@ -92,7 +99,7 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
   | 13 | 22/27 | 20 MHz |
   | 14 | 5/6 | 10 MHz |
 
-  No state needs f_in/4. R_S is 377-786 ohm nominal and 273-933 ohm over the cases.
+  No state needs f_in/4. R_S is 385-793 ohm nominal and 273-933 ohm over the cases.
 - **Clock plan.** Both edges of the 20 MHz input are used, so phases are always 25 ns apart.
   - /1: CLK and its inverse, four units on each, f_SW = 20 MHz.
   - /2: a toggle flop on each edge gives four quadrature phases of 10 MHz, two units on each.
@@ -109,20 +116,20 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
   | non-overlap generators | 2.0 |
   | driver bias and level shifters | 4.0 |
 
-  Gate charge (Eq. 15, n C_g V_sw^2 f_SW) adds 8.5-21.2 uW, depending on the state.
+  Gate charge (Eq. 15, n C_g V_sw^2 f_SW) adds 9.2-22.9 uW, depending on the state.
 
 ## The brief's rows, in turn
 
 | row | hand analysis | verdict |
 |---|---|---|
 | VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.987 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
-| Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 21.1 mV and 87 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
-| Peak efficiency >= 70 %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 85.2 % (state 14, VIN 1.35 V, 200 uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about 15 points to fall to 70 %. | confirmed |
-| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.4-18.1 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | confirmed |
+| Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 21.2 mV and 87 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
+| Peak efficiency >= 70 %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 84.9 % (state 14, VIN 1.35 V, 200 uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about 15 points to fall to 70 %. | confirmed |
+| Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.2-17.7 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | confirmed |
 | Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
 | VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 21 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
-| Stretch: efficiency >= 80 % | 85.2 % by the same estimate, 5 points above the stretch line. | confirmed |
-| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.1-2.7 nV/rtHz at R_FSL 270-440 ohm (nominal case, 27 °C). The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 7 efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
+| Stretch: efficiency >= 80 % | 84.9 % by the same estimate, 5 points above the stretch line. | confirmed |
+| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.1-2.7 nV/rtHz at R_FSL 280-450 ohm (nominal case, 27 °C). The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
 
 ## Checked independently
 
@@ -139,16 +146,16 @@ stage and no new capacitance. The space grows to 108 configurations and 37 CRs, 
   each holds it.
   - **No-load VOUT/VIN** equals the CR within 0.004 % in every state. A neighbouring CR is at least
     0.74 % away, so a swapped state fails (`test_no_load_ratio_is_cr`, `test_catching_power`).
-  - **Deep SSL** (0.05 f_opt): R_S is 0.44-0.75 % below `nested size`. Doubling a_c would be 75 %
+  - **Deep SSL** (0.05 f_opt): R_S is 0.44-0.76 % below `nested size`. Doubling a_c would be 75 %
     off, so it fails (`test_rs_matches_nested_size_in_ssl_and_fsl`, `test_catching_power`).
-  - **Deep FSL** (20 f_opt): R_S is +1.98 to +2.03 % above `nested size`. That is the 1 % dead time,
+  - **Deep FSL** (20 f_opt): R_S is +1.97 to +2.02 % above `nested size`. That is the 1 % dead time,
     since each phase conducts (1/2 - 0.01) T; corrected for it, the two agree within 1 %
     (`test_rs_matches_nested_size_in_ssl_and_fsl`).
   - **At each state's own f_SW and phases, with the spec's loads and CL** (`test_operating_point_of_every_state`):
-    - R_S is 2.9-5.9 % below the table, so the table is the conservative one.
+    - R_S is 2.7-5.8 % below the table, so the table is the conservative one.
     - The input current equals CR IL within 1 %, the premise of the efficiency estimate.
     - VOUT at the four corners agrees with the table.
-    - Ripple at 200 uA is 12.4-18.1 mV.
+    - Ripple at 200 uA is 12.2-17.7 mV.
   - **Dependence on the output cap** (seen with the same bench; no test holds it). With CL = 20 pF
     instead of 4 C_tot, the SSL R_S falls 7-11 % below Eq. 7, because Eq. 7 takes VOUT as a DC
     node; the hand figure stays the conservative one.

@@ -1,0 +1,163 @@
+# switch: hand analysis behind the constant-Ron driver
+
+Sources are cited by file and section: `../shared/refs/urso2020_rsc_oscillator_supply.txt` (Urso),
+`nested_ratio/blocks/rsc/milestone.md` (the first milestone). The figures quoted are from the
+benches named with them. CI prints the current figures; this file says why the cell is as it is.
+
+## 1. What a position needs
+
+- **Every switch is an nfet in its own p-well, with its body on its source.** This follows the
+  milestone (Switches). A position is one device, or two back to back sharing their source, like
+  Urso's SW3 (Sec. III.A).
+- **The source rides up to 8/9 VIN.** A gate 1 V above it therefore reaches VIN + 1 V: 2.3 V at
+  VIN 1.3 V and 3.2 V at 2.2 V.
+- **Each interleaved unit has its own copy of every position.** That makes 8 × 33 = 264 drivers.
+  Each drives a gate of a few fF: a 2.31 µm nfet_01v8 is about 2.5 fF.
+- **So the driver's own overhead, not the switch's gate charge, decides the cost.** This is the
+  opposite of the paper, where one switch is 130 µm (Urso Sec. II.C).
+
+## 2. Where V_GS comes from (the replica)
+
+Urso Fig. 9(c) makes V_GS from devices of the switch's own type, biased by a small current. The
+first question is the bias. Swept over tt/ss/ff/sf/fs and -40/27/125 °C:
+
+| gate drive | R_on spread, max/min |
+|---|---|
+| fixed 1.0 V | 1.86× (the issue's 1.9×) |
+| two stacked nfet_01v8 diodes at 30–200 nA | 2.0–2.5× |
+| one nfet_01v8 diode at its zero-temperature-coefficient density (I·L/W ≈ 10–20 µA, V_GS ≈ 0.95–1.15 V) | 1.12–1.2× |
+
+- **Why the diode works there.** Above that density the diode's V_GS rises with temperature. That
+  carries the overdrive up as mobility falls.
+- **Why per-driver bias fails.** At that density one replica draws tens of nA to µA for a
+  minimum-width device of any practical length. One per driver would be 264 × (tens of nA) × (2–3 V):
+  30–100 µW of static power. That is against the milestone's 4.0 µW for drivers and level shifters.
+  And charging a gate from a replica current of that size takes hundreds of ns, against the 2 ns
+  the timing row allows.
+
+**Decision: one replica for the converter.** It is an nfet_01v8 of W/L 0.84/16 at 2 µA (the
+drive_rail block's reference, vrep, about 1.17 V at tt). Every driver copies it onto its own source
+with a flying cap:
+
+1. In the off phase (on phase for a back-to-back pair), CF sits across vrep/vss.
+2. In the other phase, CF sits across h/s.
+3. A reservoir MCH (a MOS cap of about 0.5 pF) holds h at about vrep above the source between
+   cycles.
+
+On each turn-on the gate takes its charge from the reservoir through a thick-oxide transmission
+gate (MPG/MNG). V_GS is vrep less the share, about 0.94 vrep.
+
+- **Static power.** Per position this is nothing beyond leakage. The shared replica and its buffer
+  cost a few µW once.
+- **Energy.** The per-cycle energy is the charge the reservoir loses (the `q_vrep` of the bench),
+  drawn from vrep.
+
+## 3. How the gate gets above VIN: two schemes compared
+
+| scheme | energy a switch and cycle |
+|---|---|
+| One rail VH = VIN + VOUT (a pump fed by VOUT) gives the gate its charge directly, V_GS set by a per-switch replica biased from VH (Fig. 9(c) as drawn) | Q_g (VH − V_S) for the gate: 2.5–3 fC × 1.1–3.2 V ≈ 3–10 fJ. Plus the replica's static 2 × I_B × VH × T: at I_B = 25 nA and 50 ns, 6–8 fJ a cycle *per position whether it switches or not*. Turn-on through I_B alone: ~300 ns |
+| **Floating supply per switch, refreshed by a flying cap from one shared replica (chosen)** | The reservoir's loss a cycle from vrep: q_vrep ≈ 8–13 fC × 1.15 V ≈ 10–15 fJ, with no static part. Turn-on is a charge share: under 2 ns |
+
+- **What both schemes still need.** A ground-referenced level shifter to VIN + VOUT for the thick
+  gates that touch the floating node. With thick gates switched 0..VH, both pay q_vh ≈ 100–180 fC
+  a cycle from VH, 0.25–0.55 pJ. That is 20–40× the gate's own energy, and it is the dominant term
+  (§5).
+- **Why the floating supply wins.** It wins on static power and on speed, not on dynamic energy. Its
+  remaining cost is the level shifter's, which is ground-referenced and could be shared by every
+  position of a unit that switches on the same phase (the rsc_stage issue).
+- **A bootstrap cap charged from ground in the off phase (Abo–Gray), rejected.** It needs the gate
+  at ground when off, which puts −V_S (up to −1.96 V) across a thin gate. Its cap top would also
+  sit below its source, forward-biasing the floating n-well. The flying cap here never puts its top
+  below the reservoir.
+
+The rail VH is built as the block `drive_rail`, a cross-coupled doubler clocked from VOUT, with its
+own bench.
+
+## 4. R_on over PVT and VIN
+
+The bench's short form is six points (spec.toml [bench] points); CI prints each one with the
+extracted figure beside the schematic one. R is at converter level.
+
+- **Full sweep, schematic, single.** Over 5 corners × 3 temperatures × 3 VIN × 4 source voltages
+  (180 runs), R_on is 80.6–108.4 Ω, 1.35×.
+- **After C-only extraction of the whole cell.** The single is about 90–140 Ω and the b2b
+  85–157 Ω (the worst is fs −40 °C with the source at 8/9 VIN). CI prints the figures of the run.
+- **sizing.** drive_vgs stays 1.0 V. At the end of an on phase the driver gives 0.97–1.19 V in
+  the schematic, so a width sized at 1.0 V at ss keeps margin for the extraction.
+- **Where the extremes fall.** The highest R_on is cold with a slow nfet (fs −40 °C). The lowest
+  is cold with a fast nfet (sf/ff −40 °C).
+- **VIN enters only through the level shifter's swing (VH = VIN + VOUT).** The transmission gate's
+  channel charge and its coupling take more from the reservoir at VH = 3.2 V.
+
+### What extraction costs, and why
+
+The reservoir loses a charge Q each cycle: the gate's own, and that of every junction and wire on g
+and h. The flying cap gives it back from vrep. In steady state h sits Q (1/C_F + 1/C_H) below vrep,
+and each turn-on shares h onto g, so V_GS drops a further C_g,total / C_H.
+
+- **The layout adds more than the devices themselves.** Extracted (C only), g carries 5–8 fF
+  against the switch's own 2.5 fF; h carries 21 fF, bf 37 fF, tf 29 fF.
+- **The reservoir and flying cap were grown to absorb it.** MCH is now 16 × 8 µm (about 1.1 pF)
+  and CF is a 20 × 20 µm MiM (about 0.8 pF).
+- **What is left.** The hot and cold fs corners still lose 10–40 % in R_on to extraction.
+
+## 5. Timing (20 MHz, slowest corner)
+
+- **Turn-on.** en to x0 through the level shifter, then onb, then the transmission gate shares h
+  onto the gate.
+  - The slowest case is at source 0 (fs −40 °C and ss 125 °C, VIN 1.3 V).
+  - Both transmission-gate devices lose their overdrive as g nears h there: MPG's |V_GS| = h is
+    about 1.1 V, and MNG's gate stands only VH − h ≈ 1.2 V above it, body effect included.
+  - Schematic: 1.3–1.4 ns. Extracted: 2.0–2.2 ns, against the 2 ns limit. This is a miss, printed
+    on the unmet list.
+  - **Tried and dropped: MNG in its own p-well on g** (no body effect). It met the fs corner, but
+    the well's own capacitance on g pushed R_on at fs −40 °C to 181 Ω.
+- **Turn-off.** en to x0 (falling, fast), then onb rising, then MNOFF pulls the gate to its
+  source. Extracted, it is at most about 1.8 ns.
+- **The level shifter's pull-ups are weak by design.** They must lose to the thin-input pull-downs
+  at fs (slow n, fast p), −40 °C. The inputs are lvt thin devices (W 8 µm) under thick cascodes
+  biased from VIN.
+- **MCL1/MCL2 clamp the cascodes' sources.** They hold them at a VT above vdd_ctl. Without them
+  the inputs' V_DS reached 1.83 V at VIN 2.2 V in the full sweep (sf, 27 and 125 °C): an SOA miss.
+- **x0d and xb0d, two stages after x0 and xb0, drive the refresh switches.** x0 and xb0 then
+  carry only the gate path's loads.
+
+## 6. Back-to-back pairs
+
+- **The pair's common source floats while it is off.** MNOFF dumps the pair's gate charge into it,
+  and it rises ~0.2 V, clamped by the drain junctions. The next turn-on first has to pull it back.
+- **Tried and dropped: refreshing the pair's reservoir in the on phase**, when the pair holds s.
+  - The idea was a schematic of its own, switch_driver_b2b.sch.
+  - After extraction the refresh topped the gate up through the whole on phase, and the
+    conductance crept.
+  - Its t_on, to the last crossing of 90 %, was 4–14 ns at the cold and hot corners, and R_on
+    reached 157 Ω.
+  - With the single's own driver, refreshed in the off phase, the pair's R_on stays inside
+    94–149 Ω after extraction, and its t_on is as the single's.
+- **So one driver serves both.**
+
+## 7. The drive cost: the main finding
+
+Each position's cell draws q_vh ≈ 200–250 fC a cycle from VH after extraction.
+- **Where it goes.** The level shifter's two nodes, its buffers and the thick-oxide gates it
+  swings 0..VH (2.3–3.2 V).
+- **How that compares.** It is 0.5 pJ a cycle, against the switch's own gate energy of about 3 fJ.
+- **Over the converter.** 8 units × 21–24 toggled positions at 10–20 MHz make 0.9–2.0 mW of drive
+  loss a state. The first milestone's budget is 13–27 µW (4.0 µW for drivers and level shifters,
+  plus the gate charge of Eq. 15).
+- **Effect on the efficiency estimate.** At VIN 1.3 V and 200 µA it falls from 84 % (budget) to
+  about 17 % (measured).
+- **Effect on the rail.** drive_rail cannot carry this load (its own analysis.md, Sec. 6).
+
+Both of these stand on the unmet list, under the efficiency row. What would change it is a matter for the stage
+and state-list issues (15, 17), not for this cell:
+- **Share the level shifter.** One per phase per unit: its outputs are ground-referenced, so only
+  the floating part (MPG/MNG/MNOFF and the refresh switches, about a third of q_vh) stays per
+  position.
+- **Fewer, larger positions.** Fewer interleaved units, so the paper's ratio of switch gate to driver
+  overhead comes back (Urso Sec. II.C: one switch is 130 µm there).
+- **A floating driver in thin oxide**, level-shifted capacitively, so the overhead swings about 1 V
+  instead of VH.
+- **vrep must be buffered.** The benches use an ideal unity buffer as a stand-in.
+- **Statically-on positions are not refreshed** (no en edges). A slow refresh clock is the remedy.
