@@ -322,6 +322,25 @@ def record_case(case_set: str, name: str, case: dict, verdicts: dict) -> None:
     evidence.record(f"case:{case_set}.{name}", not wrong, caught_by=caught, passes=passed, why="; ".join(wrong))
 
 
+def judge_case(label: str, case_set: str, name: str, case: dict, v: dict) -> None:
+    """Record a planted fault or limit case (record_case), print each gate's answer, and hold it to
+    its cases file: every `caught_by` gate failed, every `passes` gate passed, and a failing gate
+    failed for the words `because` names (not for something else)."""
+    record_case(case_set, name, case, v)
+    kind = case.get("kind", "fault" if case.get("caught_by") else "case")
+    for step in case.get("caught_by", []):
+        REPORT.append(f"{label} {kind:5s} {name:32s} caught by {step.upper():8s}: "
+                      f"{'YES' if not v[step].ok else 'NO'} -- {v[step].line()}")
+        assert not v[step].ok, f"{name}: {step} did not catch it"
+    for step in case.get("passes", []):
+        REPORT.append(f"{label} {kind:5s} {name:32s} passes    {step.upper():8s}: "
+                      f"{'YES' if v[step].ok else 'NO'} -- {v[step].line()}")
+        assert v[step].ok, v[step].details
+    for step, words in case.get("because", {}).items():
+        text = " | ".join(v[step].details)
+        assert words in text, f"{name}: {step} failed, but not for {words!r}: {text}"
+
+
 def record_check(name: str, ok: bool, why: str = "", **data) -> None:
     """A test of the contract passed (the limits are the brief's, nokit is refused, ...)."""
     from nested_ratio.spec import evidence

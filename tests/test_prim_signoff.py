@@ -7,7 +7,7 @@ import json
 import math
 
 import pytest
-from conftest import REPORT, prim_cases, record_case
+from conftest import REPORT, judge_case, prim_cases
 
 from nested_ratio.prims import catalog
 
@@ -46,21 +46,7 @@ def test_primitive_signed_off(name, prim_runs):
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_case_judged_as_the_cases_file_says(name, prim_runs):
     case = CASES[name]
-    v = prim_runs[name]["verdicts"]
-    record_case(case["file"].removesuffix("_cases.toml"), name, case, v)
-    kind = case.get("kind", "fault" if case.get("caught_by") else "case")
-    for step in case.get("caught_by", []):
-        REPORT.append(f"prim {kind:5s} {name:30s} caught by {step.upper():8s}: {'YES' if not v[step].ok else 'NO'} -- "
-                      f"{v[step].line()}")
-        assert not v[step].ok, f"{name}: {step} did not catch it"
-    for step in case.get("passes", []):
-        REPORT.append(f"prim {kind:5s} {name:30s} passes    {step.upper():8s}: {'YES' if v[step].ok else 'NO'} -- "
-                      f"{v[step].line()}")
-        assert v[step].ok, v[step].details
-    # a case that fails must fail on the rule it names, not on something else
-    for step, words in case.get("because", {}).items():
-        text = " | ".join(v[step].details)
-        assert words in text, f"{name}: {step} failed, but not for {words!r}: {text}"
+    judge_case("prim", case["file"].removesuffix("_cases.toml"), name, case, prim_runs[name]["verdicts"])
 
 
 @pytest.mark.parametrize("name", sorted(BUILDS))
@@ -113,7 +99,8 @@ def test_datasheet_records_the_gds_it_signs_off(name, prim_runs):
         got = lay["active"][kind]
         assert got["area_um2"] == pytest.approx(area, rel=1e-6, abs=1e-6), (kind, got, area)
         assert got["fraction_of_bbox"] == pytest.approx(area / lay["area_um2"], abs=2e-6), kind
-    assert sum(1 for a in want.values() if a > 0) <= 1            # one kind a build (none in a clock line)
+    # one kind a build (none in a clock line); a switch position also carries its driver's MiM (CF)
+    assert sum(1 for a in want.values() if a > 0) <= (2 if c.info["kind"] == "switch" else 1)
     for ext in (".json", ".gds", ".spice", ".sim.spice"):
         assert stat.S_IMODE(os.stat(r["dir"] / f"{c.name}{ext}").st_mode) == file_mode(), ext
     assert set(sheet["tools"]) == {"magic", "netgen", "klayout", "klayout_python", "ngspice", "xschem", "pdk"}

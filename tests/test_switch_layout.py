@@ -17,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import REPORT, _prim_case, record_case
+from conftest import REPORT, _prim_case, judge_case
 
 from nested_ratio.errors import NestedError
 from nested_ratio.kit.layers import NWELL_OVER_DNWELL_IN, NWELL_OVER_DNWELL_OUT, PIN_PURPOSE
@@ -159,21 +159,7 @@ def test_wells_at_their_limits_as_drawn(name, switch_runs):
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_case_judged_as_the_cases_file_says(name, switch_runs):
-    case = CASES[name]
-    v = switch_runs[name]["verdicts"]
-    record_case("switch", name, case, v)
-    kind = case.get("kind", "fault")
-    for step in case.get("caught_by", []):
-        REPORT.append(f"switch {kind:5s} {name:32s} caught by {step.upper():8s}: "
-                      f"{'YES' if not v[step].ok else 'NO'} -- {v[step].line()}")
-        assert not v[step].ok, f"{name}: {step} did not catch it"
-    for step in case.get("passes", []):
-        REPORT.append(f"switch {kind:5s} {name:32s} passes    {step.upper():8s}: "
-                      f"{'YES' if v[step].ok else 'NO'} -- {v[step].line()}")
-        assert v[step].ok, v[step].details
-    for step, words in case.get("because", {}).items():
-        text = " | ".join(v[step].details)
-        assert words in text, f"{name}: {step} failed, but not for {words!r}: {text}"
+    judge_case("switch", "switch", name, CASES[name], switch_runs[name]["verdicts"])
 
 
 def test_no_dnwell_shorts_the_source_to_vss_in_extraction(switch_runs):

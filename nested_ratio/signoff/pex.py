@@ -67,6 +67,27 @@ def join(r_netlist: str, c_netlist: str, top: str) -> str:
     return "\n".join(out[:ends] + caps + out[ends:]) + "\n"
 
 
+def canonical_caps(text: str) -> str:
+    """The netlist with its capacitor cards in one order (by their two nets, then value) and named
+    Cp0, Cp1 ... in it. Magic writes the same capacitances in a different order from one extraction
+    of a GDS to the next; ngspice's matrix follows the card order, and a transient's adaptive steps
+    follow its round-off, so the same layout gave figures 0.02-0.07 % apart. One order, one result."""
+    lines = text.splitlines()
+    idx = [i for i, ln in enumerate(lines) if _is(ln, "Cc") and len(ln.split()) >= 4]
+    if not idx:
+        return text
+    cards = []
+    for i in idx:
+        t = lines[i].split()
+        a, b = sorted((t[1], t[2]))
+        cards.append((a, b, t[3], t[4:]))
+    cards.sort(key=lambda c: (c[0], c[1], c[2]))
+    new = [" ".join([f"Cp{k}", a, b, v, *rest]) for k, (a, b, v, rest) in enumerate(cards)]
+    out = [ln for i, ln in enumerate(lines) if i not in set(idx)]
+    at = idx[0] - sum(1 for i in idx if i < idx[0])       # where the first capacitor stood
+    return "\n".join(out[:at] + new + out[at:]) + ("\n" if text.endswith("\n") else "")
+
+
 def pex(gds: Path, top: str, rundir: Path, resistance: bool = True) -> tuple[Verdict, Path]:
     """R+C extraction (the default), or C only (`resistance=False`: every capacitance, coupling
     included, for a block whose wire resistance is negligible beside its own impedances; the block's
@@ -82,6 +103,7 @@ def pex(gds: Path, top: str, rundir: Path, resistance: bool = True) -> tuple[Ver
     else:
         (c_net,) = magic_extract(gds, top, rundir, "cap", [f"{top}.cap.spice"])
         text = f"* {top}: devices and every capacitance from Magic's extraction (C only, see pex.py)\n" + c_net.read_text()
+    text = canonical_caps(text)
     lines = text.splitlines()
     n_r = sum(1 for ln in lines if _is(ln, "Rr"))
     n_c = sum(1 for ln in lines if _is(ln, "Cc"))

@@ -42,6 +42,8 @@ from ...kit.models import Condition, library_line
 from ...schematic import netlist_sch
 from ...signoff import soa
 from ...spec import load as load_spec
+from ...bench.common import fmt as _fmt
+from ...bench.common import jinja_env, netlist_kind_of
 from ...bench.dut import write_dut as _write_dut
 from . import load as loadmod
 
@@ -60,17 +62,8 @@ def spec():
     return load_spec(BLOCK)
 
 
-def _fmt(x: float) -> str:
-    return format(float(x), ".12g")
-
-
 def _env() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-
-
-def netlist_kind_of(netlist: Path) -> str:
-    return "schematic" if Path(netlist).name.endswith(".sim.spice") else "extracted"
+    return jinja_env(HERE)
 
 
 def conditions(full: bool = False) -> list[tuple[str, str, float]]:

@@ -25,6 +25,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from ...bench.common import fmt as _fmt
+from ...bench.common import jinja_env, netlist_kind_of
 from ...bench.dut import write_dut as _write_dut
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed, NestedError
@@ -46,13 +48,8 @@ def spec():
     return load_file(HERE / "spec.toml")
 
 
-def _fmt(x: float) -> str:
-    return format(float(x), ".12g")
-
-
 def _env() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return jinja_env(HERE)
 
 
 @dataclass(frozen=True)
@@ -143,10 +140,6 @@ def prepare(rundir: Path, netlist: Path, cell: str, p: Point, what: str, periods
         periods=tl["periods"], period=_fmt(tl["period"]), hold=_fmt(tl["hold"]), en_pwl=_pwl(tl, op["vctl"])))
     netlist_sch(HERE / "switch_tb.sch", rundir, "switch_tb.spice", lvs=False, top_is_subckt=False)
     return tl
-
-
-def netlist_kind_of(netlist: Path) -> str:
-    return "schematic" if Path(netlist).name.endswith(".sim.spice") else "extracted"
 
 
 def _deck(rundir: Path) -> str:
