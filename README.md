@@ -15,7 +15,7 @@ geometry, benches at the corner triples of its spec on the schematic and extract
 `wcomp`, its offset Monte Carlo), spec gate, datasheet; the run keeps its evidence in `run/evidence`,
 and the last `make check` prints the brief's checklist and the unmet list on it):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --mc 40 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1 --mc 40 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
@@ -140,7 +140,7 @@ latter checked against the device's own operating point); and `sigma_3` beside e
 ## Switch positions with their constant-Ron driver
 
     nested prim switch --dev nfet_01v8 --w 2.31 --kind single [--mc 40 --seed 20261217]
-    nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b
+    nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1
     nested prim switch --dev nfet_g5v0d10v5 --w 23.85 --nf 5
 
     >>> from nested_ratio.prims.switch import switch; c = switch('nfet_01v8', w=2.31, kind='b2b')
