@@ -259,8 +259,9 @@ def switch_fault_runs(tmp_path_factory):
             sim.write_text(text)
         scale = case.get("bench", {}).get("replica_w_scale", 1.0)
         with ThreadPoolExecutor(jobs()) as ex:
+            pts = [bench.points()[i] for i in case.get("points", range(len(bench.points())))]
             runs = list(ex.map(lambda p: bench.run_point(sim, c.name, p, base / name / p.tag(), replica_w_scale=scale),
-                               bench.points()))
+                               pts))
         figs, problems = gate_rows(runs, None)
         soa_bad = [r["soa"]["line"] for r in runs if not r["soa"]["ok"]]
         out[name] = {"rows": Verdict("rows", c.name, not problems, details=problems, figures=figs),

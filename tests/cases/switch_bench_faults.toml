@@ -9,6 +9,8 @@ name = "replica_half_width"
 of = "switch_single"
 what = "the replica nfet_01v8 (drive_rail's reference, spec.toml [operating] replica) at half its width, 0.42/16: twice its current density, vrep about 0.28 V higher, every switch driven harder"
 bench = { replica_w_scale = 0.5 }
+# the bench points it runs at (indices into spec.toml [bench] points): typical, and the lowest R_on
+points = [0, 2]
 caught_by = ["rows"]
 passes = ["soa"]
 
@@ -17,4 +19,6 @@ name = "ls_pullup_thin"
 of = "switch_single"
 what = "the level shifter's cross-coupled pull-up MP1 (its gate and source span 0..VIN + VOUT) drawn as a pfet_01v8"
 netlist = { model = { XMP1 = "pfet_01v8" } }
+# the highest rail (VIN 2.2 V: VH 3.2 V across the pull-up)
+points = [1]
 caught_by = ["soa"]
