@@ -237,6 +237,18 @@ def _wcomp_signoff(case: Case, steps) -> Case:
 WCOMP_SIGNOFF = ("drc", "lvs", "pex", "geometry")
 
 
+# NESTED_FULL=1: the full form of every sweep (each bench's every condition on both netlists)
+FULL = os.environ.get("NESTED_FULL") == "1"
+TYPICAL = ("tt", "tt", 27.0)
+
+
+def wcomp_short_form(netlist_kind: str, cond: tuple) -> bool:
+    """A wcomp corner run of the form this session runs: in the short form the extracted netlist at
+    every condition and the schematic at the typical one only (printed beside; the gate holds the
+    extracted figures); in the full form every one."""
+    return FULL or netlist_kind == "extracted" or tuple(cond[:2]) + (float(cond[2]),) == TYPICAL
+
+
 @pytest.fixture(scope="session")
 def wcomp_runs(tmp_path_factory):
     from nested_ratio.spec.gate import gate
@@ -255,9 +267,13 @@ def wcomp_runs(tmp_path_factory):
         done = list(ex.map(lambda k: _wcomp_signoff(cases[k], steps[k]), cases))
         cases = {c.name: c for c in done}
         good = cases["good"]
-        items = fl.sim_items(extracted=good.pex)
+        # the short form (CI): every condition on the extracted netlist, which the gate holds, and the
+        # schematic at the typical one; the offset Monte Carlo on the extracted netlist. The full form
+        # (NESTED_FULL=1) runs the schematic at every condition and its Monte Carlo too.
+        items = [it for it in fl.sim_items(extracted=good.pex) if wcomp_short_form(it[0], it[2:])]
         sims = list(ex.map(fl.sim_one, items))
-        nets = [("schematic", str(good.nets["sim"])), ("extracted", str(good.pex))]
+        nets = [("schematic", str(good.nets["sim"]))] if FULL else []
+        nets += [("extracted", str(good.pex))]
         mc_runs = fl.mc_runs(nets, ex, rundir=base / "sim_mc")
         good.runs = sims + mc_runs
         for name, c in WCOMP_FAULTS.items():

@@ -1,6 +1,7 @@
 """wcomp, the window comparators: signed off, every spec row on the extracted netlist at every
-condition of its table (the schematic's printed beside), the offset Monte Carlo with its two
-independent checks, each planted fault caught by its gate, every gate's limit cases, and the
+condition of its table (the schematic's printed beside: at the typical condition in the short form
+CI runs, at every one in the full form, NESTED_FULL=1), the offset Monte Carlo on the extracted
+netlist (both netlists in the full form) with its two independent checks, each planted fault caught by its gate, every gate's limit cases, and the
 committed datasheet reproduced (the unmet list reads it)."""
 from __future__ import annotations
 
@@ -9,7 +10,7 @@ import os
 import tomllib
 
 import pytest
-from conftest import REPORT, WCOMP_FAULTS, record_case, record_check, report_verdict
+from conftest import FULL, REPORT, WCOMP_FAULTS, record_case, record_check, report_verdict, wcomp_short_form
 
 from nested_ratio.blocks.wcomp import bench
 from nested_ratio.blocks.wcomp.faults import half_width_device
@@ -41,11 +42,11 @@ def test_signoff_clean(wcomp_runs):
 def test_spec_after_extraction(wcomp_runs):
     good = wcomp_runs["good"]
     v = good.verdicts["spec"]
-    # the run's evidence: the block signed off, its offset Monte Carlo (fixed seeds, by count) on both
-    # netlists with every check of it passed
+    # the run's evidence: the block signed off, its offset Monte Carlo (fixed seeds, by count) on the
+    # gated netlist (and the schematic in the full form) with every check of it passed
     evidence.record_block("wcomp", good.verdicts)
     mc_runs = [r for r in good.runs if r.get("bench") == "mc"]
-    mc_ok = {r["netlist"] for r in mc_runs} == set(SPEC.bench["netlists"]) and all(
+    mc_ok = {r["netlist"] for r in mc_runs} == _mc_netlists() and all(
         c["ok"] for r in mc_runs for c in r.get("checks", []))
     evidence.record("mc:wcomp", mc_ok, n=SPEC.bench["mc"]["samples"], seed=SPEC.bench["mc"]["seed"])
     report_verdict("wcomp", v)
@@ -71,7 +72,10 @@ def test_runs_are_the_spec_conditions(wcomp_runs):
     runs = wcomp_runs["good"].runs
     b = SPEC.bench
     tran = {(r["netlist"], r["corner"], r["rc"], float(r["temp"])) for r in runs if r.get("bench") == "tran"}
-    asked = {(k, c, rc, t) for k in b["netlists"] for c, rc, t in bench_conditions(SPEC)}
+    asked = {(k, c, rc, t) for k in b["netlists"] for c, rc, t in bench_conditions(SPEC)
+             if wcomp_short_form(k, (c, rc, t))}
+    # every condition on the gated netlist whatever the form
+    assert {(c, rc, t) for k, c, rc, t in asked if k == b["gated_netlist"]} == set(bench_conditions(SPEC))
     # the run's evidence for the brief's "typical and at least two extreme corners" (the spec gate held
     # every figure on the extracted netlist at each triple, which reaches them)
     problems = condition_problems(bench_conditions(SPEC))
@@ -79,12 +83,17 @@ def test_runs_are_the_spec_conditions(wcomp_runs):
                  why="; ".join(problems))
     assert tran == asked
     mc = [r for r in runs if r.get("bench") == "mc"]
-    assert {r["netlist"] for r in mc} == set(b["netlists"])
+    assert {r["netlist"] for r in mc} == _mc_netlists()
     for r in mc:
         assert (r["corner"], r["rc"], r["temp"]) == (b["mc"]["corner"], b["mc"]["rc"], b["mc"]["temp"])
         for side in bench.SIDES:
             assert r["stats"][side]["n"] == b["mc"]["samples"] >= 40
     assert b["gated_netlist"] == "extracted"
+
+
+def _mc_netlists() -> set:
+    """The netlists the offset Monte Carlo runs on: the gated one, and every one in the full form."""
+    return set(SPEC.bench["netlists"]) if FULL else {SPEC.bench["gated_netlist"]}
 
 
 def test_conditions_reach_every_corner():
@@ -174,13 +183,28 @@ def test_datasheet_is_reproduced(wcomp_runs, tmp_path):
         ds.write(sheet, ds.committed_path("wcomp"))
     old = ds.load_committed("wcomp")
     assert old is not None, f"no committed datasheet; see {out}"
-    diff = ds.compare(sheet, old)
+    diff = ds.compare(sheet, _as_run(old))
     assert not diff, "\n".join(diff[:20])
     for r in sheet["rows"]:
         w = r["worst"]
         REPORT.append(f"wcomp {r['name']:20s} worst {w['value']:.4g} {r['unit']} at {w['corner']} {w['rc']} "
                       f"{w['temp']:g}C, "
                       f"margin {w['margin']:.4g} {r['unit']}")
+
+
+def _as_run(sheet: dict) -> dict:
+    """The committed datasheet (the full form) as far as this session's form runs it: in the short
+    form the schematic's figures only at the typical condition and no schematic Monte Carlo."""
+    import copy
+    if FULL:
+        return sheet
+    s = copy.deepcopy(sheet)
+    for r in s["rows"]:
+        for c in r["conditions"]:
+            if "schematic" in c and not wcomp_short_form("schematic", (c["corner"], c["rc"], c["temp"])):
+                c["schematic"] = None
+    s.get("monte_carlo", {}).pop("schematic", None)
+    return s
 
 
 def _offset_evidence(lo: float, hi: float, signed_off: bool = True, netlist: str = "extracted") -> dict:

@@ -21,7 +21,7 @@ Run the tests (what `.ci/run` calls after installing; the flow report and the pl
 printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
 prints the checklist on their evidence, as CI does):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -v tests
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -v --durations=40 tests
 
 Both need the EDA tools on PATH (Magic, netgen, KLayout, xschem, ngspice) and `PDK_ROOT` pointing at
 the folder that holds `sky130A`. `bash .ci/run` is CI: it installs what it uses, runs the tests with
@@ -236,9 +236,13 @@ rewrites it, `--check` only compares), and CI fails when the committed file is n
     corner bench at tt/tt/27 C and at each row's worst triple of device corner, RC corner and
     temperature, ss/hh/-40 C, ff/lh/125 C and ff/ll/125 C (trip points by bisection and on a slow ramp
     with the clock running, decision time at 1 mV overdrive, supply current, power), and the offset
-    Monte Carlo (tt_mm, 40 samples a netlist in CI, fixed seeds in chunks of 10): offset = trip point
+    Monte Carlo (tt_mm, 40 samples, fixed seeds in chunks of 10): offset = trip point
     less the tap's own voltage, 3 sigma held to 10 mV (the brief) and to 1x..3x Pelgrom's figure of
     the input pair; five samples also by a slow ramp read with numpy, within 1 mV of the search.
+    CI runs the short form: every triple on the extracted netlist (the gate holds it), the schematic
+    at tt/tt/27 C, the Monte Carlo on the extracted netlist (about 27 minutes of the 2-core budget
+    less than both netlists everywhere); `NESTED_FULL=1` runs the schematic at every triple and its
+    Monte Carlo too, and the committed datasheet holds that full form.
   - Extraction is C only (`[bench] pex = "c"`): the block's sources are >= 300 kohm, so wire
     resistance moves nothing, and Magic's resistance network would cost ~10x the simulation time.
   - The datasheet `blocks/wcomp/datasheet.json` (every row at every condition, worst corner, margin,
