@@ -61,8 +61,8 @@ gate (MPG/MNG). V_GS is vrep less the share, about 0.94 vrep.
 
 - **What both schemes still need.** A ground-referenced level shifter to VIN + VOUT for the thick
   gates that touch the floating node. With thick gates switched 0..VH, both pay q_vh ≈ 100–180 fC
-  a cycle from VH, 0.25–0.55 pJ. That is 20–40× the gate's own energy, and it is the dominant term
-  (§5).
+  a cycle from VH in the schematic, 0.25–0.55 pJ (about 455 fC, 1.1 pJ, after extraction: §7). That
+  is hundreds of times the gate's own energy, and it is the dominant term (§7).
 - **Why the floating supply wins.** It wins on static power and on speed, not on dynamic energy. Its
   remaining cost is the level shifter's, which is ground-referenced and could be shared by every
   position of a unit that switches on the same phase (the rsc_stage issue).
@@ -139,15 +139,16 @@ and each turn-on shares h onto g, so V_GS drops a further C_g,total / C_H.
 
 ## 7. The drive cost: the main finding
 
-Each position's cell draws q_vh ≈ 200–250 fC a cycle from VH after extraction.
+Each position's cell draws q_vh ≈ 455 fC a cycle from VH after extraction (VIN 1.3 V, 10 and
+20 MHz alike; CI prints the figure of the run), with 22 fC from VOUT and 18–28 fC from vrep.
 - **Where it goes.** The level shifter's two nodes, its buffers and the thick-oxide gates it
   swings 0..VH (2.3–3.2 V).
-- **How that compares.** It is 0.5 pJ a cycle, against the switch's own gate energy of about 3 fJ.
-- **Over the converter.** 8 units × 21–24 toggled positions at 10–20 MHz make 0.9–2.0 mW of drive
+- **How that compares.** It is 1.1 pJ a cycle, against the switch's own gate energy of about 3 fJ.
+- **Over the converter.** 8 units × 21–24 toggled positions at 10–20 MHz make 1.8–4.2 mW of drive
   loss a state. The first milestone's budget is 13–27 µW (4.0 µW for drivers and level shifters,
   plus the gate charge of Eq. 15).
 - **Effect on the efficiency estimate.** At VIN 1.3 V and 200 µA it falls from 84 % (budget) to
-  about 17 % (measured).
+  about 9 % (measured).
 - **Effect on the rail.** drive_rail cannot carry this load (its own analysis.md, Sec. 6).
 
 Both of these stand on the unmet list, under the efficiency row. What would change it is a matter for the stage
