@@ -1,7 +1,9 @@
-"""What every block's layout generator shares: its fault set's label and the built cell it returns."""
+"""What every block's layout generator shares: its fault set's label, the start of a build and the
+built cell it returns."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -21,3 +23,16 @@ class Built:
     cell: db.Cell
     pins: dict = field(default_factory=dict)   # name -> (metal, DBox)
     devices: dict = field(default_factory=dict)
+
+
+def start_build(workdir: Path, cell: str):
+    """A build's start: its work folder (made; Magic's device GDS are cached there), a fresh layout on
+    the kit's 1 nm grid with its top cell `cell`, and a canvas on that cell.
+    Returns (workdir as a Path, layout, top cell, canvas, the Built that the build fills in)."""
+    from ..prims.draw import Canvas
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    return wd, ly, top, Canvas(ly, top), Built(ly, top)

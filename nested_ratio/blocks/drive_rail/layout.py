@@ -50,7 +50,7 @@ from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_MARGIN, RING_WIDTH, Ring, draw_ring
 from ...prims.ladder.layout import unit_params as res_params
 
-from ..common import Built, FaultSet
+from ..common import Built, FaultSet, start_build
 from ..wcomp.rows import Row, RowDev
 
 CELL = "drive_rail"
@@ -210,13 +210,7 @@ def _mim_columns(ly: db.Layout, wd: Path):
 def build(workdir: Path, faults: Faults | None = None) -> Built:
     """Build the cell in memory (device GDS from Magic are cached in `workdir`)."""
     f = faults or Faults()
-    wd = Path(workdir)
-    wd.mkdir(parents=True, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    cv = Canvas(ly, top)
-    built = Built(ly, top)
+    wd, ly, top, cv, built = start_build(workdir, CELL)
     mcell, cols = _mim_columns(ly, wd)
     tab_list = []                                       # (net, x, width)
     for (cname, n_units, net_top, net_bot), x0, ttx, btx, bw in cols:

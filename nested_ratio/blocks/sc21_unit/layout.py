@@ -25,7 +25,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
-from ..common import Built, FaultSet
+from ..common import Built, FaultSet, start_build
 from ...kit.devices import check_size
 from ...kit.layers import CUT, CUT_SPACE
 from ...prims.component import write_flat_gds
@@ -80,17 +80,11 @@ class Faults(FaultSet):
 def build(workdir: Path, faults: Faults | None = None) -> Built:
     """Build the cell in memory (device GDS from Magic are cached in `workdir`)."""
     f = faults or Faults()
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     if f.half_width and f.half_width not in {s[0] for s in SWITCHES}:
         raise NestedError(f"half_width fault names an unknown switch {f.half_width!r}")
     if f.mim_gap is not None and f.mim_gap <= 0:
         raise NestedError(f"MiM gap must be positive, got {f.mim_gap}")
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    cv = Canvas(ly, top)
-    built = Built(ly, top)
+    workdir, ly, top, cv, built = start_build(workdir, CELL)
 
     # --- switches: diff tops aligned at y = 0
     placed: dict[str, Placed] = {}

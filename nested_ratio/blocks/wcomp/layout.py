@@ -68,7 +68,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
-from ..common import Built, FaultSet
+from ..common import Built, FaultSet, start_build
 from ...kit.layers import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
 from ...prims.capbank import capbank
 from ...prims.component import write_flat_gds
@@ -251,13 +251,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     """Build the cell in memory (device GDS from Magic are cached in `workdir`)."""
     f = faults or Faults()
     hw = _half_width(f)
-    wd = Path(workdir)
-    wd.mkdir(parents=True, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    cv = Canvas(ly, top)
-    built = Built(ly, top)
+    wd, ly, top, cv, built = start_build(workdir, CELL)
 
     # ------------------------------------------------------------------ primitives
     pairs = {}
