@@ -115,9 +115,10 @@ def test_each_fault_is_caught_as_the_cases_file_says(name, rail):
 
 
 def test_rows_at_the_short_form_conditions(rail):
-    """Every rated row and vrep inside its limits on the extracted netlist at every condition; the
-    demand rows inside theirs exactly when the measured charges are within the rated ones (today
-    they are not: the finding the report prints)."""
+    """The rated rows and vrep on the extracted netlist at every condition: a miss stands on the unmet
+    list (check drive_rail_rated_rows, which the gate driver's item needs) with its figure; the demand
+    rows inside their limits exactly when the measured charges are within the rated ones (today they
+    are not: the finding the report prints)."""
     v = rail["verdicts"]["spec"]
     report_verdict("drive_rail", v)
     for d in v.details:
@@ -127,6 +128,7 @@ def test_rows_at_the_short_form_conditions(rail):
     REPORT.append(f"drive_rail CI cost: {rail['cpu_s']:.1f} s CPU (this process; the tools' own in the wall "
                   f"times) and {rail['wall_s']:.1f} s wall for the module's fixture")
     within = _within_rating()
+    rated_miss = []
     for r in rail["runs"]:
         if r["netlist"] != "extracted":
             continue
@@ -135,15 +137,20 @@ def test_rows_at_the_short_form_conditions(rail):
             at = f"{r['corner']} {r['rc']} {r['temp']:g}C"
             if row.name in DEMAND_ROWS:
                 assert row.passes(val) == within, f"{row.name} {at}: {val} (demand within rating: {within})"
-            else:
-                assert row.passes(val), f"{row.name} {at}: {val} against {row.limit_text()}"
+            elif not row.passes(val):
+                rated_miss.append(f"{row.name} {val:.4g} at {at} against {row.limit_text()}")
+    # the rail at its rated load is the gate driver's business: a miss stands on the unmet list
+    # (brief.toml cell_gate_driver needs this check) with its figure
+    record_check("drive_rail_rated_rows", not rated_miss, why="; ".join(rated_miss))
     misses = [d for d in v.details if d.startswith("  MISS")]
     # the rail under the drivers' own charge is the efficiency row's business: it stands on the unmet
     # list (brief.toml row_efficiency_peak needs it) until the drivers' charge fits the rail
     demand_miss = [m for m in misses if any(f"MISS {n} " in m for n in DEMAND_ROWS)]
     record_check("drive_rail_carries_the_drivers", not demand_miss,
                  why=f"the rail at the worst state's driver load: {demand_miss[0].strip()}" if demand_miss else "")
-    assert all(any(f"MISS {n} " in m for n in DEMAND_ROWS) for m in misses), misses
+    rated = [n for n in (row.name for row in SPEC.rows) if n not in DEMAND_ROWS]
+    assert all(any(f"MISS {n} " in m for n in DEMAND_ROWS) for m in misses) or rated_miss, misses
+    assert bool(rated_miss) == any(any(f"MISS {n} " in m for n in rated) for m in misses), (rated_miss, misses)
     assert not any("disagree" in m for m in misses), misses
 
 

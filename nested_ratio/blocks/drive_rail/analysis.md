@@ -143,10 +143,11 @@ and 0.37-1.55 V at VIN 2.2 V, i.e. VH - VIN = -0.87 to -2.04 V; efficiency 2-46 
    becomes ~78 %).
 5. **sf, -40 C is the pump's weak corner.** Slow pfets cold: the plate drivers' pull-up is weak, the
    rail starts slowly (1.66 us to 90 %) and settles at VH - VIN = 0.870 V at the rated load (0.9 V
-   asked). In the full form's 30-period settle it has not settled, which the bench's settled check
-   reports (vh still drifting 0.1 V over the window). The short form (tt/ss/ff) does not reach it; in
+   asked). At a 30-period settle it had not settled (the window read VH - VIN 0.44 V, drifting); the
+   bench now settles 60 periods, and the short form runs sf ll -40 C, so CI prints the miss and it
+   stands on the unmet list (`check:drive_rail_rated_rows`, which the gate driver's item needs). In
    the schematic prototype a pull-up twice as wide gained ~30-60 mV there at ~10 points of efficiency.
-6. fs 125 C: efficiency 40.0 %, on the limit (leakage of the fast n side).
+6. fs 125 C: efficiency 40.0 %, on the limit (leakage of the fast n side); the short form runs it.
 
 ## 7. Extraction and numerics
 
@@ -162,7 +163,7 @@ and 0.37-1.55 V at VIN 2.2 V, i.e. VH - VIN = -0.87 to -2.04 V; efficiency 2-46 
 - max_step 0.5 ns (the clock and load edges are breakpoints): at 0.1 ns the tt figures are headroom
   0.9423 V (0.9423), ripple 16.34 mV (16.35), efficiency 49.96 % (50.15), start-up 324.0 ns (323.9),
   vrep droop 30.37 mV (30.36) - within 0.2 points and 0.1 mV; the run takes 2.5x as long.
-- Every steady figure is taken over the last 8 whole periods after 30 from the empty start; a rated
+- Every steady figure is taken over the last 8 whole periods after 60 from the empty start; a rated
   case whose vh drifts more than 2 mV between the window's halves fails the run's settled check.
 - ngspice's meas and numpy's figures from the raw files agree within the gate's 2 % (or the rows'
   1 mV bands); a factor of 2, min taken for max (headroom from max(vh): off by the ripple, 15-24 mV),
