@@ -148,8 +148,10 @@ def test_rows_at_the_short_form_conditions(rail):
     demand_miss = [m for m in misses if any(f"MISS {n} " in m for n in DEMAND_ROWS)]
     record_check("drive_rail_carries_the_drivers", not demand_miss,
                  why=f"the rail at the worst state's driver load: {demand_miss[0].strip()}" if demand_miss else "")
+    # every miss of the gate is a row's figure (a demand row's, or a rated row's recorded above): a
+    # failed check of a run (SOA, a rated case not settled) or a disagreement still fails here
     rated = [n for n in (row.name for row in SPEC.rows) if n not in DEMAND_ROWS]
-    assert all(any(f"MISS {n} " in m for n in DEMAND_ROWS) for m in misses) or rated_miss, misses
+    assert all(any(f"MISS {n} " in m for n in (*DEMAND_ROWS, *rated)) for m in misses), misses
     assert bool(rated_miss) == any(any(f"MISS {n} " in m for n in rated) for m in misses), (rated_miss, misses)
     assert not any("disagree" in m for m in misses), misses
 
