@@ -188,6 +188,8 @@ PRIM_OPTIONS = {
                "pattern": ("pattern", None), "dummies": ("dummies", None)},
     "capbank": {"dev": ("dev", None), "units": ("units", None), "pattern": ("pattern", None),
                 "dummies": ("dummies", None), "caps": ("caps", None), "w": ("w", None), "l": ("l", None)},
+    "flycap": {"dev": ("dev", None), "units": ("units", None), "w": ("w", None), "l": ("l", None),
+               "cols": ("cols", None)},
     "clockline": {"path": ("path", _points), "metal": ("metal", None), "width": ("width", None),
                   "space": ("space", None), "shield_width": ("shield_width", None),
                   "tie_pitch": ("tie_pitch", None), "clock": ("clock", None), "ground": ("ground", None)},
@@ -295,6 +297,13 @@ def parser() -> argparse.ArgumentParser:
     q.add_argument("--dummies", default=None, help="edge (a ring of dummy units) or none")
     q.add_argument("--w", type=float, default=None, help="unit width, um")
     q.add_argument("--l", type=float, default=None, help="unit length, um")
+    q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("flycap", help="a flying capacitor: a dense array of MiM units in parallel (top, bot)")
+    q.add_argument("--dev", default=None, help="cap_mim_m3_1")
+    q.add_argument("--units", type=int, default=None, help="MiM units in parallel")
+    q.add_argument("--w", type=float, default=None, help="unit width, um")
+    q.add_argument("--l", type=float, default=None, help="unit length, um")
+    q.add_argument("--cols", type=int, default=None, help="columns (default: as square as the units allow)")
     q.add_argument("--dir", default=".", help="output folder")
     q = psub.add_parser("clockline", help="a clock line shielded on both sides and from below")
     q.add_argument("--path", default=None, help="route as x,y:x,y:... in um (Manhattan)")

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from . import schematic
 from .blocks import block_module, block_name
+from .blocks.common import write_gds as write_block_gds
 from .errors import NestedError
 from .files import atomic_write
 from .kit.models import check as check_condition
@@ -64,7 +65,7 @@ class Flow:
         layout = block_module(self.cell, "layout")
         built = layout.build(self.dir / "gen", faults)
         out = Path(out) if out else self.gds_path
-        layout.write_gds(built, out)
+        write_block_gds(built, out)
         return Verdict("gds", self.cell, True, counts={"pins": len(built.pins), "devices": len(built.devices),
                                                        "faults": (faults.label() if faults else "none")},
                        details=[str(out)], wall=t())
@@ -128,7 +129,10 @@ class Flow:
                 "swap_phases": swap_phases, "bench": "tran",
                 "figures": {r.name: fig[r.name] for r in self.spec.rows if r.name in fig},
                 "numpy": {r.name: ind[r.name] for r in self.spec.rows if r.name in ind},
-                **({"soa": fig["soa"]} if "soa" in fig else {})}   # the bench's SOA sign-off, if it runs one
+                **({"soa": fig["soa"]} if "soa" in fig else {}),   # the bench's SOA sign-off, if it runs one
+                # a bench that measures more than its rows (rsc_stage: each mode's quantities and the
+                # size model's prediction beside them) keeps it in the run's record
+                **{k: fig[k] for k in ("modes", "prediction") if k in fig}}
 
     def sim(self, corners=None, netlists=None, jobs: int | None = None, extracted: Path | None = None) -> list[dict]:
         """Run the block's bench on each netlist kind at each corner and temperature of its spec."""

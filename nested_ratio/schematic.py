@@ -19,7 +19,8 @@ from pathlib import Path
 from .errors import FlowStepFailed, NestedError
 from .kit import get_kit, require_tool
 
-BLOCKS = Path(__file__).resolve().parent / "blocks"
+PACKAGE = Path(__file__).resolve().parent
+BLOCKS = PACKAGE / "blocks"
 
 # The rc file is written at run time (and kept beside the netlist). It holds no machine path: the
 # kit is found through $PDK_ROOT and $PDK, which netlist_sch() sets from the kit, when xschem reads it.
@@ -91,11 +92,13 @@ def netlist_sch(sch: Path, outdir: Path, name: str, lvs: bool, top_is_subckt: bo
         rc.write_text(RC_TEXT)
         tmpname = final.name + ".part"
         # the schematic's own folder is searched last for symbols (a testbench's DUT symbol lies
-        # beside it); the kit's and xschem's libraries come first, as the kit's rc sets them
+        # beside it), then the package's (a block's schematic names a primitive's or another
+        # block's symbol by its path from there, e.g. prims/switch/switch_single.sym); the kit's
+        # and xschem's libraries come first, as the kit's rc sets them
         cmd = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rc), "-o", str(tmpdir),
                "-N", tmpname, "--tcl",
                f"set lvs_netlist {1 if lvs else 0}; set top_is_subckt {1 if top_is_subckt else 0}; "
-               f"append XSCHEM_LIBRARY_PATH {{:{sch.parent}}}",
+               f"append XSCHEM_LIBRARY_PATH {{:{sch.parent}:{PACKAGE}}}",
                str(sch)]
         try:
             proc = subprocess.run(cmd, cwd=tmpdir, env=env, stdin=subprocess.DEVNULL,

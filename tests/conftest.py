@@ -296,10 +296,11 @@ def wcomp_runs(tmp_path_factory):
 # the interface a designer types, for any block
 
 
-def make_flow(folder: Path, block: str, cell: str, runs: list) -> str:
+def make_flow(folder: Path, block: str, cell: str, runs: list, check_passes: bool = True) -> str:
     """`nested build <block> && make gds drc lvs pex geometry` in an empty folder, each step PASS;
-    then `make check` on `runs` (the session's benches, written as `make sim` writes them). Returns
-    what `make check` printed."""
+    then `make check` on `runs` (the session's benches, written as `make sim` writes them), which
+    exits 0 when `check_passes` and non-zero otherwise (a block whose rows miss). Returns what `make
+    check` printed."""
     import json
     import subprocess
     import sys
@@ -317,7 +318,7 @@ def make_flow(folder: Path, block: str, cell: str, runs: list) -> str:
     (folder / "sim" / "results.json").write_text(json.dumps({"block": cell, "runs": runs}))
     r = subprocess.run(["make", "check"], cwd=folder, env=env, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
+    assert (r.returncode == 0) == check_passes, r.stdout + r.stderr
     return r.stdout
 
 

@@ -153,9 +153,10 @@ def test_via_pad_of_the_clock_on_another_metal_passes(prim_runs):
 
 def test_the_rule_finds_nothing_without_a_clock(prim_runs, tmp_path):
     """Pairs, mirrors and the sc21 unit hold no clock: the rule gives no figures and no problems."""
+    from nested_ratio.blocks.common import write_gds as write_block_gds
     from nested_ratio.blocks.sc21_unit import layout as sc21
     gds = [prim_runs[n]["gds"] for n, b in catalog.builds().items() if b["prim"] in ("pair", "mirror")]
-    gds.append(sc21.write_gds(sc21.build(tmp_path / "gen"), tmp_path / "sc21_unit.gds"))
+    gds.append(write_block_gds(sc21.build(tmp_path / "gen"), tmp_path / "sc21_unit.gds"))
     for g in gds:
         ly = db.Layout()
         ly.read(str(g))

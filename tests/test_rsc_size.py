@@ -539,7 +539,8 @@ def test_measured_figures_follow_the_designs_drive_and_widths(tmp_path, monkeypa
     r, _ = _synthetic(R0)
     calls = []
 
-    def fake_measure(rundir, corners, devices, vgs=None, *, charge=True):
+    def fake_measure(rundir, corners, devices, vgs=None, *, charge=True, temp=None):
+        assert temp is None          # nested size measures where kit/unit_figures.toml says
         calls.append((tuple(corners), tuple(devices), vgs, charge))
         return {p: {c: {"r_on_ohm_um": r(p.device, p.w) * (1.2 if c == "ss" else 1.0), "c_g_f_per_um": 1e-15}
                     for c in corners} for p in devices}

@@ -115,14 +115,17 @@ def run_deck(deck: str, rundir: Path, name: str, *, expect_meas: list[str] | Non
               if re.search(r"\bmeas\w*\b.*\bfailed\b|out of interval|no such vector", ln, re.I)]
     missing = [m for m in wanted if m not in meas]
     # ngspice reports a meas over a window the run does not reach as 0 with to < from, and clips
-    # a window that runs past the end: both are missing results, not figures
+    # a window that runs past the end: both are missing results, not figures. A window inside the
+    # run prints as its `to` the first time point past it (the average itself is interpolated to
+    # `to` exactly: a ramp's mean over [2e-7, 4e-7] reads 0.3 with `to=4.002e-07` printed), so the
+    # printed end may lie past the asked one but never before it
     asked = {n.lower(): (f, t) for n, f, t in _DECK_MEAS_WINDOW.findall(control)}
     for n, f, t in _LOG_MEAS_WINDOW.findall(log):
         if n.lower() in asked:
             want_f, want_t = (spice_number(x) for x in asked[n.lower()])
             got_f, got_t = float(f), float(t)
             tol = 1e-6 * max(abs(want_t), abs(want_f), 1e-30)
-            if abs(got_f - want_f) > tol or abs(got_t - want_t) > tol or got_t <= got_f:
+            if abs(got_f - want_f) > tol or got_t < want_t - tol or got_t <= got_f:
                 failed.append(f"meas {n}: window from={got_f:g} to={got_t:g}, asked from={want_f:g} "
                               f"to={want_t:g} (the run does not cover it)")
     if failed or missing:

@@ -5,7 +5,7 @@ import importlib
 
 from ..errors import NestedError
 
-BLOCKS = {"sc21_unit": ("sc21",), "wcomp": (), "drive_rail": ()}
+BLOCKS = {"sc21_unit": ("sc21",), "wcomp": (), "drive_rail": (), "rsc_noc": (), "rsc_stage": ()}
 
 
 def block_name(name: str) -> str:

@@ -36,3 +36,9 @@ def start_build(workdir: Path, cell: str):
     ly.dbu = 0.001
     top = ly.create_cell(cell)
     return wd, ly, top, Canvas(ly, top), Built(ly, top)
+
+
+def write_gds(built: Built, out: Path) -> Path:
+    """Write a block's cell flat (one level: no black box of own cells in LVS); atomically."""
+    from ..prims.component import write_flat_gds
+    return write_flat_gds(built.cell, out)

@@ -21,7 +21,7 @@ LAYERS = {
 }
 # pin (16) and label (5) purposes of the routing layers, read by Magic's GDS input
 PIN_PURPOSE = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-LABEL_PURPOSE = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL_PURPOSE = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 GRID = 0.005  # um, manufacturing grid (offgrid checks)
 
@@ -33,10 +33,12 @@ CUT = {
     "via1": (0.15, 0.085, 0.085, 0.085, 0.085),  # via.4a/5a 0.055/0.085; m2.4/m2.5 0.055/0.085
     "via2": (0.20, 0.085, 0.085, 0.085, 0.085),  # via2.4 0.04; via2.5/m3.4 0.085/0.065
     "via3": (0.20, 0.09, 0.09, 0.09, 0.09),    # via3.4/5 0.06/0.09; m4.3 0.065
+    "via4": (0.80, 0.19, 0.19, 0.31, 0.31),    # via4.1 size; via4.4 met4 0.19; m5.3 0.31
 }
-CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.20, "via3": 0.20}  # licon.2 ct.2 via.2 via2.2 via3.2
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.20, "via3": 0.20,
+             "via4": 0.80}  # licon.2 ct.2 via.2 via2.2 via3.2 via4.2
 CUT_LAYERS = {"licon": ("tap", "li"), "mcon": ("li", "met1"), "via1": ("met1", "met2"),
-              "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+              "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
 IMPLANT_ENCLOSURE = 0.125   # nsdm/psdm over tap
 NWELL_ENCLOSURE = 0.18      # nwell over n-tap and p-diff
 

@@ -133,9 +133,10 @@ def _instance(name: str, p: Probe, d: str, g: str) -> str:
     return Dev(name, p.device, p.w, device(p.device).lmin, d, g, "0", "0", "switch", 0, 0).spice("sim")
 
 
-def _render(template: str, corner: str, probes: dict, vgs: float, folder: Path, **extra) -> str:
-    """A switch-figure deck at (corner, [switch] rc, [switch] temp_c); its composed model library is
-    written into `folder` (the run's own)."""
+def _render(template: str, corner: str, probes: dict, vgs: float, folder: Path, temp: float | None = None,
+            **extra) -> str:
+    """A switch-figure deck at (corner, [switch] rc, `temp` or [switch] temp_c); its composed model
+    library is written into `folder` (the run's own)."""
     devs = []
     for label, p in probes.values():
         s = polarity(p.device)
@@ -152,7 +153,7 @@ def _render(template: str, corner: str, probes: dict, vgs: float, folder: Path, 
                              keep_trailing_newline=True)
     return env.get_template(template).render(
         model_lib_line=library_line(folder, corner, SETTINGS["switch"]["rc"]), corner=corner,
-        rc=SETTINGS["switch"]["rc"], temp=_fmt(SETTINGS["switch"]["temp_c"]),
+        rc=SETTINGS["switch"]["rc"], temp=_fmt(SETTINGS["switch"]["temp_c"] if temp is None else temp),
         vgs=_fmt(vgs), vds=_fmt(VDS_PROBE), devices=devs, **extra)
 
 
@@ -175,19 +176,23 @@ def _transpose(by_corner: dict, keys) -> dict:
 
 
 def measure(rundir: Path, corners=("tt", "ss", "ff"), devices=SWITCH_DEVICES, vgs=None, *,
-            charge: bool = True) -> dict:
+            charge: bool = True, temp: float | None = None) -> dict:
     """{device or Probe: {corner: {"r_on_ohm_um", "c_g_f_per_um"}}} from the primary deck, one folder a
     corner, at gate drive |V_GS| = vgs (no default: the design's driver gives it). `devices` holds
     names (probed at W_UNIT) and Probes (a device as drawn); the result is keyed by the items given.
-    With charge=False the deck is the op point alone and gives r_on only (a width search)."""
+    With charge=False the deck is the op point alone and gives r_on only (a width search). `temp`
+    (C): None is unit_figures.toml's [switch] temp_c, where `nested size` measures."""
     corners, probes, vgs = _validate(corners, devices, vgs)
+    if temp is not None and not (isinstance(temp, (int, float)) and not isinstance(temp, bool)
+                                 and -55.0 <= temp <= 150.0):
+        raise NestedError(f"unit figures: temperature must be in [-55, 150] C, got {temp!r}")
     rundir = Path(rundir).resolve()
     figures = FIGURES if charge else ("r_on_ohm_um",)
 
     def one(corner: str) -> dict:
         name = f"unit_figures_{corner}"
         folder = _fresh(rundir / name)
-        deck = _render("unit_figures.spice.j2", corner, probes, vgs, folder, charge=charge,
+        deck = _render("unit_figures.spice.j2", corner, probes, vgs, folder, temp=temp, charge=charge,
                        t_ramp=_fmt(T_RAMP), t_settle=_fmt(T_SETTLE), t_stop=_fmt(T_STOP),
                        t_step=_fmt(T_STEP))
         want = [f"{f}_{lb}" for lb, _ in probes.values() for f in figures + (("qg", "qgset") if charge else ())]

@@ -64,6 +64,10 @@ class Canvas:
         self.cuts(cut, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
         return db.DBox(cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
 
+    def label(self, metal: str, name: str, x: float, y: float) -> None:
+        """A text on the metal's label purpose only (Magic: a net name, not a port)."""
+        self.cell.shapes(self.layout.layer(*LABEL_PURPOSE[metal])).insert(db.DText(name, db.DTrans(x, y)))
+
     def pin(self, metal: str, name: str, x1: float, y1: float, x2: float, y2: float) -> db.DBox:
         """A pin: the metal itself, a pin-purpose box and a text label at its centre."""
         self.box(metal, x1, y1, x2, y2)

@@ -40,6 +40,11 @@ class Ring:
     width: float
     sides: dict = field(default_factory=dict)   # bottom/top/left/right -> strap box (met1)
 
+    def moved(self, dy: float) -> "Ring":
+        """The same ring dy um up (a row's ring where the block places that row)."""
+        return Ring(self.kind, self.inner.moved(0, dy), self.outer.moved(0, dy), self.width,
+                    {k: v.moved(0, dy) for k, v in self.sides.items()})
+
 
 def _cut_row(cv: Canvas, cut: str, horizontal: bool, fixed: float, lo: float, hi: float) -> int:
     """A row of `cut` centred on the line `fixed`, between lo and hi, as many as fit."""

@@ -1,7 +1,7 @@
 """What each kind of primitive adds to the common sign-off (GDS, DRC, LVS, the geometry rules).
 
-A primitive's package (prims.matched, prims.capbank, prims.clockline, prims.ladder, prims.switch)
-provides three functions, looked up here by the component's `info["kind"]`:
+A primitive's package (prims.matched, prims.capbank, prims.flycap, prims.clockline, prims.ladder,
+prims.switch) provides three functions, looked up here by the component's `info["kind"]`:
 
   geometry_expect(c) -> dict
       what the kind's geometry rule holds the layout to, taken from the request (the component's
@@ -23,6 +23,7 @@ MODULES = {
     "pair": "nested_ratio.prims.matched",
     "mirror": "nested_ratio.prims.matched",
     "capbank": "nested_ratio.prims.capbank",
+    "flycap": "nested_ratio.prims.flycap",
     "clockline": "nested_ratio.prims.clockline",
     "ladder": "nested_ratio.prims.ladder",
     "switch": "nested_ratio.prims.switch",

@@ -26,7 +26,7 @@ from .common import Verdict, timed
 
 CENTROID_TOL_UM = GRID     # one manufacturing grid step
 ROW_GAP_NM = 500           # channel centres closer than this in y share a row (rows are microns apart)
-_CONDUCTORS = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+_CONDUCTORS = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 
 
 @dataclass(frozen=True)
@@ -38,7 +38,7 @@ class Unit:
 
 
 def stack_netlist(ly: db.Layout, cell: db.Cell, lower) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
-    """KLayout's netlist extraction of `cell` over the metal stack (licon up to met4, every metal's
+    """KLayout's netlist extraction of `cell` over the metal stack (licon up to met5, every metal's
     label and pin texts naming its nets). `lower(l2n, mk)` makes the caller's layers below licon (mk(
     (layer, datatype), name) makes one) and returns {name: region} of those licon lands on; it may
     register others of its own (a gate). Returns the extracted l2n and those regions."""
@@ -56,8 +56,10 @@ def stack_netlist(ly: db.Layout, cell: db.Cell, lower) -> tuple[db.LayoutToNetli
         l2n.connect(cond[a])
         l2n.connect(cond[a], cond[b])
     l2n.connect(cond[_CONDUCTORS[-1]])
-    for metal in ("li", "met1", "met2", "met3", "met4"):
-        for purpose in (LABEL_PURPOSE[metal], PIN_PURPOSE[metal]):
+    for metal in ("li", "met1", "met2", "met3", "met4", "met5"):
+        for purpose in (LABEL_PURPOSE[metal], PIN_PURPOSE.get(metal)):
+            if purpose is None:
+                continue
             idx = ly.find_layer(*purpose)
             if idx is not None:
                 l2n.connect(cond[metal], l2n.make_text_layer(idx, f"{metal}_{purpose[1]}"))

@@ -42,9 +42,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
-from ...kit.layers import (DNWELL_TO_NWELL, LABEL_PURPOSE, LAYERS, NWELL_ENCLOSURE, NWELL_OVER_DNWELL_IN,
+from ...kit.layers import (DNWELL_TO_NWELL, LAYERS, NWELL_ENCLOSURE, NWELL_OVER_DNWELL_IN,
                            NWELL_OVER_DNWELL_OUT, PTAP_TO_NWELL)
-from ...prims.component import write_flat_gds
 from ...prims.device import device_cell, place
 from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_MARGIN, RING_WIDTH, Ring, draw_ring
@@ -288,9 +287,9 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     for vv, y in ((via_n, y_nrow), (via_p, y_prow), (via_i, y_irow), (via_pp, y_pprow)):
         for k, ys in vv.items():
             vias.setdefault(k, []).extend(v + y for v in ys)
-    ringN, ringP = _moved(nrow.ring, y_nrow), _moved(prow.ring, y_prow)
-    ringI, ringPP = _moved(irow.ring, y_irow), _moved(pprow.ring, y_pprow)
-    iso_ring, iso_outer = _moved(iso.ring, y_irow), _moved(iso.outer, y_irow)
+    ringN, ringP = nrow.ring.moved(y_nrow), prow.ring.moved(y_prow)
+    ringI, ringPP = irow.ring.moved(y_irow), pprow.ring.moved(y_pprow)
+    iso_ring, iso_outer = iso.ring.moved(y_irow), iso.outer.moved(y_irow)
 
     # the resistor RB, right of the pump block, in its own p ring
     rdev, rl, r_p, r_m = RB
@@ -340,7 +339,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     for net in att:                                     # the logic block's own nets: row to row
         if net not in ("b1", "b2", "vrep"):
             segs.append((vert.x[net], min(vias[net]) - 0.2, max(vias[net]) + 0.2))
-            _label(cv, "met3", net, vert.x[net], snap((min(vias[net]) + max(vias[net])) / 2))
+            cv.label("met3", net, vert.x[net], snap((min(vias[net]) + max(vias[net])) / 2))
     for net in ("b1", "b2", "vrep", "t1", "t2"):
         x = vert.x[net]
         segs.append((x, min(vias[net]) - 0.2, y_tr[net] + 0.2))
@@ -395,7 +394,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         y = y_tr[net]
         cv.box("met2", min(xs) - 1.2, y - TRACK_W / 2, max(xs) + 1.2, y + TRACK_W / 2)
         if net not in PINS:
-            _label(cv, "met2", net, snap(min(xs) - 0.7), y)
+            cv.label("met2", net, snap(min(xs) - 0.7), y)
         for x in xs:
             if (net, x) not in tab_x:
                 cv.via_pad("via2", x, y)
@@ -420,16 +419,5 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     return built
 
 
-def _label(cv: Canvas, metal: str, name: str, x: float, y: float) -> None:
-    """A text on the metal's label purpose only (Magic: a net name, not a port)."""
-    cv.cell.shapes(cv.layout.layer(*LABEL_PURPOSE[metal])).insert(db.DText(name, db.DTrans(x, y)))
 
 
-def _moved(ring: Ring, dy: float) -> Ring:
-    return Ring(ring.kind, ring.inner.moved(0, dy), ring.outer.moved(0, dy), ring.width,
-                {k: v.moved(0, dy) for k, v in ring.sides.items()})
-
-
-def write_gds(built: Built, out: Path) -> Path:
-    """Write the cell flat (one level: no black box of own cells in LVS); atomically."""
-    return write_flat_gds(built.cell, out)

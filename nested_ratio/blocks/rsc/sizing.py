@@ -596,6 +596,7 @@ class Sizing:
             "positions": [_position_dict(p) for p in self.positions],
             "efficiency_peak": dict(zip(("eta", "state", "vin", "il"), self.efficiency_peak)),
             "ripple_v": self.ripple, "power_w": self.power, "clock_plan": self.clock,
+            "efficiency_with_measured_losses": [efficiency_with_losses(self, v, i) for v, i in estimate_points(ld)],
         }
 
 
@@ -698,6 +699,48 @@ def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float,
                     eta = vout * il / p_in
                     if eta > best[0]:
                         best = (eta, s.index, vin, il)
+    return best
+
+
+# the control budget's parts the stage bench does not measure: its NOC, drivers and level shifters are
+# in the stage's measured drive energy (blocks/rsc_stage/losses.py), these are not
+UNMEASURED_CONTROL = ("comparators", "fsm", "clock")
+
+
+def estimate_points(ld: Load) -> list[tuple[float, float]]:
+    """(VIN, IL) where the estimate with measured losses is reported: VIN at both ends and the middle
+    of the brief's range, IL at both ends."""
+    return [(v, i) for v in (ld.vin_min, (ld.vin_min + ld.vin_max) / 2, ld.vin_max) for i in (ld.il_min, ld.il_max)]
+
+
+def efficiency_with_losses(sz: "Sizing", vin: float, il: float, losses: dict | None = None) -> dict | None:
+    """The best state inside the window at (vin, il), by efficiency counting every loss measured on the
+    transistor-level stage (blocks/rsc_stage/losses.json): each unit's three stages at the state's f_SW
+    with their drive energy, their plates' parasitics at the plates' swings in the stage's mode (the
+    extraction's alpha), the rest of their no-load loss (junctions, wells, drivers' lower plates) at
+    the stage's span; the conduction loss through R_S (VOUT = CR VIN - R_S IL, typical case); the
+    control the stage does not hold (UNMEASURED_CONTROL). None if no state is inside the window there.
+    Powers in W, efficiency as a fraction."""
+    from ..rsc_stage import losses as stage_losses
+    lt = losses or stage_losses.load()
+    units = int(sz.design["topology"]["units"])
+    ctrl = sum(sz.design["power_budget"][k] for k in UNMEASURED_CONTROL) * 1e-6
+    best = None
+    for s in sz.states:
+        vout = s.vout(vin, il)
+        if not sz.load.lo <= vout <= sz.load.hi:
+            continue
+        e = {"drive": 0.0, "plates": 0.0, "rest": 0.0}
+        for k in (1, 2, 3):
+            for key, val in stage_losses.stage_energy(lt, s.config, k, vin).items():
+                e[key] += val
+        p = {f"p_{k}": v * units * s.f_sw for k, v in e.items()}
+        p_in = vin * float(s.cr) * il + sum(p.values()) + ctrl
+        d = {"vin": vin, "il": il, "state": s.index, "config": s.config.name, "f_sw": s.f_sw, "vout": vout,
+             "efficiency": vout * il / p_in, "p_out": vout * il, "p_in": p_in,
+             "p_conduction": (float(s.cr) * vin - vout) * il, "p_control": ctrl, **p}
+        if best is None or d["efficiency"] > best["efficiency"]:
+            best = d
     return best
 
 
@@ -907,6 +950,23 @@ def report(sz: Sizing, paper: dict) -> list[str]:
     eta, si, vin, il = sz.efficiency_peak
     L.append(f"Peak efficiency (hand estimate, {EFFICIENCY_GRID[0]} x {EFFICIENCY_GRID[1]} VIN x IL grid): {eta:.1%} in "
              f"state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
+    from ..rsc_stage import losses as stage_losses
+    lt = stage_losses.load()
+    L.append(f"Efficiency with the stage's measured losses (blocks/rsc_stage/losses.json: extracted stage at "
+             f"{' '.join(str(x) for x in lt['condition'])} C, VIN {lt['vin_v']:g} V; alpha "
+             + ", ".join(f"{c} {a:.2%}" for c, a in lt["alpha"].items()) + " to the substrate, "
+             + ", ".join(f"{c} {a:.2%}" for c, a in lt["alpha_quiet"].items()) + " to every quiet net):")
+    L.append("  VIN (V)  IL (uA)  state  config              f_SW (MHz)  VOUT (V)  efficiency  P_out  conduction  drive"
+             "   plates  rest  control (uW)")
+    for v, i in estimate_points(ld):
+        d = efficiency_with_losses(sz, v, i, lt)
+        if d is None:
+            L.append(f"  {v:7.3g}  {i * 1e6:7.0f}  no state inside the window")
+            continue
+        L.append(f"  {v:7.3g}  {i * 1e6:7.0f}  {d['state']:5d}  {d['config']:18s}  {d['f_sw'] / 1e6:10.3g}  "
+                 f"{d['vout']:8.4f}  {d['efficiency']:9.1%}  {d['p_out'] * 1e6:5.0f}  {d['p_conduction'] * 1e6:10.1f}  "
+                 f"{d['p_drive'] * 1e6:5.0f}  {d['p_plates'] * 1e6:6.1f}  {d['p_rest'] * 1e6:5.1f}  "
+                 f"{d['p_control'] * 1e6:7.1f}")
     L.append("")
     L.append("Paper case (paper_case.toml through the same code)")
     L.append(f"  a_c at CR 7/12 ({paper['config_7_12']}): [{', '.join(map(str, paper['a_c_7_12']))}]   "
@@ -934,13 +994,15 @@ def to_json(sz: Sizing, paper: dict) -> dict:
     return conv(sz.as_dict() | {"paper_case": paper})
 
 
-def measured_figures(rundir: Path, design: dict) -> tuple[dict, dict]:
+def measured_figures(rundir: Path, design: dict, temp: float | None = None) -> tuple[dict, dict]:
     """The switch devices' r_on and C_g as drawn, at the design's corners and gate drive, and the MiM
     unit's C at the RC corners, measured by ngspice now (kit/unit_figures): none of them is typed in.
 
     The drawn widths come first (solve_drawn, at the sizing corner), then every kind is measured at
     its own finger width at every corner. {kind: {corner: {r_on_ohm_um, c_g_f_per_um, device, series,
-    nf, w_finger_um}}}, {MiM corner: F}.
+    nf, w_finger_um}}}, {MiM corner: F}. `temp` (C) moves the drawn devices' figures (not the width
+    solve, which stays where `nested size` sizes) to another temperature: None is the size model's own
+    (kit/unit_figures.toml).
     """
     from concurrent.futures import ThreadPoolExecutor
     from ...kit import unit_figures as uf
@@ -961,7 +1023,8 @@ def measured_figures(rundir: Path, design: dict) -> tuple[dict, dict]:
         kinds = switch_kinds()
         solved = solve_drawn(at_sizing_corner, design)
         probe = {k: uf.Probe(kinds[k][0], wf) for k, (_, wf) in solved.items()}
-        mos = uf.measure(rundir / "mos" / "drawn", corners, tuple(dict.fromkeys(probe.values())), sw["drive_vgs"])
+        mos = uf.measure(rundir / "mos" / "drawn", corners, tuple(dict.fromkeys(probe.values())), sw["drive_vgs"],
+                         temp=temp)
         figures = {k: {c: dict(mos[probe[k]][c], device=kinds[k][0], series=kinds[k][1], nf=solved[k][0],
                                w_finger_um=solved[k][1]) for c in corners} for k in kinds}
         return figures, mim.result()

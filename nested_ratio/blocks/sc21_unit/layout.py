@@ -28,7 +28,6 @@ from ...errors import NestedError
 from ..common import Built, FaultSet, start_build
 from ...kit.devices import check_size
 from ...kit.layers import CUT, CUT_SPACE
-from ...prims.component import write_flat_gds
 from ...prims.device import Placed, device_cell, place, probe
 from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_WIDTH, draw_ring, ring_via
@@ -242,6 +241,3 @@ def _via3_row(cv: Canvas, cx: float, cy: float, w: float) -> None:
         cv.box("via3", x0, cy - size3 / 2, x0 + size3, cy + size3 / 2)
 
 
-def write_gds(built: Built, out: Path) -> Path:
-    """Write the cell flat (one level: no black box of own cells in LVS); atomically."""
-    return write_flat_gds(built.cell, out)

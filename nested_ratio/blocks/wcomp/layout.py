@@ -71,7 +71,6 @@ from ...errors import NestedError
 from ..common import Built, FaultSet, start_build
 from ...kit.layers import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
 from ...prims.capbank import capbank
-from ...prims.component import write_flat_gds
 from ...prims.device import device_cell
 from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import draw_ring, guard_ring
@@ -693,7 +692,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         # a text label (label purpose, no pin) names the internal net in Magic's extraction; one per
         # net, between its first two attachments, so it sits on the line's met2 alone
         xl = sorted(xs)
-        _label(cv, "met2", net, snap((xl[0] + xl[1]) / 2), y)
+        cv.label("met2", net, snap((xl[0] + xl[1]) / 2), y)
 
     # output pins on the top edge
     for c in ("lo", "hi"):
@@ -739,16 +738,9 @@ def _free_band(comp) -> tuple[float, float]:
     return lo, hi
 
 
-def _label(cv: Canvas, metal: str, name: str, x: float, y: float) -> None:
-    """A text on the metal's label purpose only (Magic: a net name, not a port)."""
-    cv.cell.shapes(cv.layout.layer(*LABEL_PURPOSE[metal])).insert(db.DText(name, db.DTrans(x, y)))
-
 
 def _diff_top(ly: db.Layout, cell: db.Cell) -> float:
     idx = ly.find_layer(*LAYERS["diff"])
     return max(s.dbbox().top for s in cell.shapes(idx).each())
 
 
-def write_gds(built: Built, out: Path) -> Path:
-    """Write the cell flat (one level: no black box of own cells in LVS); atomically."""
-    return write_flat_gds(built.cell, out)

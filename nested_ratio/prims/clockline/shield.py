@@ -98,7 +98,7 @@ class Stretch:
 def _texts(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.Point]]:
     """Every text label on a metal's label or pin purpose: (metal, string, position in dbu)."""
     out = []
-    for metal in LABEL_PURPOSE:
+    for metal in PIN_PURPOSE:               # the metals a clock line or its shield is drawn on
         for purpose in {LABEL_PURPOSE[metal], PIN_PURPOSE[metal]}:
             idx = ly.find_layer(*purpose)
             if idx is None:

@@ -9,13 +9,16 @@ nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared
 
 Set up and run the main job (the brief's primitives signed off with their matching Monte Carlo,
 the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
-Carlo, a shielded clock line, the converter's two thin-oxide switch positions with their constant-Ron driver, extracted and benched with their R_on Monte Carlo: `nested prim`; size the converter, `nested size rsc`; build `sc21_unit` and the
-window comparators `wcomp` and sign each off in its own folder: layout, DRC, LVS, extraction,
+Carlo, a shielded clock line, the converter's two thin-oxide switch positions with their
+constant-Ron driver, extracted and benched with their R_on Monte Carlo, the flying cap: `nested
+prim`; size the converter, `nested size rsc`; build `sc21_unit`, the window comparators `wcomp` and
+one converter stage `rsc_stage` and sign each off in its own folder: layout, DRC, LVS, extraction,
 geometry, benches at the corner triples of its spec on the schematic and extracted netlists (and, for
 `wcomp`, its offset Monte Carlo), spec gate, datasheet; the run keeps its evidence in `run/evidence`,
-and the last `make check` prints the brief's checklist and the unmet list on it):
+and the last `make check` prints the brief's checklist and the unmet list on it. That last check
+exits non-zero while rsc_stage's rows miss: their figures stand on the unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1 --mc 40 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1 --mc 40 && nested prim flycap --dev cap_mim_m3_1 --units 4 --w 30 --l 30 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp stage && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && (cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check) && cd stage && nested build rsc_stage && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
@@ -137,6 +140,17 @@ latter checked against the device's own operating point); and `sigma_3` beside e
   beside the kit's sigma_unit sqrt(r(1-r)/N); ngspice drops each sample's circuit, so 1000 samples
   peak at about 23 MB).
 
+- `flycap` (`nested_ratio/prims/flycap/`): a flying capacitor as a power device, not a matched one:
+  `units` MiM units of W x L um (default 30 x 30, the generator's largest) all in parallel, rows x
+  cols as square as the count allows, at the kit's minimum capm spacing over one met3 sheet, the top
+  plates joined by wide met4 straps. Ports `top bot`; `bot` is the met3 plate toward the substrate, to
+  be put on the node that swings least. No dummies, no ring. Sign-off adds the geometry rule (every
+  unit found on top/bot, the count, capm at least 80 % of the bounding box) and the `cap` step: C
+  between the plates from Magic's extraction, alpha (the bottom plate's parasitic to the substrate
+  over C) and the top plate's parasitic.
+
+      nested prim flycap --dev cap_mim_m3_1 --units 4 --w 30 --l 30 [--cols 2]
+
 ## Switch positions with their constant-Ron driver
 
     nested prim switch --dev nfet_01v8 --w 2.31 --kind single [--mc 40 --seed 20261217]
@@ -249,6 +263,39 @@ rewrites it, `--check` only compares), and CI fails when the committed file is n
     Monte Carlo statistics, sign-off) is committed; CI rebuilds it and compares. The brief's
     `rsc.comparator_offset_3sigma` is met by the offset rows the same run measures (the checklist,
     below). Hand analysis: `blocks/wcomp/analysis.md`.
+
+- `drive_rail`: the drivers' rail VH = VIN + VOUT (a cross-coupled doubler clocked from VOUT) and
+  the replica reference vrep (nfet_01v8 W/L 0.84/16 at 2 uA) the switch positions copy their V_GS
+  from. Every device is thin oxide; benches at both ends of VIN on the schematic and extracted
+  netlists; the SOA scan on every run. Hand analysis: `blocks/drive_rail/analysis.md`.
+- `rsc_noc`: one stage's non-overlap generator and mode decoder (the paper's Sec. II.B and Fig. 3(c):
+  each phase changes only after the other has). A NAND latch with an RC (res_xhigh_po and MOS caps)
+  in each feedback, nine buffered enables, `m31`/`m32` selecting 3:1 or 3:2 (both low: 2:1), from one
+  `clk`, in the control domain (vdd_ctl = VOUT). Rows: both dead times (min 2.5 ns), the longest (max
+  9 ns), no overlap, supply current, at vdd_ctl 0.95 and 1.05 V in every mode. Planted faults: the
+  feedback RC removed and the phases swapped (netlists rewritten by `blocks/rsc_noc/faults.py`), and
+  a resistor shorted in the layout (LVS). Hand analysis, and the cold corners where the loop stops at
+  0.95 V: `blocks/rsc_noc/analysis.md`.
+- `rsc_stage`: one stage of one interleaved unit of the converter: the nine switch positions of
+  `blocks/rsc/topology.py` (each the `switch` primitive, single or back to back as the sizing's stress
+  table gives, source on the lower node), two `flycap`s of four 30 x 30 um units, `rsc_noc` with its
+  mode inputs, from one `clk`. Pins `T B M clk m31 m32 vdd_ctl vss vh vrep vin` on the outline;
+  flat GDS, met5 buses for T, B, M and the plates, met2 control tracks; the bottom plates on the
+  plates that swing least. Bench (`rsc_stage_tb.sch`): T from VIN (1.75 V) ramped over 4 periods,
+  the output with the converter's CL and a load stepped 0 -> IL/16 -> IL/8 (the unit's share), each
+  mode at 20 MHz; by count of periods (24 to settle, 6 a step, windows of 4). Rows a mode: no-load
+  VOUT against the ratio (0.5 %), R_S from the two loads against `nested size`'s prediction for the
+  mode, caps and drawn widths at the run's device corner and temperature (15 %), ripple, efficiency
+  with drivers, NOC and the rail's share counted (the brief's 70 %). CI runs tt tt 27, ss ll 125,
+  ff hh -40, fs tt -40 and sf tt 125 C on the extracted netlist and tt on the schematic;
+  `NESTED_FULL=1` every corner at -40, 27 and 125 C on both. Planted faults: C1's plate opened (LVS,
+  no-load and ripple rows), the NOC's phases swapped (efficiency row), t1's driver cut from vh (R_S
+  row). The stage's measured losses (alpha of the flying caps on the extraction, the drive energy a
+  cycle, the no-load loss) are `blocks/rsc_stage/losses.json`, which `nested size` reads for its
+  efficiency estimate with every measured loss (`python -m nested_ratio.blocks.rsc_stage.losses
+  <folder>` rewrites it after `make pex sim`). Hand analysis: `blocks/rsc_stage/analysis.md`.
+
+      mkdir stage && cd stage && nested build rsc_stage && make gds drc lvs pex geometry sim check
 
 ## Spec tables, the brief's checklist and the unmet list
 
