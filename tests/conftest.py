@@ -296,6 +296,18 @@ def wcomp_runs(tmp_path_factory):
 # the interface a designer types, for any block
 
 
+def check_row_limits(row) -> None:
+    """A spec row passes at each of its limits, fails one part in 1e9 past it (or 1e-15 of its unit),
+    and passes as far inside."""
+    for lim, past in ((row.max, 1), (row.min, -1)):
+        if lim is None:
+            continue
+        assert row.passes(lim), (row.name, lim)
+        step = max(abs(lim) * 1e-9, 1e-15)
+        assert not row.passes(lim + past * step), (row.name, lim)
+        assert row.passes(lim - past * step), (row.name, lim)
+
+
 def make_flow(folder: Path, block: str, cell: str, runs: list, check_passes: bool = True) -> str:
     """`nested build <block> && make gds drc lvs pex geometry` in an empty folder, each step PASS;
     then `make check` on `runs` (the session's benches, written as `make sim` writes them), which

@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, record_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, record_case, record_check, report_verdict
 
 from nested_ratio.blocks.drive_rail import bench, layout, load
 from nested_ratio.errors import FlowStepFailed, NestedError
@@ -266,13 +266,7 @@ def test_datasheet(rail):
 
 @pytest.mark.parametrize("row", SPEC.rows, ids=lambda r: r.name)
 def test_every_row_passes_at_its_limit_and_fails_just_past(row):
-    for lim, past in ((row.max, 1), (row.min, -1)):
-        if lim is None:
-            continue
-        assert row.passes(lim)
-        step = max(abs(lim) * 1e-9, 1e-15)
-        assert not row.passes(lim + past * step)
-        assert row.passes(lim - past * step)
+    check_row_limits(row)
 
 
 def test_limits_are_their_sources():

@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, judge_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, judge_case, record_check, report_verdict
 
 from nested_ratio.blocks.rsc.topology import CELL_SWITCHES, MODES
 from nested_ratio.blocks.rsc_noc import bench, faults, layout
@@ -272,13 +272,7 @@ def test_each_fault_is_caught_as_the_cases_file_says(name, noc):
 
 @pytest.mark.parametrize("row", SPEC.rows, ids=lambda r: r.name)
 def test_every_row_passes_at_its_limit_and_fails_just_past(row):
-    for lim, past in ((row.max, 1), (row.min, -1)):
-        if lim is None:
-            continue
-        assert row.passes(lim)
-        step = max(abs(lim) * 1e-9, 1e-15)
-        assert not row.passes(lim + past * step)
-        assert row.passes(lim - past * step)
+    check_row_limits(row)
 
 
 def test_a_figure_just_past_a_limit_fails_the_gate(noc):

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, judge_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, judge_case, record_check, report_verdict
 
 from nested_ratio.blocks.rsc import topology
 from nested_ratio.blocks.rsc_stage import bench, layout, losses, predict
@@ -446,12 +446,7 @@ def test_ripple_limit_is_its_hand_formula():
 
 @pytest.mark.parametrize("row", [r.name for r in SPEC.rows])
 def test_every_row_passes_at_its_limit_and_fails_just_past(row):
-    r = next(x for x in SPEC.rows if x.name == row)
-    for lim, sign in ((r.min, -1), (r.max, 1)):
-        if lim is None:
-            continue
-        assert r.passes(lim)
-        assert not r.passes(lim + sign * max(abs(lim) * 1e-6, 1e-12))
+    check_row_limits(next(x for x in SPEC.rows if x.name == row))
 
 
 def test_the_figures_catch_a_factor_of_two_a_swapped_sign_and_min_for_max():

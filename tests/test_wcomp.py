@@ -10,7 +10,7 @@ import os
 import tomllib
 
 import pytest
-from conftest import FULL, REPORT, WCOMP_FAULTS, record_case, record_check, report_verdict, wcomp_short_form
+from conftest import FULL, REPORT, WCOMP_FAULTS, check_row_limits, record_case, record_check, report_verdict, wcomp_short_form
 
 from nested_ratio.blocks.wcomp import bench
 from nested_ratio.blocks.wcomp.faults import half_width_device
@@ -246,13 +246,7 @@ def test_offset_row_holds_the_brief_limit_not_the_block_row():
 
 @pytest.mark.parametrize("row", [r for r in SPEC.rows if r.kind == "cell"], ids=lambda r: r.name)
 def test_every_row_passes_at_its_limit_and_fails_just_past(row):
-    eps = 1e-9
-    for lim, past in ((row.max, 1), (row.min, -1)):
-        if lim is None:
-            continue
-        assert row.passes(lim)
-        step = max(abs(lim) * eps, 1e-15)
-        assert not row.passes(lim + past * step)
+    check_row_limits(row)
 
 
 def test_agreement_band_edges():

@@ -29,13 +29,11 @@ def start_build(workdir: Path, cell: str):
     """A build's start: its work folder (made; Magic's device GDS are cached there), a fresh layout on
     the kit's 1 nm grid with its top cell `cell`, and a canvas on that cell.
     Returns (workdir as a Path, layout, top cell, canvas, the Built that the build fills in)."""
-    from ..prims.draw import Canvas
+    from ..prims.draw import new_canvas
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(cell)
-    return wd, ly, top, Canvas(ly, top), Built(ly, top)
+    ly, top, cv = new_canvas(cell)
+    return wd, ly, top, cv, Built(ly, top)
 
 
 def write_gds(built: Built, out: Path) -> Path:

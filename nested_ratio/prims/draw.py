@@ -15,6 +15,15 @@ def snap(v: float) -> float:
     return round(v / GRID) * GRID
 
 
+def new_canvas(name: str) -> "tuple[db.Layout, db.Cell, Canvas]":
+    """A fresh layout on the kit's 1 nm grid, its top cell `name` and a canvas on it: where every
+    generator starts."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    return ly, top, Canvas(ly, top)
+
+
 class Canvas:
     """A klayout cell with layer lookup by name and drawing in micrometres."""
 

@@ -39,7 +39,7 @@ from ...errors import NestedError
 from ...kit.devices import check_size
 from ..component import Cap, Component, Pin, unit_names
 from ..device import Placed, device_cell, place, probe, unit_cell_name
-from ..draw import Canvas, snap
+from ..draw import Canvas, new_canvas, snap
 from .patterns import DUMMY
 
 # --- drawing numbers (um); the rule each one serves is named, the deck checks every one
@@ -95,22 +95,35 @@ def build(name: str, dev: str, w: float, l: float, placement: list[str], letters
         return _draw(name, dev, w, l, placement, letters, dummies, info, f, wd)
 
 
+def check_on_grid(rc, rows: int, cols: int, what: str) -> None:
+    """A fault's unit (row, col) inside a rows x cols array of MiM units."""
+    r, c = rc
+    if not (0 <= r < rows and 0 <= c < cols):
+        raise NestedError(f"fault {what}: ({r}, {c}) is outside the {rows} x {cols} array")
+
+
+def check_squeeze(sq, rows: int, cols: int, what: str = "squeeze", along: str = "y") -> None:
+    """A squeeze fault (row, col, gap) of a MiM array: the unit at (row, col) moved gap um toward its
+    neighbour below (along y) or on its left (along x), so that neighbour must exist."""
+    r, c, gap = sq
+    check_on_grid((r, c), rows, cols, what)
+    if along == "y" and r < 1:
+        raise NestedError(f"fault {what}: the unit moved needs a unit below it (row >= 1)")
+    if along == "x" and c < 1:
+        raise NestedError(f"fault {what}: the unit moved needs a unit left of it (col >= 1)")
+    if not gap > 0:
+        raise NestedError(f"fault {what}: gap must be > 0 um, got {gap}")
+
+
 def _check_faults(f: Faults, placement: list[str], letters: list[str], dummies: str) -> None:
     n_rows, n_cols = len(placement), len(placement[0])
     ring = 1 if dummies == "edge" else 0
 
     def on_grid(rc, what):
-        r, c = rc
-        if not (0 <= r < n_rows and 0 <= c < n_cols):
-            raise NestedError(f"fault {what}: ({r}, {c}) is outside the {n_rows} x {n_cols} array")
+        check_on_grid(rc, n_rows, n_cols, what)
 
     if f.squeeze is not None:
-        r, c, gap = f.squeeze
-        on_grid((r, c), "squeeze")
-        if r < 1:
-            raise NestedError("fault squeeze: the unit moved needs a unit below it (row >= 1)")
-        if not gap > 0:
-            raise NestedError(f"fault squeeze: gap must be > 0 um, got {gap}")
+        check_squeeze(f.squeeze, n_rows, n_cols)
     for what, rc in (("drop_dummy", f.drop_dummy), ("untie_dummy", f.untie_dummy)):
         if rc is not None:
             on_grid(rc, what)
@@ -130,10 +143,7 @@ def _check_faults(f: Faults, placement: list[str], letters: list[str], dummies: 
 
 
 def _draw(name, dev, w, l, placement, letters, dummies, info, f: Faults, wd: Path) -> Component:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
+    ly, top, cv = new_canvas(name)
     ucell = device_cell(ly, wd, dev, _unit_params(w, l), unit_cell_name(dev, w, l))
     u = probe(top, ucell)
     m3, capm, tplate = u.bbox, u.capm, u.top_plate

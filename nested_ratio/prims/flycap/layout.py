@@ -30,9 +30,10 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
+from ..capbank.layout import check_on_grid, check_squeeze
 from ..component import Cap, Component, Pin
 from ..device import Placed, device_cell, place, probe, unit_cell_name
-from ..draw import Canvas, snap
+from ..draw import new_canvas, snap
 
 # --- drawing numbers (um); the rule each one serves is named, the deck checks every one
 CAPM_SPACE = 0.84     # capm.2a: capm to capm (both decks); the units of a group sit at exactly this
@@ -75,27 +76,12 @@ def mirrored(col: int, cols: int) -> bool:
 
 
 def check_faults(f: Faults, rows: int, cols: int) -> None:
-    def on_grid(rc, what):
-        r, c = rc
-        if not (0 <= r < rows and 0 <= c < cols):
-            raise NestedError(f"fault {what}: ({r}, {c}) is outside the {rows} x {cols} array")
-
     if f.squeeze is not None:
-        r, c, gap = f.squeeze
-        on_grid((r, c), "squeeze")
-        if r < 1:
-            raise NestedError("fault squeeze: the unit moved needs a unit below it (row >= 1)")
-        if not gap > 0:
-            raise NestedError(f"fault squeeze: gap must be > 0 um, got {gap}")
+        check_squeeze(f.squeeze, rows, cols)
     if f.squeeze_x is not None:
-        r, c, gap = f.squeeze_x
-        on_grid((r, c), "squeeze_x")
-        if c < 1:
-            raise NestedError("fault squeeze_x: the unit moved needs a unit left of it (col >= 1)")
-        if not gap > 0:
-            raise NestedError(f"fault squeeze_x: gap must be > 0 um, got {gap}")
+        check_squeeze(f.squeeze_x, rows, cols, "squeeze_x", along="x")
     if f.open_unit is not None:
-        on_grid(f.open_unit, "open_unit")
+        check_on_grid(f.open_unit, rows, cols, "open_unit")
         if rows * cols < 2:
             raise NestedError("fault open_unit: a single unit has no strap to open")
     if any(d < 0 for d in f.spread):
@@ -134,10 +120,7 @@ def _gap(left_strip: bool, right_strip: bool, strip_out: float, tp_inset: float)
 
 
 def _draw(name, dev, w, l, rows, cols, info, f: Faults, wd: Path) -> Component:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
+    ly, top, cv = new_canvas(name)
     ucell = device_cell(ly, wd, dev, _unit_params(w, l), unit_cell_name(dev, w, l))
     mcell = _mirror_cell(ly, ucell)
     u, um = probe(top, ucell), probe(top, mcell)

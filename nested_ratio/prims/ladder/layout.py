@@ -26,7 +26,7 @@ from ...kit.devices import check_size, device
 from ...kit.layers import LAYERS
 from ..component import Component, Pin, Res
 from ..device import device_cell
-from ..draw import Canvas, bridge_layers, snap
+from ..draw import bridge_layers, new_canvas, snap
 from .placement import Plan
 
 # the resistor's own layers (kit.layers): urpm the xhigh_po implant, poly_res the body id, rpm the
@@ -138,10 +138,7 @@ def build(name: str, dev: str, l: float, plan: Plan, dummies: int, info: dict, f
 
 
 def _draw(name, dev, l, plan: Plan, dummies, info, f: Faults, wd) -> Component:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
+    ly, top, cv = new_canvas(name)
     n, taps = plan.units, plan.taps
     unit = _unit(ly, wd, dev, l)
     _check_layers(ly, unit.cell, dev)

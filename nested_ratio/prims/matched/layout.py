@@ -26,7 +26,7 @@ from ...errors import NestedError
 from ...kit.devices import check_size
 from ..component import Component, Dev, Pin, unit_names
 from ..device import device_cell, place, probe, unit_cell_name
-from ..draw import Canvas, bridge_layers, snap
+from ..draw import bridge_layers, new_canvas, snap
 
 UNIT_GAP = 0.30        # um between unit outlines (diff-to-diff well above difftap.3)
 TRACK_W = 0.40         # met2 track width
@@ -96,10 +96,7 @@ def _unit_params(w: float, l: float) -> dict:
 
 
 def _draw(name, dev, w, l, rows, roles, top_tracks, gate_tracks, dummies, info, source, body, f, wd) -> Component:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
+    ly, top, cv = new_canvas(name)
     ucell = device_cell(ly, wd, dev, _unit_params(w, l), unit_cell_name(dev, w, l))
     u = probe(top, ucell)
     cell_w, cell_top, cell_bot = u.bbox.width(), u.bbox.top, u.bbox.bottom

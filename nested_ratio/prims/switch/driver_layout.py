@@ -47,7 +47,7 @@ from ...errors import NestedError
 from ...kit.layers import CUT, DNWELL_TO_NWELL, LABEL_PURPOSE, LAYERS
 from ..component import Cap, Component, Dev, Pin
 from ..device import device_cell
-from ..draw import Canvas, snap
+from ..draw import Canvas, new_canvas, snap
 from ..guard_ring import NWELL_ENCLOSURE_HV, RING_WIDTH, Ring, draw_ring
 from .driver import driver_devices
 from .layout import (N_WALL, P_WALL, PIN_LEN, SOURCE, Compartment, Faults, core_devices, draw_core,
@@ -589,10 +589,7 @@ def build_cell(name: str, dev: str, w: float, l: float, nf: int, topology: str, 
                faults: Faults, wd, drv: list | None = None) -> Component:
     """The whole cell (see the module's docstring). `drv`: the driver's devices (None: from
     driver.py for the switch's source)."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
+    ly, top, cv = new_canvas(name)
     source = SOURCE[topology]
     reg = Registry(ly.dbu)
 
