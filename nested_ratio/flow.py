@@ -98,6 +98,16 @@ class Flow:
             check_condition(c, rc, t)
         return conds
 
+    def signoff(self) -> tuple[dict, Path]:
+        """gds, drc, lvs, pex and geometry of the folder's clean layout in turn: ({step: Verdict}, the
+        extracted netlist)."""
+        v = {"gds": self.gds()}
+        v["drc"] = self.drc()
+        v["lvs"] = self.lvs()
+        v["pex"], pex = self.pex()
+        v["geometry"] = self.geometry()
+        return v, pex
+
     def sim_items(self, corners=None, netlists=None, extracted: Path | None = None) -> list[tuple]:
         """The bench runs `sim` makes: (netlist kind, netlist path, device corner, RC corner,
         temperature); `corners` keeps the conditions of those device corners only."""

@@ -46,11 +46,7 @@ def rail(tmp_path_factory, rsc_sized):
     w0 = time.perf_counter()
     base = tmp_path_factory.mktemp("drive_rail")
     fl = Flow("drive_rail", base)
-    v = {"gds": fl.gds()}
-    v["drc"] = fl.drc()
-    v["lvs"] = fl.lvs()
-    v["pex"], pex = fl.pex()
-    v["geometry"] = fl.geometry()
+    v, pex = fl.signoff()
     loads = load.bench_loads(rsc_sized)
     sch = fl.schematic_netlist(lvs=False)
     conds = bench.conditions(FULL)

@@ -70,11 +70,7 @@ def noc(tmp_path_factory):
     w0 = time.perf_counter()
     base = tmp_path_factory.mktemp("rsc_noc")
     fl = Flow("rsc_noc", base)
-    v = {"gds": fl.gds()}
-    v["drc"] = fl.drc()
-    v["lvs"] = fl.lvs()
-    v["pex"], pex = fl.pex()
-    v["geometry"] = fl.geometry()
+    v, pex = fl.signoff()
     sch = fl.schematic_netlist(lvs=False)
     conds = bench_conditions(SPEC)
     items = [("extracted", pex, *c, base / "sim", None) for c in conds]

@@ -284,14 +284,34 @@ def test_the_committed_losses_are_this_runs(stage):
     committed = losses.load()
     for c, a in fresh["alpha"].items():
         REPORT.append(f"rsc_stage alpha {c}: {a:.3%} to the substrate, {fresh['alpha_quiet'][c]:.3%} to every "
-                      f"quiet net (C {fresh['c_cap_f'] * 1e12:.3f} pF)")
+                      f"quiet net (C {fresh['c_cap_f'][c] * 1e12:.3f} pF)")
         assert committed["alpha"][c] == pytest.approx(a, rel=0.03), (c, committed["alpha"][c], a)
+        assert committed["c_cap_f"][c] == pytest.approx(fresh["c_cap_f"][c], rel=0.01), c
     for m, e in fresh["modes"].items():
         REPORT.append(f"rsc_stage losses {m}: drive {e['e_drive_j'] * 1e12:.2f} pJ, no load {e['e_noload_j'] * 1e12:.3f} pJ "
                       f"(plates {e['e_plates_j'] * 1e12:.3f}, rest {e['e_rest_j'] * 1e12:.3f}) a cycle")
         for k in ("e_drive_j", "e_noload_j", "e_plates_j", "e_rest_j"):
             assert committed["modes"][m][k] == pytest.approx(e[k], rel=0.03, abs=0.5e-15), (m, k)
     assert committed["condition"] == fresh["condition"] and committed["vin_v"] == fresh["vin_v"]
+
+
+def test_alpha_against_the_flycap_primitives_own():
+    """alpha of each cap as placed in the stage (losses.json, from the stage's extraction) against the
+    flycap primitive's own (its datasheet: an AC bench on the primitive's extraction, another
+    computation): at least the primitive's (the stage only adds routing to the bottom plate) and less
+    than twice it; C of each cap (MiM devices and its plates' own coupling) within 1 % of the
+    primitive's."""
+    import json
+    from nested_ratio.prims import catalog
+    from nested_ratio.prims.flycap import flycap
+    c = flycap(**layout.flycap_args())
+    sheet = json.loads(catalog.datasheet_path(c.name).read_text())
+    lt = losses.load()
+    sheet = sheet["capacitance"]
+    alpha_prim = sheet["alpha_pct"] / 100.0
+    for cap, a in lt["alpha"].items():
+        assert alpha_prim <= a < 2 * alpha_prim, (cap, a, alpha_prim)
+        assert lt["c_cap_f"][cap] == pytest.approx(sheet["c_pf"] * 1e-12, rel=0.01), cap
 
 
 def test_the_losses_add_up_to_the_stages_input_power(stage):

@@ -46,9 +46,10 @@ def _farad(text: str) -> float:
 
 
 def parasitics(pex: Path) -> dict:
-    """{"quiet": {plate: {net: F}}, "between": {"p|q": F}} of the extracted netlist's C cards: each
-    plate's capacitance to every quiet net, and between plates of different caps (a cap's own two
-    plates' coupling is part of its C, not a loss)."""
+    """{"quiet": {plate: {net: F}}, "between": {"p|q": F}, "own": {cap: F}} of the extracted netlist's
+    C cards: each plate's capacitance to every quiet net, between plates of different caps, and
+    between a cap's own two plates beside its MiM devices (the edges' coupling: part of its C, not a
+    loss)."""
     if tuple(CAPS.values()) != tuple(topology.CELL_CAPS.values()):
         raise NestedError("rsc_stage losses: the caps' plates are not the topology's")
     pairs: dict[frozenset, float] = {}
@@ -68,7 +69,8 @@ def parasitics(pex: Path) -> dict:
         for q in PLATES[i + 1:]:
             if frozenset((p, q)) not in own:
                 between[f"{p}|{q}"] = pairs.get(frozenset((p, q)), 0.0)
-    return {"quiet": quiet, "between": between}
+    return {"quiet": quiet, "between": between,
+            "own": {c: pairs.get(frozenset(tb), 0.0) for c, tb in CAPS.items()}}
 
 
 def plate_energy(par: dict, dv: dict) -> float:
@@ -98,7 +100,7 @@ def bench_config(mode: str) -> "topology.Config":
 
 def from_run(run: dict, pex: Path, c_cap: float, vin: float, f_sw: float, eta_rail: float) -> dict:
     """The losses table from one extracted bench run (flow.sim_one's record with each mode's
-    quantities) and the netlist it ran: `c_cap` one flying cap's C (F), `vin` the bench's T."""
+    quantities) and the netlist it ran: `c_cap` one flying cap's MiM devices' C (F), `vin` the bench's T."""
     par = parasitics(pex)
     modes = {}
     for m, q in run["modes"].items():
@@ -108,11 +110,13 @@ def from_run(run: dict, pex: Path, c_cap: float, vin: float, f_sw: float, eta_ra
         modes[m] = {"e_drive_j": ((q["p_vh"] + q["p_vrep"]) / eta_rail + q["p_ctl"] + q["p_vin"]) / f_sw,
                     "e_noload_j": e_noload, "e_plates_j": e_plates, "e_rest_j": e_noload - e_plates,
                     "span_v": span, "efficiency_pct": q["efficiency"], "p_out_w": q["p_out"], "p_in_w": q["p_in"]}
-    alpha = {c: par["quiet"][bot][SUBSTRATE] / c_cap for c, (_, bot) in CAPS.items()}
+    # C of each cap as the flycap primitive measures it: its MiM devices and its plates' own coupling
+    c = {cap: c_cap + par["own"][cap] for cap in CAPS}
     return {"source": "rsc_stage, extracted (C only), its bench at the typical condition (losses.py)",
             "condition": [run["corner"], run["rc"], float(run["temp"])], "vin_v": vin, "f_sw_hz": f_sw,
-            "eta_rail": eta_rail, "c_cap_f": c_cap, "alpha": alpha,
-            "alpha_quiet": {c: sum(par["quiet"][bot].values()) / c_cap for c, (_, bot) in CAPS.items()},
+            "eta_rail": eta_rail, "c_cap_f": c,
+            "alpha": {cap: par["quiet"][bot][SUBSTRATE] / c[cap] for cap, (_, bot) in CAPS.items()},
+            "alpha_quiet": {cap: sum(par["quiet"][bot].values()) / c[cap] for cap, (_, bot) in CAPS.items()},
             "parasitics_f": par, "modes": modes}
 
 

@@ -119,9 +119,11 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
   (rsc_noc: up to 8.4 ns at ff -40 C), so the phases conduct for less of the period than Eq. 8
   assumes, and the model's ff -40 C R_on at 1.0 V is 21 % below its tt figure where the driver's
   R_on hardly moves (the measured R_S spans 1277-1712 ohm over five conditions, the model 1043-1648).
-  Eq. 8 with the duty the NOC leaves and R_on at vrep would land within about 10 % at all five
-  (by hand from the figures above); that is the size model's to take up (issue 17's state list reads
-  R_S from it).
+  The schematic at the same conditions (`make sim` in a block folder runs it everywhere) is within
+  1 % of the model at ff hh -40 C and 14 % at fs tt -40 C: the extraction's wiring capacitance
+  lengthens the NOC's dead times and the drivers' turn-on, which Eq. 8 does not see. Eq. 8 with the
+  duty the NOC leaves and R_on at vrep would land within about 10 % at all five (by hand from the
+  figures above); that is the size model's to take up (issue 17's state list reads R_S from it).
 - **Efficiency (1.9-4.2 %, limit 70 %).** The drive: (P_vh + P_vrep) / 0.4 + P_vdd_ctl is 31-35 pJ a
   cycle a stage (losses.json), 30 times what the stage delivers at IL/8 (1 pJ a cycle in 2:1). P_vh
   alone is 230-270 uW, 11-13 pJ a cycle for nine positions, against issue 14's 1.1 pJ a position:
@@ -150,9 +152,11 @@ From the extracted stage at tt tt 27 C (VIN 1.75 V, IL/8) and its extraction:
 | of which the plates, sum C_ij dV^2 | 0.44 pJ | 0.53 pJ | 0.53 pJ |
 | the rest (junctions, wells, drivers' lower plates) | 0.30 pJ | 0.19 pJ | 0.33 pJ |
 
-alpha (bottom plate to the substrate over C, C = 4 x 1.818 pF): 1.40 % (C1), 1.29 % (C2); to every
-quiet net (vss, vh, B, T, M, the supplies): 2.2 % and 2.6 %. The flycap primitive alone reads 0.85 %:
-the stage's routing adds the rest.
+alpha (bottom plate to the substrate over C, C = 7.60 pF: the four MiM devices and the plates' own
+edge coupling, as the flycap primitive counts it): 1.34 % (C1), 1.23 % (C2); to every quiet net (vss,
+vh, B, T, M, the supplies): 2.1 % and 2.5 %. The flycap primitive alone reads 0.85 %: the stage's
+routing adds the rest (tests/test_rsc_stage.py holds the stage's alpha between the primitive's and
+twice it).
 
 The size model's estimate with these (`sizing.efficiency_with_losses`, printed by `nested size rsc`):
 each state's three stages a unit at its f_SW, eight units, the plates at each stage's swings, the rest
