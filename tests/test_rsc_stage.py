@@ -464,6 +464,21 @@ def test_ripple_limit_is_its_hand_formula():
     assert bench.loads()[2] == pytest.approx(cv["il_max"] / cv["units"])
 
 
+def test_limits_are_their_sources():
+    """Each limit another table holds is that table's figure: efficiency the brief's peak efficiency
+    row (blocks/rsc/spec.toml), the rail's share drive_rail's efficiency_rated limit, the bench's CL
+    and IL the converter's (the ripple limit: test_ripple_limit_is_its_hand_formula)."""
+    rsc = load_spec("rsc")
+    eff = next(r for r in rsc.rows if r.name == "efficiency_peak")
+    rail = next(r for r in load_spec("drive_rail").rows if r.name == "efficiency_rated")
+    for r in SPEC.rows:
+        if r.name.startswith("efficiency_"):
+            assert r.min == eff.min, r.name
+    cv = bench.converter()
+    assert cv["eta_rail"] == pytest.approx(rail.min / 100.0)
+    assert cv["cl"] == float(rsc.operating["cl"]) and cv["il_max"] == float(rsc.operating["il"][1])
+
+
 @pytest.mark.parametrize("row", [r.name for r in SPEC.rows])
 def test_every_row_passes_at_its_limit_and_fails_just_past(row):
     check_row_limits(next(x for x in SPEC.rows if x.name == row))

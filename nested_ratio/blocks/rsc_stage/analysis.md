@@ -121,9 +121,11 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
   R_on hardly moves (the measured R_S spans 1277-1712 ohm over five conditions, the model 1043-1648).
   The schematic at the same conditions (`make sim` in a block folder runs it everywhere) is within
   1 % of the model at ff hh -40 C and 14 % at fs tt -40 C: the extraction's wiring capacitance
-  lengthens the NOC's dead times and the drivers' turn-on, which Eq. 8 does not see. Eq. 8 with the
-  duty the NOC leaves and R_on at vrep would land within about 10 % at all five (by hand from the
-  figures above); that is the size model's to take up (issue 17's state list reads R_S from it).
+  lengthens the NOC's dead times and the drivers' turn-on, which Eq. 8 does not see. A rough hand
+  estimate of Eq. 8 with the duty the NOC leaves (dead times of 3-7 ns assumed from rsc_noc's
+  table, t_on from prims/switch) and R_on scaled to vrep lands within about 10 % at tt, ss 125 C,
+  ff -40 C and fs -40 C; measuring the duty on the stage's own waveforms and folding it into Eq. 8 is
+  the size model's to take up (issue 17's state list reads R_S from it).
 - **Efficiency (1.9-4.2 %, limit 70 %).** The drive: (P_vh + P_vrep) / 0.4 + P_vdd_ctl is 31-35 pJ a
   cycle a stage (losses.json), 30 times what the stage delivers at IL/8 (1 pJ a cycle in 2:1). P_vh
   alone is 230-270 uW, 11-13 pJ a cycle for nine positions, against issue 14's 1.1 pJ a position:
