@@ -237,11 +237,11 @@ def test_numpy_agrees_with_ngspice_on_every_figure(stage):
 
 
 def test_soa_on_every_run(stage):
-    """The SOA scan of every transient, printed. The extracted netlist (the layout: every plate's
-    parasitics) must pass. The schematic's MiM model has no plate-to-substrate capacitance, so its
-    flying caps float through the dead time and the drivers' refresh kicks their common mode
-    (analysis.md Sec. 6): a miss there is recorded as check:soa:rsc_stage (brief.toml
-    cell_thick_oxide_switches) with its worst device and stands on the unmet list."""
+    """The SOA scan of every transient, printed and recorded as check:soa:rsc_stage (brief.toml
+    cell_thick_oxide_switches): a miss stands on the unmet list with its worst device. The extracted
+    netlist (the layout, every plate's parasitics) must pass here. The schematic runs with each MiM's
+    plate-to-substrate capacitance added by the bench (bench.with_mim_plate_parasitics: the kit's
+    model has none, and without it the flying caps float through the dead time: analysis.md Sec. 6)."""
     bad = []
     for r in stage["runs"]:
         REPORT.append(f"rsc_stage SOA {r['netlist']} {r['corner']} {r['rc']} {r['temp']:g}C: "
@@ -498,6 +498,26 @@ def test_the_figures_catch_a_factor_of_two_a_swapped_sign_and_min_for_max():
     assert not agree(good["r_s"], swapped["r_s"])
     minmax = bench.figures_of(dict(m, vmax=m["vmin"], vmin=m["vmax"]), "2:1", pred, 12.5e-6, 25e-6, 0.4)
     assert minmax["vout_ripple_pp"] < 0 < good["vout_ripple_pp"]
+
+
+def test_the_schematic_bench_adds_each_mims_plate_capacitance():
+    """bench.with_mim_plate_parasitics on a made-up netlist: a 30 x 30 um MiM of four units gets the
+    flycap primitive's own bottom and top plate capacitance (its datasheet: 64.5 and 4.8 fF for four
+    such units), a 20 x 20 um one its area's share; a MiM in a subcircuit without vss stops clearly."""
+    import json
+    from nested_ratio.errors import FlowStepFailed
+    from nested_ratio.prims import catalog
+    from nested_ratio.prims.flycap import flycap
+    sheet = json.loads(catalog.datasheet_path(flycap(**layout.flycap_args()).name).read_text())["capacitance"]
+    net = (".subckt a t b vss\nXC1 t b sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4\n"
+           "XC2 t b sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1\n.ends a\n")
+    out = {ln.split()[0]: (ln.split()[1], float(ln.split()[3])) for ln in
+           bench.with_mim_plate_parasitics(net).splitlines() if "_sub " in ln}
+    assert out["CC1_bot_sub"] == ("b", pytest.approx(sheet["c_bot_sub_pf"] * 1e-12, rel=1e-6))
+    assert out["CC1_top_sub"] == ("t", pytest.approx(sheet["c_top_sub_pf"] * 1e-12, rel=1e-6))
+    assert out["CC2_bot_sub"][1] == pytest.approx(sheet["c_bot_sub_pf"] * 1e-12 * 400 / 3600, rel=1e-6)
+    with pytest.raises(FlowStepFailed, match="vss"):
+        bench.with_mim_plate_parasitics(net.replace("t b vss", "t b gnd"))
 
 
 def test_bad_requests_stop_clearly(tmp_path):

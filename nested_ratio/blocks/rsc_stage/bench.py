@@ -22,6 +22,7 @@ SOA sign-off of the run (signoff/soa.py).
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import threading
 import tomllib
@@ -134,6 +135,54 @@ def timeline() -> dict:
 
 def write_dut(netlist: Path, rundir: Path, kind: str) -> None:
     _write_dut(netlist, rundir, BLOCK, PINS, kind, wrapper="rsc_stage_dut")
+    if kind == "schematic":
+        core = Path(rundir) / "dut_core.spice"
+        core.write_text(with_mim_plate_parasitics(core.read_text()))
+
+
+_MIM_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.I)
+
+
+@lru_cache(maxsize=1)
+def mim_plate_fractions() -> tuple[float, float, float]:
+    """(C of a MiM unit per um^2 of capm, bottom plate to substrate over C, top plate to substrate
+    over C) of the flycap primitive as its own extraction measured them (its datasheet)."""
+    from ...prims import catalog
+    from ...prims.flycap import flycap
+    from .layout import flycap_args
+    c = flycap(**flycap_args())
+    sheet = json.loads(catalog.datasheet_path(c.name).read_text())
+    cap = sheet["capacitance"]
+    area = sheet["units"] * sheet["w_um"] * sheet["l_um"]
+    return (cap["c_pf"] * 1e-12 / area, cap["c_bot_sub_pf"] / cap["c_pf"], cap["c_top_sub_pf"] / cap["c_pf"])
+
+
+def with_mim_plate_parasitics(text: str) -> str:
+    """A schematic netlist with each MiM's plates' capacitance to the substrate (vss) beside it.
+
+    The kit's cap_mim_m3_1 model is the capacitance between its plates only; a real MiM's met3 plate
+    lies over the substrate. Without it a flying cap floats through the dead time and the drivers'
+    refresh kicks its common mode as no layout would (analysis.md Sec. 6). The figures are the flycap
+    primitive's own extraction (mim_plate_fractions), scaled by each instance's area: a pre-layout
+    estimate the bench adds, never part of the block's schematic or its LVS netlist."""
+    per_um2, bot, top = mim_plate_fractions()
+    out, subckt_ports = [], []
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0].lower() == ".subckt":
+            subckt_ports = [x.lower() for x in f[2:]]
+        out.append(ln)
+        m = _MIM_LINE.match(ln)
+        if not m:
+            continue
+        params = dict(kv.split("=", 1) for kv in m.group(4).split() if "=" in kv)
+        p = {k.lower(): float(v) for k, v in params.items()}
+        c = per_um2 * p["w"] * p["l"] * p.get("m", p.get("mf", 1.0))     # m: what ngspice multiplies by
+        if "vss" not in subckt_ports:
+            raise FlowStepFailed(f"MiM {m.group(1)} sits in a subcircuit without a vss port: no substrate to tie its plates to")
+        out.append(f"{m.group(1)}_bot_sub {m.group(3)} vss {_fmt(bot * c)}".replace("X", "C", 1))
+        out.append(f"{m.group(1)}_top_sub {m.group(2)} vss {_fmt(top * c)}".replace("X", "C", 1))
+    return "\n".join(out) + "\n"
 
 
 def _prepare(rundir: Path, netlist: Path, corner: str, rc: str, temp: float, kind: str, ms: list) -> Path:

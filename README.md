@@ -287,7 +287,9 @@ rewrites it, `--check` only compares), and CI fails when the committed file is n
   VOUT against the ratio (0.5 %), R_S from the two loads against `nested size`'s prediction for the
   mode, caps and drawn widths at the run's device corner and temperature (15 %), ripple, efficiency
   with drivers, NOC and the rail's share counted (the brief's 70 %). CI runs tt tt 27, ss ll 125,
-  ff hh -40, fs tt -40 and sf tt 125 C on the extracted netlist and tt on the schematic;
+  ff hh -40, fs tt -40 and sf tt 125 C on the extracted netlist and tt on the schematic (the
+  schematic's MiMs get their plate-to-substrate capacitance from the flycap's own extraction, in the
+  bench: the kit's MiM model has none);
   `NESTED_FULL=1` every corner at -40, 27 and 125 C on both. Planted faults: C1's plate opened (LVS,
   no-load and ripple rows), the NOC's phases swapped (efficiency row), t1's driver cut from vh (R_S
   row). The stage's measured losses (alpha of the flying caps on the extraction, the drive energy a

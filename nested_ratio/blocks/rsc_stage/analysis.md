@@ -84,14 +84,14 @@ with 2 ns (R_S 1109 against 1102 ohm, 0.6 %): 2 ns is the bench's step, at a six
 
 Each condition runs the three modes from an empty start: T held at 0 for 6 periods while the
 drivers' reservoirs fill, ramped to VIN over 6, then 16 more periods before the no-load window (spec
-[bench]). One condition takes 220-340 s of one core. Figures as CI prints them (extracted | schematic
-| nested size):
+[bench]). One condition takes 220-340 s of one core. Figures as CI prints them (extracted | schematic,
+with each MiM's plate capacitance added by the bench (below) | nested size):
 
 | condition | mode | VOUT no load (ideal) | R_S (size) | ripple | efficiency | P_vh | P_vdd_ctl |
 |---|---|---|---|---|---|---|---|
-| tt tt 27 | 2:1 | 0.8655 \| 0.8744 (0.875) | 1392 \| 1176 (1319), +5.5 % | 14.4 \| 4.6 mV | 2.9 \| 5.4 % | 260 uW | 27 uW |
-| tt tt 27 | 3:1 | 0.5753 \| 0.5819 (0.5833) | 2262 \| 1952 (2178), +3.9 % | 15.2 \| 8.2 mV | 2.0 \| 3.9 % | 228 uW | 25 uW |
-| tt tt 27 | 3:2 | 1.155 \| 1.166 (1.167) | 2270 \| 1945 (2178), +4.2 % | 14.9 \| 7.6 mV | 4.2 \| 7.9 % | 227 uW | 25 uW |
+| tt tt 27 | 2:1 | 0.8655 \| 0.8717 (0.875) | 1392 \| 1176 (1319), +5.5 % | 14.4 \| 6.0 mV | 2.9 \| 5.3 % | 260 uW | 27 uW |
+| tt tt 27 | 3:1 | 0.5753 \| 0.5790 (0.5833) | 2262 \| 1950 (2178), +3.9 % | 15.2 \| 9.3 mV | 2.0 \| 3.8 % | 228 uW | 25 uW |
+| tt tt 27 | 3:2 | 1.155 \| 1.163 (1.167) | 2270 \| 1947 (2178), +4.2 % | 14.9 \| 8.3 mV | 4.2 \| 7.8 % | 227 uW | 25 uW |
 | ss ll 125 | 2:1 / 3:1 / 3:2 | errors 1.10 / 1.34 / 1.06 % | 1478 / 2405 / 2421 (1648 / 2697 / 2697), -10 to -11 % | 13.0-14.8 mV | 2.0-4.1 % | 232-265 uW | |
 | ff hh -40 | 2:1 / 3:1 / 3:2 | 1.05 / 1.51 / 0.99 % | 1338 / 2186 / 2199 (1043 / 1761 / 1761), **+24 to +28 %** | 15.3-15.9 mV | 2.0-4.2 % | 233-266 uW | |
 | fs tt -40 | 2:1 / 3:1 / 3:2 | 0.98 / 1.47 / 1.08 % | 1712 / 2865 / 2858 (1427 / 2342 / 2342), **+20 to +22 %** | 16.2-18.0 mV | 1.9-4.0 % | 239-272 uW | |
@@ -101,15 +101,16 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
 
 ### What misses, and why (each stands on the unmet list with its figure)
 
-- **No-load VOUT (1.0-1.5 %, limit 0.5 %; schematic 0.04-0.25 %).** The plates' parasitics load the
+- **No-load VOUT (1.0-1.5 %, limit 0.5 %; schematic 0.35-0.74 % with the MiMs' own plate capacitance, 0.04-0.25 % without).** The plates' parasitics load the
   output. In 2:1 the bottom plates join M in phase 1 and B in phase 2, so each cycle they take their
   parasitic charge from M and dump it to B; the top plates bring theirs from T to M. From the
   extraction (losses.json parasitics_f) a bottom plate has ~187 fF to quiet nets (vss 94-101, vh 49,
   B 42 fF) and a top plate ~99 fF: net (187 - 99) fF x 0.875 V x 20 MHz = 1.5 uA a cap, 3 uA for
   the stage, 4.3 mV across R_S = 1.39 kohm: half the 2:1 error. The other half is the drivers' own
   flying caps, whose lower plates swing between vss and the switch's source once a cycle (the
-  positions with their source on M or on a plate). Not a bench artefact: the schematic has neither.
-- **Ripple (13-18 mV, limit 12.5 mV; schematic 4.6-8.2 mV).** Sec. 3's bound counts the load's charge
+  positions with their source on M or on a plate). Not a bench artefact: the bare schematic has
+  neither, and the flycap's own plate capacitance alone (below) brings it half way.
+- **Ripple (13-18 mV, limit 12.5 mV; schematic 6.0-9.3 mV).** Sec. 3's bound counts the load's charge
   on CL alone. The extraction adds the same plate charge as a step at each phase edge: 2 x 187 fF x
   0.875 V / 50 pF = 6.5 mV down as the bottom plates join M, 3.5 mV up as the top plates do (the
   2 ns average of the extracted 2:1 waveform is 13.4 mV peak to peak, lowest a quarter period after
@@ -119,7 +120,7 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
   (rsc_noc: up to 8.4 ns at ff -40 C), so the phases conduct for less of the period than Eq. 8
   assumes, and the model's ff -40 C R_on at 1.0 V is 21 % below its tt figure where the driver's
   R_on hardly moves (the measured R_S spans 1277-1712 ohm over five conditions, the model 1043-1648).
-  The schematic at the same conditions (`make sim` in a block folder runs it everywhere) is within
+  The bare schematic at the same conditions (`make sim` in a block folder runs it everywhere) is within
   1 % of the model at ff hh -40 C and 14 % at fs tt -40 C: the extraction's wiring capacitance
   lengthens the NOC's dead times and the drivers' turn-on, which Eq. 8 does not see. A rough hand
   estimate of Eq. 8 with the duty the NOC leaves (dead times of 3-7 ns assumed from rsc_noc's
@@ -132,12 +133,16 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
   the level shifters' crowbar current while their inputs slew is the difference. The conversion
   itself (P_out over P_T + P_B) is 57 % in 2:1 at IL/8 (20.8 of 36.6 uW), the plates' and wells' 15 uW
   included. The converter estimate with these losses is Sec. 7.
-- **SOA of the schematic (t2 |V_DS| 1.92 V at 617 ns, 1.80 V in steady state in 3:2).** The kit's MiM
-  model has no plate-to-substrate capacitance, so in the schematic a flying cap floats through the dead
-  time and the drivers' refresh kicks its common mode (c2b to -0.61 V, c2t to -0.04 V). The layout's
-  plate parasitics hold it (extracted worst 1.61 V). Recorded as check:soa:rsc_stage. The remedy is
-  in the driver: refresh its flying cap only once the switch conducts, or hold each cap's common mode
-  through the dead time.
+- **SOA of the schematic, and the MiM's missing plate capacitance.** The kit's MiM model is the
+  capacitance between its plates only. In the bare schematic a flying cap therefore floats through the
+  dead time and the drivers' refresh kicks its common mode (c2b to -0.61 V, c2t to -0.04 V): t2 read
+  |V_DS| 1.92 V during the start and 1.80 V in steady state in 3:2, past the thin rating, where the
+  layout's plate parasitics hold it (extracted worst 1.61 V). The schematic bench now adds each MiM's
+  plate-to-substrate capacitance as the flycap primitive's own extraction measured it (bottom 0.85 %
+  and top 0.063 % of C, scaled by area: `bench.with_mim_plate_parasitics`; a pre-layout estimate in
+  the bench, never in the block's schematic or LVS netlist). With it the schematic at tt tt 27 C
+  passes SOA (worst m2t |V_DS| 1.67 V) and its no-load error rises to 0.37 / 0.74 / 0.35 %, the
+  plates' load of the first item.
 - **Phase lines (the nine enables) unshielded.** The library's shield rule, applied to the enables as
   if named as clocks, finds 632 um unshielded (limit 2 um): the enables run on met2 tracks beside
   each other and the supplies, and continue inside each switch cell to its level shifter, which the
