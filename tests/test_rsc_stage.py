@@ -520,6 +520,14 @@ def test_the_schematic_bench_adds_each_mims_plate_capacitance():
         bench.with_mim_plate_parasitics(net.replace("t b vss", "t b gnd"))
 
 
+def test_the_losses_command_refuses_a_folder_without_its_runs(tmp_path, capsys):
+    """`python -m nested_ratio.blocks.rsc_stage.losses <folder>` before `make pex sim`: exit 2, a line
+    naming what is missing, nothing written."""
+    assert losses.main([str(tmp_path)]) == 2
+    assert "make pex sim" in capsys.readouterr().err
+    assert not (tmp_path / "losses.json").exists()
+
+
 def test_bad_requests_stop_clearly(tmp_path):
     with pytest.raises(NestedError, match="driver_cut"):
         layout.build(tmp_path, layout.Faults(driver_cut="nowhere"))

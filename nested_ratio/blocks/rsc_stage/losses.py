@@ -147,12 +147,20 @@ def main(argv: list[str]) -> int:
         print("usage: python -m nested_ratio.blocks.rsc_stage.losses <block folder>", file=sys.stderr)
         return 2
     folder = Path(argv[0])
-    res = json.loads((folder / "sim" / "results.json").read_text())["runs"]
+    need = [folder / "sim" / "results.json", folder / "pex" / "rsc_stage.pex.spice"]
+    missing = [str(p) for p in need if not p.is_file()]
+    if missing:
+        print(f"losses: {', '.join(missing)} missing: run `make pex sim` in {folder} first; nothing written",
+              file=sys.stderr)
+        return 2
+    res = json.loads(need[0].read_text())["runs"]
     typ = tuple(bench.conditions()[0])
     run = next((r for r in res if r["netlist"] == "extracted" and (r["corner"], r["rc"], float(r["temp"])) == typ
                 and "modes" in r), None)
     if run is None:
-        raise NestedError(f"{folder}: no extracted run at {typ} with its modes in sim/results.json")
+        print(f"losses: {folder}/sim/results.json holds no extracted run at {typ} with its modes; nothing written",
+              file=sys.stderr)
+        return 2
     out = table(run, folder / "pex" / "rsc_stage.pex.spice")
     atomic_write(folder / "losses.json", json.dumps(out, indent=1) + "\n")
     print(f"wrote {folder / 'losses.json'}")
