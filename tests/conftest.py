@@ -296,6 +296,19 @@ def wcomp_runs(tmp_path_factory):
 # the interface a designer types, for any block
 
 
+def check_signed_off(label: str, v: dict, pins: int, geometry_zero=("guard-ring violations",)) -> None:
+    """A block's clean sign-off, each step printed: DRC zero on both decks, LVS a unique match with
+    every one of `pins` pins, PEX done, the geometry step passing with each count of `geometry_zero` 0."""
+    for step in ("gds", "drc", "lvs", "pex", "geometry"):
+        report_verdict(label, v[step])
+    assert v["drc"].ok and v["drc"].counts == {"klayout violations": 0, "magic error tiles": 0}, v["drc"].details
+    assert v["lvs"].ok and v["lvs"].counts["result"] == "match" and v["lvs"].counts["pins"] == f"{pins}/{pins}", \
+        v["lvs"].details
+    assert v["pex"].ok
+    g = v["geometry"]
+    assert g.ok and all(g.counts.get(k) == 0 for k in geometry_zero), g.details
+
+
 def check_row_limits(row) -> None:
     """A spec row passes at each of its limits, fails one part in 1e9 past it (or 1e-15 of its unit),
     and passes as far inside."""

@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, record_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, check_signed_off, record_case, record_check, report_verdict
 
 from nested_ratio.blocks.drive_rail import bench, layout, load
 from nested_ratio.errors import FlowStepFailed, NestedError
@@ -85,14 +85,7 @@ def rail(tmp_path_factory, rsc_sized):
 
 
 def test_signoff_clean(rail):
-    v = rail["verdicts"]
-    for step in ("gds", "drc", "lvs", "pex", "geometry"):
-        report_verdict("drive_rail", v[step])
-    assert v["drc"].ok and v["drc"].counts == {"klayout violations": 0, "magic error tiles": 0}, v["drc"].details
-    assert v["lvs"].ok and v["lvs"].counts["result"] == "match" and v["lvs"].counts["pins"] == "7/7", v["lvs"].details
-    assert v["pex"].ok
-    g = v["geometry"]
-    assert g.ok and g.counts["guard-ring violations"] == 0 and g.counts.get("isolation violations") == 0, g.details
+    check_signed_off("drive_rail", rail["verdicts"], 7, ("guard-ring violations", "isolation violations"))
 
 
 @pytest.mark.parametrize("name", sorted(FAULTS))

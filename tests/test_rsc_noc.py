@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, judge_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, check_signed_off, judge_case, record_check, report_verdict
 
 from nested_ratio.blocks.rsc.topology import CELL_SWITCHES, MODES
 from nested_ratio.blocks.rsc_noc import bench, faults, layout
@@ -136,14 +136,7 @@ def test_the_cold_conditions_left_out_of_the_table_stand_on_the_unmet_list(noc, 
 
 
 def test_signoff_clean(noc):
-    v = noc["verdicts"]
-    for step in ("gds", "drc", "lvs", "pex", "geometry"):
-        report_verdict("rsc_noc", v[step])
-    assert v["drc"].ok and v["drc"].counts == {"klayout violations": 0, "magic error tiles": 0}, v["drc"].details
-    assert v["lvs"].ok and v["lvs"].counts["result"] == "match" and v["lvs"].counts["pins"] == "14/14", v["lvs"].details
-    assert v["pex"].ok
-    g = v["geometry"]
-    assert g.ok and g.counts["guard-ring violations"] == 0 and g.counts["shield violations"] == 0, g.details
+    check_signed_off("rsc_noc", noc["verdicts"], len(layout.PINS), ("guard-ring violations", "shield violations"))
 
 
 def test_pins_on_the_outline(tmp_path):

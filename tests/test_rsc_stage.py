@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, judge_case, record_check, report_verdict
+from conftest import REPORT, check_row_limits, check_signed_off, judge_case, record_check, report_verdict
 
 from nested_ratio.blocks.rsc import topology
 from nested_ratio.blocks.rsc_stage import bench, layout, losses, predict
@@ -115,15 +115,8 @@ def _fault(fl: Flow, base: Path, name: str, c: dict, fdir: Path, clean_pex: Path
 
 
 def test_signoff_clean(stage):
-    v = stage["verdicts"]
-    for step in ("gds", "drc", "lvs", "pex", "geometry"):
-        report_verdict("rsc_stage", v[step])
-    assert v["drc"].ok and v["drc"].counts == {"klayout violations": 0, "magic error tiles": 0}, v["drc"].details
-    assert v["lvs"].ok and v["lvs"].counts["result"] == "match", v["lvs"].details
-    assert v["lvs"].counts["pins"] == f"{len(bench.PINS)}/{len(bench.PINS)}", v["lvs"].counts
-    assert v["pex"].ok
-    g = v["geometry"]
-    assert g.ok, g.details
+    check_signed_off("rsc_stage", stage["verdicts"], len(bench.PINS),
+                     ("guard-ring violations", "shield violations", "isolation violations"))
     REPORT.append(f"rsc_stage CI cost: {stage['wall_s']:.0f} s wall for the module's fixture "
                   f"({len(stage['runs'])} bench runs, {len(FAULTS)} planted faults)")
 

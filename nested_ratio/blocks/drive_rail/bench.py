@@ -39,11 +39,10 @@ import numpy as np
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed, NestedError
 from ...kit.models import Condition, library_line
-from ...schematic import netlist_sch
 from ...signoff import soa
 from ...spec import load as load_spec
 from ...bench.common import fmt as _fmt
-from ...bench.common import jinja_env, netlist_kind_of
+from ...bench.common import fresh_testbench, jinja_env, netlist_kind_of
 from ...bench.dut import write_dut as _write_dut
 from . import load as loadmod
 
@@ -132,11 +131,7 @@ def _settings(what: str, corner: str, rc: str, temp: float, kind: str, netlist: 
 
 
 def _prepare(folder: Path, netlist: Path, kind: str) -> Path:
-    if folder.exists():
-        shutil.rmtree(folder)     # one folder a run: nothing of an earlier run is reused
-    folder.mkdir(parents=True)
-    write_dut(netlist, folder, kind)
-    return netlist_sch(HERE / "drive_rail_tb.sch", folder, "drive_rail_tb.spice", lvs=False, top_is_subckt=False)
+    return fresh_testbench(folder, HERE / "drive_rail_tb.sch", netlist, kind, write_dut)
 
 
 # ---------------------------------------------------------------------------------------------

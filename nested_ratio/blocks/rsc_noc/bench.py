@@ -24,7 +24,6 @@ either, overlap and supply_current the largest.
 from __future__ import annotations
 
 import json
-import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -32,12 +31,11 @@ import jinja2
 import numpy as np
 
 from ...bench.common import fmt as _fmt
-from ...bench.common import jinja_env, netlist_kind_of
+from ...bench.common import fresh_testbench, jinja_env, netlist_kind_of
 from ...bench.dut import write_dut as _write_dut
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed
 from ...kit.models import Condition, library_line
-from ...schematic import netlist_sch
 from ...spec import load as load_spec
 from .layout import OUTPUTS
 
@@ -106,11 +104,7 @@ def cases() -> list[dict]:
 
 
 def _prepare(folder: Path, netlist: Path, kind: str) -> Path:
-    if folder.exists():
-        shutil.rmtree(folder)     # one folder a run: nothing of an earlier run is reused
-    folder.mkdir(parents=True)
-    write_dut(netlist, folder, kind)
-    return netlist_sch(HERE / "rsc_noc_tb.sch", folder, "rsc_noc_tb.spice", lvs=False, top_is_subckt=False)
+    return fresh_testbench(folder, HERE / "rsc_noc_tb.sch", netlist, kind, write_dut)
 
 
 def run(netlist: Path, corner: str, rc: str, temp: float, rundir: Path, netlist_kind: str | None = None,

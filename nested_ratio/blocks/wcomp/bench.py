@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -40,10 +39,9 @@ import numpy as np
 from ...bench.ngspice import read_raw, run_deck
 from ...errors import FlowStepFailed, NestedError
 from ...kit.models import Condition, library_line
-from ...schematic import netlist_sch
 from ...spec import load as load_spec
 from ...bench.common import fmt as _fmt
-from ...bench.common import jinja_env, netlist_kind_of
+from ...bench.common import fresh_testbench, jinja_env, netlist_kind_of
 from ...bench.dut import write_dut as _write_dut
 
 BLOCK = "wcomp"
@@ -110,12 +108,7 @@ def _settings(what: str, corner: str, rc: str, temp: float, kind: str, netlist: 
 
 
 def _prepare(rundir: Path, netlist: Path, kind: str) -> Path:
-    rundir = Path(rundir).resolve()
-    if rundir.exists():
-        shutil.rmtree(rundir)     # one folder a run: nothing of an earlier run is reused
-    rundir.mkdir(parents=True)
-    write_dut(netlist, rundir, kind)
-    return netlist_sch(HERE / "wcomp_tb.sch", rundir, "wcomp_tb.spice", lvs=False, top_is_subckt=False)
+    return fresh_testbench(rundir, HERE / "wcomp_tb.sch", netlist, kind, write_dut)
 
 
 # ---------------------------------------------------------------------------------------------
