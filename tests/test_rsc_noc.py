@@ -108,17 +108,18 @@ def noc(tmp_path_factory):
 # the cold conditions the table leaves out (analysis.md Sec. 5): where the standard-VT loop stops at
 # vdd_ctl 0.95 V (tt, ss hh, sf hh) or its dead time passes 9 ns (ff hh, fs hh)
 COLD = (("tt", "tt", -40.0), ("ss", "hh", -40.0), ("sf", "hh", -40.0), ("ff", "hh", -40.0), ("fs", "hh", -40.0))
+COLD_CASES = [f"m{m.replace(':', '')}_v0p95" for m in SPEC.operating["modes"]]   # every mode at vdd_ctl 0.95 V
 
 
 def test_the_cold_conditions_left_out_of_the_table_stand_on_the_unmet_list(noc, tmp_path):
-    """The extracted netlist at the cold conditions analysis.md Sec. 5 reports outside the table: every
-    row against its limit at each; a miss, or a run in which the bench finds no edge, is recorded as
+    """The extracted netlist at the cold conditions analysis.md Sec. 5 reports outside the table, in
+    every mode at vdd_ctl 0.95 V (where each of them fails): every row against its limit at each; a miss, or a run in which the bench finds no edge, is recorded as
     check:rsc_noc_cold_conditions (brief.toml cell_interleaved_units needs it) and printed. The test
     holds only that each condition ran or stopped with a clear error."""
     misses = []
     for c in COLD:
         try:
-            r = _run(("extracted", noc["pex"], *c, tmp_path / "cold", None))
+            r = _run(("extracted", noc["pex"], *c, tmp_path / "cold", COLD_CASES))
         except (FlowStepFailed, NestedError) as e:
             why = re.sub(r"\S*/", "", " ".join(str(e).split()))     # the message without its folders
             misses.append(f"{c[0]} {c[1]} {c[2]:g} C: no figures ({why[:160]})")

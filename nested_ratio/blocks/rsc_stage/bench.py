@@ -196,6 +196,7 @@ def _prepare(rundir: Path, netlist: Path, corner: str, rc: str, temp: float, kin
     rep = cv["replica"]
     (rundir / "settings.spice").write_text(_env().get_template("settings.spice.j2").render(
         corner=corner, rc=rc, temp=_fmt(temp), netlist_kind=kind, netlist_name=Path(netlist).name,
+        reltol=_fmt(b["reltol"]),
         model_lib_line=library_line(rundir, corner, rc), vin=_fmt(b["vin"]), vctl=_fmt(op["vctl"]),
         cl=_fmt(cv["cl"]), tvin0=_fmt(tl["tvin0"]), tvin1=_fmt(tl["tvin1"]), period=_fmt(tl["period"]), edge=_fmt(tl["edge"]), tclk=_fmt(tl["tclk"]),
         thigh=_fmt(tl["thigh"]), ibias=_fmt(rep["ibias"]), crep=_fmt(rep["c"]), wrep=_fmt(rep["w"]),

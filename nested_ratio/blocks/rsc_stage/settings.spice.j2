@@ -5,7 +5,7 @@
 * library composed for the two corners (kit/models.py), in this run's folder:
 {{ model_lib_line }}
 .temp {{ temp }}
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+.options method=gear reltol={{ reltol }} abstol=1e-12 vntol=1e-6
 .param vin={{ vin }} vctl={{ vctl }} cl={{ cl }} tvin0={{ tvin0 }} tvin1={{ tvin1 }}
 .param period={{ period }} edge={{ edge }} tclk={{ tclk }} thigh={{ thigh }}
 .param ibias={{ ibias }} crep={{ crep }} wrep={{ wrep }} lrep={{ lrep }}

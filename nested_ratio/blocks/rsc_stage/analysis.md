@@ -80,6 +80,15 @@ A 2:1 run of 40 periods at 20 MHz (the switches' schematic, ideal enables) gave 
 0.86084 / 0.84698 V at 0 / 12.5 / 25 uA with a 50 ps largest step, and 0.87468 / 0.86092 / 0.84714 V
 with 2 ns (R_S 1109 against 1102 ohm, 0.6 %): 2 ns is the bench's step, at a sixth of the run time.
 
+On the extracted stage (tt tt 27 C, 2:1, the bench as it runs now) the largest step moves nothing
+(2, 4 and 8 ns: R_S 1392 / 1388 / 1388 ohm, the same run time): the drivers' edges set the steps. The
+tolerance does. At tt 2:1, reltol 2e-3 against 1e-3 read R_S 1400 against 1392 ohm (+0.6 %) in 92
+against 113 s; but at fs tt -40 C in 3:1, R_S reads 2832 / 2865 / 2961 ohm and the ripple 17.76 /
+17.98 / 18.42 mV at reltol 5e-4 / 1e-3 / 2e-3 (92 / 70 / 54 s). So the bench keeps 1e-3 (`[bench]
+reltol`): +1.2 % on R_S against the converged figure, where 2e-3 would put +4.6 % into a 15 % band to
+halve CI's time of this block. The trapezoidal rule would take 70 s against 113 at tt but moved the
+ripple by -5 % and P_vh by +2.6 % (its ringing on the edges): not used.
+
 ## 6. Measured (extracted C only and schematic; VIN 1.75 V, 20 MHz, IL/8 = 25 uA, CL 50 pF)
 
 Each condition runs the three modes from an empty start: T held at 0 for 6 periods while the
