@@ -5,8 +5,9 @@ caught it."""
 from __future__ import annotations
 
 import os
+import threading
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,87 @@ from nested_ratio.flow import Flow
 REPORT: list[str] = []
 CASES_FILE = Path(__file__).parent / "cases" / "sc21_unit_faults.toml"
 FAULT_CASES = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
+
+
+# ---------------------------------------------------------------------------------------------
+# heavy shared runs start early: each registered computation starts in a background thread as soon as
+# collection shows that a selected test needs its fixture, so the block flows, the primitives' build and
+# the benches overlap and both cores stay busy (one folder and one ngspice thread a run, as always);
+# the fixture then waits for its value. A test that monkeypatches a module waits until every early run
+# is done, so no patched function is seen by a run in the background.
+
+EARLY: dict[str, tuple] = {}          # fixture name -> (computation(base folder) -> value, folder name)
+_STARTED: dict[str, Future] = {}
+
+
+def starts_early(fixture: str, folder: str):
+    """Register `fn(base)` as the computation of fixture `fixture` (its base folder: a fresh temporary
+    folder named `folder`), to start in the background when a selected test needs the fixture."""
+    def deco(fn):
+        if fixture in EARLY:
+            raise ValueError(f"early fixture {fixture!r} registered twice")
+        EARLY[fixture] = (fn, folder)
+        return fn
+    return deco
+
+
+_START_LOCK = threading.Lock()
+_FACTORY: list = []                   # the session's tmp_path_factory, once collection has run
+
+
+def early_value(fixture: str, tmp_path_factory=None):
+    """The registered computation's value: the background run's, or computed in this thread when it
+    was not started (a fixture asked for outside collection's view, or by another early computation:
+    the sizing the drive rail's bench loads come from)."""
+    with _START_LOCK:
+        f = _STARTED.get(fixture)
+        if f is None:
+            fn, folder = EARLY[fixture]
+            factory = tmp_path_factory or _FACTORY[0]
+            f = _STARTED[fixture] = Future()
+            base = factory.mktemp(folder)
+            own = True
+        else:
+            own = False
+    if own:
+        try:
+            f.set_result(fn(base))
+        except BaseException as e:
+            f.set_exception(e)
+    return f.result()
+
+
+def _in_background(name: str, fn, base: Path) -> Future:
+    """`fn(base)` in a daemon thread (a session stopped early does not wait for it)."""
+    f: Future = Future()
+
+    def run():
+        try:
+            f.set_result(fn(base))
+        except BaseException as e:          # handed to the fixture that waits for it
+            f.set_exception(e)
+    threading.Thread(target=run, name=f"early-{name}", daemon=True).start()
+    return f
+
+
+def pytest_collection_modifyitems(session, config, items):
+    if config.option.collectonly:
+        return
+    needed = {f for it in items for f in getattr(it, "fixturenames", ())}
+    factory = config._tmp_path_factory
+    _FACTORY[:] = [factory]
+    with _START_LOCK:
+        for name, (fn, folder) in EARLY.items():
+            if name in needed and name not in _STARTED:
+                _STARTED[name] = _in_background(name, fn, factory.mktemp(folder))
+
+
+@pytest.fixture(autouse=True)
+def _early_runs_done_before_monkeypatch(request):
+    if "monkeypatch" in request.fixturenames:
+        for f in list(_STARTED.values()):
+            f.exception()              # waits; a failed run raises in its own fixture, not here
+    yield
 
 
 @dataclass
@@ -64,7 +146,11 @@ CASES = {"good": (None, SIGNOFF)} | {
 
 @pytest.fixture(scope="session")
 def flow_runs(tmp_path_factory):
-    base = tmp_path_factory.mktemp("flow")
+    return early_value("flow_runs", tmp_path_factory)
+
+
+@starts_early("flow_runs", "flow")
+def _flow_runs(base: Path) -> dict:
     fl = Flow("sc21", base)
     n = max(1, len(os.sched_getaffinity(0)))
     cases = {k: Case(k, fl, f) for k, (f, _) in CASES.items()}
@@ -119,15 +205,24 @@ def pytest_terminal_summary(terminalreporter):
 
 @pytest.fixture(scope="session")
 def rsc_figures(tmp_path_factory):
+    return early_value("rsc_figures", tmp_path_factory)
+
+
+@starts_early("rsc_figures", "rsc_figures")
+def _rsc_figures(base: Path):
     from nested_ratio.blocks.rsc import sizing
-    return sizing.measured_figures(tmp_path_factory.mktemp("rsc_figures"), sizing.load_design())
+    return sizing.measured_figures(base, sizing.load_design())
+
+
+def sized_from(figures):
+    """`nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`, as the library computes it."""
+    from nested_ratio.blocks.rsc import sizing
+    return sizing.size(sizing.load_from_spec(rs=500), sizing.load_design(), *figures)
 
 
 @pytest.fixture(scope="session")
 def rsc_sized(rsc_figures):
-    """`nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500`, as the library computes it."""
-    from nested_ratio.blocks.rsc import sizing
-    return sizing.size(sizing.load_from_spec(rs=500), sizing.load_design(), *rsc_figures)
+    return sized_from(rsc_figures)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -194,8 +289,12 @@ def _prim_build(name: str, builds: dict, base: Path, cache: Path) -> dict:
 
 @pytest.fixture(scope="session")
 def prim_runs(tmp_path_factory):
+    return early_value("prim_runs", tmp_path_factory)
+
+
+@starts_early("prim_runs", "prims")
+def _prim_runs(base: Path) -> dict:
     from nested_ratio.prims import catalog
-    base = tmp_path_factory.mktemp("prims")
     cache = base / "units"
     builds = catalog.builds()
     jobs = [(n, lambda n=n: _prim_build(n, builds, base, cache)) for n in builds]
@@ -251,8 +350,12 @@ def wcomp_short_form(netlist_kind: str, cond: tuple) -> bool:
 
 @pytest.fixture(scope="session")
 def wcomp_runs(tmp_path_factory):
+    return early_value("wcomp_runs", tmp_path_factory)
+
+
+@starts_early("wcomp_runs", "wcomp")
+def _wcomp_runs(base: Path) -> dict:
     from nested_ratio.spec.gate import gate
-    base = tmp_path_factory.mktemp("wcomp")
     fl = Flow("wcomp", base)
     n = max(1, len(os.sched_getaffinity(0)))
     from nested_ratio.blocks.wcomp.layout import Faults as WF

@@ -11,10 +11,12 @@ from __future__ import annotations
 import os
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, check_signed_off, record_case, record_check, report_verdict
+from conftest import (REPORT, check_row_limits, check_signed_off, early_value, record_case, record_check,
+                      report_verdict, sized_from, starts_early)
 
 from nested_ratio.blocks.drive_rail import bench, layout, load
 from nested_ratio.errors import FlowStepFailed, NestedError
@@ -38,30 +40,38 @@ def _within_rating() -> bool:
 
 
 @pytest.fixture(scope="module")
-def rail(tmp_path_factory, rsc_sized):
+def rail(tmp_path_factory):
+    return early_value("rail", tmp_path_factory)
+
+
+@starts_early("rail", "drive_rail")
+def _rail_runs(base: Path) -> dict:
     """The clean block through gds, drc, lvs, pex, geometry; its bench on the extracted netlist at every
     condition of the short form (or the full form), on the schematic at the typical one (every one in
     the full form); the spec gate on them. Also the planted faults' layouts through their steps."""
     t0 = time.process_time()
     w0 = time.perf_counter()
-    base = tmp_path_factory.mktemp("drive_rail")
     fl = Flow("drive_rail", base)
     v, pex = fl.signoff()
-    loads = load.bench_loads(rsc_sized)
+    loads = load.bench_loads(sized_from(early_value("rsc_figures")))
     sch = fl.schematic_netlist(lvs=False)
     conds = bench.conditions(FULL)
     items = [("extracted", pex, *c) for c in conds]
     items += [("schematic", sch, *c) for c in conds if FULL or c == ("tt", "tt", 27.0)]
-    runs = []
-    for kind, net, corner, rc, temp in items:
+
+    def one(item):
+        kind, net, corner, rc, temp = item
         fig = bench.run(net, corner, rc, temp, base / "sim", netlist_kind=kind, loads=loads)
         ind = bench.measure_raw(fig["raw"])
-        runs.append({"netlist": kind, "corner": corner, "rc": rc, "temp": temp, "bench": "tran",
-                     "wall_s": fig["wall_s"], "figures": {r.name: fig[r.name] for r in SPEC.rows},
-                     "numpy": {r.name: ind[r.name] for r in SPEC.rows}, "cases": fig["cases"],
-                     "numpy_cases": ind["cases"], "vrep_op": fig["vrep_op"], "soa": fig["soa"],
-                     "checks": fig["checks"] + [{"name": "soa", "ok": fig["soa"]["ok"],
-                                                 "text": f"SOA {fig['soa']['counts'].get('worst', '')}"}]})
+        return {"netlist": kind, "corner": corner, "rc": rc, "temp": temp, "bench": "tran",
+                "wall_s": fig["wall_s"], "figures": {r.name: fig[r.name] for r in SPEC.rows},
+                "numpy": {r.name: ind[r.name] for r in SPEC.rows}, "cases": fig["cases"],
+                "numpy_cases": ind["cases"], "vrep_op": fig["vrep_op"], "soa": fig["soa"],
+                "checks": fig["checks"] + [{"name": "soa", "ok": fig["soa"]["ok"],
+                                            "text": f"SOA {fig['soa']['counts'].get('worst', '')}"}]}
+
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        runs = list(ex.map(one, items))
     sub = dict(SPEC.bench, conditions=[list(c) for c in conds])
     spec = type(SPEC)(SPEC.block, SPEC.title, SPEC.path, SPEC.rows, sub)
     v["spec"] = gate(spec, runs)

@@ -18,7 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, check_signed_off, judge_case, record_check, report_verdict
+from conftest import (REPORT, check_row_limits, check_signed_off, early_value, judge_case, record_check,
+                      report_verdict, starts_early)
 
 from nested_ratio.blocks.rsc.topology import CELL_SWITCHES, MODES
 from nested_ratio.blocks.rsc_noc import bench, faults, layout
@@ -62,13 +63,17 @@ def _fault_spec(case: dict, kind: str):
 
 @pytest.fixture(scope="module")
 def noc(tmp_path_factory):
+    return early_value("noc", tmp_path_factory)
+
+
+@starts_early("noc", "rsc_noc")
+def _noc_runs(base: Path) -> dict:
     """The clean block through gds, drc, lvs, pex, geometry; its bench on the extracted netlist at every
     condition (the short form: the fewest that reach each row's worst corner), on the schematic at the
     typical one (printed beside; the gate holds the extracted figures); each netlist fault of the cases
     file at the condition and cases that judge it; the spec gate on each. Also the planted layout
     fault through its steps. Every run on JOBS workers, one ngspice thread each."""
     w0 = time.perf_counter()
-    base = tmp_path_factory.mktemp("rsc_noc")
     fl = Flow("rsc_noc", base)
     v, pex = fl.signoff()
     sch = fl.schematic_netlist(lvs=False)

@@ -15,7 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import REPORT, check_row_limits, check_signed_off, judge_case, record_check, report_verdict
+from conftest import (REPORT, check_row_limits, check_signed_off, early_value, judge_case, record_check,
+                      report_verdict, starts_early)
 
 from nested_ratio.blocks.rsc import topology
 from nested_ratio.blocks.rsc_stage import bench, layout, losses, predict
@@ -45,12 +46,16 @@ def _run(fl: Flow, kind: str, net: Path, cond: tuple, rundir: Path, figures_dir:
 
 @pytest.fixture(scope="module")
 def stage(tmp_path_factory):
+    return early_value("stage", tmp_path_factory)
+
+
+@starts_early("stage", "rsc_stage")
+def _stage_runs(base: Path) -> dict:
     """The clean stage through gds, drc, lvs, pex, geometry; its bench on the extracted netlist at every
     condition of the short form (or the full form), on the schematic at the typical one (every one in
     the full form), in parallel over the cores; the spec gate on them. The planted faults' layouts
     through their steps, and their benches where the cases file asks."""
     w0 = time.perf_counter()
-    base = tmp_path_factory.mktemp("rsc_stage")
     fl = Flow("rsc_stage", base)
     n = max(1, len(os.sched_getaffinity(0)))
     v = {"gds": fl.gds()}
