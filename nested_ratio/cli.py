@@ -197,6 +197,7 @@ PRIM_OPTIONS = {
                "dummies": ("dummies", None)},
     "switch": {"dev": ("dev", None), "w": ("w", None), "kind": ("kind", None), "l": ("l", None),
                "nf": ("nf", None)},
+    "stdcell": {"name": ("name", None)},
 }
 
 
@@ -334,6 +335,10 @@ def parser() -> argparse.ArgumentParser:
     q.add_argument("--nf", type=int, default=None, help="fingers a device (default: about square)")
     q.add_argument("--mc", type=int, default=None, help="run the R_on Monte Carlo with N samples")
     q.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the bench's)")
+    q.add_argument("--dir", default=".", help="output folder")
+    q = psub.add_parser("stdcell", help="one of the library's digital cells (prims/stdcell/cells.toml): laid out "
+                                        "in the row, signed off, extracted, with its LEF")
+    q.add_argument("--name", required=True, help="the cell, e.g. nand2_x1")
     q.add_argument("--dir", default=".", help="output folder")
     return p
 

@@ -29,7 +29,7 @@ from .kinds import MODULES, gating, hooks
 
 HERE = Path(__file__).resolve().parent
 DATASHEETS = HERE / "datasheets"
-PACKAGES = ("matched", "capbank", "flycap", "clockline", "ladder", "switch")
+PACKAGES = ("matched", "capbank", "flycap", "clockline", "ladder", "switch", "stdcell")
 
 
 def catalogs() -> list[Path]:

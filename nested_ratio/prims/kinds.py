@@ -12,6 +12,9 @@ prims.switch) provides three functions, looked up here by the component's `info[
   extra_steps(c, gds, netlists, workdir, mc, seed) -> list[(Verdict, sheet_key)]
       the kind's further steps (matching Monte Carlo, capacitance from extraction, tap ratios);
       each Verdict's figures go into the datasheet under sheet_key.
+
+and may declare `REPLACES`, the library-wide geometry rules (LIBRARY_RULES) its own rule stands in
+for on its layouts (the logic cells of prims.stdcell have in-cell taps, not guard rings).
 """
 from __future__ import annotations
 
@@ -27,7 +30,10 @@ MODULES = {
     "clockline": "nested_ratio.prims.clockline",
     "ladder": "nested_ratio.prims.ladder",
     "switch": "nested_ratio.prims.switch",
+    "stdcell": "nested_ratio.prims.stdcell",
 }
+# the geometry rules signoff.geometry runs on every layout, unless its kind replaces them
+LIBRARY_RULES = ("guard_ring", "clock_shield", "isolation")
 
 
 def hooks(kind: str):
@@ -35,6 +41,19 @@ def hooks(kind: str):
     if kind not in MODULES:
         raise NestedError(f"unknown primitive kind {kind!r}; known: {', '.join(sorted(MODULES))}")
     return importlib.import_module(MODULES[kind])
+
+
+def replaced_rules(kind: str | None) -> tuple[str, ...]:
+    """The library-wide geometry rules `kind`'s own rule replaces (its package's REPLACES); none for a
+    layout of no kind."""
+    if kind is None:
+        return ()
+    out = tuple(getattr(hooks(kind), "REPLACES", ()))
+    unknown = [r for r in out if r not in LIBRARY_RULES]
+    if unknown:
+        raise NestedError(f"primitive kind {kind!r} replaces unknown geometry rules {unknown}; "
+                          f"the library's: {', '.join(LIBRARY_RULES)}")
+    return out
 
 
 def row_steps(kind: str) -> tuple[str, ...]:

@@ -1,6 +1,8 @@
 """The library's own geometry rules, checked on the written GDS alone.
 
-- every transistor inside a closed guard ring of its kind (prims.guard_ring.ring_problems);
+- every transistor inside a closed guard ring of its kind (prims.guard_ring.ring_problems), unless the
+  layout's kind replaces that rule with its own (prims.kinds.replaced_rules: the logic cells of
+  prims.stdcell hold every device within reach of an in-cell tap instead);
 - every deep n-well closed by a tied n-well ring with a body tap in its p-well, and every device the
   request names as isolated inside one (prims.switch.isolation);
 - for matched primitives: the units are found and named from the layout itself (KLayout's netlist
@@ -184,23 +186,26 @@ def matching_check(ly: db.Layout, cell: db.Cell, expect: dict) -> tuple[dict, li
     return figures, problems
 
 
-RULE_NAME = {"pair": "matching", "mirror": "matching", "switch": "finger"}   # the rule's name in the verdict line
+RULE_NAME = {"pair": "matching", "mirror": "matching", "switch": "finger", "stdcell": "cell"}   # the rule's name in the verdict line
 
 
 def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
     """The library's geometry rules on a written GDS: the guard-ring rule and the clock-shield rule on
     every layout, then, when `expect` names a primitive kind, that kind's own rule (prims.kinds)."""
     from ..prims.clockline import shield_problems
-    from ..prims.kinds import hooks
+    from ..prims.kinds import hooks, replaced_rules
     t = timed()
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
-    ring = ring_problems(ly, cell)
-    counts = {"guard-ring violations": len(ring)}
-    problems = list(ring)
-    figures = {}
-    shield_figs, shield = shield_problems(ly, cell)
+    # a kind may replace a library-wide rule with its own (prims.kinds: REPLACES of its package)
+    replaced = replaced_rules(expect["kind"] if expect is not None else None)
+    counts, problems, figures = {}, [], {}
+    if "guard_ring" not in replaced:
+        ring = ring_problems(ly, cell)
+        counts["guard-ring violations"] = len(ring)
+        problems += ring
+    shield_figs, shield = shield_problems(ly, cell) if "clock_shield" not in replaced else ({}, [])
     if shield_figs:      # the layout has a clock line
         counts["shield violations"] = len(shield)
         counts["longest unshielded"] = (f"{shield_figs['longest_unshielded_um']:.3f} um "
@@ -208,7 +213,8 @@ def geometry(gds: Path, top: str, expect: dict | None = None) -> Verdict:
         figures["clock_shield"] = shield_figs
     problems += shield
     from ..prims.switch.isolation import isolation_problems
-    iso_figs, iso = isolation_problems(ly, cell, (expect or {}).get("isolated"))
+    iso_figs, iso = (isolation_problems(ly, cell, (expect or {}).get("isolated"))
+                     if "isolation" not in replaced else ({}, []))
     if iso_figs:         # the layout has a deep n-well, or its request names devices to isolate
         counts["isolation violations"] = len(iso)
         figures["isolation"] = iso_figs

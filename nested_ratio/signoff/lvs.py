@@ -61,7 +61,8 @@ def judge_deviceless(ext_text: str, extract_log: str, layout_ports: list[str],
     - each pin's name labels exactly one node of the top cell's .ext: an open leaves two nodes of
       one name, which ext2spice writes as one net;
     - no node on no pin (a floating piece of metal)."""
-    nodes = re.findall(r'^node "([^"]+)"', ext_text, re.M)
+    # a net tied to the substrate (a p+ tap's) is Magic's `substrate` record, every other a `node`
+    nodes = re.findall(r'^(?:node|substrate) "([^"]+)"', ext_text, re.M)
     why = []
     if sorted(layout_ports) != sorted(schematic_ports):
         why.append(f"pin lists differ: layout {layout_ports}, schematic {schematic_ports}")
