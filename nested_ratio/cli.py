@@ -209,6 +209,15 @@ def cmd_prim(a) -> int:
     from .prims.signoff import signoff
     if getattr(a, "mc", None) is not None:    # a bad Monte Carlo request stops before anything is built
         mc.check_n_seed(a.mc, mc.bench()["run"]["seed"] if a.seed is None else a.seed)
+    if a.prim == "stdcell" and a.name == "all":
+        # every cell of the library, one after the other into --dir; 1 when one failed
+        from .prims.stdcell.cells import names
+        rcs = []
+        for n in names():
+            a.name = n
+            rcs.append(cmd_prim(a))
+        a.name = "all"
+        return max(rcs)
     kwargs = _given(a, PRIM_OPTIONS[a.prim])
     if a.prim in ("pair", "mirror"):
         kwargs = {"dev": a.dev, **kwargs}
@@ -228,6 +237,45 @@ def cmd_prim(a) -> int:
     print(f"wrote {Path(a.dir) / (c.name + '.json')} (views {c.name}.gds .spice .sim.spice beside it; "
           f"the steps' work in {c.name}.signoff/)")
     return 0
+
+
+def cmd_liberty(a) -> int:
+    """Every corner's Liberty of the cells, then the independent check at spec.toml [check]'s corners:
+    one line a corner, every missed comparison printed; 1 when one missed."""
+    import time
+    from .views.liberty import build_liberty, default_netlists, lib_name, load_spec
+    from .views.liberty_check import check_liberty, read_spec
+    out = Path(a.dir)
+    t0 = time.perf_counter()
+    netlists = default_netlists(out / ".liberty_work" / "netlists_extracted", "extracted")
+    paths = build_liberty(out, full=a.full, netlists=netlists)
+    for p in paths:
+        print(f"LIBERTY {p.name}: written ({'full' if a.full else 'short'} form)", flush=True)
+    print(f"liberty: {len(paths)} corners in {time.perf_counter() - t0:.0f} s", flush=True)
+    if a.no_check:
+        return 0
+    spec, missed = load_spec(), 0
+    for c in read_spec()["check_corners"]:
+        name = lib_name(spec, spec.corner(*c))
+        comps = check_liberty(out / f"{name}.lib", netlists, points="full" if a.full else "short")
+        bad = [x for x in comps if not x.ok]
+        missed += len(bad)
+        worst = max((x.error for x in comps), default=0.0)
+        print(f"CHECK {name}: {'PASS' if not bad else 'FAIL'} ({len(comps) - len(bad)}/{len(comps)} within "
+              f"tolerance, worst {worst * 100:.2f} %)", flush=True)
+        for x in bad:
+            print(f"  {x.line()}")
+    return 1 if missed else 0
+
+
+def cmd_digital(a) -> int:
+    """The digital path on one design (nested_ratio.digital: flow.run), one line a step; 1 when the
+    simulations disagree or a timing row fails."""
+    from .digital.__main__ import main as digital_main
+    argv = [a.verilog, "--top", a.top, "--vectors", a.vectors, "--lib-dir", a.lib_dir, "--out", a.dir]
+    if a.cells:
+        argv += ["--cells", a.cells]
+    return digital_main(argv)
 
 
 def cmd_unmet(a) -> int:
@@ -262,6 +310,19 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--corners", default=None, help="converter corners, e.g. tt,ss,ff (rsc)")
     c.add_argument("--mc", type=int, default=None, help="converter Monte Carlo samples (rsc)")
     sub.add_parser("unmet", help="print the one unmet list")
+    lb = sub.add_parser("liberty", help="characterise the library's cells (extracted) with ngspice into one Liberty "
+                                        "a corner of prims/stdcell/spec.toml, and check it independently")
+    lb.add_argument("--dir", default=".", help="the folder the Liberty files are written into")
+    lb.add_argument("--full", action="store_true", help="every table point (default: the short form)")
+    lb.add_argument("--no-check", action="store_true", help="skip the independent check")
+    d = sub.add_parser("digital", help="a Verilog design onto the library's cells: Yosys, then RTL (Icarus), "
+                                       "XSPICE and transistor simulations compared cycle by cycle, then OpenSTA")
+    d.add_argument("verilog", help="the design's Verilog file")
+    d.add_argument("--top", required=True, help="its top module")
+    d.add_argument("--vectors", required=True, help="the stimulus: one row a clock cycle (TOML)")
+    d.add_argument("--lib-dir", required=True, help="the folder of the corners' Liberty files (nested liberty)")
+    d.add_argument("--dir", default=".", help="the run folder (its step folders are emptied)")
+    d.add_argument("--cells", default=None, help="a SPICE file of the cells' subcircuits (default: cells.py's)")
     z = sub.add_parser("size", help="size a converter from the paper's equations (Sec. II of urso2020)")
     z.add_argument("converter", help="rsc")
     z.add_argument("--vin", default=None, help="VIN range, V, e.g. 1.3:2.2 (default: the spec's)")
@@ -338,7 +399,7 @@ def parser() -> argparse.ArgumentParser:
     q.add_argument("--dir", default=".", help="output folder")
     q = psub.add_parser("stdcell", help="one of the library's digital cells (prims/stdcell/cells.toml): laid out "
                                         "in the row, signed off, extracted, with its LEF")
-    q.add_argument("--name", required=True, help="the cell, e.g. nand2_x1")
+    q.add_argument("--name", required=True, help="the cell, e.g. nand2_x1, or all")
     q.add_argument("--dir", default=".", help="output folder")
     return p
 
@@ -373,7 +434,8 @@ def main(argv=None) -> int:
         get_kit(a.kit)
         _outputs_writable(a)
         fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
-              "size": cmd_size, "prim": cmd_prim}.get(a.cmd, cmd_step)
+              "size": cmd_size, "prim": cmd_prim,
+              "digital": cmd_digital, "liberty": cmd_liberty}.get(a.cmd, cmd_step)
         rc = fn(a)
         sys.stdout.flush()   # a closed pipe shows here, inside the handler, not at interpreter exit
         _record_command(argv, rc)

@@ -11,14 +11,16 @@ Set up and run the main job (the brief's primitives signed off with their matchi
 the MiM bank with its extracted capacitance ratio, the ladder with its tap ratios and their Monte
 Carlo, a shielded clock line, the converter's two thin-oxide switch positions with their
 constant-Ron driver, extracted and benched with their R_on Monte Carlo, the flying cap: `nested
-prim`; size the converter, `nested size rsc`; build `sc21_unit`, the window comparators `wcomp` and
+prim`; the digital cells signed off with their LEF, their Liberty at every corner checked
+independently (`nested liberty`), and the test counter through Yosys, XSPICE, ngspice and OpenSTA
+(`nested digital`); size the converter, `nested size rsc`; build `sc21_unit`, the window comparators `wcomp` and
 one converter stage `rsc_stage` and sign each off in its own folder: layout, DRC, LVS, extraction,
 geometry, benches at the corner triples of its spec on the schematic and extracted netlists (and, for
 `wcomp`, its offset Monte Carlo), spec gate, datasheet; the run keeps its evidence in `run/evidence`,
 and the last `make check` prints the brief's checklist and the unmet list on it. That last check
 exits non-zero while rsc_stage's rows miss: their figures stand on the unmet list):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1 --mc 40 && nested prim flycap --dev cap_mim_m3_1 --units 4 --w 30 --l 30 && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp stage && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && (cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check) && cd stage && nested build rsc_stage && make gds drc lvs pex geometry sim check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && mkdir -p run && cd run && export NESTED_EVIDENCE=$PWD/evidence && nested prim pair --dev nfet_01v8 --w 2 --l 0.5 --m 4 --pattern ABBA/BAAB --dummies 1 --ring p --mc 200 && nested prim mirror --dev pfet_01v8 --ratio 1:4 --ring n --mc 200 && nested prim capbank --dev cap_mim_m3_1 --units 16 --pattern centroid --dummies edge && nested prim ladder --units 48 --taps 38,42 --ring p --mc 1000 && nested prim clockline --path 0,0:40,0:40,30 --metal met2 && nested prim switch --dev nfet_01v8 --w 2.31 --kind single --mc 40 && nested prim switch --dev nfet_01v8 --w 4.27 --kind b2b --nf 1 --mc 40 && nested prim flycap --dev cap_mim_m3_1 --units 4 --w 30 --l 30 && nested prim stdcell --name all --dir cells && nested liberty --dir lib && nested digital ../tests/cases/counter4.v --top counter4 --vectors ../tests/cases/counter4_vectors.toml --lib-dir lib --dir digital && nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 --json rsc.json && mkdir -p sc21 wcomp stage && (cd sc21 && nested build sc21 && make gds drc lvs pex geometry sim check) && (cd wcomp && nested build wcomp && make gds drc lvs pex geometry sim check) && cd stage && nested build rsc_stage && make gds drc lvs pex geometry sim check
 
 Run the tests (what `.ci/run` calls after installing; the flow report and the planted faults are
 printed at the end; with `NESTED_EVIDENCE` pointing at an empty folder, `nested unmet` afterwards
@@ -206,6 +208,49 @@ MiM's plate voltage, over the whole run. It holds them against `kit/ratings.toml
 
 A failure names the device, the pair, the voltage and the time. A cell past a rating stands on
 the unmet list (brief item "switches that see more than 1.8 V ...").
+
+## Digital cells, their Liberty and the digital path
+
+    nested prim stdcell --name dffr_x1 [--dir D]
+    nested liberty [--dir lib] [--full] [--no-check]
+    nested digital design.v --top TOP --vectors stim.toml --lib-dir lib [--dir run] [--cells cells.spice]
+
+The state machine, the clock divider and the phase generator are built from the library's own cells
+(`nested_ratio/prims/stdcell/`), never from a kit's standard cells. `cells.toml` is the one table of
+them: inv_x1, inv_x2, nand2_x1, nor2_x1, xor2_x1, mux2_x1, dffr_x1 (D flip-flop, asynchronous
+active-low reset), dffs_x1 (the same with set), tiehi, tielo, fill_x1; every transistor with its size
+and nets (nfet_01v8 at L 0.15, pfet_01v8_lvt at L 0.35: `analysis.md` Sec. 1 says why low-VT at 1 V).
+The control domain is VOUT (VPWR 0.95-1.05 V).
+
+- **Layout** (`layout.py`, `plan.py`): one row height (7.32 um), sites of 0.46 um, met1 rails VGND
+  at the bottom and VPWR at the top with in-cell taps under them, every device from Magic's
+  generator, internal nets on met1 tracks, every signal pin a met2 line on a site centre. Each cell
+  is signed off as a primitive (DRC on both decks, LVS against `cells.py`'s netlist, the row's own
+  geometry rule in place of the guard-ring rule: tap reach, outline, rails, pins on the grid; C-only
+  extraction; its LEF). The library sheet, every cell abutted in a row and that row mirrored about
+  VPWR, is DRC clean on both decks. `nested_ctl.lef` is the library's LEF (committed; `python -m
+  nested_ratio.prims.stdcell.lef` rewrites it, a test holds it current); the datasheets are
+  `prims/datasheets/<cell>.json`.
+- **Liberty** (`nested_ratio/views/liberty/`): ngspice decks (jinja2 templates, one process a cell and
+  kind of run, looping over the table points) on the cells' extracted netlists give NLDM
+  cell_rise/cell_fall/rise_transition/fall_transition over input transition x load, pin capacitances,
+  clock-to-Q, the asynchronous arcs, setup/hold and recovery/removal (bisection with a 10 % clock-to-Q
+  push-out), leakage by state; one file a corner of `prims/stdcell/spec.toml` [liberty] (tt, ss, ff,
+  each at its own supply 1.00/0.95/1.05 V, at -40, 27 and 125 C). The short form (3x3 tables) of every
+  corner is committed in `views/liberty/lib/` (`python -m nested_ratio.views.liberty` rewrites it);
+  `--full` gives 5x5. CI characterises the typical corner again and holds it equal to its file.
+- **Independent check** (`nested_ratio/views/liberty_check/`): its own Liberty reader and its own
+  plain decks (PWL ramps, `.meas`, one ngspice run a point), no code shared with the characteriser;
+  every entry type at several table points at tt 27 C and one at ss -40 C and ff 125 C, each within
+  5 % (spec.toml [check]). Planted: rise and fall swapped, a table doubled, a hold table carrying the
+  setup boundary (`tests/cases/liberty_faults.toml`); each is caught.
+- **Digital path** (`nested_ratio/digital/`): Yosys maps a design onto the cells (`dfflibmap`, `abc
+  -liberty` with a `map` script: ABC's default needs a buffer cell), then Icarus on the RTL, XSPICE
+  digital on the mapped gates with the Liberty's delays, and ngspice on the cells' transistors run the
+  same vectors and must agree cycle by cycle; OpenSTA times the mapped design against the SDC written
+  from spec.toml [sdc] (20 MHz, uncertainty, derates, input/output delays, the Liberty's last table
+  points as max_transition/max_capacitance) at the setup corner (ss -40 C 0.95 V) and the hold corner
+  (ff 125 C 1.05 V). The test design is `tests/cases/counter4.v`.
 
 ## Sizing the converter
 
