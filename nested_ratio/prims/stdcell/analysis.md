@@ -35,15 +35,20 @@ clocked inverter and clocked NAND of each latch) are 0.42/0.42 um so that the tr
 
 ## 3. The flip-flops at 20 MHz
 
-The fastest clock the cells see is the 20 MHz input (brief.md), 50 ns a period. Measured on the
-schematic (sim form) at ss -40 C, 0.95 V: clock-to-Q 5.1 ns; at tt 27 C 1.0 V 0.89 ns; at ff 125 C
-1.05 V 0.46 ns. A counter's longest path is clock-to-Q, two or three gates and the setup time:
-about 5 + 3 x 1.5 + 3 = 12.5 ns at the slow corner against 50 ns less the SDC's uncertainty: the
-setup slack is expected near 35 ns there (OpenSTA's figure is the row, spec.toml setup_slack).
-Hold: the shortest path is clock-to-Q straight into a D input (a toggling bit through one XOR);
-at ff 125 C clock-to-Q alone (0.46 ns) exceeds the hold time of a transmission-gate master whose
-clock arrives through the cell's two internal inverters, so the hold slack is positive without
-delay cells.
+The fastest clock the cells see is the 20 MHz input (brief.md), 50 ns a period. The estimate before
+layout, on the schematic at ss -40 C 0.95 V: clock-to-Q 5.1 ns (tt 27 C: 0.89 ns; ff 125 C: 0.46 ns).
+A counter's longest path is clock-to-Q, two or three gates and the setup time: about 5 + 3 x 1.5 + 3
+= 12.5 ns at the slow corner against 50 ns less the SDC's uncertainty, so a setup slack near 35 ns.
+
+What the extracted cells give (the committed Liberty, short form, the table's centre point: 0.4 ns
+input, 6 fF): dffr_x1 clock-to-Q 2.02/1.97 ns (rise/fall) at tt 27 C, 8.68/4.75 ns at ss -40 C
+0.95 V, 1.03/1.28 ns at ff 125 C 1.05 V: 2-4x the schematic's, the cell's own wiring and junctions
+on every internal node of 0.42 um devices. Setup up to 5.0 ns and hold up to 6.3 ns at ss -40 C
+(the transmission-gate master behind two clock inverters); at ff 125 C hold up to 2.2 ns. OpenSTA on
+the mapped test counter (tests/test_digital_path.py): setup slack 22.8 ns at ss -40 C 0.95 V (the
+estimate's 35 ns less the extracted clock-to-Q and setup), hold slack 0.83 ns at ff 125 C 1.05 V: the
+shortest path (a bit's own clock-to-Q through one XOR into its D) beats the hold time with 0.5 ns of
+the SDC's uncertainty on top. That margin is small: the state machine's paths must not be shorter.
 
 ## 4. Reset and set
 
@@ -63,3 +68,11 @@ spec.toml [liberty]: each process corner at its own supply (ss at 0.95 V, tt at 
 (Sec. 1: cold is slow at 1 V), the fastest for hold ff 125 C 1.05 V or ff -40 C 1.05 V (STA runs
 the one spec.toml [sdc] names). CI characterises the short form (every other table point: each
 table's four corners and its centre) at every corner; `--full` characterises every point.
+
+## 7. Leakage
+
+The low-VT pfet costs leakage at the hot fast corner (the Liberty's cell_leakage_power, nW): inv_x1
+1.5 at tt 27 C and 396 at ff 125 C 1.05 V; dffr_x1 8.2 and 2457. A state machine of ~30 flip-flops
+and ~100 gates would leak ~0.1 mW at ff 125 C, twice the 50 uW the converter delivers at its lightest
+load: the state machine (1 MHz, its slack tens of ns) should take standard-VT or high-VT pfets where
+it is not timing-critical. That is the next issue's choice; it is printed here so it is not lost.
