@@ -177,6 +177,22 @@ def _flow_runs(base: Path) -> dict:
     return cases
 
 
+def datasheet_differences(a, b, where="") -> list[str]:
+    """Where two datasheets (JSON values) differ, floats to 1e-6 relative: [] when they are the same."""
+    import math
+    if isinstance(a, dict) and isinstance(b, dict):
+        if set(a) != set(b):
+            return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
+        return [x for k in a for x in datasheet_differences(a[k], b[k], f"{where}.{k}")]
+    if isinstance(a, list) and isinstance(b, list):
+        if len(a) != len(b):
+            return [f"{where}: lengths {len(a)} / {len(b)}"]
+        return [x for i, (p, q) in enumerate(zip(a, b)) for x in datasheet_differences(p, q, f"{where}[{i}]")]
+    if isinstance(a, float) or isinstance(b, float):
+        return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
+    return [] if a == b else [f"{where}: {a!r} / {b!r}"]
+
+
 def report_verdict(title: str, verdict) -> None:
     """A verdict's one line in the flow report CI prints."""
     REPORT.append(f"{title:28s} {verdict.line()}")

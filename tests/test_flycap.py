@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import REPORT, _prim_build, _prim_case, judge_case, nested
+from conftest import REPORT, _prim_build, _prim_case, datasheet_differences, judge_case, nested
 
 from nested_ratio.cli import PRIM_OPTIONS
 from nested_ratio.errors import NestedError
@@ -67,28 +67,13 @@ def test_build_signed_off(name, runs):
     assert catalog.datasheet_path(c.name).is_file(), "run python -m nested_ratio.prims.catalog flycap_4u_w30"
 
 
-def _differ(a, b, where="") -> list[str]:
-    """Where two datasheets differ (floats to 1e-6 relative)."""
-    if isinstance(a, dict) and isinstance(b, dict):
-        if set(a) != set(b):
-            return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
-        return [x for k in a for x in _differ(a[k], b[k], f"{where}.{k}")]
-    if isinstance(a, list) and isinstance(b, list):
-        if len(a) != len(b):
-            return [f"{where}: lengths {len(a)} / {len(b)}"]
-        return [x for i, (p, q) in enumerate(zip(a, b)) for x in _differ(p, q, f"{where}[{i}]")]
-    if isinstance(a, float) or isinstance(b, float):
-        return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
-    return [] if a == b else [f"{where}: {a!r} / {b!r}"]
-
-
 @pytest.mark.parametrize("name", sorted(BUILDS))
 def test_datasheet_committed_is_current(name, runs):
     """The committed datasheet is what the library builds today (test_prim_signoff holds every catalog
     build to this in the whole session; here the flycap's alone, quickly)."""
     c = runs[name]["component"]
     want = json.loads(catalog.datasheet_path(c.name).read_text())
-    diff = _differ(json.loads(json.dumps(runs[name]["sheet"])), want)
+    diff = datasheet_differences(json.loads(json.dumps(runs[name]["sheet"])), want)
     assert not diff, diff[:10]
 
 

@@ -4,10 +4,9 @@ its gate (`caught_by` must fail, `passes` must pass)."""
 from __future__ import annotations
 
 import json
-import math
 
 import pytest
-from conftest import REPORT, judge_case, prim_cases
+from conftest import REPORT, datasheet_differences, judge_case, prim_cases
 
 from nested_ratio.prims import catalog
 
@@ -58,20 +57,7 @@ def test_datasheet_committed_is_current(name, prim_runs):
     want = json.loads(committed.read_text())
     got = json.loads(json.dumps(prim_runs[name]["sheet"]))
 
-    def same(a, b, where="") -> list[str]:
-        if isinstance(a, dict) and isinstance(b, dict):
-            if set(a) != set(b):
-                return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
-            return [x for k in a for x in same(a[k], b[k], f"{where}.{k}")]
-        if isinstance(a, list) and isinstance(b, list):
-            if len(a) != len(b):
-                return [f"{where}: lengths {len(a)} / {len(b)}"]
-            return [x for i, (p, q) in enumerate(zip(a, b)) for x in same(p, q, f"{where}[{i}]")]
-        if isinstance(a, float) or isinstance(b, float):
-            return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
-        return [] if a == b else [f"{where}: {a!r} / {b!r}"]
-
-    diff = same(got, want)
+    diff = datasheet_differences(got, want)
     assert not diff, diff[:10]
 
 

@@ -11,7 +11,6 @@ the extracted netlists' devices against the table."""
 from __future__ import annotations
 
 import json
-import math
 import os
 import re
 import tomllib
@@ -20,7 +19,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import REPORT, _prim_build, _prim_case, judge_case, record_check
+from conftest import REPORT, _prim_build, _prim_case, datasheet_differences, judge_case, record_check
 
 from nested_ratio.errors import NestedError
 from nested_ratio.kit.layers import PIN_PURPOSE
@@ -280,20 +279,6 @@ def test_lef_macro_says_what_the_cell_is(name, runs):
         LIBRARY_LEF.read_text()
 
 
-def _differ(a, b, where="") -> list[str]:
-    if isinstance(a, dict) and isinstance(b, dict):
-        if set(a) != set(b):
-            return [f"{where}: keys {sorted(set(a) ^ set(b))} differ"]
-        return [x for k in a for x in _differ(a[k], b[k], f"{where}.{k}")]
-    if isinstance(a, list) and isinstance(b, list):
-        if len(a) != len(b):
-            return [f"{where}: lengths {len(a)} / {len(b)}"]
-        return [x for i, (p, q) in enumerate(zip(a, b)) for x in _differ(p, q, f"{where}[{i}]")]
-    if isinstance(a, float) or isinstance(b, float):
-        return [] if math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) else [f"{where}: {a} / {b}"]
-    return [] if a == b else [f"{where}: {a!r} / {b!r}"]
-
-
 @pytest.mark.parametrize("name", sorted(BUILDS))
 def test_datasheet_committed_is_current(name, runs):
     """The committed datasheet (prims/datasheets/<cell>.json) is what the library builds today, and it
@@ -303,7 +288,7 @@ def test_datasheet_committed_is_current(name, runs):
     path = catalog.datasheet_path(c.name)
     assert path.is_file(), f"run python -m nested_ratio.prims.catalog {name}"
     want = json.loads(path.read_text())
-    diff = _differ(json.loads(json.dumps(r["sheet"])), want)
+    diff = datasheet_differences(json.loads(json.dumps(r["sheet"])), want)
     assert not diff, diff[:10]
     assert want["sites"] == c.info["sites"] and want["area_um2"] == pytest.approx(c.info["area_um2"])
     assert all(want["signoff"][s]["ok"] for s in ("drc", "lvs", "geometry", "pex", "lef"))

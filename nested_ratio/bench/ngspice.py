@@ -77,6 +77,17 @@ def _control_block(deck: str) -> str:
     return m.group(1) if m else ""
 
 
+def write_deck(deck: str, rundir: Path, name: str) -> Path:
+    """`deck` as `<rundir>/<name>.cir` beside the run's `.spiceinit` (hsa, no model check, one
+    thread); the folder is made. Returns the deck's path."""
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    cir = rundir / f"{name}.cir"
+    cir.write_text(deck)
+    return cir
+
+
 def run_deck(deck: str, rundir: Path, name: str, *, expect_meas: list[str] | None = None) -> RunResult:
     """Write `deck` as `<rundir>/<name>.cir` with a `.spiceinit`, run `ngspice -b` there, check it.
 
@@ -86,11 +97,8 @@ def run_deck(deck: str, rundir: Path, name: str, *, expect_meas: list[str] | Non
     or result. Prints `sim <name>: <wall> s`.
     """
     ngspice = require_tool("ngspice")
-    rundir = Path(rundir).resolve()
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(SPICEINIT)
-    cir = rundir / f"{name}.cir"
-    cir.write_text(deck)
+    cir = write_deck(deck, rundir, name)
+    rundir = cir.parent
     control = _control_block(deck)
     writes = _DECK_WRITE.findall(control)
     raw = (rundir / writes[-1]) if writes else None

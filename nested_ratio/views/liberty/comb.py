@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ...errors import FlowStepFailed
 from .logic import comb_arcs
-from .run import model_line, num, render, run, subckt_ports
+from .run import NotSettled, model_line, num, render, run, subckt_ports, with_longer_waits
 
 # an output counts as settled within this fraction of the supply of its rail (the runs' own sanity check)
 SETTLED = 0.02
@@ -39,10 +39,6 @@ def instances(cell, ports: list[str]) -> list[dict]:
     return out
 
 
-class NotSettled(FlowStepFailed):
-    """An output had not settled before the next edge: the deck is run again with longer waits."""
-
-
 SETTLE_SCALES = (1, 2, 4, 8)
 
 
@@ -50,12 +46,7 @@ def characterise_comb(cell, netlist: Path, corner, spec, axes, rundir: Path) -> 
     """Every arc of `cell`: [{pin, output, sense, states, tables: {cell_rise, rise_transition,
     cell_fall, fall_transition} (ns, [slew][load]), worst: {table: [[side state]]}}]. Run again with
     longer waits (SETTLE_SCALES) while an output has not settled between the edges."""
-    for scale in SETTLE_SCALES:
-        try:
-            return _comb(cell, netlist, corner, spec, axes, rundir, scale)
-        except NotSettled as e:
-            last = e
-    raise FlowStepFailed(f"{last} (also with waits {SETTLE_SCALES[-1]} times as long)")
+    return with_longer_waits(SETTLE_SCALES, lambda scale: _comb(cell, netlist, corner, spec, axes, rundir, scale))
 
 
 def _comb(cell, netlist, corner, spec, axes, rundir, scale):

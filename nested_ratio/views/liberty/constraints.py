@@ -6,7 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ...errors import FlowStepFailed
-from .run import model_line, num, render, run, subckt_ports
+from .run import model_line, num, render, run, subckt_ports, with_longer_waits
 from .seq import SETTLE_SCALES, NotSettled, ff_roles, map_nodes
 
 ENABLED = True
@@ -69,12 +69,9 @@ def characterise_constraints(cell, netlist: Path, corner, spec, axes, rundir: Pa
     j = len(axes.load_pf) // 2          # the constraint load is the load axis's middle point
     cq = max(clk_q[k][i][j] for k in ("cell_rise", "cell_fall") for i in range(len(axes.slew_ns)))
     unit = max(1e-9, 2 * cq * 1e-9)
-    for scale in SETTLE_SCALES:
-        try:
-            return _constraints(cell, netlist, corner, spec, axes, rundir, group, scale, unit)
-        except NotSettled as e:
-            last = e
-    raise FlowStepFailed(f"{last} (also with brackets and waits {SETTLE_SCALES[-1]} times as long)")
+    return with_longer_waits(
+        SETTLE_SCALES, lambda scale: _constraints(cell, netlist, corner, spec, axes, rundir, group, scale, unit),
+        "brackets and waits")
 
 
 def _constraints(cell, netlist, corner, spec, axes, rundir, group, scale, unit):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from ...bench.ngspice import SPICEINIT, run_measured
+from ...bench.ngspice import run_measured, write_deck
 from ...errors import FlowStepFailed, NestedError
 from ...kit import require_tool
 from ...kit.models import library_line
@@ -46,11 +46,8 @@ def run(deck: str, rundir: Path, name: str, retried_aborts: bool = False) -> lis
     `retried_aborts` an aborted transient is left to the deck, which checks that each run reached its
     end (ngspice 45 now and then reports 'timestep too small' at a run's very last step)."""
     ngspice = require_tool("ngspice")
-    rundir = Path(rundir).resolve()
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(SPICEINIT)
-    cir = rundir / f"{name}.cir"
-    cir.write_text(deck)
+    cir = write_deck(deck, rundir, name)
+    rundir = cir.parent
     rc, out, err, _ = run_measured([ngspice, "-b", cir.name], rundir, HANG_LIMIT_S)
     log = out + ("\n" + err if err else "")
     (rundir / f"{name}.log").write_text(log)
@@ -104,3 +101,19 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
         if m.group(1).lower() == cell.lower():
             return m.group(2).split()
     raise NestedError(f"{netlist} holds no .subckt {cell}")
+
+
+class NotSettled(FlowStepFailed):
+    """A node had not settled before the deck's next event: the run is repeated with longer waits."""
+
+
+def with_longer_waits(scales, attempt, what: str = "waits"):
+    """`attempt(scale)` for each wait scale in `scales` in turn, until a run settles (an attempt that
+    raises NotSettled is repeated at the next scale); the last NotSettled, named, when none did."""
+    last = None
+    for scale in scales:
+        try:
+            return attempt(scale)
+        except NotSettled as e:
+            last = e
+    raise FlowStepFailed(f"{last} (also with {what} {scales[-1]} times as long)")

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ...errors import FlowStepFailed, NestedError
-from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, model_line, num, render, run, subckt_ports
+from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, NotSettled, model_line, num, render, run, subckt_ports, \
+    with_longer_waits
 
 SETTLED = 0.02
 
@@ -56,10 +57,6 @@ def map_nodes(cell, ports, names: dict) -> list[str]:
     return out
 
 
-class NotSettled(FlowStepFailed):
-    """Q had not settled when the deck's next event came: the run is repeated with longer waits."""
-
-
 # the waits of the flip-flop decks are stretched by these factors in turn (a slow corner needs more)
 SETTLE_SCALES = (1, 3, 10)
 
@@ -67,12 +64,8 @@ SETTLE_SCALES = (1, 3, 10)
 def characterise_seq_timing(cell, netlist: Path, corner, spec, axes, rundir: Path) -> dict:
     """{clk_q: {cell_rise, rise_transition, cell_fall, fall_transition}, async: {cell_x, x_transition}}
     over (transition, load), ns. Repeated with longer waits while Q has not settled (SETTLE_SCALES)."""
-    for scale in SETTLE_SCALES:
-        try:
-            return _seq_timing(cell, netlist, corner, spec, axes, rundir, scale)
-        except NotSettled as e:
-            last = e
-    raise FlowStepFailed(f"{last} (also with waits {SETTLE_SCALES[-1]} times as long)")
+    return with_longer_waits(SETTLE_SCALES,
+                             lambda scale: _seq_timing(cell, netlist, corner, spec, axes, rundir, scale))
 
 
 def _seq_timing(cell, netlist, corner, spec, axes, rundir, scale) -> dict:
