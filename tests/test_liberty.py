@@ -230,6 +230,9 @@ def test_record_independent(checked, faults_caught):
         if math.isfinite(c.error):
             worst[c.entry] = max(worst.get(c.entry, 0.0), c.error)
     ok = not misses and not uncaught
+    REPORT.append(f"{'liberty independent check':28s} {len(comps) - len(misses)}/{len(comps)} within "
+                  f"{read_spec()['tol'] * 100:g} %; worst by entry: "
+                  + ", ".join(f"{k} {v * 100:.2f} %" for k, v in sorted(worst.items(), key=lambda kv: -kv[1])))
     record_check("liberty_independent", ok,
                  why="" if ok else f"{len(misses)} comparisons missed, faults not caught: {uncaught}",
                  comparisons=len(comps), corners=sorted(checked), misses=[c.line() for c in misses][:20],
