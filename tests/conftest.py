@@ -34,7 +34,8 @@ _STARTED: dict[str, Future] = {}
 
 def starts_early(fixture: str, folder: str):
     """Register `fn(base)` as the computation of fixture `fixture` (its base folder: a fresh temporary
-    folder named `folder`), to start in the background when a selected test needs the fixture."""
+    folder named `folder`), to start in the background when a selected test needs the fixture.
+    `fixture` is the pytest fixture's own name (collection knows a test's needs by those names)."""
     def deco(fn):
         if fixture in EARLY:
             raise ValueError(f"early fixture {fixture!r} registered twice")

@@ -39,7 +39,7 @@ def _netlists(base: Path) -> dict:
 
 
 @pytest.fixture(scope="session")
-def netlists(tmp_path_factory):
+def liberty_netlists(tmp_path_factory):
     return early_value("liberty_netlists", tmp_path_factory)
 
 
@@ -58,7 +58,7 @@ def _tt(liberty) -> Path:
     return liberty[lib_name(SPEC, _tt_corner())]
 
 
-@starts_early("liberty_fresh_tt", "liberty_fresh")
+@starts_early("fresh_tt", "liberty_fresh")
 def _fresh_tt(base: Path) -> dict:
     """The typical corner characterised again in this run, on this run's extraction of the cells."""
     nets = early_value("liberty_netlists")
@@ -71,10 +71,10 @@ def _fresh_tt(base: Path) -> dict:
 
 @pytest.fixture(scope="session")
 def fresh_tt(tmp_path_factory):
-    return early_value("liberty_fresh_tt", tmp_path_factory)
+    return early_value("fresh_tt", tmp_path_factory)
 
 
-@starts_early("liberty_checked", "liberty_check")
+@starts_early("checked", "liberty_check")
 def _checked(work: Path) -> dict:
     """The independent check of the committed files at every [check] corner: {library name: [Comparison]}."""
     nets = early_value("liberty_netlists")
@@ -92,10 +92,10 @@ def _checked(work: Path) -> dict:
 
 @pytest.fixture(scope="session")
 def checked(tmp_path_factory):
-    return early_value("liberty_checked", tmp_path_factory)
+    return early_value("checked", tmp_path_factory)
 
 
-@starts_early("liberty_faults_caught", "liberty_faults")
+@starts_early("faults_caught", "liberty_faults")
 def _faults_caught(work: Path) -> dict:
     """Each planted fault on a copy of the committed tt Liberty, the check run on the fault's cell:
     {fault name: [the comparisons that missed]}."""
@@ -114,7 +114,7 @@ def _faults_caught(work: Path) -> dict:
 
 @pytest.fixture(scope="session")
 def faults_caught(tmp_path_factory):
-    return early_value("liberty_faults_caught", tmp_path_factory)
+    return early_value("faults_caught", tmp_path_factory)
 
 
 def test_the_committed_typical_liberty_is_this_runs(fresh_tt, liberty):
@@ -273,13 +273,13 @@ def test_opensta_reads(liberty, tmp_path):
         assert f"cells {len(cells_mod.names())}" in out, out
 
 
-def test_no_liberty_from_a_failed_run(netlists, tmp_path):
+def test_no_liberty_from_a_failed_run(liberty_netlists, tmp_path):
     """A run that fails leaves no finished-looking Liberty."""
     from nested_ratio.errors import NestedError
     bad = tmp_path / "inv_x1.spice"
     bad.write_text(".subckt inv_x1 A Y VPWR VGND\nX1 Y A VGND VGND no_such_model w=1 l=0.15\n.ends\n")
     with pytest.raises(NestedError):
-        characterise(dict(netlists, inv_x1=bad), SPEC.corners[1], tmp_path / "out", cells=["inv_x1"])
+        characterise(dict(liberty_netlists, inv_x1=bad), SPEC.corners[1], tmp_path / "out", cells=["inv_x1"])
     assert not list((tmp_path / "out").glob("*.lib"))
 
 
