@@ -234,6 +234,12 @@ def test_api_and_datasheet_record():
      "1 net(s) on no pin"),
     ('node "clk" 1\nnode "vss" 1\n', 'Ports "vss" and "clk" are electrically shorted.', ["clk", "vss"],
      ["clk", "vss"], False, "electrically shorted"),
+    # the bulk Magic writes with no tap (layer `space`, at infinity) is no net; a tapped one is
+    ('node "clk" 1\nnode "vss" 1\nsubstrate "VSUBS" 0 0 -1073741817 -1073741817 space 0\n', "",
+     ["clk", "vss"], ["clk", "vss"], True, ""),
+    ('node "clk" 1\nsubstrate "vss" 0 0 -40 -120 pdiff 0\n', "", ["clk", "vss"], ["clk", "vss"], True, ""),
+    ('node "clk" 1\nnode "vss" 1\nsubstrate "VSUBS" 0 0 -40 -120 pdiff 0\n', "", ["clk", "vss"],
+     ["clk", "vss"], False, "1 net(s) on no pin: VSUBS"),
 ])
 def test_deviceless_lvs_judge_each_kind(ext, log, lports, sports, ok, words):
     """A cell without devices is judged from Magic's extraction: a clean one passes, and each kind of

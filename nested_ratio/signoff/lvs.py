@@ -61,8 +61,11 @@ def judge_deviceless(ext_text: str, extract_log: str, layout_ports: list[str],
     - each pin's name labels exactly one node of the top cell's .ext: an open leaves two nodes of
       one name, which ext2spice writes as one net;
     - no node on no pin (a floating piece of metal)."""
-    # a net tied to the substrate (a p+ tap's) is Magic's `substrate` record, every other a `node`
-    nodes = re.findall(r'^(?:node|substrate) "([^"]+)"', ext_text, re.M)
+    # a net tied to the substrate (a p+ tap's) is Magic's `substrate` record, every other a `node`;
+    # with no tap Magic still writes the substrate, on layer `space` at its infinite corner: that
+    # record is the bulk, not a drawn net, and is no net of the layout's
+    nodes = [m.group(2) for m in re.finditer(r'^(node|substrate) "([^"]+)"(.*)$', ext_text, re.M)
+             if not (m.group(1) == "substrate" and m.group(3).split()[4:5] == ["space"])]
     why = []
     if sorted(layout_ports) != sorted(schematic_ports):
         why.append(f"pin lists differ: layout {layout_ports}, schematic {schematic_ports}")
