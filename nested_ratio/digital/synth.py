@@ -8,8 +8,13 @@ is not one of cells.toml's, or a Yosys internal cell left unmapped, is an error.
 
 ABC's script is ours because Yosys's default for `-liberty` ends in `&nf`, and ABC 1.01 as built into
 Yosys 0.69 crashes in `&nf` on a library without a buffer cell (ours has none): Yosys reports
-"ABC failed with status B". `map` gives the same kind of mapping. Yosys runs with TMPDIR in the run
-folder, so its ABC files and its Liberty cache are the run's own.
+"ABC failed with status B". `map` gives the same kind of mapping.
+
+Yosys runs with a TMPDIR of the run's own (its ABC files and its Liberty cache), made short under
+/tmp and removed afterwards: with a TMPDIR path longer than about 30 characters and TERM unset or
+`dumb` (CI's environment), Yosys 0.69 waits forever on the ABC process it drives through a pipe
+(measured: 25 characters finish, 35 hang; TERM=xterm finishes at any length). A path in the run
+folder (pytest's are 60 and more) hung every digital test in CI.
 """
 from __future__ import annotations
 
@@ -17,6 +22,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,7 +34,7 @@ from ..prims.stdcell import cells as stdcells
 from . import netlist as nl
 
 TEMPLATES = Path(__file__).parent
-YOSYS_LIMIT_S = 600
+YOSYS_LIMIT_S = 120      # a hang guard: the counter maps in under a second
 # cells that are never logic for ABC (no function it could use, or a constant hilomap places)
 _NOT_LOGIC = ("fill_x1", "tiehi", "tielo")
 
@@ -67,7 +73,7 @@ def synthesise(verilog: Path, top: str, liberty: Path, out_dir: Path) -> SynthRe
     out = Path(out_dir).resolve()
     if out.exists():
         shutil.rmtree(out)
-    (out / "tmp").mkdir(parents=True)
+    out.mkdir(parents=True)
     (out / "abc.script").write_text(jinja_env(TEMPLATES).get_template("abc.script.j2").render())
     v_out, j_out = out / f"{top}.mapped.v", out / f"{top}.mapped.json"
     script = jinja_env(TEMPLATES).get_template("synth.ys.j2").render(
@@ -76,13 +82,16 @@ def synthesise(verilog: Path, top: str, liberty: Path, out_dir: Path) -> SynthRe
         tiehi=_tie("tiehi"), tielo=_tie("tielo"), netlist_v=v_out, netlist_json=j_out)
     (out / "synth.ys").write_text(script)
     log = out / "synth.log"
-    env = dict(os.environ, TMPDIR=str(out / "tmp"))
+    tmp = tempfile.mkdtemp(prefix="ny", dir="/tmp")       # short: see the module's doc
+    env = dict(os.environ, TMPDIR=tmp)
     t0 = time.perf_counter()
     try:
         proc = subprocess.run([yosys, "-q", "-l", str(log), "-s", "synth.ys"], cwd=out, env=env,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=YOSYS_LIMIT_S)
     except subprocess.TimeoutExpired:
         raise FlowStepFailed(f"yosys did not finish {out / 'synth.ys'} within {YOSYS_LIMIT_S} s") from None
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     wall = time.perf_counter() - t0
     if proc.returncode != 0 or not j_out.is_file() or not v_out.is_file():
         text = (log.read_text() if log.is_file() else "") + proc.stdout + proc.stderr

@@ -3,7 +3,9 @@
 read_liberty -lib {{ liberty }}
 read_verilog -noautowire {{ verilog }}
 hierarchy -check -top {{ top }}
-synth -top {{ top }} -flatten
+# -noabc: the one ABC run is the mapping below (synth's own generic ABC pass, with its default &nf
+# script, hung under CI's environment)
+synth -top {{ top }} -flatten -noabc
 # flip-flops: what the library has (dffr_x1: rising edge, reset low to 0; dffs_x1: set low to 1), an
 # enable or a synchronous reset becomes logic in front of D
 dfflegalize -cell $_DFF_PN0_ 01 -cell $_DFF_PN1_ 01
