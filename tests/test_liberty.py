@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import math
 import os
-import shutil
 import subprocess
 import time
 import tomllib
@@ -243,9 +242,8 @@ def test_record_independent(checked, faults_caught):
 
 
 def _tool(name):
-    if shutil.which(name) is None:
-        pytest.skip(f"{name} is not on PATH")
-    return shutil.which(name)
+    from nested_ratio.kit import require_tool
+    return require_tool(name)     # a missing tool is an error, never a skip
 
 
 def test_yosys_reads_and_maps(liberty, tmp_path):
@@ -255,9 +253,10 @@ def test_yosys_reads_and_maps(liberty, tmp_path):
         "  assign y = s ? (a ^ b) : ~(a & b);\n"
         "  always @(posedge clk or negedge rn) if (!rn) q <= 0; else q <= a | b;\nendmodule\n")
     for name, p in liberty.items():
-        r = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {p}; read_verilog t.v; synth -top t; "
+        r = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {p}; read_verilog t.v; synth -top t -noabc; "
                             f"dfflibmap -liberty {p}; abc -liberty {p} -script +strash;map;topo; "
-                            f"stat -liberty {p}"], cwd=tmp_path, capture_output=True, text=True)
+                            f"stat -liberty {p}"], cwd=tmp_path, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, timeout=300)
         assert r.returncode == 0, f"{name}: {r.stdout[-2000:]}{r.stderr[-2000:]}"
         assert "warning" not in (r.stdout + r.stderr).lower(), r.stdout + r.stderr
 
