@@ -83,6 +83,7 @@ def _in_background(name: str, fn, base: Path) -> Future:
     return f
 
 
+@pytest.hookimpl(trylast=True)     # after -k/-m have deselected: start only what the chosen tests need
 def pytest_collection_modifyitems(session, config, items):
     if config.option.collectonly:
         return
