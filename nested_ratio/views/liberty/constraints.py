@@ -6,8 +6,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from ...errors import FlowStepFailed
-from .run import model_line, num, render, run, subckt_ports, with_longer_waits
-from .seq import SETTLE_SCALES, NotSettled, ff_roles, map_nodes
+from .run import map_nodes, model_line, num, render, run, subckt_ports, with_longer_waits
+from .seq import SETTLE_SCALES, NotSettled, ff_roles
 
 ENABLED = True
 # halvings of each search's bracket (a count): the bracket is (clock + edge ramps) + 2 units wide (a unit:

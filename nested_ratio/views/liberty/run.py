@@ -107,6 +107,25 @@ class NotSettled(FlowStepFailed):
     """A node had not settled before the deck's next event: the run is repeated with longer waits."""
 
 
+def map_nodes(cell, ports, names: dict, tie: dict | None = None) -> list[str]:
+    """The deck's node for each port of the cell's subcircuit, in order: a driven pin's own node
+    (`names`), a pin held at a logic level (`tie`: 1 to "hi", 0 to ground), the rails."""
+    tie = tie or {}
+    out = []
+    for p in ports:
+        if p in names:
+            out.append(names[p])
+        elif p in tie:
+            out.append("hi" if tie[p] else "0")
+        elif p == "VPWR":
+            out.append(names.get("VPWR", "vdd"))
+        elif p == "VGND":
+            out.append("0")
+        else:
+            raise FlowStepFailed(f"{cell.name}: netlist port {p} is no pin the characteriser drives")
+    return out
+
+
 def with_longer_waits(scales, attempt, what: str = "waits"):
     """`attempt(scale)` for each wait scale in `scales` in turn, until a run settles (an attempt that
     raises NotSettled is repeated at the next scale); the last NotSettled, named, when none did."""

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ...errors import FlowStepFailed, NestedError
-from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, NotSettled, model_line, num, render, run, subckt_ports, \
-    with_longer_waits
+from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, NotSettled, map_nodes, model_line, num, render, run, \
+    subckt_ports, with_longer_waits
 
 SETTLED = 0.02
 
@@ -41,20 +41,6 @@ def ff_roles(cell) -> FF:
         raise NestedError(f"{cell.name}: one output must have the function IQ")
     return FF(clock=n.group(1), data=d.group(1), async_pin=m.group(2), async_on=0 if m.group(1) else 1,
               kind=kind, q0=0 if kind == "clear" else 1, q=qs[0])
-
-
-def map_nodes(cell, ports, names: dict) -> list[str]:
-    out = []
-    for p in ports:
-        if p in names:
-            out.append(names[p])
-        elif p == "VPWR":
-            out.append(names.get("VPWR", "vdd"))
-        elif p == "VGND":
-            out.append("0")
-        else:
-            raise FlowStepFailed(f"{cell.name}: netlist port {p} is no pin the characteriser drives")
-    return out
 
 
 # the waits of the flip-flop decks are stretched by these factors in turn (a slow corner needs more)

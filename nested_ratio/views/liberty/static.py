@@ -5,23 +5,7 @@ from pathlib import Path
 
 from ...errors import FlowStepFailed
 from .logic import comb_arcs, input_states, when
-from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, model_line, num, render, run, subckt_ports
-
-
-def _nodes(ports, cell, tie: dict, own: dict) -> list[str]:
-    out = []
-    for p in ports:
-        if p in own:
-            out.append(own[p])
-        elif p in tie:
-            out.append("hi" if tie[p] else "0")
-        elif p == "VPWR":
-            out.append(own.get("VPWR", "vdd"))
-        elif p == "VGND":
-            out.append("0")
-        else:
-            raise FlowStepFailed(f"{cell.name}: netlist port {p} is no pin of the cell")
-    return out
+from .run import LEAK_ABSTOL, PIN_CAP_WINDOW_S, map_nodes, model_line, num, render, run, subckt_ports
 
 
 def characterise_static(cell, netlist: Path, corner, spec, axes, rundir: Path) -> dict:
@@ -30,13 +14,13 @@ def characterise_static(cell, netlist: Path, corner, spec, axes, rundir: Path) -
     leak = []
     for k, st in enumerate(input_states(cell)):
         own = {o: f"l{k}_{o}" for o in cell.outputs} | {"VPWR": f"vl{k}"}
-        leak.append(dict(when=when(st), state=st, nodes=_nodes(ports, cell, st, own)))
+        leak.append(dict(when=when(st), state=st, nodes=map_nodes(cell, ports, own, st)))
     caps = []
     for arc in comb_arcs(cell) if cell.inputs else []:
         for s in arc.states:
             k = len(caps)
             own = {arc.pin: f"p{k}"} | {o: f"c{k}_{o}" for o in cell.outputs}
-            caps.append(dict(pin=arc.pin, when=s.when(), nodes=_nodes(ports, cell, dict(s.side), own),
+            caps.append(dict(pin=arc.pin, when=s.when(), nodes=map_nodes(cell, ports, own, dict(s.side)),
                              loads=[f"c{k}_{o}" for o in cell.outputs]))
     slew = axes.slew_ns[len(axes.slew_ns) // 2] * 1e-9
     deck = render("static.spice.j2", cell=cell.name, corner=str(corner),

@@ -94,18 +94,15 @@ def write_liberty(name: str, corner, spec, axes, cells: dict, meta: dict) -> str
     w.attr("default_leakage_power_density", "0")
     dt = f"delay_{len(axes.slew_ns)}x{len(axes.load_pf)}"
     ct = f"constraint_{len(axes.constraint_ns)}x{len(axes.constraint_ns)}"
-    w.open("lu_table_template", dt)
-    w.attr("variable_1", "input_net_transition")
-    w.attr("variable_2", "total_output_net_capacitance")
-    _index(w, "index_1", axes.slew_ns)
-    _index(w, "index_2", axes.load_pf)
-    w.close()
-    w.open("lu_table_template", ct)
-    w.attr("variable_1", "constrained_pin_transition")
-    w.attr("variable_2", "related_pin_transition")
-    _index(w, "index_1", axes.constraint_ns)
-    _index(w, "index_2", axes.constraint_ns)
-    w.close()
+    for name, (var_1, index_1), (var_2, index_2) in (
+            (dt, ("input_net_transition", axes.slew_ns), ("total_output_net_capacitance", axes.load_pf)),
+            (ct, ("constrained_pin_transition", axes.constraint_ns), ("related_pin_transition", axes.constraint_ns))):
+        w.open("lu_table_template", name)
+        w.attr("variable_1", var_1)
+        w.attr("variable_2", var_2)
+        _index(w, "index_1", index_1)
+        _index(w, "index_2", index_2)
+        w.close()
     for cname, rec in cells.items():
         _cell(w, cname, rec, axes, dt, ct)
     w.close()
