@@ -72,3 +72,16 @@ def require_writable(folder: Path, what: str) -> None:
         os.remove(tmp)
     except OSError as e:
         raise NestedError(f"{what} {folder} cannot be written ({e.strerror or e}); nothing was done") from None
+
+
+def write_or_check(path: Path, text: str, check: bool) -> int:
+    """A committed file rendered from the sources: with `check`, compare and write nothing (exit code
+    1 when it differs); else write it whole. Prints which."""
+    path = Path(path)
+    if check:
+        same = path.is_file() and path.read_text() == text
+        print(f"{path}: {'current' if same else 'differs from its sources; run without --check'}")
+        return 0 if same else 1
+    atomic_write(path, text)
+    print(f"wrote {path}")
+    return 0

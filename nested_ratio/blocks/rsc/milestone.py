@@ -220,14 +220,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     with tempfile.TemporaryDirectory() as tmp:
         text = render(sized(Path(a.dir) if a.dir else Path(tmp)))
-    if a.check:
-        same = OUT.is_file() and OUT.read_text() == text
-        print(f"{OUT.name}: {'up to date' if same else 'differs from its rendering'}")
-        return 0 if same else 1
-    from ...files import atomic_write
-    atomic_write(OUT, text)
-    print(f"wrote {OUT}")
-    return 0
+    from ...files import write_or_check
+    return write_or_check(OUT, text, a.check)
 
 
 if __name__ == "__main__":

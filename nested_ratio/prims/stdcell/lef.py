@@ -20,7 +20,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...errors import NestedError
-from ...files import atomic_write
+from ...files import atomic_write, write_or_check
 from ...kit.layers import LAYERS
 from .cells import GROUND, POWER, cell, library_name, names
 from .checks import pin_boxes
@@ -144,13 +144,7 @@ def main(argv: list[str]) -> int:
     import tempfile
     with tempfile.TemporaryDirectory(prefix="nested_lef_") as tmp:
         text = fresh_library_text(Path(tmp))
-    if "--check" in argv:
-        same = LIBRARY_LEF.is_file() and LIBRARY_LEF.read_text() == text
-        print(f"{LIBRARY_LEF}: {'current' if same else 'differs from the layout; run without --check'}")
-        return 0 if same else 1
-    atomic_write(LIBRARY_LEF, text)
-    print(f"wrote {LIBRARY_LEF}")
-    return 0
+    return write_or_check(LIBRARY_LEF, text, "--check" in argv)
 
 
 if __name__ == "__main__":
