@@ -26,7 +26,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 from fractions import Fraction as F
-from functools import cached_property
+from functools import cached_property, lru_cache
 
 from ...errors import NestedError
 
@@ -117,6 +117,9 @@ class Config:
 
     def node_voltages(self, phase: int) -> dict[str, F]:
         """No-load voltage of every node (DC, stage terminals, cap plates) in phase 1 or 2."""
+        return dict(_node_voltages(self, phase))
+
+    def _node_voltages(self, phase: int) -> dict[str, F]:
         v = dict(self.dc)
         for i, ((t, b, m), mode) in enumerate(zip(self.stage_terminals(), self.modes), 1):
             on = MODES[mode][phase - 1]
@@ -141,6 +144,12 @@ class Config:
             for n in ("c1t", "c1b", "c2t", "c2b"):
                 v[f"s{i}.{n}"] = local[n]
         return v
+
+
+@lru_cache(maxsize=None)
+def _node_voltages(cfg: Config, phase: int) -> dict[str, F]:
+    # exact fractions are slow and the state list asks for every configuration many times
+    return cfg._node_voltages(phase)
 
 
 def enumerate_configs(space: str = "paper") -> list[Config]:
@@ -199,12 +208,12 @@ class ChargeFlow:
     static: tuple        # names of the static switches among a_s
     elements: list       # caps merged where they are in parallel in both phases: (names, a_c, share)
 
-    @property
+    @cached_property
     def rho_norm(self) -> F:
         """sum a_c^2 / C_i with C in units of the total flying capacitance: R_SSL = rho_norm/(f C_tot)."""
         return sum((q * q / self.a_c_share[c] for c, q in self.a_c.items()), F(0))
 
-    @property
+    @cached_property
     def k_fsl(self) -> F:
         """Eq. 8 with one R_on for every position: R_FSL = k_fsl * R_on (2 a^2 a phase a switch)."""
         return sum((2 * q * q for q in self.a_s.values()), F(0))
@@ -225,6 +234,12 @@ class ChargeFlow:
 
 
 def charge_flow(cfg: Config) -> ChargeFlow:
+    """The configuration's charge multipliers (exact; computed once a configuration: see _charge_flow)."""
+    return _charge_flow(cfg)
+
+
+@lru_cache(maxsize=None)
+def _charge_flow(cfg: Config) -> ChargeFlow:
     caps, sws = network(cfg)
     var = [("cap", c.name) for c in caps] + [("sw", s.name, k) for s in sws for k in s.phases]
     idx = {v: i for i, v in enumerate(var)}
