@@ -51,7 +51,7 @@ DECK = "ideal_rsc"
 SHARED_NODES = {"vin": "vin", "gnd": "0", "a": "a", "mid": "mid", "out": "out"}
 METHODS = ("trap", "gear")
 # the bench's options beyond the brief's list, with their defaults
-OPTIONS = dict(edge_fraction=1e-3, node_cap=1e-18, c_dc=0.0, method="trap", reltol=1e-3)
+OPTIONS = dict(edge_fraction=1e-3, node_cap=1e-18, c_dc=0.0, method="trap", reltol=1e-3, parasitics=())
 
 
 def _fmt(x: float) -> str:
@@ -139,6 +139,13 @@ def bench_params(*, c_tot, r_on, f_sw, vin, loads, cl, units=8, phases=8, dead_f
     if dead_fraction and p["edge_fraction"] > dead_fraction:
         raise NestedError(f"the clock edges ({p['edge_fraction']} T) are longer than the dead time "
                           f"({dead_fraction} T)")
+    try:
+        par = tuple((str(a), str(b), float(c)) for a, b, c in p["parasitics"])
+    except (TypeError, ValueError):
+        raise NestedError(f"parasitics must be (node, node, F) triples, got {p['parasitics']!r}") from None
+    if any(not math.isfinite(c) or c < 0 for _, _, c in par):
+        raise NestedError(f"parasitics: every capacitance must be >= 0 F, got {[c for _, _, c in par]}")
+    p["parasitics"] = par
     if p["method"] not in METHODS:
         raise NestedError(f"method {p['method']!r}; known: {', '.join(METHODS)}")
     if not 0 < p["reltol"] <= 1e-2:
@@ -156,7 +163,9 @@ def render(cfg: Config, *, c_tot: float, r_on: float, f_sw: float, vin: float, l
     loads: DC load currents (A), each held for settle_periods + measure_periods whole periods and
     measured over the last measure_periods; cl: the capacitor on out (F). options (OPTIONS):
     edge_fraction (clock edge / T), node_cap (F from every unit node to ground), c_dc (F on a and
-    mid: a diagnostic only, the converter has none), method (trap or gear), reltol.
+    mid: a diagnostic only, the converter has none), method (trap or gear), reltol, parasitics
+    ((node, node, F) triples added to every unit, nodes named as topology.network names them, "gnd"
+    for ground: the plates' parasitics and junctions the loss model counts, loss_model.bench_parasitics).
     """
     check_config(cfg)
     p = bench_params(c_tot=c_tot, r_on=r_on, f_sw=f_sw, vin=vin, loads=loads, cl=cl, units=units,
@@ -204,12 +213,19 @@ def _render(cfg: Config, p: dict, raw_name: str | None) -> str:
                 usw.append({"name": f"u{u}_{_san(s.name)}", "a": a, "b": b, "ctrl": ctrl[ph[0]]})
             else:
                 raise NestedError(f"{cfg.name}: switch {s.name} has phases {s.phases}; expected (1,), (2,) or (1, 2)")
+        known = {n for c in caps for n in (c.top, c.bot)} | {n for sw in switches for n in (sw.a, sw.b)} | {"gnd"}
+        upar = []
+        for k, (a, b, c) in enumerate(p["parasitics"]):
+            bad = [x for x in (a, b) if x not in known]
+            if bad:
+                raise NestedError(f"{cfg.name}: parasitic {k} names {bad}, no node of the network")
+            upar.append({"name": f"u{u}_p{k}", "a": _node(a, u), "b": _node(b, u), "value": _fmt(c / 1.0)})
         for e in ucaps:
             nodes.update((e["top"], e["bot"]))
         for e in usw + ustat:
             nodes.update((e["a"], e["b"]))
         unit_elems.append({"index": u, "offset": _tfmt(offset), "caps": ucaps, "switches": usw,
-                           "statics": ustat})
+                           "statics": ustat, "parasitics": upar})
 
     loads = p["loads"]
     seg = p["settle_periods"] + p["measure_periods"]

@@ -46,6 +46,9 @@ S{{ s.name }} {{ s.a }} {{ s.b }} {{ s.ctrl }} 0 swi
 {%- for r in u.statics %}
 R{{ r.name }} {{ r.a }} {{ r.b }} {{ r.value }}
 {%- endfor %}
+{%- for c in u.parasitics %}
+C{{ c.name }} {{ c.a }} {{ c.b }} {{ c.value }}
+{%- endfor %}
 {%- endfor %}
 {%- for n in node_caps %}
 Cn_{{ n }} {{ n }} 0 {{ node_cap }}
