@@ -142,7 +142,7 @@ def cmd_size(a) -> int:
     design = sizing.load_design()
     with tempfile.TemporaryDirectory(prefix="nested_size_") as tmp:
         mos, mim = sizing.measured_figures(Path(a.dir) if a.dir else Path(tmp), design)
-    sz = sizing.size(ld, design, mos, mim)
+    sz = sizing.size(ld, design, mos, mim, grid="grid_full" if a.full else "grid")
     paper = sizing.paper_case()
     print("\n".join(sizing.report(sz, paper)), flush=True)
     if a.json:
@@ -331,6 +331,8 @@ def parser() -> argparse.ArgumentParser:
     z.add_argument("--rs", default=None, help="the R_S Eq. 2 is evaluated with, ohm (default 500, the brief's)")
     z.add_argument("--json", default=None, help="write the whole table (every configuration) here")
     z.add_argument("--dir", default=None, help="keep the device-figure runs here (default: a temporary folder)")
+    z.add_argument("--full", action="store_true",
+                   help="choose the state list on design.toml's full VIN x IL grid (CI: the short one)")
     pr = sub.add_parser("prim", help="build a primitive, sign it off, write GDS, netlists and datasheet")
     psub = pr.add_subparsers(dest="prim", required=True)
     for kind in ("pair", "mirror"):

@@ -338,33 +338,6 @@ def test_plate_energy_by_hand():
     assert losses.plate_energy(par, dict(dv, c2t=-1.0)) == pytest.approx(10e-15 + 5e-15 * 4)
 
 
-def test_size_models_estimate_counts_every_measured_loss():
-    """sizing.efficiency_with_losses at VIN 1.3, 1.75, 2.2 V and IL 50, 200 uA against the same sum
-    written out here from the state table and the committed losses (units x f_SW x each stage's
-    energies): every point has a state inside the window, and the two agree."""
-    from nested_ratio.blocks.rsc import sizing
-    sz = _sizing()
-    lt = losses.load()
-    units = sz.design["topology"]["units"]
-    for vin, il in sizing.estimate_points(sz.load):
-        d = sizing.efficiency_with_losses(sz, vin, il, lt)
-        assert d is not None, (vin, il)
-        s = next(x for x in sz.states if x.index == d["state"])
-        e = 0.0
-        for k in (1, 2, 3):
-            m = s.config.modes[k - 1]
-            dv, span = losses.stage_swings(s.config, k, vin)
-            e += lt["modes"][m]["e_drive_j"] + losses.plate_energy(lt["parasitics_f"], dv) \
-                + lt["modes"][m]["e_rest_j"] * (span / lt["modes"][m]["span_v"]) ** 2
-        ctrl = sum(sz.design["power_budget"][k] for k in sizing.UNMEASURED_CONTROL) * 1e-6
-        p_in = vin * float(s.cr) * il + units * s.f_sw * e + ctrl
-        assert d["efficiency"] == pytest.approx(s.vout(vin, il) * il / p_in, rel=1e-9)
-        REPORT.append(f"rsc size with measured losses: VIN {vin:.3g} V IL {il * 1e6:.0f} uA: state {d['state']} "
-                      f"{d['config']} at {d['f_sw'] / 1e6:g} MHz, efficiency {d['efficiency']:.1%} (drive "
-                      f"{d['p_drive'] * 1e6:.0f} uW, plates {d['p_plates'] * 1e6:.1f} uW, rest {d['p_rest'] * 1e6:.1f} uW, "
-                      f"conduction {d['p_conduction'] * 1e6:.1f} uW, P_out {d['p_out'] * 1e6:.0f} uW)")
-
-
 def test_make_flow_in_an_empty_folder(tmp_path, stage):
     """`nested build rsc_stage && make gds drc lvs pex geometry`, then `make check` on the module's
     runs (as `make sim` writes them): each sign-off step passes; check prints the gate's verdict and the

@@ -70,9 +70,10 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
   - **W_opt.** Eq. 19 gives W_opt = {{ w_opt[0]|f(".0f") }}-{{ w_opt[1]|f(".0f") }} um for these positions, so the chosen {{ w_single|f(".1f") }} um trades a
     little conduction loss for gate charge.
 - **Device type.** Stress is the largest voltage across any two terminals at VIN {{ ld.vin_max|f("g") }} V, from the
-  chosen states' node voltages. It is at most {{ stress_thin|f(".2f") }} V except at `{{ thick.name }}`,
-  {{ thick_where }}. That switch sees {{ thick.stress|f(".2f") }} V ({{ thick_frac }} of VIN) and is an
-  {{ thick.device }} of {{ thick.w|f(".0f") }} um ({{ thick.nf }} fingers of {{ thick.w_finger|f("g") }} um a unit). Every other position is nfet_01v8.
+  node voltages of the Eq. 14 table's states and of the state list's entries (below). It is at most {{ stress_thin|f(".2f") }} V
+  except at {% for t in thick %}`{{ t.name }}`, {{ thick_where[t.name] }}{{ "; and at " if not loop.last else ". " }}{% endfor %}
+  {% for t in thick %}`{{ t.name }}` sees {{ t.stress|f(".2f") }} V ({{ thick_frac[t.name] }} of VIN){{ ", " if not loop.last else "; " }}{% endfor %}each is an
+  {{ thick[0].device }} of {{ thick[0].w|f(".0f") }} um ({{ thick[0].nf }} fingers of {{ thick[0].w_finger|f("g") }} um a unit). Every other position is nfet_01v8.
 - **Gate drive.** At VIN {{ ld.vin_min|f("g") }} V the rails 0..VIN give fewer than {{ sw.drive_vgs|f("g") }} V above the source for {{ n_bootstrap }}
   of the {{ n_used }} positions (the "drive from 0..VIN,min" column). The constant-Ron driver (Sec. III)
   therefore needs a supply referenced to each switch's source: a bootstrapped rail. This is the
@@ -105,6 +106,70 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
 
   Gate charge (Eq. 15, n C_g V_sw^2 f_SW) adds {{ gate_uw[0]|f(".1f") }}-{{ gate_uw[1]|f(".1f") }} uW, depending on the state.
 
+## The state list the state machine walks
+
+The {{ states|length }} states above were each given one f_SW for Eq. 14's margin alone, and the first estimate of
+efficiency left out every loss that scales with f_SW. `state_list.py` chooses the list the state machine
+walks (it sets the ratio and f_SW together: urso2020 abstract and Sec. II.D) from every configuration of
+the cell at every division, {{ sl.candidates }} candidates, counting every loss the library has measured
+(`loss_model.py`, converter level, nominal case):
+
+- conduction, R_S IL^2 (Eqs. 6-8);
+- drive: each toggled position's driver a period, its charge from vh, vrep, vdd_ctl and VIN measured by
+  the switch bench on the extracted cell at the position's own source voltage and VIN
+  (`prims/switch/drive_charges.json`), the rails' share counted at the drive rail's efficiency limit;
+- plates: the flying caps' plate parasitics of the stage's extraction (`rsc_stage/losses.json`), each
+  stage at its own swings;
+- junctions: the rest of the stage's measured no-load loss, scaled by each stage's span squared;
+- control: the budget lines above for the comparators, the state machine, the clock and the
+  non-overlap generators ({{ sl_control_uw|f(".1f") }} uW).
+
+**The rule.** The walk moves one entry a state-machine cycle: up below the window, down above it. From
+any entry and any (VIN, IL) it must come to rest inside {{ ld.lo|f(".2f") }}-{{ ld.hi|f(".2f") }} V in every process case, so every
+step keeps {{ sl_margin_mv|f(".0f") }} mV (the comparators' 3-sigma offset, a threshold's possible shift) from both of
+Eq. 14's bounds at the four corners in every case, and the two ends keep as much from the window.
+Since a step is bilinear in VIN and IL, the corners bound it everywhere; the test also runs the walk
+itself from every entry at every point of the {{ sl_grid[0] }} x {{ sl_grid[1] }} grid in every case ({{ "it rests inside at every one" if sl_walk_ok else "it fails somewhere" }}).
+Where two entries lie inside the window the walk may rest on either, so the list's efficiency at a
+point is the worse of them. The list has the best worst case over the grid, then the best mean.
+
+| # | CR | configuration | f_SW | R_S nom [low..high] (ohm) | VOUT at {% for v, i in ld.corners %}{{ v|f("g") }} V/{{ (i * 1e6)|f("g") }} uA{{ ", " if not loop.last }}{% endfor %} | next step, least..largest (mV) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+{% for row, s in sl_rows %}
+| {{ row.entry }} | {{ s.cr }} | {{ s.config.name }} | {{ (s.f_sw / 1e6)|f(".0f") }} MHz | {{ s.r_s()|f(".0f") }} [{{ s.r_s("low")|f(".0f") }}..{{ s.r_s("high")|f(".0f") }}] | {% for v in row.vout.values() %}{{ v|f(".3f") }}{{ ", " if not loop.last }}{% endfor %} | {% if row.step %}{{ (row.step.step_min * 1e3)|f(".1f") }}..{{ (row.step.step_max * 1e3)|f(".1f") }}{% else %}(last){% endif %} | {% if row.step %}{{ (row.step.margin * 1e3)|f(".1f") }}{% else %}-{% endif %} |
+{% endfor %}
+
+The ends keep {{ sl_ends_mv[0]|f(".1f") }} mV (entry 1 under the window's top at {{ ld.vin_max|f("g") }} V, {{ (ld.il_min * 1e6)|f("g") }} uA) and {{ sl_ends_mv[1]|f(".1f") }} mV
+(entry {{ sl.entries|length }} over its bottom at {{ ld.vin_min|f("g") }} V, {{ (ld.il_max * 1e6)|f("g") }} uA) in the worst case.
+
+**The reset entry** (the highest ratio, where the start-up block of the next release releases the state
+machine) is entry {{ sl.reset.index }}, CR {{ sl.reset.cr }}, {{ sl.reset.config.name }} at {{ (sl.reset.f_sw / 1e6)|f("g") }} MHz.
+{% if sl_configs_new %}The list uses {{ sl_configs_new|length }} configuration{{ "s" if sl_configs_new|length > 1 }} the Eq. 14 table does not; the switch positions are sized for both.{% endif %}
+
+
+**Why these entries.** The drive is {{ (sl_drive_share[0] * 100)|f(".0f") }}-{{ (sl_drive_share[1] * 100)|f(".0f") }} % of the input power at {{ sl_ref[1][0]|f("g") }} V and {{ (sl_ref[1][1] * 1e6)|f("g") }} uA: each driver takes
+{{ q_vh_fc[0]|f(".0f") }}-{{ q_vh_fc[1]|f(".0f") }} fC from vh a cycle over the VIN range, {{ q_ratio|f(".0f") }} times or more its switch's gate charge at
+{{ sw.drive_vgs|f("g") }} V. Each entry's f_SW is then mostly the question of which division Eq. 14's steps allow at that
+ratio: the list takes {% for d, n in sl_divs.items() if n %}/{{ d }} for {{ n }}{{ ", " if not loop.last }}{% endfor %}{{ " and never /1" if not sl_divs[1] }}. On the same {{ sl_grid[0] }} x {{ sl_grid[1] }} grid with the same model
+(the worst entry the walk may rest on):
+
+| | peak | minimum over VIN at {{ (ld.il_max * 1e6)|f("g") }} uA | minimum over VIN at {{ (ld.il_min * 1e6)|f("g") }} uA | mean over the grid |
+|---|---|---|---|---|
+| this list | {{ (sl_mine.peak * 100)|f(".2f") }} % | {{ (sl_mine.min_at_il_max * 100)|f(".2f") }} % | {{ (sl_mine.min_at_il_min * 100)|f(".2f") }} % | {{ (sl_mine.mean * 100)|f(".2f") }} % |
+| the Eq. 14 table | {{ (sl_today.peak * 100)|f(".2f") }} % | {{ (sl_today.min_at_il_max * 100)|f(".2f") }} % | {{ (sl_today.min_at_il_min * 100)|f(".2f") }} % | {{ (sl_today.mean * 100)|f(".2f") }} % |
+
+**One list, no load bit.** Two lists switched by a load bit can at best give, at every point, the best
+candidate inside the window: worst {{ (sl_bound.min * 100)|f(".2f") }} %, mean {{ (sl_bound.mean * 100)|f(".2f") }} %. That bound ignores that each of
+the two lists must itself walk; against the one list's {{ (sl_mine.min * 100)|f(".2f") }} % and {{ (sl_mine.mean * 100)|f(".2f") }} % it is not worth a
+second list and its hysteresis while the drive sets every figure. The efficiency row stays on the
+unmet list by two orders of magnitude: the driver's charge, not the list, is what has to change.
+
+**Checked independently** (`tests/test_rsc_state_list.py`): the ideal-switch bench runs every entry at
+its f_SW with the plates' and junctions' capacitances added, at no load and at both ends of the IL
+range, and agrees with the model's R_S within 10 %, its input power within 5 % and its no-load power
+within 10 %; two entries swapped, or an f_SW taken as half, fail. The drive term against the stage's
+own measured drive (every driver of a stage at its real source voltage): within 10 % in each mode.
+
 ## The brief's rows, in turn
 
 {% set reg = spec.vout_regulation %}
@@ -114,11 +179,11 @@ stage and no new capacitance. The space grows to {{ configs }} configurations an
 |---|---|---|
 | VOUT {{ reg.typ|f(".1f") }} V +-{{ ((reg.max - reg.typ) / reg.typ * 100)|f(".0f") }} % over VIN {{ operating.vin[0]|f("g") }}-{{ operating.vin[1]|f("g") }} V, IL {{ (operating.il[0] * 1e6)|f("g") }}-{{ (operating.il[1] * 1e6)|f("g") }} uA | {% if window_held %}Some state sits inside the window at every point of a {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL, in all three cases{% else %}A {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL has points with no state inside the window{% endif %}. The top state ({{ hi_end[0].cr }}) gives {{ hi_end[3].high|f(".3f") }} V at {{ hi_end[1]|f("g") }} V and {{ (hi_end[2] * 1e6)|f("g") }} uA in the high-R_S case. **Known hard corner ({{ lo_end[1]|f("g") }} V, {{ (lo_end[2] * 1e6)|f("g") }} uA):** CR 1/2 alone gives {{ half_vout|f(".2f") }} V, since it would need R_S of {{ half_rs_kohm|sig(1) }} kohm. It is resolved by design: state {{ lo_end[0].index }} is CR {{ lo_end[0].cr }} ({{ lowest_modes }}, a ratio the cell allows) at {{ (lo_end[0].f_sw / 1e6)|f(".0f") }} MHz, giving {{ lo_end[3].nom|f(".3f") }} V ({{ lo_end[3].low|f(".3f") }} V at the lowest R_S). No revision. | {{ verdict(window_held) }} |
 | Every state step monotonic (Eq. 14) and finer than {{ spec.state_step.max|f("g") }} VOUT | Every step lies between {{ step_lo_mv|f(".1f") }} mV and {{ step_hi_mv|f(".0f") }} mV at all four corners in every case. The worst margin is {{ margin_mv|f(".1f") }} mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | {{ verdict(steps_ok) }} |
-| Peak efficiency >= {{ spec.efficiency_peak.min|f("g") }} %, drivers and control included | VOUT IL / (CR VIN IL + gate charge + {{ ctrl_uw|f(".1f") }} uW), best state in the window on a {{ eff_grid[0] }} x {{ eff_grid[1] }} grid: {{ eta_pct|f(".1f") }} % (state {{ eta_state }}, VIN {{ eta_vin|f(".2f") }} V, {{ eta_il_ua|f(".0f") }} uA). Not counted: MiM bottom-plate and p-well junction charge, dead time. They need about {{ (eta_pct - spec.efficiency_peak.min)|f(".0f") }} points to fall to {{ spec.efficiency_peak.min|f("g") }} %. | {{ verdict(eta_pct >= spec.efficiency_peak.min) }} |
+| Peak efficiency >= {{ spec.efficiency_peak.min|f("g") }} %, drivers and control included | The first estimate, VOUT IL / (CR VIN IL + gate charge + {{ ctrl_uw|f(".1f") }} uW), best state in the window on a {{ eff_grid[0] }} x {{ eff_grid[1] }} grid: {{ eta_pct|f(".1f") }} % (state {{ eta_state }}, VIN {{ eta_vin|f(".2f") }} V, {{ eta_il_ua|f(".0f") }} uA). With every measured loss (the state list, above) the peak is {{ (sl_mine.peak * 100)|f(".2f") }} %: the drivers' charge takes the rest. | {{ verdict(sl_mine.peak * 100 >= spec.efficiency_peak.min) }} |
 | Ripple <= {{ (spec.vout_ripple_pp.max * 1e3)|f("g") }} mVpp at {{ (ld.il_max * 1e6)|f("g") }} uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: {% if ripple_mv[0]|f(".1f") == ripple_mv[1]|f(".1f") %}{{ ripple_mv[1]|f(".1f") }} mV in every state{% else %}{{ ripple_mv[0]|f(".1f") }}-{{ ripple_mv[1]|f(".1f") }} mV{% endif %}{% if f_phases_mhz|length == 1 %}, because f_SW N_phases is {{ f_phases_mhz[0]|f("g") }} MHz at every division{% endif %}. The converter has no output cap of its own; the row is held with the load's {{ cl_pf|f("g") }} pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.2-17.7 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | {{ verdict(ripple_mv[1] <= spec.vout_ripple_pp.max * 1e3) }} |
 | Comparator offset <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma {{ pair_sigma_mv|f(".1f") }} mV at W {{ pair_wl[0]|f("g") }} um, L {{ pair_wl[1]|f("g") }} um), so A_VT is about {{ a_vt_mv_um|f(".0f") }} mV um. 3 sigma <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV needs WL >= {{ wl_min|f(".1f") }} um² an input device; W {{ cmp_wl[0]|f("g") }} um, L {{ cmp_wl[1]|f("g") }} um gives {{ cmp_3sigma_mv|f(".1f") }} mV. | {{ verdict(cmp_ok) }} |
 | VOUT back within {{ (spec.load_step_recovery.max * 1e6)|f("g") }} us after a {{ (ld.il_min * 1e6)|f("g") }} -> {{ (ld.il_max * 1e6)|f("g") }} uA step | The FSM moves one state a {{ fsm_mhz|f("g") }} MHz cycle. The step drops VOUT by at most {{ dil_ua|f("g") }} uA x {{ rs_max|f(".0f") }} ohm = {{ drop_mv|f(".0f") }} mV, and a state step is at least {{ step_lo_mv|f(".0f") }} mV, so it takes at most {{ moves }} moves plus one cycle of latency: about {{ recovery_us|f(".0f") }} us. | {{ verdict(recovery_ok) }} |
-| Stretch: efficiency >= {{ spec.efficiency_peak_stretch.min|f("g") }} % | {{ eta_pct|f(".1f") }} % by the same estimate, {{ (eta_pct - spec.efficiency_peak_stretch.min)|f(".0f") }} points {{ "above" if eta_pct >= spec.efficiency_peak_stretch.min else "below" }} the stretch line. | {{ verdict(eta_pct >= spec.efficiency_peak_stretch.min) }} |
+| Stretch: efficiency >= {{ spec.efficiency_peak_stretch.min|f("g") }} % | {{ eta_pct|f(".1f") }} % by the first estimate; {{ (sl_mine.peak * 100)|f(".2f") }} % with every measured loss. | {{ verdict(sl_mine.peak * 100 >= spec.efficiency_peak_stretch.min) }} |
 | Stretch: spot noise vs {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): {{ floor_nv[0]|f(".1f") }}-{{ floor_nv[1]|f(".1f") }} nV/rtHz at R_FSL {{ r_fsl[0]|sig(2) }}-{{ r_fsl[1]|sig(2) }} ohm (nominal case, 27 °C). The brief's own R_S ({{ ld.rs|f("g") }} ohm, `--rs {{ ld.rs|f("g") }}`) is {{ rs_ratio|f("g") }}x the paper's {{ rs_paper|f("g") }} ohm for a {{ load_ratio|f("g") }}x lower load, so the floor is sqrt({{ rs_ratio|f("g") }}) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz would need R_FSL below {{ fsl_needed|sig(2) }} ohm, which means {{ width_factor|f(".0f") }}x the switch width and about {{ noise_eta_cost|f(".0f") }} efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | {% if noise_ok %}confirmed{% else %}**expected to miss**; the row keeps the brief's {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it{% endif %} |
 
 ## Checked independently

@@ -46,7 +46,8 @@ COMPARATOR_INPUT = (4.0, 2.0)  # um, W and L of a comparator input device (hand 
 BUDGET_LABELS = {"comparators": "comparators", "fsm": "FSM", "clock": "clock and phases",
                  "noc": "non-overlap generators", "drivers": "driver bias and level shifters"}
 # the positions the stress rule makes thick-oxide, as the prose describes them
-THICK_WHERE = {"gnd_b3": "the static switch from stage 3's bottom to GND"}
+THICK_WHERE = {"mid_b3": "the static switch from stage 3's bottom to mid (the bottom bridge)",
+               "gnd_b3": "the static switch from stage 3's bottom to GND"}
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 8: "eight"}
 
 
@@ -120,8 +121,8 @@ def facts(sz: S.Sizing, paper: dict) -> dict:
           "w_total_mm": sum(p.w for p in used) / 1e3,
           "w_opt": (min(w_opt), max(w_opt)),
           "stress_thin": max(p.stress for p in used if p.device == "nfet_01v8"),
-          "thick": thick[0], "thick_where": THICK_WHERE[thick[0].name],
-          "thick_frac": F(thick[0].stress / ld.vin_max).limit_denominator(54),
+          "thick": thick, "thick_where": THICK_WHERE,
+          "thick_frac": {t.name: F(t.stress / ld.vin_max).limit_denominator(54) for t in thick},
           "n_bootstrap": sum(p.bootstrap for p in used)}
 
     # states, clock, power
@@ -188,6 +189,25 @@ def facts(sz: S.Sizing, paper: dict) -> dict:
           "load_ratio": paper["inputs"]["il"][1] / ld.il_max, "fsl_needed": fsl_needed, "width_factor": width,
           "noise_eta_cost": (eta - s_pk.vout(vin, il) * il / p_in) * 100,
           "noise_ok": math.sqrt(4 * K_B * T_K * min(fsl)) <= noise_lim}
+
+    # the state list the state machine walks (state_list.py), beside the Eq. 14 table on the same grid
+    from . import loss_model, state_list as SL
+    sl = sz.state_list
+    ref = SL.reference_points(design, ld)
+    terms_hi = sl["terms"][f"{ref[1][0]:g}V_{ref[1][1] * 1e6:g}uA"]
+    drive_share = [t["drive"] / t["p_in"] for t in terms_hi]
+    r |= {"sl": sl, "sl_rows": list(zip(sl["rows"], sl["entries"])), "sl_grid": sl["grid"].shape,
+          "sl_margin_mv": sl["margin"] * 1e3, "sl_mine": sl["list"], "sl_today": sl["eq14_table"],
+          "sl_bound": sl["bound"], "sl_ends_mv": [x * 1e3 for x in sl["end_margins"]], "sl_ref": ref,
+          "sl_divs": {d: sum(1 for s in sl["entries"] if s.division == d) for d in clk["divisions"]},
+          "sl_drive_share": (min(drive_share), max(drive_share)), "sl_terms": loss_model.TERMS,
+          "sl_control_uw": next(iter(terms_hi))["control"] * 1e6,
+          "sl_configs_new": sorted({s.config.name for s in sl["entries"]} - {s.config.name for s in sz.states}),
+          "sl_walk_ok": not sl["failures"], "sl_walk_today_ok": not sl["walk_failures_eq14_table"]}
+    from ...prims.switch import drive_table
+    q_vh = [pt["q_vh"] for pts in drive_table.load()["points"].values() for pt in pts]
+    q_gate = fig["nfet_01v8"]["tt"]["c_g_f_per_um"] * w_dev["nfet_01v8"] * sw["drive_vgs"]
+    r |= {"q_vh_fc": (min(q_vh) * 1e15, max(q_vh) * 1e15), "q_ratio": min(q_vh) / q_gate}
 
     # the ideal-switch bench's conditions (its results are the tests' own)
     r["bench"] = design["bench"]

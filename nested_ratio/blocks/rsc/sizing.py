@@ -211,10 +211,17 @@ def best_configs(space: str) -> dict[F, tuple[Config, ChargeFlow]]:
     return {cr: (c, f) for cr, (c, f, _) in best.items()}
 
 
-def candidates(space: str, c_tot: dict, r_on: dict, f_in: float, divisions: list[int]) -> list[State]:
-    """Every (CR, division) of a space; `c_tot` and `r_on` map each case of CASES to its value."""
+def candidates(space: str, c_tot: dict, r_on: dict, f_in: float, divisions: list[int],
+               every_config: bool = False) -> list[State]:
+    """Every (CR, division) of a space, each CR by its best configuration (best_configs), or with
+    `every_config` every configuration at every division; `c_tot` and `r_on` map each case of CASES to
+    its value."""
+    if every_config:
+        pairs = [(c, charge_flow(c)) for c in enumerate_configs(space)]
+    else:
+        pairs = [cf for _, cf in sorted(best_configs(space).items())]
     out = []
-    for cr, (cfg, cf) in sorted(best_configs(space).items()):
+    for cfg, cf in pairs:
         for d in divisions:
             f = f_in / d
             r = {k: (r_ssl(cf, f, c_tot[k]), r_fsl(cf, r_on[k])) for k in CASES}
@@ -581,6 +588,7 @@ class Sizing:
     ripple: dict             # state index -> V at IL,max
     power: dict              # state index -> {gate, control} W at VIN,max
     clock: list
+    state_list: dict = field(default_factory=dict)   # the list the state machine walks (state_list.select)
 
     def as_dict(self) -> dict:
         ld = self.load
@@ -596,8 +604,13 @@ class Sizing:
             "positions": [_position_dict(p) for p in self.positions],
             "efficiency_peak": dict(zip(("eta", "state", "vin", "il"), self.efficiency_peak)),
             "ripple_v": self.ripple, "power_w": self.power, "clock_plan": self.clock,
-            "efficiency_with_measured_losses": [efficiency_with_losses(self, v, i) for v, i in estimate_points(ld)],
+            "state_list": state_list_dict(self),
         }
+
+
+def state_list_dict(sz: "Sizing") -> dict:
+    from . import state_list as SL
+    return SL.as_dict(sz.state_list) if sz.state_list else {}
 
 
 def _config_dict(c: Config, f: ChargeFlow) -> dict:
@@ -637,10 +650,11 @@ def c_total(design: dict, c_mim: float) -> float:
     return c_mim * design["flying_cap"]["mim_per_cap"] * 2 * t["stages"] * t["units"]
 
 
-def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
+def size(ld: Load, design: dict, figures: dict, c_mim: dict, grid: str = "grid") -> Sizing:
     """Size the converter for `ld` with the design inputs and the measured figures: `figures` the
     switch kinds as drawn, {kind: {corner: {r_on_ohm_um, c_g_f_per_um, device, series, nf,
-    w_finger_um}}} (measured_figures), `c_mim` the MiM unit {corner: F}."""
+    w_finger_um}}} (measured_figures), `c_mim` the MiM unit {corner: F}. `grid`: design.toml
+    [state_list]'s short grid ("grid") or the full one ("grid_full") the state list is chosen on."""
     sw = design["switch"]
     corner = sw["sizing_corner"]
     units = design["topology"]["units"]
@@ -650,11 +664,14 @@ def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
     # follows the drawn devices of the kinds the positions use, which the chosen states decide:
     # iterate until the set is stable
     used = {kind_name("nfet_01v8", 1)}
+    from . import state_list as SL
     for _ in range(3):
         r_on = corner_r_on(figures, used, units)
         cands = candidates(design["topology"]["space"], c_tot, r_on, clk["f_in"], clk["divisions"])
         states, margin = choose_states(cands, ld)
-        pos = switch_stress(states, ld, sw)
+        # the list the state machine walks; the positions serve both it and the Eq. 14 table
+        listed = SL.select(ld, design, c_tot, r_on, grid=grid)
+        pos = switch_stress(states + listed["entries"], ld, sw)
         now = {p.kind for p in pos if p.used}
         if now == used:
             break
@@ -676,8 +693,10 @@ def size(ld: Load, design: dict, figures: dict, c_mim: dict) -> Sizing:
         ripple[s.index] = ripple_estimate(ld.il_max, c_tot["high"], s.f_sw, phases[s.division])
     eta = efficiency_peak(states, pos, figures, ld, sw["drive_vgs"], ctrl)
     configs = [(c, charge_flow(c)) for c in enumerate_configs(design["topology"]["space"])]
-    return Sizing(ld, design, figures, c_mim, c_tot, r_on, configs, states, margin, pos, steps,
-                  eta, ripple, power, clock_plan(design))
+    sz = Sizing(ld, design, figures, c_mim, c_tot, r_on, configs, states, margin, pos, steps,
+                eta, ripple, power, clock_plan(design))
+    sz.state_list = SL.figures(sz, listed)
+    return sz
 
 
 EFFICIENCY_GRID = (91, 4)   # VIN x IL points the peak efficiency is sought on
@@ -699,48 +718,6 @@ def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float,
                     eta = vout * il / p_in
                     if eta > best[0]:
                         best = (eta, s.index, vin, il)
-    return best
-
-
-# the control budget's parts the stage bench does not measure: its NOC, drivers and level shifters are
-# in the stage's measured drive energy (blocks/rsc_stage/losses.py), these are not
-UNMEASURED_CONTROL = ("comparators", "fsm", "clock")
-
-
-def estimate_points(ld: Load) -> list[tuple[float, float]]:
-    """(VIN, IL) where the estimate with measured losses is reported: VIN at both ends and the middle
-    of the brief's range, IL at both ends."""
-    return [(v, i) for v in (ld.vin_min, (ld.vin_min + ld.vin_max) / 2, ld.vin_max) for i in (ld.il_min, ld.il_max)]
-
-
-def efficiency_with_losses(sz: "Sizing", vin: float, il: float, losses: dict | None = None) -> dict | None:
-    """The best state inside the window at (vin, il), by efficiency counting every loss measured on the
-    transistor-level stage (blocks/rsc_stage/losses.json): each unit's three stages at the state's f_SW
-    with their drive energy, their plates' parasitics at the plates' swings in the stage's mode (the
-    extraction's alpha), the rest of their no-load loss (junctions, wells, drivers' lower plates) at
-    the stage's span; the conduction loss through R_S (VOUT = CR VIN - R_S IL, typical case); the
-    control the stage does not hold (UNMEASURED_CONTROL). None if no state is inside the window there.
-    Powers in W, efficiency as a fraction."""
-    from ..rsc_stage import losses as stage_losses
-    lt = losses or stage_losses.load()
-    units = int(sz.design["topology"]["units"])
-    ctrl = sum(sz.design["power_budget"][k] for k in UNMEASURED_CONTROL) * 1e-6
-    best = None
-    for s in sz.states:
-        vout = s.vout(vin, il)
-        if not sz.load.lo <= vout <= sz.load.hi:
-            continue
-        e = {"drive": 0.0, "plates": 0.0, "rest": 0.0}
-        for k in (1, 2, 3):
-            for key, val in stage_losses.stage_energy(lt, s.config, k, vin).items():
-                e[key] += val
-        p = {f"p_{k}": v * units * s.f_sw for k, v in e.items()}
-        p_in = vin * float(s.cr) * il + sum(p.values()) + ctrl
-        d = {"vin": vin, "il": il, "state": s.index, "config": s.config.name, "f_sw": s.f_sw, "vout": vout,
-             "efficiency": vout * il / p_in, "p_out": vout * il, "p_in": p_in,
-             "p_conduction": (float(s.cr) * vin - vout) * il, "p_control": ctrl, **p}
-        if best is None or d["efficiency"] > best["efficiency"]:
-            best = d
     return best
 
 
@@ -950,23 +927,7 @@ def report(sz: Sizing, paper: dict) -> list[str]:
     eta, si, vin, il = sz.efficiency_peak
     L.append(f"Peak efficiency (hand estimate, {EFFICIENCY_GRID[0]} x {EFFICIENCY_GRID[1]} VIN x IL grid): {eta:.1%} in "
              f"state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
-    from ..rsc_stage import losses as stage_losses
-    lt = stage_losses.load()
-    L.append(f"Efficiency with the stage's measured losses (blocks/rsc_stage/losses.json: extracted stage at "
-             f"{' '.join(str(x) for x in lt['condition'])} C, VIN {lt['vin_v']:g} V; alpha "
-             + ", ".join(f"{c} {a:.2%}" for c, a in lt["alpha"].items()) + " to the substrate, "
-             + ", ".join(f"{c} {a:.2%}" for c, a in lt["alpha_quiet"].items()) + " to every quiet net):")
-    L.append("  VIN (V)  IL (uA)  state  config              f_SW (MHz)  VOUT (V)  efficiency  P_out  conduction  drive"
-             "   plates  rest  control (uW)")
-    for v, i in estimate_points(ld):
-        d = efficiency_with_losses(sz, v, i, lt)
-        if d is None:
-            L.append(f"  {v:7.3g}  {i * 1e6:7.0f}  no state inside the window")
-            continue
-        L.append(f"  {v:7.3g}  {i * 1e6:7.0f}  {d['state']:5d}  {d['config']:18s}  {d['f_sw'] / 1e6:10.3g}  "
-                 f"{d['vout']:8.4f}  {d['efficiency']:9.1%}  {d['p_out'] * 1e6:5.0f}  {d['p_conduction'] * 1e6:10.1f}  "
-                 f"{d['p_drive'] * 1e6:5.0f}  {d['p_plates'] * 1e6:6.1f}  {d['p_rest'] * 1e6:5.1f}  "
-                 f"{d['p_control'] * 1e6:7.1f}")
+    L += state_list_report(sz)
     L.append("")
     L.append("Paper case (paper_case.toml through the same code)")
     L.append(f"  a_c at CR 7/12 ({paper['config_7_12']}): [{', '.join(map(str, paper['a_c_7_12']))}]   "
@@ -979,6 +940,56 @@ def report(sz: Sizing, paper: dict) -> list[str]:
     L.append(f"  Eq. 14 in the paper's space (W {pf['w_chosen_um']:g} um, 20 MHz / 1, 2, 4): best worst-step "
              f"margin {paper['eq14_best_margin_v'] * 1e3:.1f} mV over the four corners "
              f"({'met' if paper['eq14_best_margin_v'] > 0 else 'NOT met: a 1/18 CR step'})")
+    return L
+
+
+def state_list_report(sz: Sizing) -> list[str]:
+    """The chosen state list beside the Eq. 14 table, on the same grid with the same loss model."""
+    from . import loss_model
+    fig = sz.state_list
+    if not fig:
+        return []
+    ld, g = sz.load, fig["grid"]
+    L = ["", f"State list for the state machine (state_list.py): chosen from {fig['candidates']} candidates (every "
+         f"configuration of the cell at /1, /2, /4) for the best worst-case efficiency on a {len(g.vin)} x {len(g.il)} "
+         f"VIN x IL grid, then the best mean; every step {fig['margin'] * 1e3:.0f} mV from Eq. 14's bounds at the four "
+         f"corners in every case (the comparators' 3-sigma offset)"]
+    L.append("  #  CR            configuration     f_SW   R_S nom [low..high]   "
+             + "  ".join(f"{v:g}V/{i * 1e6:g}u" for v, i in ld.corners) + "   step min..max (mV)  margin")
+    for r, s in zip(fig["rows"], fig["entries"]):
+        st = r["step"]
+        step = "   (last: the reset entry)" if st is None else \
+            f"   {st['step_min'] * 1e3:6.1f}..{st['step_max'] * 1e3:5.1f}    {st['margin'] * 1e3:5.1f}"
+        L.append(f"  {r['entry']:<2d} {_fr(s.cr)}  {s.config.name:17s} {s.f_sw / 1e6:4.0f}M  {s.r_s():5.0f} "
+                 f"[{s.r_s('low'):4.0f}..{s.r_s('high'):4.0f}]  " + "  ".join(f"{x:9.3f}" for x in r["vout"].values()) + step)
+    lo, hi = fig["end_margins"]
+    L.append(f"  ends: entry 1 {lo * 1e3:.1f} mV under the window's top at VIN {ld.vin_max:g} V/{ld.il_min * 1e6:g} uA, "
+             f"entry {len(fig['entries'])} {hi * 1e3:.1f} mV over its bottom at VIN {ld.vin_min:g} V/{ld.il_max * 1e6:g} uA "
+             f"(worst case); the walk from every entry at every grid point in every case: "
+             + ("rests inside the window" if not fig["failures"] else f"{len(fig['failures'])} failures: {fig['failures'][:3]}"))
+    r = fig["reset"]
+    L.append(f"  reset entry (the highest ratio, where the start-up block releases the state machine): entry {r.index}, "
+             f"CR {r.cr}, {r.config.name}, {r.f_sw / 1e6:g} MHz")
+    for key, rows in fig["terms"].items():
+        L.append(f"  loss terms at {key.replace('_', ', ')} (uW, nominal case): entry  f_SW  "
+                 + "  ".join(f"{t:>10s}" for t in loss_model.TERMS) + "   P_in   VOUT  efficiency")
+        for k, t in enumerate(rows, 1):
+            L.append(f"    {k:3d} {fig['entries'][k - 1].f_sw / 1e6:5.0f}M  "
+                     + "  ".join(f"{t[n] * 1e6:10.2f}" for n in loss_model.TERMS)
+                     + f"  {t['p_in'] * 1e6:6.1f}  {t['vout']:.3f}  {t['efficiency']:9.2%}")
+    mine, today, bound = fig["list"], fig["eq14_table"], fig["bound"]
+    L.append(f"  efficiency across VIN (the worst entry the walk may rest on; nominal case): this list | the Eq. 14 "
+             f"table's {len(sz.states)} states")
+    L.append(f"    VIN (V)   at {ld.il_max * 1e6:g} uA   at {ld.il_min * 1e6:g} uA  |  at {ld.il_max * 1e6:g} uA   at {ld.il_min * 1e6:g} uA")
+    for k, v in enumerate(g.vin):
+        L.append(f"    {v:7.3f}   {mine['at_il_max'][k]:8.2%}   {mine['at_il_min'][k]:8.2%}  |  "
+                 f"{today['at_il_max'][k]:8.2%}   {today['at_il_min'][k]:8.2%}")
+    for name, e in (("this list", mine), (f"Eq. 14 table", today)):
+        L.append(f"  {name:13s} peak {e['peak']:.2%}, minimum over VIN at {ld.il_max * 1e6:g} uA {e['min_at_il_max']:.2%}, "
+                 f"at {ld.il_min * 1e6:g} uA {e['min_at_il_min']:.2%}, worst {e['min']:.2%}, mean {e['mean']:.2%} "
+                 f"over the grid")
+    L.append(f"  any mix of candidates (the bound for lists switched by a load bit): worst {bound['min']:.2%}, "
+             f"mean {bound['mean']:.2%}, peak {bound['peak']:.2%}")
     return L
 
 

@@ -1,6 +1,6 @@
-"""rsc_stage's measured losses: what the size model's efficiency estimate takes from the stage
-(blocks/rsc/sizing.py efficiency_with_losses), which without them counts only the ideal charge ratio,
-R_S and Eq. 15's gate charge.
+"""rsc_stage's measured losses: what the converter's loss model takes from the stage
+(blocks/rsc/loss_model.py: the plates' and the junctions' terms; its drive term is the switch cells'
+own, and this table's drive energy is its independent figure).
 
 - The flying caps' parasitics, from the stage's extraction: every capacitance of each plate (c1t, c1b,
   c2t, c2b, named by labels on their buses) to a quiet net (a supply, T, B, M: held by a source or by

@@ -254,7 +254,7 @@ The control domain is VOUT (VPWR 0.95-1.05 V).
 
 ## Sizing the converter
 
-    nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 [--json rsc.json]
+    nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 [--json rsc.json] [--full]
 
 turns Section II of the paper into code (`nested_ratio/blocks/rsc/sizing.py`, `topology.py`). It
 measures the switch devices' r_on and C_g as drawn (each at the width one interleaved unit's device has, found as a fixed point on the 5 nm grid; at design.toml's drive_vgs, tt/ss/ff)
@@ -267,6 +267,19 @@ and the brief's table, each row confirmed or expected to miss by hand analysis, 
 `nested_ratio/blocks/rsc/milestone.md`. Its figures are printed by the same code: the file is
 rendered from `milestone.md.j2` and the sizing (`python -m nested_ratio.blocks.rsc.milestone`
 rewrites it, `--check` only compares), and CI fails when the committed file is not the rendering.
+
+The state list the state machine walks comes last (`blocks/rsc/state_list.py`): ordered
+(configuration, f_SW) entries chosen from every configuration of the cell at /1, /2 and /4 for the
+best worst-case efficiency over a VIN x IL grid (19 x 7 in CI; `--full` 46 x 16), then the best mean,
+each step keeping the comparators' 3-sigma offset from Eq. 14's bounds at the four corners in every
+process case, and the walk checked at rest from every entry at every grid point in every case. Each
+entry's loss terms are printed (`blocks/rsc/loss_model.py`: conduction, the drivers' measured charge
+at each position's source voltage from `prims/switch/drive_charges.json`, the flying caps' plates and
+the switches' junctions from the stage's extraction, the control budget), with the list's efficiency
+across VIN at both loads beside the Eq. 14 table's on the same grid, and the reset entry.
+`python -m nested_ratio.prims.switch.drive_table <single build> <b2b build>` rewrites the drive table
+from two built switch cells (`nested prim switch ...`); `tests/test_rsc_state_list.py` re-runs two of
+its points and checks the list against the ideal-switch bench with the parasitics added.
 
 ## Blocks
 
@@ -338,9 +351,9 @@ rewrites it, `--check` only compares), and CI fails when the committed file is n
   `NESTED_FULL=1` every corner at -40, 27 and 125 C on both. Planted faults: C1's plate opened (LVS,
   no-load and ripple rows), the NOC's phases swapped (efficiency row), t1's driver cut from vh (R_S
   row). The stage's measured losses (alpha of the flying caps on the extraction, the drive energy a
-  cycle, the no-load loss) are `blocks/rsc_stage/losses.json`, which `nested size` reads for its
-  efficiency estimate with every measured loss (`python -m nested_ratio.blocks.rsc_stage.losses
-  <folder>` rewrites it after `make pex sim`). Hand analysis: `blocks/rsc_stage/analysis.md`.
+  cycle, the no-load loss) are `blocks/rsc_stage/losses.json`, which `nested size`'s loss model reads
+  for the plates and junctions (its drive energy is the drive term's independent figure)
+  (`python -m nested_ratio.blocks.rsc_stage.losses <folder>` rewrites it after `make pex sim`). Hand analysis: `blocks/rsc_stage/analysis.md`.
 
       mkdir stage && cd stage && nested build rsc_stage && make gds drc lvs pex geometry sim check
 
