@@ -94,6 +94,19 @@ def checked(tmp_path_factory):
     return early_value("checked", tmp_path_factory)
 
 
+def _arc_of(f: dict):
+    """The check's jobs of the faulted arc only (a fault is judged by its `caught_by` entries, which
+    only those jobs produce): a combinational arc's points, or one constraint table's."""
+    def keep(job) -> bool:
+        if job[0] == "comb":
+            return job[2] == f["pin"] and job[3].attrs.get("related_pin") == f["related"] \
+                and job[3].attrs.get("timing_type", "combinational") == f["timing_type"]
+        if job[0] == "cons":
+            return job[2] == f["pin"] and job[3] == f["to_type"] and job[4] == f["table"]
+        return False
+    return keep
+
+
 @starts_early("faults_caught", "liberty_faults")
 def _faults_caught(work: Path) -> dict:
     """Each planted fault on a copy of the committed tt Liberty, the check run on the fault's cell:
@@ -104,7 +117,7 @@ def _faults_caught(work: Path) -> dict:
     for f in FAULTS:
         bad = write_faulty(tt, f, work / f["name"] / tt.name)
         comps = check_liberty(bad, nets, points="short", workdir=work / f["name"] / "check", jobs=_cores(),
-                              cells=[f["cell"]])
+                              cells=[f["cell"]], only=_arc_of(f))
         out[f["name"]] = [c for c in comps if not c.ok and c.entry in f["caught_by"]]
         REPORT.append(f"{'liberty fault ' + f['name']:28s} " + (
             f"caught: {out[f['name']][0].line()}" if out[f["name"]] else "NOT CAUGHT"))

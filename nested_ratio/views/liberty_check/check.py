@@ -766,17 +766,18 @@ def _run_job(ctx: _Ctx, job) -> list[Comparison]:
 
 
 def check_liberty(lib_path: Path, netlists: dict, points: str = "short", workdir: Path | None = None,
-                  jobs: int = 1, cells: list[str] | None = None) -> list[Comparison]:
+                  jobs: int = 1, cells: list[str] | None = None, only=None) -> list[Comparison]:
     """Check the Liberty `lib_path` against this module's own simulations of `netlists` (cell -> SPICE
-    file with its .subckt); `points` "short" (the spec's check subset) or "full". Returns every
-    comparison (a failed simulation is a comparison that is not ok)."""
+    file with its .subckt); `points` "short" (the spec's check subset) or "full"; `only`, a predicate
+    on plan()'s jobs, keeps the jobs of one arc (a planted fault's). Returns every comparison (a
+    failed simulation is a comparison that is not ok)."""
     if points not in ("short", "full"):
         raise NestedError(f"points must be 'short' or 'full', got {points!r}")
     lib = read_lib(Path(lib_path))
     spec = read_spec()
     workdir = Path(workdir) if workdir else Path(lib_path).parent / ".liberty_check" / lib.name
     ctx = _Ctx(lib, spec, {k: Path(v) for k, v in netlists.items()}, workdir)
-    todo = plan(lib, spec, points, cells)
+    todo = [j for j in plan(lib, spec, points, cells) if only is None or only(j)]
 
     def one(job):
         try:
