@@ -285,6 +285,14 @@ def cmd_unmet(a) -> int:
     return 0 if print_unmet() else 1
 
 
+def cmd_profile(a) -> int:
+    """The profile table of one run of the tests (kit/tool.py): CPU and wall a heavy run. A missing,
+    unfinished or garbled profile is an error."""
+    from .kit.tool import profile_table, read_profile
+    print(profile_table(*read_profile(Path(a.file))))
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="nested", description=__doc__)
     p.add_argument("--kit", default="sky130A", help="process kit (only sky130A is known)")
@@ -310,6 +318,8 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--corners", default=None, help="converter corners, e.g. tt,ss,ff (rsc)")
     c.add_argument("--mc", type=int, default=None, help="converter Monte Carlo samples (rsc)")
     sub.add_parser("unmet", help="print the one unmet list")
+    pf = sub.add_parser("profile", help="print the CPU and wall table of a run from its profile file")
+    pf.add_argument("file", help="the file $NESTED_PROFILE named during the run")
     lb = sub.add_parser("liberty", help="characterise the library's cells (extracted) with ngspice into one Liberty "
                                         "a corner of prims/stdcell/spec.toml, and check it independently")
     lb.add_argument("--dir", default=".", help="the folder the Liberty files are written into")
@@ -420,8 +430,8 @@ def _outputs_writable(a) -> None:
 def _record_command(argv: list[str], rc: int) -> None:
     """The run's evidence that this command ran to its end (spec/evidence.py; nothing without a
     NESTED_EVIDENCE folder). The checklist's command items look for their usage line as typed."""
-    if argv[:1] == ["unmet"]:
-        return          # the reader of the evidence is no evidence
+    if argv[:1] in (["unmet"], ["profile"]):
+        return          # the readers of a run's records are no evidence
     from .spec import evidence
     from .spec.checklist import command_key, normalize_command
     evidence.record(command_key(normalize_command(["nested", *argv])), rc == 0, rc=rc, argv=argv)
@@ -436,7 +446,7 @@ def main(argv=None) -> int:
         get_kit(a.kit)
         _outputs_writable(a)
         fn = {"build": cmd_build, "sim": cmd_sim, "check": cmd_check, "unmet": cmd_unmet,
-              "size": cmd_size, "prim": cmd_prim,
+              "profile": cmd_profile, "size": cmd_size, "prim": cmd_prim,
               "digital": cmd_digital, "liberty": cmd_liberty}.get(a.cmd, cmd_step)
         rc = fn(a)
         sys.stdout.flush()   # a closed pipe shows here, inside the handler, not at interpreter exit

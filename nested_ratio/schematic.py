@@ -12,12 +12,12 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from .errors import FlowStepFailed, NestedError
 from .kit import get_kit, require_tool
+from .kit.tool import run_tool
 
 PACKAGE = Path(__file__).resolve().parent
 BLOCKS = PACKAGE / "blocks"
@@ -100,20 +100,17 @@ def netlist_sch(sch: Path, outdir: Path, name: str, lvs: bool, top_is_subckt: bo
                f"set lvs_netlist {1 if lvs else 0}; set top_is_subckt {1 if top_is_subckt else 0}; "
                f"append XSCHEM_LIBRARY_PATH {{:{sch.parent}:{PACKAGE}}}",
                str(sch)]
-        try:
-            proc = subprocess.run(cmd, cwd=tmpdir, env=env, stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True, timeout=XSCHEM_HANG_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise FlowStepFailed(
-                f"xschem did not finish netlisting {sch.name} within {XSCHEM_HANG_LIMIT_S} s") from None
-        log = proc.stdout + proc.stderr
+        proc = run_tool(cmd, tmpdir, XSCHEM_HANG_LIMIT_S, env=env)
+        if proc.rc is None:
+            raise FlowStepFailed(f"xschem did not finish netlisting {sch.name} within {XSCHEM_HANG_LIMIT_S} s")
+        log = proc.out + proc.err
         (tmpdir / "xschem.log").write_text(log)
         os.replace(tmpdir / "xschem.log", outdir / f"{final.name}.xschem.log")
         os.replace(rc, outdir / "xschemrc")  # kept beside the netlist to repeat the run by hand
         part = tmpdir / tmpname
-        if proc.returncode != 0:
+        if proc.rc != 0:
             raise FlowStepFailed(
-                f"xschem failed ({proc.returncode}) netlisting {sch} for {what}:\n{_tail(log)}")
+                f"xschem failed ({proc.rc}) netlisting {sch} for {what}:\n{_tail(log)}")
         if not part.is_file() or part.stat().st_size == 0:
             raise FlowStepFailed(f"xschem wrote no {what} netlist for {sch}:\n{_tail(log)}")
         text = part.read_text()

@@ -64,10 +64,22 @@ def early_value(fixture: str, tmp_path_factory=None):
             own = False
     if own:
         try:
-            f.set_result(fn(base))
+            f.set_result(_timed(fixture, fn, base))
         except BaseException as e:
             f.set_exception(e)
     return f.result()
+
+
+def _timed(fixture: str, fn, base: Path):
+    """`fn(base)`, its wall time a record of the run's profile (kit/tool.py), under its folder's name."""
+    import time
+    from nested_ratio.kit.tool import profile_record
+    t0 = time.time()
+    try:
+        return fn(base)
+    finally:
+        profile_record({"early": fixture, "folder": base.name.rstrip("0123456789"), "start": round(t0, 3),
+                        "wall": round(time.time() - t0, 3)})
 
 
 def _in_background(name: str, fn, base: Path) -> Future:
@@ -76,11 +88,44 @@ def _in_background(name: str, fn, base: Path) -> Future:
 
     def run():
         try:
-            f.set_result(fn(base))
+            f.set_result(_timed(name, fn, base))
         except BaseException as e:          # handed to the fixture that waits for it
             f.set_exception(e)
     threading.Thread(target=run, name=f"early-{name}", daemon=True).start()
     return f
+
+
+# ---------------------------------------------------------------------------------------------
+# one pool of slots for every tool process of the run, and the run's profile (nested_ratio/kit/tool.py):
+# the slots' folder and the profile file are set before any run starts, so every thread, the Liberty's
+# process pool and every `nested` command a test starts share them; the profile's session record is
+# written last and the table printed with the report
+
+_SESSION: dict = {}
+
+
+@pytest.hookimpl(trylast=True)     # after the tmp_path plugin has made its factory
+def pytest_configure(config):
+    import time
+    from nested_ratio.kit import tool
+    if config.option.collectonly or hasattr(config, "workerinput"):
+        return
+    base = config._tmp_path_factory.getbasetemp()
+    tool.slots_folder(base / "tool_slots")
+    profile = Path(os.environ.setdefault(tool.PROFILE_ENV, str(base / "profile.jsonl")))
+    profile.parent.mkdir(parents=True, exist_ok=True)
+    profile.write_text("")                      # this run's records only
+    _SESSION.update(t0=time.time(), times=os.times(), root=str(base), profile=profile, cores=tool.jobs())
+
+
+def _write_session_record() -> None:
+    import time
+    from nested_ratio.kit.tool import profile_record
+    t, t0 = os.times(), _SESSION["times"]
+    profile_record({"session": {
+        "wall": round(time.time() - _SESSION["t0"], 3), "root": _SESSION["root"], "cores": _SESSION["cores"],
+        "self_cpu": round(t.user + t.system - t0.user - t0.system, 3),
+        "children_cpu": round(t.children_user + t.children_system - t0.children_user - t0.children_system, 3)}})
 
 
 @pytest.hookimpl(trylast=True)     # after -k/-m have deselected: start only what the chosen tests need
@@ -215,6 +260,15 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("nested-ratio flow report")
         for line in REPORT:
             terminalreporter.write_line(line)
+    if _SESSION:
+        from nested_ratio.errors import NestedError
+        from nested_ratio.kit.tool import profile_table, read_profile
+        _write_session_record()
+        terminalreporter.section("nested-ratio profile (CPU and wall a heavy run)")
+        try:
+            terminalreporter.write_line(profile_table(*read_profile(_SESSION["profile"])))
+        except NestedError as e:           # a run that started no tool (a narrow -k): said, not hidden
+            terminalreporter.write_line(f"no profile table: {e}")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nested_ratio.bench.ngspice import run_measured
+from nested_ratio.kit.tool import run_tool
 from nested_ratio.files import atomic_write, file_mode, staged
 from nested_ratio.kit import get_kit
 from nested_ratio.kit import versions as kv
@@ -208,15 +208,15 @@ def test_footprint_of_a_drawn_layout(tmp_path):
 
 
 def test_peak_memory_of_a_run_is_the_childs(tmp_path):
-    """run_measured's peak is the kernel's figure for that child: a child that touches 300 MiB
+    """run_tool's peak is the kernel's figure for that child: a child that touches 300 MiB
     shows 300..400 MiB, one that touches nothing far less."""
     big = "b = bytearray(300 * 2**20); b[::4096] = b'x' * len(b[::4096])"
-    rc, _, _, kb = run_measured([sys.executable, "-c", big], tmp_path, 60)
-    assert rc == 0 and 300 * 1024 <= kb < 400 * 1024, kb
-    rc, _, _, kb = run_measured([sys.executable, "-c", "pass"], tmp_path, 60)
-    assert rc == 0 and kb < 100 * 1024, kb
-    rc, _, _, _ = run_measured([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, 0.5)
-    assert rc is None                                          # past the limit: killed, said so
+    r = run_tool([sys.executable, "-c", big], tmp_path, 60)
+    assert r.rc == 0 and 300 * 1024 <= r.peak_kb < 400 * 1024, r.peak_kb
+    r = run_tool([sys.executable, "-c", "pass"], tmp_path, 60)
+    assert r.rc == 0 and r.peak_kb < 100 * 1024, r.peak_kb
+    r = run_tool([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, 0.5)
+    assert r.rc is None                                        # past the limit: killed, said so
 
 
 # --------------------------------------------------------------------------------------------- three sigma

@@ -4,18 +4,12 @@ The run folder gets the deck and a `.spiceinit` (hsa behaviour, no model check, 
 runs two OpenMP threads by default and only `set num_threads=1` stops that, TOOLNOTES), so a run
 is repeatable. The deck's control block writes the raw file and prints its `meas` results; a run
 whose raw file or any `meas` result is missing is a failed step, even when ngspice exits 0. The
-run's log ends with ngspice's peak resident memory as the kernel counted it (run_measured).
+run's log ends with ngspice's peak resident memory as the kernel counted it (kit.tool.run_tool).
 """
 from __future__ import annotations
 
 import logging
-import os
 import re
-import signal
-import subprocess
-import sys
-import tempfile
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +18,7 @@ from spicelib import RawRead, SpiceReadException
 
 from ..errors import FlowStepFailed
 from ..kit import require_tool
+from ..kit.tool import run_tool
 
 # spicelib logs each plot it reads at INFO (and more at DEBUG): keep that out of runs' and tests' output
 logging.getLogger("spicelib").setLevel(logging.WARNING)
@@ -106,13 +101,12 @@ def run_deck(deck: str, rundir: Path, name: str, *, expect_meas: list[str] | Non
         raw.unlink()  # a raw file left from an earlier run must not pass for this one
     wanted = [m.lower() for m in (expect_meas if expect_meas is not None else _DECK_MEAS.findall(control))]
 
-    t0 = time.perf_counter()
-    rc, out, err, peak_kb = run_measured([ngspice, "-b", cir.name], rundir, NGSPICE_HANG_LIMIT_S)
-    if rc is None:
+    r = run_tool([ngspice, "-b", cir.name], rundir, NGSPICE_HANG_LIMIT_S)
+    if r.rc is None:
         raise FlowStepFailed(f"ngspice did not finish {cir} within {NGSPICE_HANG_LIMIT_S} s")
-    wall = time.perf_counter() - t0
-    log = out + ("\n" + err if err else "")
-    # the kernel's account of ngspice's peak memory (run_measured), for whoever measures the benches
+    rc, wall, peak_kb = r.rc, r.wall_s, r.peak_kb
+    log = r.out + ("\n" + r.err if r.err else "")
+    # the kernel's account of ngspice's peak memory (run_tool), for whoever measures the benches
     (rundir / f"{name}.log").write_text(log + f"\n{PEAK_RSS_TAG} {peak_kb} kB\n")
     print(f"sim {name}: {wall:.1f} s", flush=True)
 
@@ -153,50 +147,6 @@ def peak_rss_kb(log_file: Path) -> int | None:
     """The ngspice process's peak resident memory (kB) that run_deck wrote at the end of its log."""
     m = _PEAK_RSS.findall(Path(log_file).read_text())
     return int(m[-1]) if m else None
-
-
-# A small launcher between the flow and a tool: it spawns the tool, waits for it and writes the tool's
-# peak resident memory (kB) into a file. The kernel counts a spawning process's own peak in a child's
-# until the child runs its program, so a tool spawned straight from a large Python process would show
-# that process's peak; spawned from this small one it shows its own.
-_LAUNCHER = (
-    "import os, resource, sys\n"
-    "pid = os.posix_spawnp(sys.argv[2], sys.argv[2:], os.environ)\n"
-    "code = os.waitstatus_to_exitcode(os.waitpid(pid, 0)[1])\n"
-    "with open(sys.argv[1], 'w') as f:\n"
-    "    f.write(str(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss))\n"
-    "sys.exit(code if code >= 0 else 128 - code)\n")
-
-
-def run_measured(cmd: list[str], cwd: Path, timeout: float) -> tuple[int | None, str, str, int]:
-    """Run `cmd` in `cwd`; returns (exit code, or None when it ran past `timeout` s and was killed;
-    stdout; stderr; the tool's own peak resident memory in kB, from the kernel, 0 if unknown). The
-    tool runs in a process group of its own, killed whole on a timeout or an interrupt (Ctrl-C)."""
-    with tempfile.TemporaryDirectory(prefix="nested_run_") as tmp:
-        peak, out_f, err_f = (Path(tmp) / n for n in ("peak", "out", "err"))
-        with open(out_f, "wb") as fo, open(err_f, "wb") as fe:
-            proc = subprocess.Popen([sys.executable, "-I", "-S", "-c", _LAUNCHER, str(peak), *cmd], cwd=cwd,
-                                    stdin=subprocess.DEVNULL, stdout=fo, stderr=fe, start_new_session=True)
-            try:
-                rc = proc.wait(timeout=timeout)
-            except subprocess.TimeoutExpired:
-                _kill_group(proc)
-                rc = None
-            except BaseException:
-                _kill_group(proc)
-                raise
-        out = out_f.read_bytes().decode(errors="replace")
-        err = err_f.read_bytes().decode(errors="replace")
-        kb = int(peak.read_text()) if peak.is_file() and peak.read_text().strip().isdigit() else 0
-    return rc, out, err, kb
-
-
-def _kill_group(proc: subprocess.Popen) -> None:
-    try:
-        os.killpg(proc.pid, signal.SIGKILL)
-    except ProcessLookupError:
-        pass
-    proc.wait()
 
 
 def _tail(text: str, n: int = 20) -> str:

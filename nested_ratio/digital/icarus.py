@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 from ..bench.common import fmt, jinja_env
 from ..errors import FlowStepFailed, NestedError
 from ..kit import require_tool
+from ..kit.tool import run_tool
 from .netlist import Port
 from .stimulus import Stimulus, Trace
 
@@ -64,15 +64,13 @@ def run_rtl(verilog: Path, stim: Stimulus, ports: list[Port], out_dir: Path,
     text = ""
     for cmd in ([iverilog, "-g2001", "-o", "tb.vvp", "-s", "tb", "tb.v", str(Path(verilog).resolve())],
                 [vvp, "-n", "tb.vvp"]):
-        try:
-            p = subprocess.run(cmd, cwd=out, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                               timeout=LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise FlowStepFailed(f"{Path(cmd[0]).name} did not finish within {LIMIT_S} s in {out}") from None
-        text += f"$ {' '.join(cmd)}\n{p.stdout}{p.stderr}"
-        if p.returncode != 0:
+        p = run_tool(cmd, out, LIMIT_S)
+        if p.rc is None:
+            raise FlowStepFailed(f"{Path(cmd[0]).name} did not finish within {LIMIT_S} s in {out}")
+        text += f"$ {' '.join(cmd)}\n{p.out}{p.err}"
+        if p.rc != 0:
             log.write_text(text)
-            raise FlowStepFailed(f"{Path(cmd[0]).name} failed (exit {p.returncode}) in {out}:\n{p.stderr.strip()[-2000:]}")
+            raise FlowStepFailed(f"{Path(cmd[0]).name} failed (exit {p.rc}) in {out}:\n{p.err.strip()[-2000:]}")
     log.write_text(text)
     trace: Trace = [None] * stim.cycles
     for m in _SAMPLE.finditer(text):

@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,6 +22,7 @@ from pathlib import Path
 from ..bench.common import jinja_env
 from ..errors import FlowStepFailed, NestedError
 from ..kit import require_tool
+from ..kit.tool import run_tool
 from ..signoff.common import Verdict
 from .config import Corner, DigitalSpec
 
@@ -157,17 +157,15 @@ def run(netlist_v: Path, top: str, liberty: Path, sdc: Path, out_dir: Path, chec
         path_delay=CHECKS[check])
     (out / "sta.tcl").write_text(script)
     t0 = time.perf_counter()
-    try:
-        p = subprocess.run([sta, "-no_init", "-exit", "sta.tcl"], cwd=out, stdin=subprocess.DEVNULL,
-                           capture_output=True, text=True, timeout=LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise FlowStepFailed(f"OpenSTA did not finish {out / 'sta.tcl'} within {LIMIT_S} s") from None
+    p = run_tool([sta, "-no_init", "-exit", "sta.tcl"], out, LIMIT_S)
+    if p.rc is None:
+        raise FlowStepFailed(f"OpenSTA did not finish {out / 'sta.tcl'} within {LIMIT_S} s")
     wall = time.perf_counter() - t0
-    log = p.stdout + p.stderr
+    log = p.out + p.err
     (out / "sta.log").write_text(log)
     errors = [ln for ln in log.splitlines() if re.match(r"^\s*Error\b", ln)]
-    if p.returncode != 0 or errors:
-        raise FlowStepFailed(f"OpenSTA failed on {top} (exit {p.returncode}): "
+    if p.rc != 0 or errors:
+        raise FlowStepFailed(f"OpenSTA failed on {top} (exit {p.rc}): "
                              f"{errors[0] if errors else log.strip().splitlines()[-1:]} (log {out / 'sta.log'})")
     f = parse(log, check)
     if f["warnings"]:

@@ -21,7 +21,6 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 import time
 from dataclasses import dataclass
@@ -30,6 +29,7 @@ from pathlib import Path
 from ..bench.common import jinja_env
 from ..errors import FlowStepFailed, NestedError
 from ..kit import require_tool
+from ..kit.tool import run_tool
 from ..prims.stdcell import cells as stdcells
 from . import netlist as nl
 
@@ -86,18 +86,17 @@ def synthesise(verilog: Path, top: str, liberty: Path, out_dir: Path) -> SynthRe
     env = dict(os.environ, TMPDIR=tmp)
     t0 = time.perf_counter()
     try:
-        proc = subprocess.run([yosys, "-q", "-l", str(log), "-s", "synth.ys"], cwd=out, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=YOSYS_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise FlowStepFailed(f"yosys did not finish {out / 'synth.ys'} within {YOSYS_LIMIT_S} s") from None
+        proc = run_tool([yosys, "-q", "-l", str(log), "-s", "synth.ys"], out, YOSYS_LIMIT_S, env=env)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
+    if proc.rc is None:
+        raise FlowStepFailed(f"yosys did not finish {out / 'synth.ys'} within {YOSYS_LIMIT_S} s")
     wall = time.perf_counter() - t0
-    if proc.returncode != 0 or not j_out.is_file() or not v_out.is_file():
-        text = (log.read_text() if log.is_file() else "") + proc.stdout + proc.stderr
+    if proc.rc != 0 or not j_out.is_file() or not v_out.is_file():
+        text = (log.read_text() if log.is_file() else "") + proc.out + proc.err
         errs = [ln for ln in text.splitlines() if "ERROR" in ln]
         raise FlowStepFailed(f"yosys failed on {top} ({verilog.name}, Liberty {liberty.name}), exit "
-                             f"{proc.returncode}: {errs[-1] if errs else _tail(text)}\n(log: {log})")
+                             f"{proc.rc}: {errs[-1] if errs else _tail(text)}\n(log: {log})")
     netlist = nl.read_json(j_out, top)
     known = set(stdcells.names())
     foreign = sorted({i.cell for i in netlist.instances if i.cell not in known})

@@ -2,12 +2,12 @@
 from __future__ import annotations
 
 import os
-import subprocess
 import tempfile
 from pathlib import Path
 
 from ..errors import FlowStepFailed, NestedError
 from . import get_kit, require_tool
+from .tool import run_tool
 from .devices import check_size, device
 
 TCL = Path(__file__).with_name("tcl") / "gen_device.tcl"
@@ -42,10 +42,8 @@ def generate(name: str, params: dict, out_gds: Path, cell: str, kit: str | None 
         script.write_text(
             f"set dev {d.model}\nset params {{{_tcl_dict(params)}}}\nset cell {cell}\n"
             f"set out {tmp_gds}\nsource {TCL}\n")
-        proc = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(script)],
-            cwd=tmp, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
+        proc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(script)], tmp)
+        log = proc.out + proc.err
         if "NESTED_DONE" not in log or not tmp_gds.is_file():
             err = [ln for ln in log.splitlines() if "NESTED_ERROR" in ln or "rror" in ln]
             raise FlowStepFailed(f"Magic generator for {name} {params} failed: {' | '.join(err[-3:]) or log[-400:]}")

@@ -1,13 +1,13 @@
 """Running sign-off tools in their own folders, and the one-line verdict every step prints."""
 from __future__ import annotations
 
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import FlowStepFailed
 from ..kit import get_kit, require_tool
+from ..kit.tool import run_tool
 
 TCL = Path(__file__).with_name("tcl")
 
@@ -39,9 +39,8 @@ def run_magic(script_body: str, rundir: Path, name: str) -> str:
     rundir.mkdir(parents=True, exist_ok=True)
     script = rundir / f"{name}.tcl"
     script.write_text(script_body)
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
-                          cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
+    proc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)], rundir)
+    out = proc.out + proc.err
     (rundir / f"{name}.log").write_text(out)
     err = [ln for ln in out.splitlines() if ln.startswith("NESTED_ERROR")]
     if err:

@@ -5,13 +5,13 @@ groups are always set here and violations are counted from the report database.
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import klayout.rdb as rdb
 
 from ..errors import FlowStepFailed
 from ..kit import get_kit, require_tool
+from ..kit.tool import run_tool
 from .common import TCL, Verdict, run_magic, tcl_set, timed
 
 # every rule group of the mr deck that applies to a block (density only on a finished tile)
@@ -31,10 +31,10 @@ def klayout_drc(gds: Path, top: str, rundir: Path, threads: int = 1) -> dict[str
             "-rd", f"report={report}", "-rd", f"top_cell={top}", "-rd", f"thr={threads}"]
     for k, v in KLAYOUT_GROUPS.items():
         args += ["-rd", f"{k}={v}"]
-    proc = subprocess.run(args, cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (rundir / "klayout_drc.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not report.is_file():
-        raise FlowStepFailed(f"KLayout DRC did not finish on {gds} (exit {proc.returncode}); see {rundir}/klayout_drc.log")
+    proc = run_tool(args, rundir)
+    (rundir / "klayout_drc.log").write_text(proc.out + proc.err)
+    if proc.rc != 0 or not report.is_file():
+        raise FlowStepFailed(f"KLayout DRC did not finish on {gds} (exit {proc.rc}); see {rundir}/klayout_drc.log")
     db = rdb.ReportDatabase()
     db.load(str(report))
     return {c.name(): c.num_items() for c in db.each_category() if c.num_items()}

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import jinja2
 
-from ...bench.ngspice import run_measured, write_deck
+from ...bench.ngspice import write_deck
+from ...kit.tool import run_tool
 from ...errors import FlowStepFailed, NestedError
 from ...kit import require_tool
 from ...kit.models import library_line
@@ -48,8 +49,8 @@ def run(deck: str, rundir: Path, name: str, retried_aborts: bool = False) -> lis
     ngspice = require_tool("ngspice")
     cir = write_deck(deck, rundir, name)
     rundir = cir.parent
-    rc, out, err, _ = run_measured([ngspice, "-b", cir.name], rundir, HANG_LIMIT_S)
-    log = out + ("\n" + err if err else "")
+    r = run_tool([ngspice, "-b", cir.name], rundir, HANG_LIMIT_S)
+    rc, log = r.rc, r.out + ("\n" + r.err if r.err else "")
     (rundir / f"{name}.log").write_text(log)
     if rc is None:
         raise FlowStepFailed(f"ngspice did not finish {cir} within {HANG_LIMIT_S} s")
@@ -71,7 +72,7 @@ def run(deck: str, rundir: Path, name: str, retried_aborts: bool = False) -> lis
         bad = [ln for ln in bad if not re.search(r"aborted|timestep too small", ln, re.I)]
     if bad:
         raise FlowStepFailed(f"ngspice reported an error on {cir}: {bad[0].strip()}\n{tail}")
-    lines = [ln.split() for ln in out.splitlines() if ln.startswith("@")]
+    lines = [ln.split() for ln in r.out.splitlines() if ln.startswith("@")]
     if not lines or lines[-1] != ["@END"]:
         raise FlowStepFailed(f"ngspice run {cir} ended before its last point:\n{tail}")
     return lines[:-1]
