@@ -79,7 +79,7 @@ def test_cap_figures_against_independent_sum(name, prim_runs, unit_c):
     ({"a": 1.0e-12, "b": 1.0e-12}, True),
 ])
 def test_ratio_gate_at_its_limit(c, ok):
-    assert LIMITS["ratio_error"]["max"] == 0.5 and LIMITS["ratio_error"]["source"] == "issue 7"
+    assert LIMITS["ratio_error"]["max"] == 0.5 and LIMITS["ratio_error"]["source"].startswith("value chosen here")
     got, err, text = ratio_gate(c)
     assert got is ok, text
     assert err >= 0 and ("exceeds" in text) is (not ok)

@@ -132,7 +132,10 @@ def test_density_gate_at_its_limit(capm, box, ok):
 def test_density_limit_written_once():
     """The number is in limits.toml with its source, and typed nowhere else in the package."""
     lim = LIMITS["mim_density"]
-    assert lim["min"] == 0.80 and lim["source"] == "issue 15: at least 80 % of its bounding box is MiM"
+    assert lim["min"] == 0.80 and lim["source"] == (
+        "value chosen here: the flying cap is a power device, a dense MiM array (prims/flycap/__init__.py); "
+        "at least 80 % of its bounding box is MiM (the catalog's 2 x 2 units of 30 x 30 um at the minimum "
+        "capm spacing: 88 %)")
     assert density_gate(81, 100, limit=0.82)[0] is False and density_gate(81, 100)[0] is True
     for p in PKG.glob("*.py"):
         assert not re.search(r"(?<![\d.])0\.80?(?!\d)", p.read_text()), p

@@ -1,5 +1,5 @@
-"""The resistor ladder (issue 7): its request checks, its placement, its figures against independent
-computations, and the limit cases of its gates.
+"""The resistor ladder (the window comparators' thresholds): its request checks, its placement, its
+figures against independent computations, and the limit cases of its gates.
 
 Independent paths:
 - the DC tap ratios (ngspice `op` of the whole string) against a numpy nodal solve of the same
@@ -138,7 +138,7 @@ def test_each_segment_is_gradient_free(units, taps):
 
 def test_ratio_gate_limits_both_signs():
     row = lb.limits()["tap_ratio_error"]
-    assert (row["min"], row["max"], row["source"].startswith("issue 7")) == (-0.1, 0.1, True)
+    assert (row["min"], row["max"], row["source"].startswith("value chosen here: tap ratios")) == (-0.1, 0.1, True)
     for want in (38 / 48, 42 / 48, 0.5):
         assert lb.gate_ratio(want * (1 + 0.001), want)[0]          # exactly +0.1 %: passes
         assert lb.gate_ratio(want * (1 - 0.001), want)[0]          # exactly -0.1 %: passes

@@ -185,7 +185,7 @@ def test_runs_are_the_spec_conditions(noc):
     got = {(r["corner"], r["rc"], float(r["temp"])) for r in noc["runs"] if r["netlist"] == "extracted"}
     assert got == set(conds)
     assert not condition_problems(conds)
-    asked = {("tt", 27.0), ("ff", -40.0), ("ss", 125.0)}        # the issue's three
+    asked = {("tt", 27.0), ("ff", -40.0), ("ss", 125.0)}        # the first plan's three (analysis.md Sec. 3)
     assert asked <= {(c, t) for c, _, t in conds}
     for r in noc["runs"]:
         assert {(c["mode"], c["vdd"]) for c in r["cases"].values()} == \
@@ -288,7 +288,7 @@ def test_a_figure_just_past_a_limit_fails_the_gate(noc):
 
 
 def test_limits_are_their_sources():
-    """The dead-time floor is the issue's 2.5 ns for both edges, and no longer than a half period."""
+    """The dead-time floor is analysis.md Sec. 2's 2.5 ns for both edges, and no longer than a half period."""
     assert SPEC.row("dead_time_rise").min == SPEC.row("dead_time_fall").min == 2.5e-9
     assert SPEC.row("dead_time_longest").max < 0.5 / SPEC.operating["f_sw"]
     assert SPEC.row("overlap").max == 0.0

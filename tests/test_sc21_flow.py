@@ -67,7 +67,7 @@ def test_soa_on_every_transient_run(flow_runs):
     # the verdict itself is the checklist's (brief.toml cell_thick_oxide_switches needs it): a cell
     # past a rating stands on the one unmet list with its worst device, rather than as a test failure
     # (sc21_unit runs its thin-oxide switches at VIN = gate drive = 1.8 V, the rating itself: every
-    # edge's overshoot crosses it; issue 14's note)
+    # edge's overshoot crosses it; blocks/sc21_unit/sizing.md: VIN 1.8 V, gate drive 0 / 1.8 V)
     assert every, "every transient run, on both netlists, carries its SOA verdict"
 
 

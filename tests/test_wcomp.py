@@ -97,9 +97,9 @@ def _mc_netlists() -> set:
 
 
 def test_conditions_reach_every_corner():
-    """Typical and both process extremes, both extreme temperatures (the brief; issue 8), and the
-    RC corners the rows are worst at: high R and C (the input filters' slowest settling, the
-    threshold's largest ramp lag) and low R (the ladder's largest current)."""
+    """Typical and both process extremes, both extreme temperatures (the brief: "at typical and at least
+    two extreme corners"), and the RC corners the rows are worst at: high R and C (the input filters'
+    slowest settling, the threshold's largest ramp lag) and low R (the ladder's largest current)."""
     conds = bench_conditions(SPEC)
     corners = {c for c, _, _ in conds}
     temps = {t for _, _, t in conds}

@@ -4,7 +4,7 @@
 # `steps` are run, `caught_by` must fail, `passes` must pass. Judged in tests/test_flycap.py.
 # flycap_4u_w30: 2 x 2 units of 30 x 30 um, 64.16 x 63.48 um, capm 3600 um2, MiM density 88.39 %.
 
-# --- the density rule (issue 15: capm >= 80 % of the bounding box): the column gap widened by dx.
+# --- the density rule (limits.toml mim_density: capm >= 80 % of the bounding box): the column gap widened by dx.
 # The box is 63.48 um tall, so 80 % is a width of 70.8885 um: dx = 6.725 um gives 70.885 um
 # (80.0039 %), 5 nm more 70.890 um (79.9982 %)
 

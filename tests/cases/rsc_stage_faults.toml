@@ -1,8 +1,10 @@
-# Planted faults of rsc_stage (issue 15), each built by the stage's own layout generator
-# (blocks/rsc_stage/layout.py Faults) and judged by the gates named here: `caught_by` must fail, `passes`
-# must pass; a case caught by the spec gate names the rows that must miss (`rows`), measured on its
-# extracted netlist at the typical condition in `modes`; where the clean stage misses a named row too, the
-# fault must make its figure worse by `worse_by` (a fraction of the clean figure).
+# Planted faults of rsc_stage (the brief's "one flying-cap plate opened in layout" and "swapped
+# non-overlap phases", and a net opened in the layout as "CI also plants faults" asks), each built by
+# the stage's own layout generator (blocks/rsc_stage/layout.py Faults) and judged by the gates named
+# here: `caught_by` must fail, `passes` must pass; a case caught by the spec gate names the rows that
+# must miss (`rows`), measured on its extracted netlist at the typical condition in `modes`; where the
+# clean stage misses a named row too, the fault must make its figure worse by `worse_by` (a fraction of
+# the clean figure).
 
 [[case]]
 name = "open_plate"               # the brief's fault, on the stage: C1's top plate left off its bus

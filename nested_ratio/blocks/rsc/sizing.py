@@ -1,4 +1,5 @@
-"""`nested size rsc`: Section II of ../shared/refs/urso2020_rsc_oscillator_supply.txt as code.
+"""`nested size rsc`: Section II of Urso et al. 2020 as code ("A Switched-Capacitor DC-DC Converter
+Powering an LC Oscillator to Achieve 85% System Peak Power Efficiency and -65 dBc Spurious Tones").
 
 Eq. 2 (CR range), Eq. 5 (CR resolution), Eqs. 6-8 (R_S from R_SSL and R_FSL with the charge
 multipliers of topology.py), Eq. 14 (resolution and monotonicity of each state step), Eq. 16 (f_opt),

@@ -1,6 +1,8 @@
 """The state list the state machine walks: ordered (configuration, division) entries chosen for
-efficiency as well as for Eq. 14 (urso2020_rsc_oscillator_supply.txt abstract and Sec. II.D: the
-state machine sets the conversion ratio and the switching frequency; brief: f_SW = 20 MHz / 1, 2, 4).
+efficiency as well as for Eq. 14 (Urso et al. 2020, "A Switched-Capacitor DC-DC Converter Powering an
+LC Oscillator to Achieve 85% System Peak Power Efficiency and -65 dBc Spurious Tones", abstract and
+Sec. II.D: the state machine sets the conversion ratio and the switching frequency; brief: f_SW =
+20 MHz / 1, 2, 4).
 
 The walk. Once a cycle of the state machine the window comparators move it one entry up when VOUT is
 below the window, one down when above, and leave it inside. From any entry and any (VIN, IL) of the

@@ -1,6 +1,7 @@
 """The three-stage recursive SC converter as a switch network, and its charge flow in exact fractions.
 
-Reading of ../shared/refs/urso2020_rsc_oscillator_supply.txt, Sec. II.B-C and Fig. 4 (the Fig. 3
+Reading of "A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85% System Peak
+Power Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020), Sec. II.B-C and Fig. 4 (the Fig. 3
 table itself is not in the text copy):
 - stage 1 sits between VIN and GND and makes node A;
 - stage 2 sits between VIN (top) and A (bottom) and makes node mid;

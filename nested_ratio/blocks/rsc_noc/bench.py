@@ -60,8 +60,8 @@ def write_dut(netlist: Path, rundir: Path, kind: str) -> None:
 
 
 def decode(m31: int, m32: int) -> dict[str, tuple[int, ...]]:
-    """The block's truth table (the lead's issue): enable -> the phases it is on in, for mode inputs
-    (m31, m32). Held against topology.MODES by the tests."""
+    """The block's truth table (analysis.md Sec. 1, Decoder): enable -> the phases it is on in, for mode
+    inputs (m31, m32). Held against topology.MODES by the tests."""
     on = {"t1": (1,), "m2b": (1,), "m1t": (2,), "b2": (2,),
           "t2": () if m31 else (1,), "m1b": () if m31 else (1,),
           "m2t": () if m32 else (2,), "b1": () if m32 else (2,),

@@ -5,7 +5,8 @@ own, and this table's drive energy is its independent figure).
 - The flying caps' parasitics, from the stage's extraction: every capacitance of each plate (c1t, c1b,
   c2t, c2b, named by labels on their buses) to a quiet net (a supply, T, B, M: held by a source or by
   CL) and to the other cap's plates. alpha is a bottom plate's capacitance to the substrate (vss) over
-  the cap's C, the figure issue 15 names; the loss takes every quiet net, not the substrate alone.
+  the cap's C, the figure the flycap primitive reports; the loss takes every quiet net, not the
+  substrate alone.
 - Per mode, from the extracted bench at the typical condition (VIN of the bench, IL/8): the drive's
   energy a cycle, ((P_vh + P_vrep) / eta_rail + P_vdd_ctl + P_vin) / f_SW (the nine drivers, their
   level shifters, the NOC and its decoder, the rail's share), and the energy a cycle T and B give the

@@ -7,7 +7,7 @@ the pin labels through KLayout's netlist extraction). Then
     parallel: a unit opened or on another net is named);
   - the units on top/bot are as many as the request's;
   - the MiM density, the merged capm area over the area of the cell's bounding box, is at least the
-    limit (limits.toml mim_density, issue 15), compared exactly in database units.
+    limit (limits.toml mim_density), compared exactly in database units.
 What is expected comes from the request (the component's record); everything measured from the GDS.
 """
 from __future__ import annotations

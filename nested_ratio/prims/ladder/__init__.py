@@ -19,7 +19,7 @@ from ...kit.devices import check_size, of_kind
 from .layout import Faults, build
 from .placement import plan as make_plan
 
-# Default unit length: the window comparators (next issue) may spend 1.0 uW together
+# Default unit length: the window comparators (blocks/wcomp) may spend 1.0 uW together
 # (blocks/rsc/design.toml [power_budget] comparators); the ladder gets at most half of it, 0.5 uW
 # from a 1.2 V REF, so R_total >= 1.2^2 / 0.5e-6 = 2.88 Mohm, 60 kohm a unit of 48. The kit's model
 # (combined/continuous/models_resistors.spice, sky130_fd_pr__res_xhigh_po) gives a 0.35 um unit of
@@ -47,8 +47,8 @@ def _request(dev, l, units, taps, dummies):
         raise NestedError(f"{dev}: l={l:g} um puts the body's ends (+-l/2 about the unit's centre) off the "
                           "5 nm grid; give l in steps of 0.01 um")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise NestedError(f"dummies must be a whole number >= 1 at each row end (issue 7: a dummy unit at "
-                          f"each end), got {dummies!r}")
+        raise NestedError(f"dummies must be a whole number >= 1 at each row end (the ladder has a dummy "
+                          f"unit at each end), got {dummies!r}")
     if isinstance(taps, (int, str)):
         taps = (taps,)
     p = make_plan(units, taps)    # NestedError for counts that cannot be split common-centroid

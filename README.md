@@ -1,9 +1,11 @@
 # nested-ratio
 
 A Python library (`nested_ratio`, command `nested`) of matched layout primitives on SKY130 and the
-switched-capacitor converter built from them: the three-stage recursive SC buck of Urso et al.
-(2020, `../shared/refs/urso2020_rsc_oscillator_supply.txt`), moved to SKY130 for supercap-fed sensor
-nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request is `../shared/brief.md`.
+switched-capacitor converter built from them: the three-stage recursive SC buck of "A
+Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85% System Peak Power
+Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020; below "Urso" or "the paper"), moved to
+SKY130 for supercap-fed sensor nodes (VIN 1.3-2.2 V, VOUT 1.0 V +-5 %, IL 50-200 uA). The request
+is `../shared/brief.md`.
 
 ## On a fresh machine
 
@@ -40,7 +42,7 @@ their evidence in `.evidence/`, and prints the brief's checklist and the unmet l
 |---|---|---|
 | `gds` | Magic's own device generators (batch Tcl) draw every transistor and MiM unit; klayout.db places, wires, rings and labels them; the GDS is written flat, atomically and without time stamps (the same layout gives the same bytes); a new layout removes the folder's saved verdicts and datasheet | pins, devices |
 | `drc` | the kit's full KLayout deck `sky130A_mr.drc` with feol, beol, offgrid and floating_met on, counted from the report; and Magic's `drc(full)` | both zero |
-| `lvs` | Magic extraction, netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch) | match, pins, no property errors |
+| `lvs` | Magic extraction, its `.subckt` line in the layout's declared port order (the block's symbol; a primitive's component ports), netgen with the kit's setup against the xschem netlist; decided from the reports (netgen exits 0 on a mismatch); then the port order: netgen matches a top cell's pins by name and passes two ports swapped in the reference's `.subckt` line, so the step compares that line with the extracted one in order and fails on any difference, or on a declared port with no label (`tests/test_lvs_damage.py`: a W or L just past the kit's tolerance fails, just inside passes, a swap fails, on every primitive kind and block) | match, pins, no property errors, port order |
 | `pex` | Magic R+C extraction (see below) | devices, R, C |
 | `geometry` | the library's own rules: every transistor and every poly resistor body inside a closed guard ring of its kind (p+ tap around NMOS and resistors, n-well tap around PMOS), every clock line shielded (and, for a primitive, its kind's rule: centroids, dummies) | zero |
 | `sim` | ngspice benches (one folder and one thread a run) on the schematic and the extracted netlist at every condition of the block's spec: a triple of device corner, RC corner (the kit's library composed for the pair, `kit/models.py`) and temperature; needs `pex`, removes the earlier results and datasheet first | figures |
@@ -238,11 +240,16 @@ The control domain is VOUT (VPWR 0.95-1.05 V).
   push-out), leakage by state; one file a corner of `prims/stdcell/spec.toml` [liberty] (tt, ss, ff,
   each at its own supply 1.00/0.95/1.05 V, at -40, 27 and 125 C). The short form (3x3 tables) of every
   corner is committed in `views/liberty/lib/` (`python -m nested_ratio.views.liberty` rewrites it);
-  `--full` gives 5x5. CI characterises the typical corner again and holds it equal to its file.
+  `--full` gives 5x5. CI characterises the typical corner again (every table whole but the
+  constraint tables, searched at the check's committed points: `characterise_points`) and holds it
+  equal to its file there, byte for byte.
 - **Independent check** (`nested_ratio/views/liberty_check/`): its own Liberty reader and its own
   plain decks (PWL ramps, `.meas`, one ngspice run a point), no code shared with the characteriser;
-  every entry type at several table points at tt 27 C and one at ss -40 C and ff 125 C, each within
-  5 % (spec.toml [check]). Planted: rise and fall swapped, a table doubled, a hold table carrying the
+  every timing group and constraint table of every cell at the fixed, committed points of
+  `liberty_check/points.toml` (at tt 27 C both anti-diagonal corners of each table and the inside
+  point of each 3x3 one; at ss -40 C and ff 125 C one point a group or table), every leakage state
+  and pin capacitance, each within 5 % (spec.toml [check]); a listed point the Liberty lacks, or a
+  group the set lacks, fails. Planted: rise and fall swapped, a table doubled, a hold table carrying the
   setup boundary (`tests/cases/liberty_faults.toml`); each is caught.
 - **Digital path** (`nested_ratio/digital/`): Yosys maps a design onto the cells (`dfflibmap`, `abc
   -liberty` with a `map` script: ABC's default needs a buffer cell), then Icarus on the RTL, XSPICE

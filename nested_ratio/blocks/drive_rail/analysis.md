@@ -1,10 +1,11 @@
 # drive_rail: hand analysis
 
 The converter's switches are nfets, each in its own isolated p-well with its body on its source; each
-is driven to a |V_GS| set by a replica diode, the constant-Ron gate driver of
-`refs/urso2020_rsc_oscillator_supply.txt` Sec. III (Fig. 9(c): "two cascaded diode-connected
-transistors ... to generate the desired |V_GS|", "the same type" as the switch so that V_GS - V_th
-tracks over PVT). Here the replica is one shared nfet_01v8 diode (vrep) and each driver copies vrep
+is driven to a |V_GS| set by a replica diode, the constant-Ron gate driver of "A Switched-Capacitor
+DC-DC Converter Powering an LC Oscillator to Achieve 85% System Peak Power Efficiency and -65 dBc
+Spurious Tones" (Urso et al., 2020; "the paper" below), Sec. III (Fig. 9(c): "two cascaded
+diode-connected transistors ... to generate the desired |V_GS|", "the same type" as the switch so
+that V_GS - V_th tracks over PVT). Here the replica is one shared nfet_01v8 diode (vrep) and each driver copies vrep
 onto its switch's source with a flying cap; its level shifter and thick-oxide transmission gates swing
 0..VH, a rail above VIN. This block makes that rail and that reference. The limits of `spec.toml` come
 from the sections below; "measured" figures are the extracted netlist's unless said otherwise, and
@@ -32,14 +33,14 @@ from the sections below; "measured" figures are the extracted netlist's unless s
 
 | device | size | why |
 |---|---|---|
-| C1, C2 (cap_mim_m3_1, c1 bottom plate on the driven node) | 5 units of 30 x 30 um each: 9.1 pF, 18.2 pF in all | the 20 pF of pump capacitance the lead called reasonable; the bottom plate (the one toward the substrate, ~85 fF extracted) on the driven node, so its parasitic costs drive power, not boost |
+| C1, C2 (cap_mim_m3_1, c1 bottom plate on the driven node) | 5 units of 30 x 30 um each: 9.1 pF, 18.2 pF in all | the pump's capacitance budget, about 20 pF (some 5 % of the converter's 349 pF of flying caps, Sec. 6); the bottom plate (the one toward the substrate, ~85 fF extracted) on the driven node, so its parasitic costs drive power, not boost |
 | CH (vh to vss) | 8 units: 14.5 pF | ripple = Q_pulse / C: the rated load's 0.21 pC a pulse gives 14 mV |
 | MN1, MN2 (nfet_01v8) | 3 / 0.15 um | V_GS = VOUT with no body effect (body = source); small, because its gate and junction are C_top |
 | MP1, MP2 (pfet_01v8_lvt) | 15 / 0.35 um (3 units of 5) | V_SG is only VOUT: the standard pfet's VT at ss / sf cold leaves ~0.25 V of overdrive and the pump lost 150 mV at 12 uA; the low-VT pfet gives it back. The off pfet sits at V_SG = -VOUT, so LVT leakage costs nothing. Swept 10-30 um: 30 um lowered the headroom by 14 mV at ss and the efficiency by 4 points at ff 125 C (its gate is C_top); 15 um is the knee |
 | MD1, MD2 (plate drivers, from vout) | n 15 / p 45 um (3 and 9 units of 5) | R ~ 100-150 ohm, so the cap's transfer settles in well under 25 ns at ss cold; LVT pfets here (tried in the schematic prototype) cut the efficiency at fs 125 C from ~50 % to ~31 % by their off-state leakage and are not used |
 | clock split MI0, MI1, MIX, MIY | 2/4, 2/4, 4/8, 4/8 um | x (3 inversions) and y (2) drive MD2 and MD1: their edges must land together. When both plates are high, MN conducts the top node back into VIN; when both are low, MP conducts vh back into the top node. A first attempt with a minimum first inverter skewed the edges by ~1 ns and lost ~28 mV of no-load headroom (schematic prototype); cross-coupled keepers between x and y gained < 4 mV and were left out |
-| MR (nfet_01v8) | 0.42 / 8 um, diode, 2 uA | the lead's replica (the switches' own device type); V_GS = VT + sqrt(2 I / beta), beta = 14 uA/V^2 -> vrep ~1.18 V |
-| CR | 1 unit: 1.82 pF | "about 2 pF" (the generator's largest unit) |
+| MR (nfet_01v8) | 0.42 / 8 um, diode, 2 uA | the converter's one replica (`prims/switch/analysis.md` Sec. 2: the switches' own device type, 2 uA); V_GS = VT + sqrt(2 I / beta), beta = 14 uA/V^2 -> vrep ~1.18 V |
+| CR | 1 unit: 1.82 pF | about 2 pF: one unit, the generator's largest |
 | RB (res_xhigh_po_0p35) | L = 5 um, ~28 kohm | the bias enters at its own pin: ibias and vrep are two nets (a pin each), the resistor between them carries ibias (56 mV across it) |
 
 ## 3. The load
@@ -65,8 +66,11 @@ ground).
 
 ## 4. Limits
 
-- vh_headroom, vh_headroom_rated >= 0.9 V: the lead's requirement (VH at least VIN + 0.9 V at the worst
-  load and VIN min). It is taken as min(vh) - VIN over the window, the ripple included.
+- vh_headroom, vh_headroom_rated >= 0.9 V: VH at least VIN + 0.9 V at the worst load and VIN min. The
+  drivers' level shifters and transmission gates swing 0..VH and must pass the switch's source plus
+  its gate drive; a doubler from VOUT gives at most VIN + VOUT (Sec. 1), and the floor sits 0.1 V
+  under that ideal boost (finding 3 of Sec. 6: vrep lies above it). It is taken as min(vh) - VIN over
+  the window, the ripple included.
   Budget: the no-load boost is 0.955-0.974 V (extracted: ss -40 C, tt 27 C); 0.9 V leaves
   ~40-60 mV for the drop (I R_SSL) and half the ripple. At the rated 8.32 uA: 23-26 mV of drop and
   7-12 mV of half-ripple.
@@ -117,7 +121,7 @@ At the demand load (249.6 uA) the rail collapses at every condition: mean VH 0.0
 and 0.37-1.55 V at VIN 2.2 V, i.e. VH - VIN = -0.87 to -2.04 V; efficiency 2-46 %; and vrep falls to
 ~6 mV (droop 1.07-1.32 V: the whole of vrep).
 
-## 6. Findings (for the lead)
+## 6. Findings (for the converter)
 
 1. **The provisional driver charge cannot be carried.** 60 fC x 208 drivers x 20 MHz = 249.6 uA at
    VH ~ 3.2 V is ~0.8 mW into the drivers, four times the converter's largest output power (200 uW).
@@ -135,7 +139,7 @@ and 0.37-1.55 V at VIN 2.2 V, i.e. VH - VIN = -0.87 to -2.04 V; efficiency 2-46 
    VIN + vrep, 0.1-0.4 V above VH: the thick-oxide transmission gates passing it (n-well on VH) would
    forward-bias, or the copy falls short by that much. Either VH must be VIN + vrep + margin (a
    tripler-like rail, or VOUT-referenced boost above 1.3 V) or the replica must give ~0.8 V (a shorter
-   or wider MR, a smaller bias). Not resolved here; the lead's 0.9 V floor stands as the row.
+   or wider MR, a smaller bias). Not resolved here; the 0.9 V floor of Sec. 4 stands as the row.
 4. **The rail's own loss is large against the converter's budget.** 19-25 uW, loaded or not (the
    extracted no-load draw: 18.7 uW at tt 27 C, 21.7 at ss -40 C, 24.9 at ff 125 C; at the rated load
    P_in - P_out is 18.8-24.8 uW), against `blocks/rsc/design.toml` [power_budget] drivers = 4 uW. With

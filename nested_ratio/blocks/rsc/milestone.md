@@ -6,8 +6,9 @@ computes is filled in from the same code (`sizing.py`, `topology.py`; design inp
 limits: `spec.toml`) by `milestone.py`, and `tests/test_rsc_milestone.py` fails when this file differs
 from that rendering. Device figures are measured by ngspice at each run (`kit/unit_figures.py`); none
 is typed in. The ideal-switch bench's figures are named with the test that holds them. Equations are
-those of `../shared/refs/urso2020_rsc_oscillator_supply.txt`, cited by number. Hand analysis takes no
-row off the unmet list: benches do.
+those of "A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85% System Peak
+Power Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020; "the paper" below), cited by
+number. Hand analysis takes no row off the unmet list: benches do.
 
 ## The topology, and where this design departs from the paper's
 

@@ -1,13 +1,15 @@
 # rsc_noc: hand analysis
 
 One stage's non-overlap generator and mode decoder: from the unit's clock it makes the two phases of
-`../shared/refs/urso2020_rsc_oscillator_supply.txt` (Sec. II.B: each interleaved unit embeds a
-non-overlapping clock generator; Sec. III and Fig. 3(c): each phase changes state only after the other
-has), and from the mode bits m31, m32 the nine switch enables of one stage (`blocks/rsc/topology.py`
-CELL_SWITCHES, MODES). The limits of `spec.toml` come from the sections below. "Measured" means the
-extracted netlist (C-only PEX, every coupling kept) unless said otherwise; `tests/test_rsc_noc.py`
-prints every figure at every condition of the table (its REPORT lines), and each number here is one
-of those, or of the extra runs named where it is quoted.
+"A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85% System Peak Power
+Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020; "the paper" or "the reference" below;
+Sec. II.B: each interleaved unit embeds a non-overlapping clock generator; Sec. III and Fig. 3(c):
+each phase changes state only after the other has), and from the mode bits m31, m32 the nine switch
+enables of one stage (`blocks/rsc/topology.py` CELL_SWITCHES, MODES). The limits of `spec.toml` come
+from the sections below. "Measured" means the extracted netlist (C-only PEX, every coupling kept)
+unless said otherwise; `tests/test_rsc_noc.py` prints every figure at every condition of the table
+(its REPORT lines), and each number here is one of those, or of the extra runs named where it is
+quoted.
 
 ## 1. What is drawn
 
@@ -37,9 +39,9 @@ of those, or of the extra runs named where it is quoted.
 
 ## 2. Dead time: limits and how it arises
 
-- **Limits.** The lead's issue asks at least 2.5 ns at every corner: a switch's turn-off is up to
-  about 2 ns (`prims/switch` t_off), plus margin. The longest must leave each half period (25 ns at
-  20 MHz) mostly on: 9 ns (Sec. 3). The overlap must be zero (Sec. II.B, Sec. III of the reference).
+- **Limits.** At least 2.5 ns at every corner: a switch's turn-off is up to 2 ns (the row t_off
+  of `prims/switch/spec.toml`), plus 0.5 ns of margin. The longest must leave each half period (25 ns
+  at 20 MHz) mostly on: 9 ns (Sec. 3). The overlap must be zero (Sec. II.B, Sec. III of the reference).
   An overlap closes two switches in series across a flying cap or between stage terminals.
 - **The loop.** At the clock's rising edge phase 2 goes off first: cb falls, y2 rises, p2 falls. Then
   r2 rises, h2 charges through RD2, e2 falls once h2 passes the detector's nfet threshold, and f2
@@ -95,8 +97,10 @@ of those, or of the extra runs named where it is quoted.
 - **Hot is fast at 1 V.** At vdd_ctl 0.95-1.05 V each gate's overdrive is a few hundred mV. A
   threshold that falls by about 1 mV/K matters more than the mobility that falls with temperature.
   So the loop is fastest hot and slowest cold: the temperature inversion of low-voltage CMOS. The
-  lead's issue expected the shortest dead time at ff -40 C and the longest at ss 125 C. Measured it
-  is the other way round: ff ll -40 C at 0.95 V is the longest (8.39 ns), ss hh 125 C gives 6.25 ns.
+  block's first plan expected the shortest dead time at ff -40 C and the longest at ss 125 C, and
+  held the longest to about a quarter of the 25 ns half period there (~6 ns). Measured it is the
+  other way round: ff ll -40 C at 0.95 V is the longest (8.39 ns), ss hh 125 C gives 6.25 ns. So the
+  row takes 9 ns, which still leaves 16 ns of every half period on.
 - **Why cold is so slow here.** Cold at 0.95 V, VT(n) + |VT(p)| comes close to vdd_ctl. Every
   inverter then switches with both devices near threshold. The detector is worst: it is fed by a slow
   RC ramp, so it sits in its transition region longest (2.06 ns against 0.81 ns at ff 125 C). The
@@ -104,7 +108,7 @@ of those, or of the extra runs named where it is quoted.
   adds to the dead time.
 - **Shortest.** ff ll 125 C at vdd_ctl 1.05 V: fast devices, hot, low R.
 - **The short form.** tt 27 C (typical), ff ll -40 C (the longest dead time), ff ll 125 C (the
-  shortest, and the largest current), and ss hh 125 C (the issue's). Each row's worst corner lies
+  shortest, and the largest current), and ss hh 125 C (the first plan's longest). Each row's worst corner lies
   among them, with the kit's usual pairing of device and RC corners.
 - **Beyond the table (extracted, one run each).** The pairing hides two conditions over 9 ns. With
   the high-R corner at -40 C the longest dead time is 9.46 ns at ff hh and 11.0 ns at fs hh (slow
@@ -170,7 +174,8 @@ of those, or of the extra runs named where it is quoted.
   - It fails at ss hh -40 C (14.7 / -35.3 ns: a phase skipped) and at sf hh -40 C (no edge in the
     window).
   - At 1.05 V, ss hh -40 C gives 4.6 ns.
-- **Not in the table.** These conditions are reported here. The remedies are the issue's to choose:
+- **Not in the table.** These conditions are reported here. The remedies are left to the converter's
+  design:
   - low-VT pfets (pfet_01v8_lvt, L >= 0.35 um) in the clock path, the latch and the delay's detector
     and return;
   - or a control supply above VOUT at cold.

@@ -3,8 +3,9 @@
 One stage of one interleaved unit of the converter (stages 1 and 2: T on VIN or on node A, B below
 it; stage 3 is the same cell with every position back to back and is built with the converter). The
 cell is the topology's (`blocks/rsc/topology.py`: CELL_SWITCHES, CELL_CAPS, MODES); the size model's
-equations are those of `../shared/refs/urso2020_rsc_oscillator_supply.txt` Sec. II.C (Eqs. 6-8,
-Seeman's charge multipliers) as `blocks/rsc/sizing.py` codes them.
+equations are those of "A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85%
+System Peak Power Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020; "the reference" below),
+Sec. II.C (Eqs. 6-8, Seeman's charge multipliers), as `blocks/rsc/sizing.py` codes them.
 
 ## 1. What is drawn, and why
 
@@ -55,6 +56,12 @@ corner. Two things the model leaves out move the real stage in opposite directio
 Where the two cancel (tt, ss 125 C, sf 125 C) the row holds; cold, where the dead time is longest,
 the duty wins (Sec. 6).
 
+The rows hold the drawn stage to the model that `nested size` and the state list build on, in the
+bands the converter's ideal-switch bench holds that model to (`tests/test_rsc_ideal.py`): no-load VOUT
+within 0.5 % of the mode's ratio (its VOUT/VIN against the CR), and R_S within 15 % of the prediction
+(its band at a state's own f_SW with a 50 pF CL: Eq. 6 is ~4 % high near f_opt and Eq. 7 up to ~10 %
+high with a small CL, and a factor of 2 still fails).
+
 ## 3. Ripple
 
 The stage alone delivers its charge in two phase-long bursts (2:1: half a period's charge each;
@@ -69,10 +76,10 @@ P_out / P_in with P_in = P_T + P_B (the stage's own conversion) + P_vdd_ctl (the
 shifters' inputs) + P_vin (the level shifters' cascode bias) + (P_vh + P_vrep) / eta_rail, eta_rail
 the drive_rail block's efficiency limit (40 %): the rail and the replica are fed from VOUT through
 that pump. The conversion alone is VOUT / (ratio VIN) less the bottom plates' and wells' losses.
-Issue 14 measured about 1.1 pJ a position a cycle from vh (the level shifter and the thick gates
-swinging 0..VH): eight toggling positions at 20 MHz take about 0.17 mW from vh, against
-P_out = 21 uW at IL/8. The row (70 %, the brief's) is expected to miss by that much; the miss stands
-on the unmet list with its figure.
+The switch cell measured about 1.1 pJ a position a cycle from vh (`prims/switch/analysis.md` Sec. 7:
+the level shifter and the thick gates swinging 0..VH): eight toggling positions at 20 MHz take about
+0.17 mW from vh, against P_out = 21 uW at IL/8. The row (70 %, the brief's) is expected to miss by
+that much; the miss stands on the unmet list with its figure.
 
 ## 5. The bench's time step
 
@@ -135,10 +142,10 @@ SOA passes on every extracted run (worst |V_DS| 1.61 V at ff hh -40 C, margin 0.
   estimate of Eq. 8 with the duty the NOC leaves (dead times of 3-7 ns assumed from rsc_noc's
   table, t_on from prims/switch) and R_on scaled to vrep lands within about 10 % at tt, ss 125 C,
   ff -40 C and fs -40 C; measuring the duty on the stage's own waveforms and folding it into Eq. 8 is
-  the size model's to take up (issue 17's state list reads R_S from it).
+  the size model's to take up (the state list, `blocks/rsc/state_list.py`, reads R_S from it).
 - **Efficiency (1.9-4.2 %, limit 70 %).** The drive: (P_vh + P_vrep) / 0.4 + P_vdd_ctl is 31-35 pJ a
   cycle a stage (losses.json), 30 times what the stage delivers at IL/8 (1 pJ a cycle in 2:1). P_vh
-  alone is 230-270 uW, 11-13 pJ a cycle for nine positions, against issue 14's 1.1 pJ a position:
+  alone is 230-270 uW, 11-13 pJ a cycle for nine positions, against the switch cell's 1.1 pJ a position:
   the level shifters' crowbar current while their inputs slew is the difference. The conversion
   itself (P_out over P_T + P_B) is 57 % in 2:1 at IL/8 (20.8 of 36.6 uW), the plates' and wells' 15 uW
   included. The converter estimate with these losses is Sec. 7.
@@ -188,7 +195,7 @@ scaled by each stage's span squared, the control the stage does not hold (compar
 | 2.2 V | 200 uA | 2 (3:1/2:1/2:1 tp, 10 MHz) | 2.4 % | 7.95 mW | 98 uW | 46 uW | 24 uW | 196 uW |
 
 (control the stage does not hold: 4.5 uW at every point.) Without the measured losses the same model
-estimated a 9 % peak (issue 14's note, gate charge by Eq. 15 only).
+estimated a 9 % peak (`prims/switch/analysis.md` Sec. 7, gate charge by Eq. 15 only).
 
 The drive is 97-98 % of the input at every point: the brief's 70 % needs it cut some 40 to 100 times
 (fewer positions switching, a lower f_SW where R_S allows, the level shifters' crowbar current).

@@ -2,8 +2,9 @@
 
 Conditions are the `[bench]` table of spec.toml: VIN = 1.8 V, IL = 100 uA, fsw = 10 MHz (T = 100 ns),
 CL = 50 pF, dead time 2 ns, edges 0.5 ns, gate drive 0 / 1.8 V, two units in antiphase on one VOUT.
-Equations are from `../shared/refs/urso2020_rsc_oscillator_supply.txt`: Sec. II-C Eqs. 7-8 (R_SSL,
-R_FSL), Sec. II-E Eq. 15 (losses), Sec. V Eq. 26 (ripple). The device figures marked (op) come from
+Equations are from "A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85%
+System Peak Power Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020): Sec. II-C Eqs. 7-8
+(R_SSL, R_FSL), Sec. II-E Eq. 15 (losses), Sec. V Eq. 26 (ripple). The device figures marked (op) come from
 a one-device DC operating point of the kit model (tt, 27 C, Vds = 10 mV) at the switch's on-bias,
 not from the bench.
 

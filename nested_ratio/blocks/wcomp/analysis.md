@@ -1,10 +1,12 @@
 # wcomp: hand analysis
 
 The window comparators tell the state machine, once a microsecond, whether VOUT is below 0.95 V
-or above 1.05 V (`refs/urso2020_rsc_oscillator_supply.txt`, Sec. II.D: two bits, 1 MHz). The limits
-of `spec.toml` come from the sections below; the benches measure them (`bench.py`); the figures
-quoted here as "measured" are the schematic's at tt, 27 C, unless said otherwise, and the datasheet
-(`datasheet.json`) holds every row at every condition on the extracted netlist.
+or above 1.05 V ("A Switched-Capacitor DC-DC Converter Powering an LC Oscillator to Achieve 85% System
+Peak Power Efficiency and -65 dBc Spurious Tones", Urso et al., 2020, "the paper" below; Sec. II.D:
+two bits, 1 MHz). The limits of `spec.toml` come from the sections below; the benches measure them
+(`bench.py`); the figures quoted here as "measured" are the schematic's at tt, 27 C, unless said
+otherwise, and the datasheet (`datasheet.json`) holds every row at every condition on the extracted
+netlist.
 
 ## 1. Supply, inputs and architecture
 
@@ -86,8 +88,9 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
 
 - **The ladder.** The ladder primitive: 48 res_xhigh_po_0p35 units of L = 20 um, taps 38 and 42,
   giving REF * 38/48 = 0.95 V and REF * 42/48 = 1.05 V from REF = 1.2 V. The ladder's own
-  datasheet holds its ratio within 0.1 %, which is 1 mV. The units are twice the catalog ladder's
-  length for power (Sec. 5); its tap mismatch falls by sqrt(2) with them.
+  datasheet holds its ratio within 0.1 %, which is 1 mV, a fifth of the +-5 mV systematic budget
+  below. The units are twice the catalog ladder's length for power (Sec. 5); its tap mismatch falls
+  by sqrt(2) with them.
 - **Kickback and the input filters.**
   - Each input pair draws about 40 fC of gate charge when it turns on, and gives it back at reset.
     That is C_ox W L V_ov, with 16 um^2 a side and V_ov about 0.3 V.
@@ -142,7 +145,8 @@ A_VT = 3.356 mV um (nfet_01v8), 5.456 (nfet_01v8_lvt), 10.89 (pfet_01v8_lvt).
     pairs' drains and sources (about 21 fF each), whose tracks run the full row for symmetry.
 - **The first sizing missed this budget.** It used 8/0.5 input units, a 4/0.5 low-VT PMOS latch
   and logic at L = 0.15, with the ladder of 10 um units. It drew 0.51 uA at tt and 1.03 uA at
-  ff, 125 C. The resizing that fixed it is recorded in the closing note of issue 8.
+  ff, 125 C. The resizing that fixed it is the present one: the sizes of Sec. 1 and 2 and the ladder
+  of 20 um units (above).
 
 ## 6. Corners: where each row is worst
 

@@ -1,8 +1,9 @@
 # switch: hand analysis behind the constant-Ron driver
 
-Sources are cited by file and section: `../shared/refs/urso2020_rsc_oscillator_supply.txt` (Urso),
-`nested_ratio/blocks/rsc/milestone.md` (the first milestone). The figures quoted are from the
-benches named with them. CI prints the current figures; this file says why the cell is as it is.
+Sources are cited by title or file, and section: "A Switched-Capacitor DC-DC Converter Powering an LC
+Oscillator to Achieve 85% System Peak Power Efficiency and -65 dBc Spurious Tones" (Urso et al., 2020;
+"Urso" below), `nested_ratio/blocks/rsc/milestone.md` (the first milestone). The figures quoted are
+from the benches named with them. CI prints the current figures; this file says why the cell is as it is.
 
 ## 1. What a position needs
 
@@ -23,7 +24,7 @@ first question is the bias. Swept over tt/ss/ff/sf/fs and -40/27/125 °C:
 
 | gate drive | R_on spread, max/min |
 |---|---|
-| fixed 1.0 V | 1.86× (the issue's 1.9×) |
+| fixed 1.0 V | 1.86× |
 | two stacked nfet_01v8 diodes at 30–200 nA | 2.0–2.5× |
 | one nfet_01v8 diode at its zero-temperature-coefficient density (I·L/W ≈ 10–20 µA, V_GS ≈ 0.95–1.15 V) | 1.12–1.2× |
 
@@ -65,7 +66,7 @@ gate (MPG/MNG). V_GS is vrep less the share, about 0.94 vrep.
   is hundreds of times the gate's own energy, and it is the dominant term (§7).
 - **Why the floating supply wins.** It wins on static power and on speed, not on dynamic energy. Its
   remaining cost is the level shifter's, which is ground-referenced and could be shared by every
-  position of a unit that switches on the same phase (the rsc_stage issue).
+  position of a unit that switches on the same phase (the rsc_stage block's to decide).
 - **A bootstrap cap charged from ground in the off phase (Abo–Gray), rejected.** It needs the gate
   at ground when off, which puts −V_S (up to −1.96 V) across a thin gate. Its cap top would also
   sit below its source, forward-biasing the floating n-well. The flying cap here never puts its top
@@ -104,6 +105,10 @@ and each turn-on shares h onto g, so V_GS drops a further C_g,total / C_H.
 
 ## 5. Timing (20 MHz, slowest corner)
 
+- **The limit.** 2 ns for each edge (rows t_on and t_off), a twelfth of the 25 ns half period of the
+  brief's 20 MHz clock: a phase conducts for T/2 less the dead time and the turn-on, so Eq. 8's R_FSL
+  grows by 1 / (1 - 2 (t_dead + t_on) / T) (`blocks/rsc_stage/analysis.md` Sec. 2), and the turn-off
+  sets the non-overlap generator's shortest dead time (`blocks/rsc_noc/analysis.md` Sec. 2).
 - **Turn-on.** en to x0 through the level shifter, then onb, then the transmission gate shares h
   onto the gate.
   - The slowest case is at source 0 (fs −40 °C and ss 125 °C, VIN 1.3 V).
@@ -151,8 +156,8 @@ Each position's cell draws q_vh ≈ 455 fC a cycle from VH after extraction (VIN
   about 9 % (measured).
 - **Effect on the rail.** drive_rail cannot carry this load (its own analysis.md, Sec. 6).
 
-Both of these stand on the unmet list, under the efficiency row. What would change it is a matter for the stage
-and state-list issues (15, 17), not for this cell:
+Both of these stand on the unmet list, under the efficiency row. What would change it is a matter for
+the stage (`blocks/rsc_stage`) and the state list (`blocks/rsc/state_list.py`), not for this cell:
 - **Share the level shifter.** One per phase per unit: its outputs are ground-referenced, so only
   the floating part (MPG/MNG/MNOFF and the refresh switches, about a third of q_vh) stays per
   position.
