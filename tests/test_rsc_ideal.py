@@ -5,7 +5,7 @@ switches; a, mid and out shared; no hand figure in the deck). One transient a ru
 0 -> 20 uA -> 80 uA: the no-load segment gives VOUT/VIN, the loaded ones R_S (the network is linear).
 Each chosen state runs three times, all in one parallel batch (design.toml [bench]):
 - deep SSL, f_SW = 0.05 f_opt, CL = 4 C_tot: R_S against `nested size`'s Eq. 6 within 10 % (the
-  issue's check) and within 2 % (the residual is understood: Eq. 7 takes VOUT as a DC node);
+  band chosen here) and within 2 % (the residual is understood: Eq. 7 takes VOUT as a DC node);
 - deep FSL, f_SW = 20 f_opt, CL = 20 pF: within 10 %, and within 1 % once the dead time is taken in
   (each phase conducts (1/2 - dead) T, not T/2: R_FSL grows by 1 / (1 - 2 dead));
 - at the state's own f_SW and clock-plan phases with the spec's CL and the spec's loads: VOUT/VIN,
@@ -31,8 +31,9 @@ from nested_ratio.spec import load as load_spec
 DESIGN = S.load_design()
 B = DESIGN["bench"]
 SPEC = load_spec("rsc")
-TOL_CR = 0.005      # the issue's: VOUT/VIN against the CR
-TOL_RS = 0.10       # the issue's: R_S against `nested size` in the SSL and the FSL
+TOL_CR = 0.005      # VOUT/VIN against the CR: the size model's no-load band (rsc_stage/analysis.md Sec. 2)
+TOL_RS = 0.10       # R_S against `nested size` in the SSL and the FSL: value chosen here (the residual is
+                    # understood to 2 % and 1 %, held below)
 TOL_RS_OPERATING = 0.15   # at the state's own f_SW with a 50 pF CL: Eq. 6 is ~4 % high near f_opt and
                           # Eq. 7 up to ~10 % high with a small CL; a factor of 2 still fails
 # kept from the fixed-configuration bench: Fig. 4b (5/9) is not a chosen state's configuration

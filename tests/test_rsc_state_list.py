@@ -26,9 +26,9 @@ from nested_ratio.errors import NestedError
 from nested_ratio.spec import load as load_spec
 
 DESIGN = S.load_design()
-TOL_RS = 0.10        # the issue's: the bench's R_S against the model's
-TOL_P_IN = 0.05      # the issue's: the bench's input power against the model's
-TOL_TERM = 0.10      # the issue's: each term against its independent figure
+TOL_RS = 0.10        # value chosen here: the bench's R_S against the model's
+TOL_P_IN = 0.05      # value chosen here: the bench's input power against the model's
+TOL_TERM = 0.10      # value chosen here: each term against its independent figure
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@
 # changed request, built by the same generator; `steps` are run, `caught_by` must fail, `passes` pass.
 # capbank_brief: 6 x 6 grid, the ring at rows/cols 0 and 5, active rows 1-4 (abab/baba/abab/baba).
 
-# --- the issue's planted faults
+# --- the planted faults
 
 [[case]]
 name = "capbank_mim_spacing_cut"     # two active units moved closer than capm.2a (0.84 um)

@@ -6,7 +6,7 @@
 # shield_reach 1 um. The bend build's route: (0,0) -> (40,0) -> (40,30), 70 um; "left" and "right"
 # are seen along the direction of travel; positions are um along the route.
 
-# --- the issue's planted fault: the shield deleted over part of its length
+# --- the brief's planted fault (a deleted shield): the shield deleted over part of its length
 
 [[case]]
 name = "clockline_shield_deleted_10um"

@@ -5,7 +5,7 @@
 # Row positions count the 48 units from the left (the dummies not counted); segments: 0 = bot..tap38
 # (38 units), 1 = tap38..tap42 (4), 2 = tap42..top (6); units R0..R47 count from bot.
 
-# --- the issue's planted fault: one unit drawn at a different length -> LVS property error.
+# --- the planted fault: one unit drawn at a different length -> LVS property error.
 # netgen merges a segment's series units and compares their summed L (1 %): R40 of the 4-unit
 # segment at 11 um makes it 41 um for 40 (2.5 %).
 

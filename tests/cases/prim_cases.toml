@@ -3,7 +3,7 @@
 # or a changed request, built by the same generator; `steps` are run, `caught_by` must fail,
 # `passes` must pass.
 
-# --- the issue's planted faults (each caught by its gate)
+# --- the planted faults (each caught by its gate)
 
 [[case]]
 name = "swap_one_quadrant"        # one A unit swapped with a B unit in one quadrant

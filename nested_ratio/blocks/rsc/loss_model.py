@@ -112,7 +112,7 @@ def stage_drive_energy(ctx: Context, cfg, stage: int, vin: float) -> float:
             raise NestedError(f"{cfg.name}: toggled position {pos} is drawn as {kind!r}, whose drive "
                               f"is not measured (measured: {', '.join(DRIVEN_KINDS)})")
         q = drive_table.charges_at(drv, DRIVEN_KINDS[kind], vin, source_fraction(cfg, pos))
-        # the switch issue's energy a cycle, the rail's charges counted at the rail's efficiency
+        # the switch cells' drive energy a cycle (prims/switch/drive_charges.json), the rail's charges counted at the rail's efficiency
         e += energy.cycle_energy(dict(q, q_vh=q["q_vh"] / eta_rail, q_vrm=q["q_vrm"] / eta_rail),
                                  vin, ctx.vout, q["vrep"])
     return e

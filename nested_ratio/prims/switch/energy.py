@@ -29,7 +29,7 @@ def static_power(fig: dict, on: bool, vin: float, vctl: float, vrep: float) -> f
 
 def kind_of(position_kind: str) -> str | None:
     """The cell that draws a sizing position kind: 'single', 'b2b', or None (the thick static switch,
-    whose drive this issue does not measure)."""
+    whose drive the switch bench does not measure)."""
     if position_kind == "nfet_01v8":
         return "single"
     if position_kind == "nfet_01v8 x2":

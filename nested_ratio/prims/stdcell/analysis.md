@@ -53,7 +53,7 @@ the SDC's uncertainty on top. That margin is small: the state machine's paths mu
 ## 4. Reset and set
 
 dffr_x1 and dffs_x1 force their state at either clock level (cells.toml comments): the reset state
-of the state machine can be any code, which the next issue's encoding may need.
+of the state machine can be any code, which the state machine's encoding may need.
 
 ## 5. Tie cells
 
@@ -75,4 +75,4 @@ The low-VT pfet costs leakage at the hot fast corner (the Liberty's cell_leakage
 1.5 at tt 27 C and 396 at ff 125 C 1.05 V; dffr_x1 8.2 and 2457. A state machine of ~30 flip-flops
 and ~100 gates would leak ~0.1 mW at ff 125 C, twice the 50 uW the converter delivers at its lightest
 load: the state machine (1 MHz, its slack tens of ns) should take standard-VT or high-VT pfets where
-it is not timing-critical. That is the next issue's choice; it is printed here so it is not lost.
+it is not timing-critical. That is the state machine's choice; it is printed here so it is not lost.
