@@ -77,10 +77,11 @@ class Flow:
         return schematic.netlist(self.cell, self.dir / "schematic", lvs=lvs)
 
     def lvs(self, gds: Path | None = None, rundir: Path | None = None, ref: Path | None = None) -> Verdict:
-        """LVS of the GDS against the xschem netlist (or `ref`, a netlist given in its place)."""
+        """LVS of the GDS against the xschem netlist (or `ref`, a netlist given in its place); the
+        layout's declared port order is the block's symbol's."""
         gds = self._need_gds(gds)
         ref = Path(ref) if ref else self.schematic_netlist(lvs=True)
-        return run_lvs(gds, self.cell, ref, rundir or self.dir / "lvs")
+        return run_lvs(gds, self.cell, ref, rundir or self.dir / "lvs", schematic.symbol_pins(self.cell))
 
     def pex(self, gds: Path | None = None, rundir: Path | None = None) -> tuple[Verdict, Path]:
         # the spec says whether the block's wires need their resistance ([bench] pex = "rc" or "c")

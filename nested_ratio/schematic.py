@@ -46,6 +46,20 @@ def schematic_path(block: str) -> Path:
     return sch
 
 
+def symbol_pins(block: str) -> list[str]:
+    """The pins of the block's symbol `blocks/<block>/<block>.sym`, in its order: the block's
+    interface, which an instance connects by position (the layout's pins are the same set)."""
+    sym = BLOCKS / block / f"{block}.sym"
+    if not sym.is_file():
+        raise NestedError(f"block '{block}' has no symbol: {sym} does not exist")
+    # a pin is a box on layer 5 whose attributes name it: B 5 x1 y1 x2 y2 {name=vin dir=inout}
+    boxes = [m.group(1) for m in re.finditer(r"^B 5 [^{]*\{([^}]*)\}", sym.read_text(), re.M)]
+    names = [re.search(r"(?:^|\s)name=(\S+)", b) for b in boxes]
+    if not boxes or None in names:
+        raise FlowStepFailed(f"symbol {sym}: no pins, or a pin box without a name ({boxes})")
+    return [n.group(1) for n in names]
+
+
 def netlist(block: str, outdir: Path, lvs: bool) -> Path:
     """Netlist the block's schematic with xschem; return the netlist path.
 

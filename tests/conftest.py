@@ -336,7 +336,7 @@ def _prim_case(name: str, case: dict, builds: dict, base: Path, cache: Path) -> 
         if step == "drc":
             v[step] = run_drc(gds, c.name, out / "drc")
         elif step == "lvs":
-            v[step] = run_lvs(gds, c.name, nets["lvs"], out / "lvs")
+            v[step] = run_lvs(gds, c.name, nets["lvs"], out / "lvs", c.ports)
         elif step == "geometry":
             v[step] = run_geometry(gds, c.name, {**geometry_expect(c), **case.get("expect", {})})
         elif step == "extra":

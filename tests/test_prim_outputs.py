@@ -45,7 +45,7 @@ def _fake_steps(monkeypatch, drc_ok=True, lvs=None):
     """DRC and LVS verdicts without the tools (the staging is what is judged here); `lvs` may raise."""
     monkeypatch.setattr(so, "run_drc", lambda gds, cell, rundir: Verdict("drc", cell, drc_ok, counts={"x": 0}))
 
-    def run_lvs(gds, cell, ref, rundir):
+    def run_lvs(gds, cell, ref, rundir, ports):
         if lvs is not None:
             raise lvs
         return Verdict("lvs", cell, True, counts={"result": "match"})

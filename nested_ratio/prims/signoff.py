@@ -133,7 +133,7 @@ def _run(c: Component, work: Path, steps, mc, seed, echo, extra) -> tuple[dict, 
         if step == "drc":
             v = run_drc(gds, c.name, work / "drc")
         elif step == "lvs":
-            v = run_lvs(gds, c.name, nets["lvs"], work / "lvs")
+            v = run_lvs(gds, c.name, nets["lvs"], work / "lvs", c.ports)
         elif step == "geometry":
             v = run_geometry(gds, c.name, geometry_expect(c))
         else:

@@ -48,16 +48,19 @@ def run_magic(script_body: str, rundir: Path, name: str) -> str:
     return out
 
 
-def magic_extract(gds: Path, top: str, rundir: Path, mode: str, outputs: list[str]) -> list[Path]:
+def magic_extract(gds: Path, top: str, rundir: Path, mode: str, outputs: list[str],
+                  ports: list[str] | None = None) -> list[Path]:
     """Magic's extraction of `top` (tcl/magic_extract.tcl in `mode`: lvs, pex or cap) into `rundir`;
     the netlists it must write (`outputs`, file names) are removed first, so none left from an
-    earlier run can pass for this one's."""
+    earlier run can pass for this one's. `ports`: the layout's declared port order, which the
+    `.subckt` line then follows (otherwise Magic's order, the GDS labels' reading order)."""
     rundir = Path(rundir).resolve()
     paths = [rundir / o for o in outputs]
     for p in paths:
         if p.exists():
             p.unlink()
-    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode=mode)
+    order = {} if ports is None else {"ports": " ".join(ports)}
+    run_magic(tcl_set(gds=Path(gds).resolve(), top=top, outdir=rundir, mode=mode, **order)
               + f"source {TCL / 'magic_extract.tcl'}\n", rundir, f"extract_{mode}")
     missing = [p.name for p in paths if not p.is_file()]
     if missing:

@@ -4,23 +4,48 @@ netgen exits 0 even when LVS fails, so the verdict is read from its reports: the
 must show no bad nets, no bad elements, no property errors, equal net and device counts and the
 same pins; the text report must say the circuits match uniquely, with no property errors and no
 failed pin matching.
+
+netgen matches a top cell's pins by name, so it passes a reference whose `.subckt` line lists the
+ports in another order (an instance that connects by position would be wired wrongly). The
+extraction therefore writes the `.subckt` line in the layout's declared port order (a primitive's
+component ports, a block's symbol pins), and the step fails when that line's order is not the
+reference's, or a declared port has no label in the layout.
+
+`lvs` is `extract` then `compare`; `compare` alone judges another reference against a layout
+netlist already extracted (no second extraction).
 """
 from __future__ import annotations
 
 import json
 import re
-import subprocess
 from pathlib import Path
 
 from ..errors import FlowStepFailed
 from ..kit import get_kit, require_tool
+from ..kit.tool import run_tool
 from ..spice import subckt_body, subckt_pins
 from .common import Verdict, magic_extract, timed
 
 
-def extract(gds: Path, top: str, rundir: Path) -> Path:
-    """Extract `top` from `gds` for LVS (devices and connectivity)."""
-    return magic_extract(gds, top, rundir, "lvs", [f"{top}.spice"])[0]
+def extract(gds: Path, top: str, rundir: Path, ports: list[str]) -> Path:
+    """Extract `top` from `gds` for LVS (devices and connectivity), its `.subckt` line in the order
+    of `ports`, the layout's declared interface."""
+    return magic_extract(gds, top, rundir, "lvs", [f"{top}.spice"], ports=ports)[0]
+
+
+def port_order_problems(layout: list[str], reference: list[str], declared: list[str]) -> list[str]:
+    """The extracted `.subckt` line's ports (`layout`, in the declared order) against the
+    reference's, in order; and every declared port on the extracted line (a port without a label,
+    or shorted to another, is missing from it)."""
+    why = []
+    missing = [p for p in declared if p not in layout]
+    if missing:
+        why.append(f"declared port(s) missing from the extracted .subckt line (no label in the layout, "
+                   f"or shorted to another port): {missing}")
+    if layout != reference:
+        what = "port order differs" if sorted(layout) == sorted(reference) else "port lists differ"
+        why.append(f"{what}: layout {layout} reference {reference}")
+    return why
 
 
 def judge_report(report_txt: str, report_json: list) -> tuple[bool, dict, list[str]]:
@@ -83,22 +108,43 @@ def judge_deviceless(ext_text: str, extract_log: str, layout_ports: list[str],
     return (not why), counts, why
 
 
-def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
+def lvs(gds: Path, top: str, schematic: Path, rundir: Path, ports: list[str]) -> Verdict:
+    """LVS of `top` in `gds` against the netlist `schematic`; `ports` is the layout's declared port
+    order (the `.subckt` line of both must follow it)."""
     t = timed()
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    layout_net = extract(gds, top, rundir)
+    v = compare(extract(gds, top, rundir, ports), top, schematic, rundir, ports)
+    v.wall = t()
+    return v
+
+
+def compare(layout_net: Path, top: str, schematic: Path, rundir: Path, ports: list[str]) -> Verdict:
+    """The LVS verdict of an extracted layout netlist (`extract`'s, its Magic files beside it)
+    against `schematic`, netgen's work in `rundir`: netgen's reports, or for a cell without devices
+    the extraction itself, and the port order."""
+    t = timed()
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    layout_net = Path(layout_net).resolve()
     schem_text, layout_text = Path(schematic).read_text(), layout_net.read_text()
+    order = port_order_problems(subckt_pins(layout_text, top), subckt_pins(schem_text, top), ports)
     if not subckt_body(schem_text, top) and not subckt_body(layout_text, top):
         # no device on either side: netgen would say "Not checked."; judge the nets from the extraction
-        ok, counts, why = judge_deviceless((rundir / "ext" / f"{top}.ext").read_text(),
-                                           (rundir / "extract_lvs.log").read_text(),
+        ok, counts, why = judge_deviceless((layout_net.parent / "ext" / f"{top}.ext").read_text(),
+                                           (layout_net.parent / "extract_lvs.log").read_text(),
                                            subckt_pins(layout_text, top), subckt_pins(schem_text, top))
-        v = Verdict("lvs", top, ok, counts=counts, details=why)
-        if ok:
-            v.counts["result"] = "match"
-        v.wall = t()
-        return v
+    else:
+        ok, counts, why = _netgen(layout_net, top, Path(schematic).resolve(), rundir)
+    v = Verdict("lvs", top, ok and not order, counts=counts, details=why + order)
+    if v.ok:
+        v.counts["result"] = "match"
+    v.wall = t()
+    return v
+
+
+def _netgen(layout_net: Path, top: str, schematic: Path, rundir: Path) -> tuple[bool, dict, list[str]]:
+    """netgen with the kit's setup in `rundir`, judged from its reports."""
     kit = get_kit()
     netgen = require_tool("netgen")
     report = rundir / "lvs_report.out"
@@ -106,15 +152,9 @@ def lvs(gds: Path, top: str, schematic: Path, rundir: Path) -> Verdict:
     for p in (report, rjson):
         if p.exists():
             p.unlink()
-    proc = subprocess.run([netgen, "-batch", "lvs", f"{layout_net} {top}", f"{Path(schematic).resolve()} {top}",
-                           str(kit.netgen_setup), str(report), "-json"],
-                          cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (rundir / "netgen.log").write_text(proc.stdout + proc.stderr)
+    proc = run_tool([netgen, "-batch", "lvs", f"{layout_net} {top}", f"{schematic} {top}",
+                     str(kit.netgen_setup), str(report), "-json"], rundir)
+    (rundir / "netgen.log").write_text(proc.out + proc.err)
     if not report.is_file() or not rjson.is_file():
         raise FlowStepFailed(f"netgen wrote no report for {top}; see {rundir}/netgen.log")
-    ok, counts, why = judge_report(report.read_text(), json.loads(rjson.read_text()))
-    v = Verdict("lvs", top, ok, counts=counts, details=why)
-    if ok:
-        v.counts["result"] = "match"
-    v.wall = t()
-    return v
+    return judge_report(report.read_text(), json.loads(rjson.read_text()))

@@ -7,10 +7,28 @@
 #             the one with the capacitors of the other.
 #   mode cap: capacitance only, every one (cthresh 0), coupling kept, flat -> <outdir>/<top>.cap.spice
 #             (signoff/capx.py: the capacitance a primitive's nets see, its devices included)
+# The caller may also set `ports` (a list): the layout's declared port order. ext2spice writes the
+# .subckt line in port index order, which Magic gives in GDS label reading order; each declared port
+# gets the next index after every existing one, in the declared order, so the line follows it. A
+# declared port without a label is printed (NESTED_NO_PORT) and left out of the line, where the
+# LVS step finds it missing.
 if {[catch {
     gds read $gds
     load $top
     select top cell
+    if {[info exists ports]} {
+        set index [port last]
+        if {$index eq "" || $index < 0} {
+            set index 0
+        }
+        foreach p $ports {
+            if {[port $p exists] ne "1"} {
+                puts "NESTED_NO_PORT $p"
+                continue
+            }
+            port $p index [incr index]
+        }
+    }
     file mkdir $outdir/ext
     extract path $outdir/ext
     extract all
