@@ -32,10 +32,12 @@ from .spec.gate import bench_conditions, gate
 
 
 class Flow:
-    def __init__(self, block: str, workdir: Path | str = "."):
+    def __init__(self, block: str, workdir: Path | str = ".", full: bool = False):
+        """`full`: the benches at the spec's full form of conditions ([bench] conditions_full), not
+        the short form CI runs."""
         self.cell = block_name(block)
         self.dir = Path(workdir).resolve()
-        self.spec = load_spec(self.cell)
+        self.spec = load_spec(self.cell).full_form() if full else load_spec(self.cell)
 
     @property
     def gds_path(self) -> Path:

@@ -198,7 +198,7 @@ def flow_runs(tmp_path_factory):
 
 @starts_early("flow_runs", "flow")
 def _flow_runs(base: Path) -> dict:
-    fl = Flow("sc21", base)
+    fl = Flow("sc21", base, full=FULL)
     n = max(1, len(os.sched_getaffinity(0)))
     cases = {k: Case(k, fl, f) for k, (f, _) in CASES.items()}
     with ThreadPoolExecutor(max_workers=n) as ex:
@@ -428,7 +428,7 @@ def wcomp_runs(tmp_path_factory):
 @starts_early("wcomp_runs", "wcomp")
 def _wcomp_runs(base: Path) -> dict:
     from nested_ratio.spec.gate import gate
-    fl = Flow("wcomp", base)
+    fl = Flow("wcomp", base, full=FULL)
     n = max(1, len(os.sched_getaffinity(0)))
     from nested_ratio.blocks.wcomp.layout import Faults as WF
     cases = {"good": Case("good", fl, None)}

@@ -193,6 +193,30 @@ def test_block_conditions_are_typical_and_extremes_of_kit_names(block):
         assert mc["corner"].endswith("_mm")                # a mismatch Monte Carlo needs mismatch on
 
 
+SHORT_FORM_BLOCKS = ("sc21_unit", "wcomp", "rsc_noc", "drive_rail", "rsc_stage")
+
+
+@pytest.mark.parametrize("block", SHORT_FORM_BLOCKS)
+def test_short_form_is_the_typical_and_two_extremes(block):
+    """CI's short form of every block bench: the typical triple and the two extremes that bind its
+    rows, no more (the brief: typical and at least two extremes); the full form (NESTED_FULL=1) holds
+    every triple of the short form and more."""
+    spec = load(block)
+    short = bench_conditions(spec)
+    assert condition_problems(short) == [] and len(short) == 3, short
+    full = bench_conditions(spec.full_form())
+    assert "conditions_full" in spec.bench and set(short) < set(full), (short, full)
+    assert condition_problems(full) == []
+
+
+def test_the_full_form_of_a_table_without_one_is_its_short_form():
+    spec = load("sc21_unit")
+    bare = type(spec)(spec.block, spec.title, spec.path, spec.rows,
+                      {k: v for k, v in spec.bench.items() if k != "conditions_full"}, spec.operating)
+    assert bare.full_form() is bare
+    assert bench_conditions(spec.full_form()) != bench_conditions(spec)
+
+
 def test_condition_problems_each_side():
     typ, ss, ff = ("tt", "tt", 27.0), ("ss", "ll", -40.0), ("ff", "lh", 125.0)
     assert condition_problems([typ, ss, ff]) == []

@@ -11,6 +11,8 @@ CI cost: one build folder, one ngspice thread a run, the runs on two workers (th
 the fixture's wall time)."""
 from __future__ import annotations
 
+import os
+
 import re
 import time
 import tomllib
@@ -28,7 +30,8 @@ from nested_ratio.flow import Flow
 from nested_ratio.spec import load as load_spec
 from nested_ratio.spec.gate import agree, bench_conditions, condition_problems, gate
 
-SPEC = load_spec("rsc_noc")
+# NESTED_FULL=1: the bench's full form of conditions ([bench] conditions_full)
+SPEC = load_spec("rsc_noc").full_form() if os.environ.get("NESTED_FULL") == "1" else load_spec("rsc_noc")
 CASES_FILE = Path(__file__).parent / "cases" / "rsc_noc_faults.toml"
 FAULTS = {c["name"]: c for c in tomllib.loads(CASES_FILE.read_text())["case"]}
 JOBS = 2          # CI's two cores

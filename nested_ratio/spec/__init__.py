@@ -65,6 +65,15 @@ class Spec:
     bench: dict = field(default_factory=dict)
     operating: dict = field(default_factory=dict)   # the block's operating range (rsc: VIN, IL)
 
+    def full_form(self) -> "Spec":
+        """The same table with its bench's full form of conditions ([bench] conditions_full, every
+        corner the short form leaves out) in place of the short form's; itself when it has none."""
+        full = self.bench.get("conditions_full")
+        if not full:
+            return self
+        return type(self)(self.block, self.title, self.path, self.rows, dict(self.bench, conditions=full),
+                          self.operating)
+
     def row(self, name: str) -> Row:
         for r in self.rows:
             if r.name == name:
