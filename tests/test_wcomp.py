@@ -194,12 +194,15 @@ def test_datasheet_is_reproduced(wcomp_runs, tmp_path):
 
 def _as_run(sheet: dict) -> dict:
     """The committed datasheet (the full form) as far as this session's form runs it: in the short
-    form the schematic's figures only at the typical condition and no schematic Monte Carlo."""
+    form the triples of the short form only, the schematic's figures only at the typical condition and
+    no schematic Monte Carlo."""
     import copy
     if FULL:
         return sheet
     s = copy.deepcopy(sheet)
+    full_only = set(bench_conditions(SPEC.full_form())) - set(bench_conditions(SPEC))
     for r in s["rows"]:
+        r["conditions"] = [c for c in r["conditions"] if (c["corner"], c["rc"], float(c["temp"])) not in full_only]
         for c in r["conditions"]:
             if "schematic" in c and not wcomp_short_form("schematic", (c["corner"], c["rc"], c["temp"])):
                 c["schematic"] = None
