@@ -30,9 +30,23 @@ prints the checklist on their evidence, as CI does):
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -v --durations=40 tests
 
-Both need the EDA tools on PATH (Magic, netgen, KLayout, xschem, ngspice) and `PDK_ROOT` pointing at
-the folder that holds `sky130A`. `bash .ci/run` is CI: it installs what it uses, runs the tests with
-their evidence in `.evidence/`, and prints the brief's checklist and the unmet list last.
+Both need the EDA tools on PATH (Magic, netgen, KLayout, xschem, ngspice; Yosys, Icarus, OpenSTA and
+make for the digital path) and `PDK_ROOT` pointing at the folder that holds `sky130A`. `bash .ci/run`
+is CI: it installs a missing tool from Debian's packages (and stops with one line naming a tool that
+no package provides), prints every tool's version, installs the package, runs the tests with their
+evidence in `.evidence/`, prints the run's profile table and its wall time, and the brief's checklist
+and the unmet list last.
+
+Every tool process of a run (ngspice, Magic, netgen, KLayout, xschem, Yosys, Icarus, OpenSTA) takes
+one slot of one pool (`nested_ratio/kit/tool.py`): as many slots as the cores the run may use
+(`NESTED_JOBS` sets another count), shared through lock files by every thread and process of the
+test session, so the blocks' own thread pools no longer add up to ten ngspice runs on two cores. With
+`NESTED_PROFILE` naming a file each tool run appends one line (tool, folder, wall, CPU); the tests
+print the table at the end, and `nested profile FILE` prints it again: CPU and wall a heavy run (the
+block flows, the primitives' build, the Liberty's runs, ...), the pytest process's own Python and the
+rest. CI fails when the table is missing. The tests run each block bench in its short form (the
+typical triple and the two extremes that bind its rows, `[bench] conditions`); `NESTED_FULL=1` runs
+the full form (`conditions_full`, and the schematic at every triple).
 
 ## The flow of a block
 
@@ -313,15 +327,16 @@ its points and checks the list against the ideal-switch bench with the parasitic
     converter's ripple off the comparators.
   - Benches (`blocks/wcomp/bench.py`, xschem testbench `wcomp_tb.sch`, ngspice control scripts): the
     corner bench at tt/tt/27 C and at each row's worst triple of device corner, RC corner and
-    temperature, ss/hh/-40 C, ff/lh/125 C and ff/ll/125 C (trip points by bisection and on a slow ramp
+    temperature, ss/hh/-40 C and ff/ll/125 C (ff/lh/125 C, within 0.2 % of ff/ll on the power rows, in
+    the full form) (trip points by bisection and on a slow ramp
     with the clock running, decision time at 1 mV overdrive, supply current, power), and the offset
     Monte Carlo (tt_mm, 40 samples, fixed seeds in chunks of 10): offset = trip point
     less the tap's own voltage, 3 sigma held to 10 mV (the brief) and to 1x..3x Pelgrom's figure of
     the input pair; five samples also by a slow ramp read with numpy, within 1 mV of the search.
-    CI runs the short form: every triple on the extracted netlist (the gate holds it), the schematic
-    at tt/tt/27 C, the Monte Carlo on the extracted netlist (about 27 minutes of the 2-core budget
-    less than both netlists everywhere); `NESTED_FULL=1` runs the schematic at every triple and its
-    Monte Carlo too, and the committed datasheet holds that full form.
+    CI runs the short form: its three triples on the extracted netlist (the gate holds it), the
+    schematic at tt/tt/27 C, the Monte Carlo on the extracted netlist; `NESTED_FULL=1` runs the full
+    form's four triples on both netlists and the schematic's Monte Carlo too, and the committed
+    datasheet holds that full form (CI compares it on the short form's triples).
   - Extraction is C only (`[bench] pex = "c"`): the block's sources are >= 300 kohm, so wire
     resistance moves nothing, and Magic's resistance network would cost ~10x the simulation time.
   - The datasheet `blocks/wcomp/datasheet.json` (every row at every condition, worst corner, margin,
@@ -351,8 +366,9 @@ its points and checks the list against the ideal-switch bench with the parasitic
   mode at 20 MHz; by count of periods (24 to settle, 6 a step, windows of 4). Rows a mode: no-load
   VOUT against the ratio (0.5 %), R_S from the two loads against `nested size`'s prediction for the
   mode, caps and drawn widths at the run's device corner and temperature (15 %), ripple, efficiency
-  with drivers, NOC and the rail's share counted (the brief's 70 %). CI runs tt tt 27, ss ll 125,
-  ff hh -40, fs tt -40 and sf tt 125 C on the extracted netlist and tt on the schematic (the
+  with drivers, NOC and the rail's share counted (the brief's 70 %). CI runs tt tt 27, ss ll 125
+  and ff hh -40 C on the extracted netlist (fs tt -40 and sf tt 125 C are the full form's) and tt on the
+  schematic (the
   schematic's MiMs get their plate-to-substrate capacitance from the flycap's own extraction, in the
   bench: the kit's MiM model has none);
   `NESTED_FULL=1` every corner at -40, 27 and 125 C on both. Planted faults: C1's plate opened (LVS,
