@@ -428,7 +428,7 @@ def test_sc21_decks_are_its_spec(sim_netlists, tmp_path, monkeypatch):
     spec = load("sc21_unit")
     b = spec.bench
     rec = _record(monkeypatch, bench)
-    for cond in bench_conditions(spec):
+    for cond in bench_conditions(spec.full_form()):     # the short form's triples and the full form's
         with pytest.raises(Recorder.Recorded):
             bench.run(sim_netlists["sc21_unit"], *cond, tmp_path)
         deck, folder, _ = rec.runs[-1]
@@ -443,7 +443,7 @@ def test_sc21_decks_are_its_spec(sim_netlists, tmp_path, monkeypatch):
                               {"levels": [0.0, b["drive_high"]], "edges": [b["edge_time"]] * 2,
                                "period": 1 / b["fsw"]}) == []
     # one folder a condition: no two runs share a folder
-    assert len({f for _, f, _ in rec.runs}) == len(rec.runs) == len(bench_conditions(spec))
+    assert len({f for _, f, _ in rec.runs}) == len(rec.runs) == len(bench_conditions(spec.full_form()))
     record_check("bench_spec_values:sc21_unit", True)   # the run's evidence (reached only when all held)
 
 
@@ -454,7 +454,7 @@ def test_wcomp_decks_are_its_spec(sim_netlists, tmp_path, monkeypatch):
     rec = _record(monkeypatch, bench)
     common = {"param.vref": op["ref"], "param.period": 1 / op["f_clk"], "param.edge": b["clk_edge"],
               "param.cload": b["cload"]}
-    for cond in bench_conditions(spec):
+    for cond in bench_conditions(spec.full_form()):          # the short form's triples and the full form's
         bench.run(sim_netlists["wcomp"], *cond, tmp_path)     # the recorder answers its meas
         deck, folder, _ = rec.runs[-1]
         want = {"corner": cond[0], "rc": cond[1], "temp": cond[2]} | common
