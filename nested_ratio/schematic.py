@@ -114,7 +114,7 @@ def netlist_sch(sch: Path, outdir: Path, name: str, lvs: bool, top_is_subckt: bo
                f"set lvs_netlist {1 if lvs else 0}; set top_is_subckt {1 if top_is_subckt else 0}; "
                f"append XSCHEM_LIBRARY_PATH {{:{sch.parent}:{PACKAGE}}}",
                str(sch)]
-        proc = run_tool(cmd, tmpdir, XSCHEM_HANG_LIMIT_S, env=env)
+        proc = run_tool(cmd, tmpdir, XSCHEM_HANG_LIMIT_S, env=env, short=True)
         if proc.rc is None:
             raise FlowStepFailed(f"xschem did not finish netlisting {sch.name} within {XSCHEM_HANG_LIMIT_S} s")
         log = proc.out + proc.err

@@ -56,6 +56,30 @@ def test_the_pool_holds_its_limit_across_threads_and_processes(tmp_path):
     assert _most_at_once(_probe(tmp_path, 3)) > 1
 
 
+def test_a_short_run_does_not_wait_behind_the_long_ones(tmp_path):
+    """With every slot of the pool held by a long run, a short one (a device generator, a netlisting)
+    still starts at once in its own slot, and a second long one waits."""
+    import os
+    import threading
+    import time
+    from nested_ratio.kit.tool import SLOTS_ENV, run_tool, slots_folder
+    keep = os.environ.get(SLOTS_ENV)
+    try:
+        slots_folder(tmp_path / "slots", 1)
+        long = threading.Thread(target=run_tool, args=([sys.executable, "-c", "import time; time.sleep(1.5)"], tmp_path))
+        long.start()
+        time.sleep(0.3)
+        short = run_tool([sys.executable, "-c", "pass"], tmp_path, short=True)
+        waited = run_tool([sys.executable, "-c", "pass"], tmp_path)
+        long.join()
+    finally:                       # the session's pool back for every later run
+        if keep is None:
+            os.environ.pop(SLOTS_ENV, None)
+        else:
+            os.environ[SLOTS_ENV] = keep
+    assert short.wait_s < 0.2 and waited.wait_s > 0.5, (short.wait_s, waited.wait_s)
+
+
 def _records(path: Path, runs, session=True) -> Path:
     lines = [json.dumps({"tool": t, "cwd": f"/r/{g}0/x", "start": s, "wall": w, "cpu": c, "wait": 0, "kb": 1,
                          "rc": 0}) for g, t, s, w, c in runs]

@@ -64,7 +64,7 @@ def run_rtl(verilog: Path, stim: Stimulus, ports: list[Port], out_dir: Path,
     text = ""
     for cmd in ([iverilog, "-g2001", "-o", "tb.vvp", "-s", "tb", "tb.v", str(Path(verilog).resolve())],
                 [vvp, "-n", "tb.vvp"]):
-        p = run_tool(cmd, out, LIMIT_S)
+        p = run_tool(cmd, out, LIMIT_S, short=True)
         if p.rc is None:
             raise FlowStepFailed(f"{Path(cmd[0]).name} did not finish within {LIMIT_S} s in {out}")
         text += f"$ {' '.join(cmd)}\n{p.out}{p.err}"

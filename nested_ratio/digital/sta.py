@@ -157,7 +157,7 @@ def run(netlist_v: Path, top: str, liberty: Path, sdc: Path, out_dir: Path, chec
         path_delay=CHECKS[check])
     (out / "sta.tcl").write_text(script)
     t0 = time.perf_counter()
-    p = run_tool([sta, "-no_init", "-exit", "sta.tcl"], out, LIMIT_S)
+    p = run_tool([sta, "-no_init", "-exit", "sta.tcl"], out, LIMIT_S, short=True)
     if p.rc is None:
         raise FlowStepFailed(f"OpenSTA did not finish {out / 'sta.tcl'} within {LIMIT_S} s")
     wall = time.perf_counter() - t0

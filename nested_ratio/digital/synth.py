@@ -86,7 +86,7 @@ def synthesise(verilog: Path, top: str, liberty: Path, out_dir: Path) -> SynthRe
     env = dict(os.environ, TMPDIR=tmp)
     t0 = time.perf_counter()
     try:
-        proc = run_tool([yosys, "-q", "-l", str(log), "-s", "synth.ys"], out, YOSYS_LIMIT_S, env=env)
+        proc = run_tool([yosys, "-q", "-l", str(log), "-s", "synth.ys"], out, YOSYS_LIMIT_S, env=env, short=True)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     if proc.rc is None:

@@ -42,7 +42,7 @@ def generate(name: str, params: dict, out_gds: Path, cell: str, kit: str | None 
         script.write_text(
             f"set dev {d.model}\nset params {{{_tcl_dict(params)}}}\nset cell {cell}\n"
             f"set out {tmp_gds}\nsource {TCL}\n")
-        proc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(script)], tmp)
+        proc = run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(script)], tmp, short=True)
         log = proc.out + proc.err
         if "NESTED_DONE" not in log or not tmp_gds.is_file():
             err = [ln for ln in log.splitlines() if "NESTED_ERROR" in ln or "rror" in ln]

@@ -3,10 +3,13 @@ OpenSTA) goes through `run_tool`: one pool of slots for all of them, and one lin
 
 The pool: at most `jobs()` tool processes run at once across every thread and every process of a
 run (the tests' block flows, the benches' own thread pools, the Liberty's process pool, a `nested`
-command started by a test). The slots are lock files in the folder `$NESTED_SLOTS` (made by
-`slots_folder`), taken with flock, so the limit holds across processes; without it the limit holds
-within this process. Only leaf tools take a slot: a process that holds one never waits for another,
-so the pool cannot deadlock. The pool changes no figure: a run's deck, folder and seed are its own.
+command started by a test), and beside them one short run (`short=True`: a Magic device generator,
+an xschem netlisting, the digital path's tools, each well under a second to a few seconds) in a slot
+of its own, so that the short steps a layout or a netlist waits on are not queued behind minutes of
+simulation. The slots are lock files in the folder `$NESTED_SLOTS` (made by `slots_folder`), taken
+with flock, so the limits hold across processes; without it they hold within this process. Only
+leaf tools take a slot: a process that holds one never waits for another, so the pool cannot
+deadlock. The pool changes no figure: a run's deck, folder and seed are its own.
 
 The profile: with `$NESTED_PROFILE` naming a file, each run appends one JSON line (tool, folder, wall
 and CPU seconds, seconds waited for a slot, peak memory); `nested profile` prints the table. CPU is
@@ -72,29 +75,32 @@ def slots_folder(folder: Path, n: int | None = None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     for k in range(n or jobs()):
         (folder / f"slot{k}").touch()
+    (folder / "short").touch()
     os.environ[SLOTS_ENV] = str(folder)
     return folder
 
 
-_LOCAL: threading.Semaphore | None = None      # the pool within this process, when no slot folder is set
+_LOCAL: dict[bool, threading.Semaphore] = {}   # the pools within this process (by `short`), without a folder
 _LOCAL_LOCK = threading.Lock()
 
 
 class _Slot:
-    """One slot of the pool, held for one tool run."""
+    """One slot of the pool (or the short runs' slot), held for one tool run."""
+
+    def __init__(self, short: bool):
+        self.short = short
 
     def __enter__(self):
         folder = os.environ.get(SLOTS_ENV)
         self.fd = None
         if not folder:
-            global _LOCAL
             with _LOCAL_LOCK:
-                if _LOCAL is None:
-                    _LOCAL = threading.Semaphore(jobs())
-                self.local = _LOCAL
+                self.local = _LOCAL.setdefault(self.short, threading.Semaphore(1 if self.short else jobs()))
             self.local.acquire()
             return self
-        files = sorted(Path(folder).glob("slot*"))
+        files = [Path(folder) / "short"] if self.short else sorted(Path(folder).glob("slot*"))
+        if self.short and not files[0].is_file():
+            files = []
         if not files:
             from ..errors import NestedError
             raise NestedError(f"{SLOTS_ENV}={folder} holds no slot files")
@@ -118,12 +124,14 @@ class _Slot:
             os.close(self.fd)
 
 
-def run_tool(cmd: list[str], cwd: Path, timeout: float | None = None, env: dict | None = None) -> ToolRun:
-    """Run `cmd` in `cwd` in a slot of the pool; no standard input, output captured. The tool runs
-    in a process group of its own, killed whole past `timeout` s (rc None) or on an interrupt."""
+def run_tool(cmd: list[str], cwd: Path, timeout: float | None = None, env: dict | None = None,
+             short: bool = False) -> ToolRun:
+    """Run `cmd` in `cwd` in a slot of the pool (`short`: the short runs' slot); no standard input,
+    output captured. The tool runs in a process group of its own, killed whole past `timeout` s (rc
+    None) or on an interrupt."""
     cwd = Path(cwd)
     t_ask = time.perf_counter()
-    with _Slot(), tempfile.TemporaryDirectory(prefix="nested_run_") as tmp:
+    with _Slot(short), tempfile.TemporaryDirectory(prefix="nested_run_") as tmp:
         t0 = time.perf_counter()
         usage, out_f, err_f = (Path(tmp) / n for n in ("usage", "out", "err"))
         with open(out_f, "wb") as fo, open(err_f, "wb") as fe:
