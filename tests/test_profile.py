@@ -56,28 +56,32 @@ def test_the_pool_holds_its_limit_across_threads_and_processes(tmp_path):
     assert _most_at_once(_probe(tmp_path, 3)) > 1
 
 
+_SHORT_PROBE = """
+import sys, threading, time
+from pathlib import Path
+from nested_ratio.kit.tool import run_tool, slots_folder
+slots_folder(Path(sys.argv[1]), 1)
+long = threading.Thread(target=run_tool, args=([sys.executable, "-c", "import time; time.sleep(1.5)"], Path(".")))
+long.start()
+time.sleep(0.3)
+short = run_tool([sys.executable, "-c", "pass"], Path("."), short=True)
+waited = run_tool([sys.executable, "-c", "pass"], Path("."))
+long.join()
+print(short.wait_s, waited.wait_s)
+"""
+
+
 def test_a_short_run_does_not_wait_behind_the_long_ones(tmp_path):
     """With every slot of the pool held by a long run, a short one (a device generator, a netlisting)
-    still starts at once in its own slot, and a second long one waits."""
+    still starts at once in its own slot, and a second long one waits (a pool of its own, in a
+    process of its own: the session's runs keep theirs)."""
     import os
-    import threading
-    import time
-    from nested_ratio.kit.tool import SLOTS_ENV, run_tool, slots_folder
-    keep = os.environ.get(SLOTS_ENV)
-    try:
-        slots_folder(tmp_path / "slots", 1)
-        long = threading.Thread(target=run_tool, args=([sys.executable, "-c", "import time; time.sleep(1.5)"], tmp_path))
-        long.start()
-        time.sleep(0.3)
-        short = run_tool([sys.executable, "-c", "pass"], tmp_path, short=True)
-        waited = run_tool([sys.executable, "-c", "pass"], tmp_path)
-        long.join()
-    finally:                       # the session's pool back for every later run
-        if keep is None:
-            os.environ.pop(SLOTS_ENV, None)
-        else:
-            os.environ[SLOTS_ENV] = keep
-    assert short.wait_s < 0.2 and waited.wait_s > 0.5, (short.wait_s, waited.wait_s)
+    env = {k: v for k, v in os.environ.items() if k not in ("NESTED_SLOTS", "NESTED_PROFILE")}
+    out = subprocess.run([sys.executable, "-c", _SHORT_PROBE, str(tmp_path / "slots")], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    assert out.returncode == 0, out.stderr
+    short, waited = map(float, out.stdout.split())
+    assert short < 0.2 and waited > 0.5, (short, waited)
 
 
 def _records(path: Path, runs, session=True) -> Path:
