@@ -160,8 +160,12 @@ def test_runs_are_the_spec_conditions(rail):
     got = {(r["corner"], r["rc"], float(r["temp"])) for r in rail["runs"] if r["netlist"] == "extracted"}
     assert got == set(conds)
     assert not condition_problems(conds)
+    # the short form: typical and the two skewed corners that bind the rows, both temperature extremes
+    # (spec.toml [bench]); the full form every device corner at every temperature
     corners = {c for c, _, _ in conds}
-    assert {"tt", "ss", "ff"} <= corners and {-40.0, 27.0, 125.0} <= {t for _, _, t in conds}
+    assert {"tt", "sf", "fs"} <= corners and {-40.0, 27.0, 125.0} <= {t for _, _, t in conds}
+    if FULL:
+        assert corners == {"tt", "ss", "ff", "sf", "fs"}
     for r in rail["runs"]:
         assert sorted({c["vin"] for c in r["cases"].values()}) == sorted(SPEC.operating["vin"])
         assert {c["load"] for c in r["cases"].values()} == set(bench.LOADS)

@@ -188,7 +188,9 @@ def test_runs_are_the_spec_conditions(noc):
     got = {(r["corner"], r["rc"], float(r["temp"])) for r in noc["runs"] if r["netlist"] == "extracted"}
     assert got == set(conds)
     assert not condition_problems(conds)
-    asked = {("tt", 27.0), ("ff", -40.0), ("ss", 125.0)}        # the first plan's three (analysis.md Sec. 3)
+    # the short form: typical and the two extremes that bind the dead times and the current; the full
+    # form also the first plan's ss 125 C (analysis.md Sec. 3)
+    asked = {("tt", 27.0), ("ff", -40.0), ("ff", 125.0)} | ({("ss", 125.0)} if os.environ.get("NESTED_FULL") == "1" else set())
     assert asked <= {(c, t) for c, _, t in conds}
     for r in noc["runs"]:
         assert {(c["mode"], c["vdd"]) for c in r["cases"].values()} == \

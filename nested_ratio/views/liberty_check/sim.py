@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from ...errors import FlowStepFailed, NestedError
 from ...kit import get_kit, require_tool
+from ...kit.tool import run_tool
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RES = re.compile(rf"^\s*([a-z_][\w]*)\s*=\s*({_NUM})", re.M)
@@ -57,20 +57,18 @@ def simulate(netlist: str, folder: Path, name: str) -> dict[str, float | None]:
     cir = folder / f"{name}.sp"
     cir.write_text(netlist)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run([ngspice, "-b", cir.name], cwd=folder, capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=HANG_S, env=env)
-    except subprocess.TimeoutExpired:
-        raise FlowStepFailed(f"check run {cir} hung") from None
-    log = p.stdout + "\n" + p.stderr
+    p = run_tool([ngspice, "-b", cir.name], folder, HANG_S, env=env)
+    if p.rc is None:
+        raise FlowStepFailed(f"check run {cir} hung")
+    log = p.out + "\n" + p.err
     (folder / f"{name}.log").write_text(log)
-    if p.returncode != 0:
-        raise FlowStepFailed(f"check run {cir}: ngspice exited {p.returncode}\n" + "\n".join(log.splitlines()[-15:]))
+    if p.rc != 0:
+        raise FlowStepFailed(f"check run {cir}: ngspice exited {p.rc}\n" + "\n".join(log.splitlines()[-15:]))
     if re.search(r"singular matrix", log, re.I) or (re.search(r"simulation\(s\) aborted", log, re.I)
                                                     and not _aborted_at_end(netlist, log)):
         raise FlowStepFailed(f"check run {cir}: the transient did not finish\n" + "\n".join(log.splitlines()[-15:]))
     wanted = [m.lower() for m in re.findall(r"^\s*\.meas\w*\s+\w+\s+(\w+)", netlist, re.I | re.M)]
-    got = {k.lower(): float(v) for k, v in _RES.findall(p.stdout)}
+    got = {k.lower(): float(v) for k, v in _RES.findall(p.out)}
     return {w: got.get(w) for w in wanted}
 
 
