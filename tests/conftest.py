@@ -161,9 +161,12 @@ class Case:
     runs: list = field(default_factory=list)
     pex: Path | None = None
     nets: dict = field(default_factory=dict)
+    make_out: str = ""             # what `make gds drc lvs pex geometry` printed (the clean case: make_signoff)
 
     @property
     def gds(self) -> Path:
+        if self.make_out:          # signed off by the make flow in its own folder
+            return self.flow.gds_path
         return self.flow.dir / f"{self.flow.cell}_{self.name}.gds"
 
 
@@ -200,10 +203,11 @@ def flow_runs(tmp_path_factory):
 def _flow_runs(base: Path) -> dict:
     fl = Flow("sc21", base, full=FULL)
     n = max(1, len(os.sched_getaffinity(0)))
-    cases = {k: Case(k, fl, f) for k, (f, _) in CASES.items()}
+    cases = {k: Case(k, fl, f) for k, (f, _) in CASES.items() if k != "good"}
     with ThreadPoolExecutor(max_workers=n) as ex:
+        good = ex.submit(make_signoff, base / "make", "sc21")
         done = list(ex.map(lambda k: _signoff(cases[k], CASES[k][1]), cases))
-        cases = {c.name: c for c in done}
+        cases = {"good": good.result()} | {c.name: c for c in done}
         good = cases["good"]
         items = fl.sim_items(extracted=good.pex)
         jobs = [(good, it, False, None) for it in items]
@@ -431,17 +435,19 @@ def _wcomp_runs(base: Path) -> dict:
     fl = Flow("wcomp", base, full=FULL)
     n = max(1, len(os.sched_getaffinity(0)))
     from nested_ratio.blocks.wcomp.layout import Faults as WF
-    cases = {"good": Case("good", fl, None)}
-    steps = {"good": WCOMP_SIGNOFF}
+    cases, steps = {}, {}
     for name, c in WCOMP_FAULTS.items():
         cases[name] = Case(name, fl, WF(**c["layout"]) if "layout" in c else None, c.get("schematic"))
         steps[name] = tuple(s for s in c["steps"] if s in WCOMP_SIGNOFF)
     # the schematic netlists once, before the parallel runs share them
     fl.schematic_netlist(lvs=True), fl.schematic_netlist(lvs=False)
     with ThreadPoolExecutor(max_workers=n) as ex:
+        made = ex.submit(make_signoff, base / "make", "wcomp")
         done = list(ex.map(lambda k: _wcomp_signoff(cases[k], steps[k]), cases))
-        cases = {c.name: c for c in done}
-        good = cases["good"]
+        good = made.result()
+        # the clean case's netlists: the one its make flow's LVS read, the simulation form beside it
+        good.nets = {"lvs": good.flow.schematic_netlist(lvs=True), "sim": fl.schematic_netlist(lvs=False)}
+        cases = {"good": good} | {c.name: c for c in done}
         # the short form (CI): every condition on the extracted netlist, which the gate holds, and the
         # schematic at the typical one; the offset Monte Carlo on the extracted netlist. The full form
         # (NESTED_FULL=1) runs the schematic at every condition and its Monte Carlo too.
@@ -496,26 +502,49 @@ def check_row_limits(row) -> None:
         assert row.passes(lim - past * step), (row.name, lim)
 
 
-def make_flow(folder: Path, block: str, cell: str, runs: list, check_passes: bool = True) -> str:
-    """`nested build <block> && make gds drc lvs pex geometry` in an empty folder, each step PASS;
-    then `make check` on `runs` (the session's benches, written as `make sim` writes them), which
-    exits 0 when `check_passes` and non-zero otherwise (a block whose rows miss). Returns what `make
-    check` printed."""
-    import json
-    import subprocess
+def _make_env(folder: Path) -> dict:
     import sys
     # the flow's own evidence folder: what `make check` prints is what this flow showed built
-    env = dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio", NESTED_EVIDENCE=str(folder / "evidence"))
+    return dict(os.environ, NESTED=f"{sys.executable} -m nested_ratio", NESTED_EVIDENCE=str(folder / "evidence"))
+
+
+def make_signoff(folder: Path, block: str) -> Case:
+    """The block's clean sign-off as a designer types it, `nested build <block> && make -k -j4 gds drc
+    lvs pex geometry` in the empty `folder` (the four steps after gds in parallel, each a slot of the
+    session's tool pool): the one run of those decks that every test reads, the make-flow test
+    included. The case's verdicts are the ones the steps saved, its extraction the flow's."""
+    import subprocess
+    import sys
+    folder.mkdir(parents=True, exist_ok=True)
     r = subprocess.run([sys.executable, "-m", "nested_ratio", "build", block], cwd=folder,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["make", "gds", "drc", "lvs", "pex", "geometry"], cwd=folder, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert r.returncode == 0, r.stdout + r.stderr
+    if r.returncode != 0:
+        raise RuntimeError(f"nested build {block} failed: {r.stderr}")
+    r = subprocess.run(["make", "-k", "-j4", "gds", "drc", "lvs", "pex", "geometry"], cwd=folder,
+                       env=_make_env(folder), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    fl = Flow(block, folder)
+    case = Case("good", fl, None, verdicts=fl.saved_verdicts(), pex=fl.pex_netlist,
+                make_out=f"make exit {r.returncode}\n{r.stdout}{r.stderr}")
+    missing = [s for s in ("gds",) + SIGNOFF if s not in case.verdicts]
+    if missing:                    # a step that crashed saved no verdict: the run cannot be judged
+        raise RuntimeError(f"{block}: no verdict of {missing} from make:\n{case.make_out[-3000:]}")
+    return case
+
+
+def make_flow(case: Case, cell: str, runs: list, check_passes: bool = True) -> str:
+    """The make flow of the session's clean case (make_signoff): every step printed PASS and make
+    exited 0; then `make check` on `runs` (the session's benches, written as `make sim` writes them),
+    which exits 0 when `check_passes` and non-zero otherwise (a block whose rows miss). Returns what
+    `make check` printed."""
+    import json
+    import subprocess
+    folder = case.flow.dir
+    assert case.make_out.startswith("make exit 0\n"), case.make_out
     for step in ("GDS", "DRC", "LVS", "PEX", "GEOMETRY"):
-        assert f"{step} {cell}: PASS" in r.stdout
+        assert f"{step} {cell}: PASS" in case.make_out
     (folder / "sim").mkdir()
     (folder / "sim" / "results.json").write_text(json.dumps({"block": cell, "runs": runs}))
+    env = _make_env(folder)
     r = subprocess.run(["make", "check"], cwd=folder, env=env, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     assert (r.returncode == 0) == check_passes, r.stdout + r.stderr

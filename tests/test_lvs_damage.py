@@ -216,12 +216,12 @@ def test_primitive_kind(kind, prim_runs, tmp_path):
 
 def test_sc21_unit(flow_runs, tmp_path):
     good = flow_runs["good"]
-    _judge(_block(good.flow, good.verdicts, "lvs_good"), tmp_path)
+    _judge(_block(good.flow, good.verdicts, "lvs"), tmp_path)
 
 
 def test_wcomp(wcomp_runs, tmp_path):
     good = wcomp_runs["good"]
-    _judge(_block(good.flow, good.verdicts, "lvs_good", good.nets["lvs"]), tmp_path)
+    _judge(_block(good.flow, good.verdicts, "lvs", good.nets["lvs"]), tmp_path)
 
 
 def test_rsc_noc(noc, tmp_path):  # noqa: F811

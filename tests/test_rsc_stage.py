@@ -15,8 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import (REPORT, check_row_limits, check_signed_off, early_value, judge_case, record_check,
-                      report_verdict, starts_early)
+from conftest import (REPORT, check_row_limits, check_signed_off, early_value, judge_case, make_signoff,
+                      record_check, report_verdict, starts_early)
 
 from nested_ratio.blocks.rsc import topology
 from nested_ratio.blocks.rsc_stage import bench, layout, losses, predict
@@ -58,13 +58,10 @@ def _stage_runs(base: Path) -> dict:
     w0 = time.perf_counter()
     fl = Flow("rsc_stage", base)
     n = max(1, len(os.sched_getaffinity(0)))
-    v = {"gds": fl.gds()}
+    made = make_signoff(base / "make", "rsc_stage")      # the clean stage's one sign-off: the make flow
+    v, pex = dict(made.verdicts), made.pex
     fdir = base / "size_figures"
     with ThreadPoolExecutor(max_workers=n) as ex:
-        drc = ex.submit(fl.drc)
-        lvs = ex.submit(fl.lvs)
-        geo = ex.submit(fl.geometry)
-        v["pex"], pex = fl.pex()
         sch = fl.schematic_netlist(lvs=False)
         conds = bench.conditions(FULL)
         items = [("extracted", pex, c) for c in conds]
@@ -74,12 +71,11 @@ def _stage_runs(base: Path) -> dict:
         for name, c in FAULTS.items():
             faults[name] = ex.submit(_fault, fl, base, name, c, fdir, pex)
         runs = [f.result() for f in futs]
-        v["drc"], v["lvs"], v["geometry"] = drc.result(), lvs.result(), geo.result()
         faults = {k: f.result() for k, f in faults.items()}
     sub = dict(SPEC.bench, conditions=[list(c) for c in conds])
     spec = type(SPEC)(SPEC.block, SPEC.title, SPEC.path, SPEC.rows, sub)
     v["spec"] = gate(spec, runs)
-    return {"flow": fl, "verdicts": v, "runs": runs, "spec": spec, "faults": faults,
+    return {"flow": made.flow, "made": made, "verdicts": v, "runs": runs, "spec": spec, "faults": faults,
             "wall_s": time.perf_counter() - w0, "base": base, "pex": pex}
 
 
@@ -338,17 +334,18 @@ def test_plate_energy_by_hand():
     assert losses.plate_energy(par, dict(dv, c2t=-1.0)) == pytest.approx(10e-15 + 5e-15 * 4)
 
 
-def test_make_flow_in_an_empty_folder(tmp_path, stage):
-    """`nested build rsc_stage && make gds drc lvs pex geometry`, then `make check` on the module's
-    runs (as `make sim` writes them): each sign-off step passes; check prints the gate's verdict and the
-    unmet list, and exits non-zero exactly when a row misses."""
+def test_make_flow_in_an_empty_folder(stage):
+    """`nested build rsc_stage && make gds drc lvs pex geometry` (the module's clean sign-off, made so
+    in an empty folder), then `make check` on the module's runs (as `make sim` writes them): each
+    sign-off step passes; check prints the gate's verdict and the unmet list, and exits non-zero
+    exactly when a row misses."""
     from conftest import make_flow
     runs = [{k: v for k, v in r.items() if k not in ("flow",)} for r in stage["runs"]]
     ok = stage["verdicts"]["spec"].ok
-    out = make_flow(tmp_path, "rsc_stage", "rsc_stage", runs, check_passes=ok)
+    out = make_flow(stage["made"], "rsc_stage", runs, check_passes=ok)
     assert f"SPEC rsc_stage: {'PASS' if ok else 'FAIL'}" in out
     assert "UNMET LIST" in out
-    assert (tmp_path / "sim" / "datasheet.json").is_file()
+    assert (stage["made"].flow.dir / "sim" / "datasheet.json").is_file()
 
 
 # --------------------------------------------------------------------------------------------- the tables

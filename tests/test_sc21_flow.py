@@ -126,9 +126,10 @@ def test_fault_short_vout_top_caught_by_lvs(flow_runs):
     assert any("net counts differ" in d or "badnets" in d for d in v.details), v.details
 
 
-def test_make_flow_in_an_empty_folder(tmp_path, flow_runs):
-    """The interface a designer types: `nested build sc21 && make gds drc lvs pex geometry`, then
-    `make check` on the benches' figures (here the session's own runs, written as `make sim` does)."""
+def test_make_flow_in_an_empty_folder(flow_runs):
+    """The interface a designer types: `nested build sc21 && make gds drc lvs pex geometry` (the
+    session's clean sign-off, made so in an empty folder), then `make check` on the benches' figures
+    (here the session's own runs, written as `make sim` does)."""
     from conftest import make_flow
-    out = make_flow(tmp_path, "sc21", "sc21_unit", flow_runs["good"].runs)
+    out = make_flow(flow_runs["good"], "sc21_unit", flow_runs["good"].runs)
     assert "SPEC sc21_unit: PASS" in out and "UNMET LIST (" in out

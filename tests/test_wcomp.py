@@ -342,14 +342,14 @@ def test_half_width_patch_changes_one_comparator_only(tmp_path):
 # --------------------------------------------------------------------------------------------- the interface
 
 
-def test_make_flow_in_an_empty_folder(tmp_path, wcomp_runs):
+def test_make_flow_in_an_empty_folder(wcomp_runs):
     """`nested build wcomp && make gds drc lvs pex geometry`, then `make check` on the session's runs:
     the spec passes, the datasheet is written, and the unmet list shows the offset row met."""
     from conftest import make_flow
-    out = make_flow(tmp_path, "wcomp", "wcomp", wcomp_runs["good"].runs)
+    out = make_flow(wcomp_runs["good"], "wcomp", wcomp_runs["good"].runs)
     # `make check` records the block's sign-off and rows as evidence (an evidence folder of its own
     # here), so the list it prints shows the brief's offset row built on them
     built, unmet = out.split("UNMET LIST")
     assert "SPEC wcomp: PASS" in out and "row_comparator_offset_3sigma" in built
     assert "row_comparator_offset_3sigma" not in unmet
-    assert (tmp_path / "sim" / "datasheet.json").is_file()
+    assert (wcomp_runs["good"].flow.dir / "sim" / "datasheet.json").is_file()
