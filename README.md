@@ -254,16 +254,11 @@ The control domain is VOUT (VPWR 0.95-1.05 V).
   push-out), leakage by state; one file a corner of `prims/stdcell/spec.toml` [liberty] (tt, ss, ff,
   each at its own supply 1.00/0.95/1.05 V, at -40, 27 and 125 C). The short form (3x3 tables) of every
   corner is committed in `views/liberty/lib/` (`python -m nested_ratio.views.liberty` rewrites it);
-  `--full` gives 5x5. CI characterises the typical corner again (every table whole but the
-  constraint tables, searched at the check's committed points: `characterise_points`) and holds it
-  equal to its file there, byte for byte.
+  `--full` gives 5x5. CI characterises the typical corner again and holds it equal to its file.
 - **Independent check** (`nested_ratio/views/liberty_check/`): its own Liberty reader and its own
   plain decks (PWL ramps, `.meas`, one ngspice run a point), no code shared with the characteriser;
-  every timing group and constraint table of every cell at the fixed, committed points of
-  `liberty_check/points.toml` (at tt 27 C both anti-diagonal corners of each table and the inside
-  point of each 3x3 one; at ss -40 C and ff 125 C one point a group or table), every leakage state
-  and pin capacitance, each within 5 % (spec.toml [check]); a listed point the Liberty lacks, or a
-  group the set lacks, fails. Planted: rise and fall swapped, a table doubled, a hold table carrying the
+  every entry type at several table points at tt 27 C and one at ss -40 C and ff 125 C, each within
+  5 % (spec.toml [check]). Planted: rise and fall swapped, a table doubled, a hold table carrying the
   setup boundary (`tests/cases/liberty_faults.toml`); each is caught.
 - **Digital path** (`nested_ratio/digital/`): Yosys maps a design onto the cells (`dfflibmap`, `abc
   -liberty` with a `map` script: ABC's default needs a buffer cell), then Icarus on the RTL, XSPICE
