@@ -194,9 +194,12 @@ def test_clock_plan_spacing_is_half_an_input_period(sized):
 
 
 def test_estimates_meet_the_brief(sized):
+    """The ripple estimate meets its row; the first milestone's budget-only efficiency estimate (not the
+    converter's efficiency: that is the state list's, with every measured loss, tests/test_size_headline.py)
+    leaves the brief's peak-efficiency row within reach of the budget."""
     spec = S.load_spec("rsc")
     assert max(sized.ripple.values()) <= spec.row("vout_ripple_pp").max
-    assert sized.efficiency_peak[0] * 100 >= spec.row("efficiency_peak").min
+    assert sized.efficiency_budget_only[0] * 100 >= spec.row("efficiency_peak").min
 
 
 # ---------------------------------------------------------------------------------------------

@@ -22,8 +22,11 @@ P_in = CR VIN IL + drive + plates + junctions + control; efficiency = VOUT IL / 
 """
 from __future__ import annotations
 
+import math
+from contextvars import ContextVar
 from dataclasses import dataclass
 from functools import lru_cache
+from pathlib import Path
 
 from ...errors import NestedError
 from ..rsc_stage import losses as stage_losses
@@ -36,11 +39,86 @@ CONTROL_LINES = ("comparators", "fsm", "clock", "noc")
 DRIVEN_KINDS = {"nfet_01v8": "single", "nfet_01v8 x2": "b2b"}
 
 
-@lru_cache(maxsize=None)
-def _tables():
+PACKAGE = Path(__file__).resolve().parents[2]
+
+
+# the drive table the drive term reads: None for the committed one (prims/switch/drive_table.py), or
+# another file, set in one thread's context only (a test's copy; the session's other threads keep
+# reading the committed table); what is computed from it is cached under the file's name
+DRIVE_CHARGES: ContextVar = ContextVar("drive_charges", default=None)
+
+
+def drive_charges_path() -> Path:
     from ...prims.switch import drive_table
+    return Path(DRIVE_CHARGES.get() or drive_table.COMMITTED)
+
+
+def drive_charges(path: Path | None = None) -> dict:
+    """The switch cells' drive charges (prims/switch/drive_table.py), refused in one line when the file
+    is missing or is not a complete table of finite charges: the drive term is the converter's largest
+    loss, so a table that cannot be read stops the efficiency rather than leaving the term out."""
+    from ...prims.switch import drive_table
+    path = Path(path or drive_charges_path())
+    again = ("`python -m nested_ratio.prims.switch.drive_table <single build> <b2b build>` writes it from two "
+             "built switch cells")
+    try:
+        tab = drive_table.load(path)
+    except ValueError as e:     # json.JSONDecodeError and UnicodeDecodeError both are
+        raise NestedError(f"{path} is not JSON ({e}): {again}") from None
+    bad = _drive_table_faults(tab, drive_table.CHARGES)
+    if bad:
+        raise NestedError(f"{path} is not a drive charge table ({bad}): {again}")
+    return tab
+
+
+def _drive_table_faults(tab, charges: tuple) -> str:
+    """The first fault of a drive table, or "": every drawn kind the drive term reads has a point at
+    every (VIN, source fraction) of its grid (charges_at interpolates between them), each with finite
+    numbers, a positive vrep and a positive charge from vh (a driver that takes none was not measured)."""
+    if not isinstance(tab, dict) or not isinstance(tab.get("points"), dict):
+        return "no 'points' table"
+    keys = ("vin", "vs_fraction", "vrep") + tuple(charges)
+    for kind in sorted(set(DRIVEN_KINDS.values())):
+        pts = tab["points"].get(kind)
+        if not isinstance(pts, list) or not pts:
+            return f"no points for the {kind!r} cell"
+        for p in pts:
+            if not isinstance(p, dict) or any(k not in p for k in keys):
+                return f"a {kind!r} point lacks one of {', '.join(keys)}"
+            if any(isinstance(p[k], bool) or not isinstance(p[k], (int, float)) or not math.isfinite(p[k])
+                   for k in keys):
+                return f"a {kind!r} point holds a value that is not a finite number: {p}"
+            if p["vrep"] <= 0 or p["q_vh"] <= 0:
+                return f"a {kind!r} point at VIN {p['vin']:g} V has vrep or q_vh not above zero"
+        at = {(p["vin"], p["vs_fraction"]) for p in pts}
+        vins, fracs = {v for v, _ in at}, {x for _, x in at}
+        if len(at) != len(pts) or len(at) != len(vins) * len(fracs):
+            return f"the {kind!r} points are not one complete VIN x source-fraction grid"
+    return ""
+
+
+def _tables():
+    return _tables_of(drive_charges_path())
+
+
+@lru_cache(maxsize=None)
+def _tables_of(drive_path: Path):
     from ..rsc_stage import bench as stage_bench
-    return drive_table.load(), stage_losses.load(), float(stage_bench.converter()["eta_rail"])
+    return drive_charges(drive_path), stage_losses.load(), float(stage_bench.converter()["eta_rail"])
+
+
+def sources() -> dict:
+    """{term of TERMS: what the model counts it from}, the files named from the package's folder."""
+    def rel(p):
+        p = Path(p).resolve()
+        return str(p.relative_to(PACKAGE)) if p.is_relative_to(PACKAGE) else str(p)
+    stage = rel(stage_losses.COMMITTED)
+    return {"conduction": "R_S IL^2, Eqs. 6-8",
+            "drive": f"the drivers' measured charges, {rel(drive_charges_path())}, the rail's share at the drive "
+                     "rail's efficiency limit",
+            "plates": f"the flying caps' plate parasitics, {stage}",
+            "junctions": f"the switches' junctions, the rest of the stage's measured no-load loss, {stage}",
+            "control": f"blocks/rsc/design.toml [power_budget] {', '.join(CONTROL_LINES)}"}
 
 
 @dataclass(frozen=True)
@@ -89,11 +167,11 @@ def _toggled(cfg) -> tuple:
 
 def drive_energy(ctx: Context, state, vin: float) -> float:
     """J a period of one unit: every toggled position's driver at its source voltage."""
-    return _drive_energy(ctx, state.config, float(vin))
+    return _drive_energy(ctx, state.config, float(vin), drive_charges_path())
 
 
 @lru_cache(maxsize=None)
-def _drive_energy(ctx: Context, cfg, vin: float) -> float:
+def _drive_energy(ctx: Context, cfg, vin: float, drive_path: Path) -> float:
     return sum(stage_drive_energy(ctx, cfg, k, vin) for k in (1, 2, 3))
 
 
@@ -120,11 +198,11 @@ def stage_drive_energy(ctx: Context, cfg, stage: int, vin: float) -> float:
 
 def stage_energies(state, vin: float) -> dict:
     """J a period of one unit, all three stages: {"plates", "junctions"} (rsc_stage/losses.py)."""
-    return dict(_stage_energies(state.config, float(vin)))
+    return dict(_stage_energies(state.config, float(vin), drive_charges_path()))
 
 
 @lru_cache(maxsize=None)
-def _stage_energies(cfg, vin: float) -> tuple:
+def _stage_energies(cfg, vin: float, drive_path: Path) -> tuple:
     _, lt, _ = _tables()
     e = {"plates": 0.0, "junctions": 0.0}
     for k in (1, 2, 3):
@@ -186,4 +264,5 @@ def bench_parasitics(state) -> list[tuple[str, str, float]]:
 
 
 __all__ = ["TERMS", "CONTROL_LINES", "Context", "terms", "vin_power", "drive_energy", "stage_energies",
-           "source_fraction", "toggled", "bench_parasitics", "junction_cap", "stage_drive_energy"]
+           "source_fraction", "toggled", "bench_parasitics", "junction_cap", "stage_drive_energy",
+           "drive_charges", "drive_charges_path", "DRIVE_CHARGES", "sources"]

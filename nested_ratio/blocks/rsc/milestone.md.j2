@@ -180,12 +180,12 @@ own measured drive (every driver of a stage at its real source voltage): within 
 |---|---|---|
 | VOUT {{ reg.typ|f(".1f") }} V +-{{ ((reg.max - reg.typ) / reg.typ * 100)|f(".0f") }} % over VIN {{ operating.vin[0]|f("g") }}-{{ operating.vin[1]|f("g") }} V, IL {{ (operating.il[0] * 1e6)|f("g") }}-{{ (operating.il[1] * 1e6)|f("g") }} uA | {% if window_held %}Some state sits inside the window at every point of a {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL, in all three cases{% else %}A {{ window_grid[0] }} x {{ window_grid[1] }} grid of VIN and IL has points with no state inside the window{% endif %}. The top state ({{ hi_end[0].cr }}) gives {{ hi_end[3].high|f(".3f") }} V at {{ hi_end[1]|f("g") }} V and {{ (hi_end[2] * 1e6)|f("g") }} uA in the high-R_S case. **Known hard corner ({{ lo_end[1]|f("g") }} V, {{ (lo_end[2] * 1e6)|f("g") }} uA):** CR 1/2 alone gives {{ half_vout|f(".2f") }} V, since it would need R_S of {{ half_rs_kohm|sig(1) }} kohm. It is resolved by design: state {{ lo_end[0].index }} is CR {{ lo_end[0].cr }} ({{ lowest_modes }}, a ratio the cell allows) at {{ (lo_end[0].f_sw / 1e6)|f(".0f") }} MHz, giving {{ lo_end[3].nom|f(".3f") }} V ({{ lo_end[3].low|f(".3f") }} V at the lowest R_S). No revision. | {{ verdict(window_held) }} |
 | Every state step monotonic (Eq. 14) and finer than {{ spec.state_step.max|f("g") }} VOUT | Every step lies between {{ step_lo_mv|f(".1f") }} mV and {{ step_hi_mv|f(".0f") }} mV at all four corners in every case. The worst margin is {{ margin_mv|f(".1f") }} mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | {{ verdict(steps_ok) }} |
-| Peak efficiency >= {{ spec.efficiency_peak.min|f("g") }} %, drivers and control included | The first estimate, VOUT IL / (CR VIN IL + gate charge + {{ ctrl_uw|f(".1f") }} uW), best state in the window on a {{ eff_grid[0] }} x {{ eff_grid[1] }} grid: {{ eta_pct|f(".1f") }} % (state {{ eta_state }}, VIN {{ eta_vin|f(".2f") }} V, {{ eta_il_ua|f(".0f") }} uA). With every measured loss (the state list, above) the peak is {{ (sl_mine.peak * 100)|f(".2f") }} %: the drivers' charge takes the rest. | {{ verdict(sl_mine.peak * 100 >= spec.efficiency_peak.min) }} |
+| Peak efficiency >= {{ spec.efficiency_peak.min|f("g") }} %, drivers and control included | With every measured loss (the state list, above; the headline of `nested size rsc`) the peak is {{ (eff.peak * 100)|f(".2f") }} % (entry {{ eff.peak_at.entry }}, VIN {{ eff.peak_at.vin|f(".2f") }} V, {{ (eff.peak_at.il * 1e6)|f(".0f") }} uA), the minimum over VIN {{ (eff.min_at_il_max * 100)|f(".2f") }} % at {{ (eff.il_max * 1e6)|f("g") }} uA and {{ (eff.min_at_il_min * 100)|f(".2f") }} % at {{ (eff.il_min * 1e6)|f("g") }} uA: the drivers' charge takes the rest. The first estimate, VOUT IL / (CR VIN IL + gate charge + {{ ctrl_uw|f(".1f") }} uW), best state in the window on a {{ eff_grid[0] }} x {{ eff_grid[1] }} grid, is a {{ budget_only }}: {{ eta_pct|f(".1f") }} % (state {{ eta_state }}, VIN {{ eta_vin|f(".2f") }} V, {{ eta_il_ua|f(".0f") }} uA). | {{ verdict(eff.peak * 100 >= spec.efficiency_peak.min) }} |
 | Ripple <= {{ (spec.vout_ripple_pp.max * 1e3)|f("g") }} mVpp at {{ (ld.il_max * 1e6)|f("g") }} uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: {% if ripple_mv[0]|f(".1f") == ripple_mv[1]|f(".1f") %}{{ ripple_mv[1]|f(".1f") }} mV in every state{% else %}{{ ripple_mv[0]|f(".1f") }}-{{ ripple_mv[1]|f(".1f") }} mV{% endif %}{% if f_phases_mhz|length == 1 %}, because f_SW N_phases is {{ f_phases_mhz[0]|f("g") }} MHz at every division{% endif %}. The converter has no output cap of its own; the row is held with the load's {{ cl_pf|f("g") }} pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.2-17.7 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | {{ verdict(ripple_mv[1] <= spec.vout_ripple_pp.max * 1e3) }} |
 | Comparator offset <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma {{ pair_sigma_mv|f(".1f") }} mV at W {{ pair_wl[0]|f("g") }} um, L {{ pair_wl[1]|f("g") }} um), so A_VT is about {{ a_vt_mv_um|f(".0f") }} mV um. 3 sigma <= {{ (spec.comparator_offset_3sigma.max * 1e3)|f("g") }} mV needs WL >= {{ wl_min|f(".1f") }} um² an input device; W {{ cmp_wl[0]|f("g") }} um, L {{ cmp_wl[1]|f("g") }} um gives {{ cmp_3sigma_mv|f(".1f") }} mV. | {{ verdict(cmp_ok) }} |
 | VOUT back within {{ (spec.load_step_recovery.max * 1e6)|f("g") }} us after a {{ (ld.il_min * 1e6)|f("g") }} -> {{ (ld.il_max * 1e6)|f("g") }} uA step | The FSM moves one state a {{ fsm_mhz|f("g") }} MHz cycle. The step drops VOUT by at most {{ dil_ua|f("g") }} uA x {{ rs_max|f(".0f") }} ohm = {{ drop_mv|f(".0f") }} mV, and a state step is at least {{ step_lo_mv|f(".0f") }} mV, so it takes at most {{ moves }} moves plus one cycle of latency: about {{ recovery_us|f(".0f") }} us. | {{ verdict(recovery_ok) }} |
-| Stretch: efficiency >= {{ spec.efficiency_peak_stretch.min|f("g") }} % | {{ eta_pct|f(".1f") }} % by the first estimate; {{ (sl_mine.peak * 100)|f(".2f") }} % with every measured loss. | {{ verdict(sl_mine.peak * 100 >= spec.efficiency_peak_stretch.min) }} |
-| Stretch: spot noise vs {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): {{ floor_nv[0]|f(".1f") }}-{{ floor_nv[1]|f(".1f") }} nV/rtHz at R_FSL {{ r_fsl[0]|sig(2) }}-{{ r_fsl[1]|sig(2) }} ohm (nominal case, 27 °C). The brief's own R_S ({{ ld.rs|f("g") }} ohm, `--rs {{ ld.rs|f("g") }}`) is {{ rs_ratio|f("g") }}x the paper's {{ rs_paper|f("g") }} ohm for a {{ load_ratio|f("g") }}x lower load, so the floor is sqrt({{ rs_ratio|f("g") }}) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz would need R_FSL below {{ fsl_needed|sig(2) }} ohm, which means {{ width_factor|f(".0f") }}x the switch width and about {{ noise_eta_cost|f(".0f") }} efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | {% if noise_ok %}confirmed{% else %}**expected to miss**; the row keeps the brief's {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it{% endif %} |
+| Stretch: efficiency >= {{ spec.efficiency_peak_stretch.min|f("g") }} % | {{ (eff.peak * 100)|f(".2f") }} % with every measured loss ({{ eta_pct|f(".1f") }} % by the first estimate, budget-only: not the converter's efficiency). | {{ verdict(eff.peak * 100 >= spec.efficiency_peak_stretch.min) }} |
+| Stretch: spot noise vs {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): {{ floor_nv[0]|f(".1f") }}-{{ floor_nv[1]|f(".1f") }} nV/rtHz at R_FSL {{ r_fsl[0]|sig(2) }}-{{ r_fsl[1]|sig(2) }} ohm (nominal case, 27 °C). The brief's own R_S ({{ ld.rs|f("g") }} ohm, `--rs {{ ld.rs|f("g") }}`) is {{ rs_ratio|f("g") }}x the paper's {{ rs_paper|f("g") }} ohm for a {{ load_ratio|f("g") }}x lower load, so the floor is sqrt({{ rs_ratio|f("g") }}) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz would need R_FSL below {{ fsl_needed|sig(2) }} ohm, which means {{ width_factor|f(".0f") }}x the switch width and about {{ noise_eta_cost|f(".0f") }} efficiency points (the gate charge scaled at the budget-only estimate's peak), a binding row. | {% if noise_ok %}confirmed{% else %}**expected to miss**; the row keeps the brief's {{ (spec.vout_spot_noise.max * 1e9)|f("g") }} nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it{% endif %} |
 
 ## Checked independently
 

@@ -150,9 +150,11 @@ def facts(sz: S.Sizing, paper: dict) -> dict:
     r |= {"step_lo_mv": step_lo * 1e3, "step_hi_mv": step_hi * 1e3, "margin_mv": sz.margin * 1e3,
           "steps_ok": sz.margin > 0 and step_lo > spec.row("state_step").min and step_hi < spec.row("state_step").max}
 
-    # rows 3 and 7: efficiency
-    eta, si, vin, il = sz.efficiency_peak
-    r |= {"eff_grid": S.EFFICIENCY_GRID, "eta_pct": eta * 100, "eta_state": si, "eta_vin": vin, "eta_il_ua": il * 1e6}
+    # rows 3 and 7: efficiency, with every measured loss (the headline of `nested size`), and the first
+    # milestone's budget-only estimate beside it, labelled as what it is
+    eta, si, vin, il = sz.efficiency_budget_only
+    r |= {"eff": S.efficiency_headline(sz), "budget_only": S.BUDGET_ONLY,
+          "eff_grid": S.EFFICIENCY_GRID, "eta_pct": eta * 100, "eta_state": si, "eta_vin": vin, "eta_il_ua": il * 1e6}
 
     # row 4: ripple
     rip = sorted(sz.ripple.values())
@@ -204,8 +206,7 @@ def facts(sz: S.Sizing, paper: dict) -> dict:
           "sl_control_uw": next(iter(terms_hi))["control"] * 1e6,
           "sl_configs_new": sorted({s.config.name for s in sl["entries"]} - {s.config.name for s in sz.states}),
           "sl_walk_ok": not sl["failures"], "sl_walk_today_ok": not sl["walk_failures_eq14_table"]}
-    from ...prims.switch import drive_table
-    q_vh = [pt["q_vh"] for pts in drive_table.load()["points"].values() for pt in pts]
+    q_vh = [pt["q_vh"] for pts in loss_model.drive_charges()["points"].values() for pt in pts]
     q_gate = fig["nfet_01v8"]["tt"]["c_g_f_per_um"] * w_dev["nfet_01v8"] * sw["drive_vgs"]
     r |= {"q_vh_fc": (min(q_vh) * 1e15, max(q_vh) * 1e15), "q_ratio": min(q_vh) / q_gate}
 

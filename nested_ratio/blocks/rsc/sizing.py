@@ -585,7 +585,7 @@ class Sizing:
     margin: float
     positions: list
     eq14: list               # per step: Eq. 14 dict
-    efficiency_peak: tuple   # (eta, state index, vin, il)
+    efficiency_budget_only: tuple   # (eta, state index, vin, il): budget_only_efficiency, not the converter's
     ripple: dict             # state index -> V at IL,max
     power: dict              # state index -> {gate, control} W at VIN,max
     clock: list
@@ -603,7 +603,9 @@ class Sizing:
             "eq14": self.eq14, "margin_v": self.margin, "step_extremes_v": step_extremes(self),
             "window_gaps": window_gaps(self.states, ld),
             "positions": [_position_dict(p) for p in self.positions],
-            "efficiency_peak": dict(zip(("eta", "state", "vin", "il"), self.efficiency_peak)),
+            "efficiency": efficiency_headline(self),
+            "efficiency_budget_only": dict(zip(("eta", "state", "vin", "il"), self.efficiency_budget_only),
+                                           label=BUDGET_ONLY),
             "ripple_v": self.ripple, "power_w": self.power, "clock_plan": self.clock,
             "state_list": state_list_dict(self),
         }
@@ -692,7 +694,7 @@ def size(ld: Load, design: dict, figures: dict, c_mim: dict, grid: str = "grid")
     for s in states:
         power[s.index] = {"gate": gate_power(s, pos, figures, sw["drive_vgs"]), "control": ctrl}
         ripple[s.index] = ripple_estimate(ld.il_max, c_tot["high"], s.f_sw, phases[s.division])
-    eta = efficiency_peak(states, pos, figures, ld, sw["drive_vgs"], ctrl)
+    eta = budget_only_efficiency(states, pos, figures, ld, sw["drive_vgs"], ctrl)
     configs = [(c, charge_flow(c)) for c in enumerate_configs(design["topology"]["space"])]
     sz = Sizing(ld, design, figures, c_mim, c_tot, r_on, configs, states, margin, pos, steps,
                 eta, ripple, power, clock_plan(design))
@@ -700,13 +702,20 @@ def size(ld: Load, design: dict, figures: dict, c_mim: dict, grid: str = "grid")
     return sz
 
 
-EFFICIENCY_GRID = (91, 4)   # VIN x IL points the peak efficiency is sought on
+EFFICIENCY_GRID = (91, 4)   # VIN x IL points the budget-only estimate's peak is sought on
 WINDOW_GRID = (46, 16)      # VIN x IL points where some state must sit inside the window
 
 
-def efficiency_peak(states, pos, figures, ld: Load, drive: float, ctrl: float,
-                    n_vin: int = EFFICIENCY_GRID[0], n_il: int = EFFICIENCY_GRID[1]) -> tuple:
-    """Hand estimate: the best state inside the window at each (VIN, IL) of a grid (by count)."""
+# what the first milestone's estimate is, wherever it is printed: it is not the converter's efficiency
+BUDGET_ONLY = ("budget-only estimate (Eq. 15's gate charge and the first milestone's budget lines in place of the "
+               "measured drive, plates and junctions; not the converter's efficiency)")
+
+
+def budget_only_efficiency(states, pos, figures, ld: Load, drive: float, ctrl: float,
+                           n_vin: int = EFFICIENCY_GRID[0], n_il: int = EFFICIENCY_GRID[1]) -> tuple:
+    """The first milestone's hand estimate (BUDGET_ONLY): the best Eq. 14 state inside the window at
+    each (VIN, IL) of a grid (by count), VOUT IL / (CR VIN IL + Eq. 15's gate charge + every budget
+    line). (eta, state index, vin, il)."""
     best = (0.0, 0, 0.0, 0.0)
     for a in range(n_vin):
         vin = ld.vin_min + (ld.vin_max - ld.vin_min) * a / (n_vin - 1)
@@ -826,6 +835,7 @@ def report(sz: Sizing, paper: dict) -> list[str]:
     pf = paper["figures"]
     L.append(f"nested size rsc: VIN {ld.vin_min:g}-{ld.vin_max:g} V, VOUT {ld.vout:g} V +-{ld.window:.0%}, "
              f"IL {ld.il_min * 1e6:g}-{ld.il_max * 1e6:g} uA, R_S {ld.rs:g} ohm (Eq. 2)")
+    L += headline(sz)
     L.append("")
     L.append("Eqs. 2 and 5 (urso2020 Sec. II.A)        this run         paper inputs     paper load /10   paper says")
     L.append("  (paper inputs: its R_S 50 ohm and IL 0.5-2 mA; paper load /10: IL 50-200 uA with R_S 500 ohm, the "
@@ -901,7 +911,7 @@ def report(sz: Sizing, paper: dict) -> list[str]:
              + ("a state inside at every point, in every case" if not n_gap else
                 f"{n_gap} points with no state inside ("
                 + ", ".join(f"{k} {len(g)}" for k, g in gaps.items() if g) + ")"))
-    L.append(f"  W_opt (Eq. 19) for nfet_01v8 positions, converter level; f_opt (Eq. 16) at the nominal case")
+    L.append("  W_opt (Eq. 19) for nfet_01v8 positions, converter level; f_opt (Eq. 16) at the nominal case")
     L.append("")
     L.append(f"Switch stress at VIN {ld.vin_max:g} V (no-load node voltages of the chosen states; "
              f"nfet body: {sz.design['switch']['nfet_body']}; drive |V_GS| {sz.design['switch']['drive_vgs']:g} V)")
@@ -925,9 +935,7 @@ def report(sz: Sizing, paper: dict) -> list[str]:
              f"{max(sz.ripple.values()) * 1e3:.1f} mV; gate power (Eq. 15) {min(p['gate'] for p in sz.power.values()) * 1e6:.1f}"
              f"-{max(p['gate'] for p in sz.power.values()) * 1e6:.1f} uW; control budget "
              f"{next(iter(sz.power.values()))['control'] * 1e6:.1f} uW")
-    eta, si, vin, il = sz.efficiency_peak
-    L.append(f"Peak efficiency (hand estimate, {EFFICIENCY_GRID[0]} x {EFFICIENCY_GRID[1]} VIN x IL grid): {eta:.1%} in "
-             f"state {si} at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
+    L.append(budget_only_line(sz))
     L += state_list_report(sz)
     L.append("")
     L.append("Paper case (paper_case.toml through the same code)")
@@ -942,6 +950,36 @@ def report(sz: Sizing, paper: dict) -> list[str]:
              f"margin {paper['eq14_best_margin_v'] * 1e3:.1f} mV over the four corners "
              f"({'met' if paper['eq14_best_margin_v'] > 0 else 'NOT met: a 1/18 CR step'})")
     return L
+
+
+def efficiency_headline(sz: Sizing) -> dict:
+    """The converter's efficiency with every measured loss: the state list's figures (state_list.evaluate,
+    the same the list's table prints), checked by state_list.headline."""
+    from . import state_list as SL
+    if not sz.state_list:
+        raise NestedError("no state list was chosen: the converter's efficiency with every measured loss is not known")
+    return SL.headline(sz.state_list["list"], sz.load)
+
+
+def headline(sz: Sizing) -> list[str]:
+    """What `nested size` states first: the efficiency with every measured loss, what it counts, and
+    the budget-only estimate labelled as such beneath it."""
+    from . import loss_model
+    h = efficiency_headline(sz)
+    at = h["peak_at"]
+    hi, lo = h["il_max"] * 1e6, h["il_min"] * 1e6
+    return [f"Efficiency with every measured loss (the state list, the worst entry the walk may rest on, nominal case, "
+            f"{h['grid'][0]} x {h['grid'][1]} VIN x IL grid): peak {h['peak']:.2%} (entry {at['entry']} at VIN "
+            f"{at['vin']:.3f} V, IL {at['il'] * 1e6:g} uA), minimum over VIN at {hi:g} uA {h['min_at_il_max']:.2%}, "
+            f"at {lo:g} uA {h['min_at_il_min']:.2%}, worst {h['min']:.2%}",
+            "  from: " + "; ".join(f"{k} ({v})" for k, v in loss_model.sources().items()),
+            "  " + budget_only_line(sz)]
+
+
+def budget_only_line(sz: Sizing) -> str:
+    eta, si, vin, il = sz.efficiency_budget_only
+    return (f"{BUDGET_ONLY[0].upper()}{BUDGET_ONLY[1:]}, {EFFICIENCY_GRID[0]} x {EFFICIENCY_GRID[1]} VIN x IL grid: "
+            f"{eta:.1%} in state {si} of the Eq. 14 table at VIN {vin:.2f} V, IL {il * 1e6:.0f} uA")
 
 
 def state_list_report(sz: Sizing) -> list[str]:
@@ -985,7 +1023,7 @@ def state_list_report(sz: Sizing) -> list[str]:
     for k, v in enumerate(g.vin):
         L.append(f"    {v:7.3f}   {mine['at_il_max'][k]:8.2%}   {mine['at_il_min'][k]:8.2%}  |  "
                  f"{today['at_il_max'][k]:8.2%}   {today['at_il_min'][k]:8.2%}")
-    for name, e in (("this list", mine), (f"Eq. 14 table", today)):
+    for name, e in (("this list", mine), ("Eq. 14 table", today)):
         L.append(f"  {name:13s} peak {e['peak']:.2%}, minimum over VIN at {ld.il_max * 1e6:g} uA {e['min_at_il_max']:.2%}, "
                  f"at {ld.il_min * 1e6:g} uA {e['min_at_il_min']:.2%}, worst {e['min']:.2%}, mean {e['mean']:.2%} "
                  f"over the grid")

@@ -161,22 +161,49 @@ def end_margins(states: list, ld) -> tuple[float, float]:
 
 def evaluate(tab: Table, picks: list[int], ld) -> dict:
     """A list's efficiency on the grid: at each point the worst entry inside the window (nominal
-    case); its peak, the minimum over VIN at IL max and at IL min, the grid's mean, per VIN at IL max
-    and IL min; and the points where no entry is inside (none, for a list that passes check_walk)."""
+    case); its peak and where it falls (VIN, IL, and the entry resting there: its place in `picks`,
+    from 1), the minimum over VIN at IL max and at IL min, the grid's mean, per VIN at IL max and IL
+    min; and the points where no entry is inside (none, for a list that passes check_walk)."""
     eta = tab.eta[picks]
     inside = tab.inside[picks]
-    worst = np.where(inside, eta, np.inf).min(axis=0)
+    masked = np.where(inside, eta, np.inf)
+    worst = masked.min(axis=0)
     empty = ~inside.any(axis=0)
     worst = np.where(empty, np.nan, worst)
     ok = worst[~np.isnan(worst)]
     at_hi, at_lo = worst[:, -1], worst[:, 0]
-    return {"peak": float(ok.max()) if ok.size else float("nan"),
+    if ok.size:
+        a, b = np.unravel_index(int(np.nanargmax(worst)), worst.shape)
+        peak_at = {"vin": tab.grid.vin[a], "il": tab.grid.il[b], "entry": int(masked[:, a, b].argmin()) + 1}
+    else:
+        peak_at = {"vin": float("nan"), "il": float("nan"), "entry": 0}
+    return {"peak": float(ok.max()) if ok.size else float("nan"), "peak_at": peak_at,
             "min": float(ok.min()) if ok.size else float("nan"),
             "mean": float(ok.mean()) if ok.size else float("nan"),
             "min_at_il_max": float(np.nanmin(at_hi)), "min_at_il_min": float(np.nanmin(at_lo)),
             "at_il_max": [float(x) for x in at_hi], "at_il_min": [float(x) for x in at_lo],
             "empty_points": int(empty.sum()), "grid": [len(tab.grid.vin), len(tab.grid.il)],
             "resting": worst}
+
+
+def headline(ev: dict, ld) -> dict:
+    """The list's efficiency as `nested size` states it first: evaluate()'s figures (the same the
+    list's table prints), refused when any is not a number or some grid point has no entry inside
+    (the minima would then leave that point out)."""
+    if ev["empty_points"]:
+        raise NestedError(f"{ev['empty_points']} points of the {ev['grid'][0]} x {ev['grid'][1]} grid have no entry "
+                          "inside the window: the list's efficiency is not defined there")
+    keys = ("peak", "min_at_il_max", "min_at_il_min", "min", "mean")
+    bad = [f"{k} {ev[k]}" for k in keys if not np.isfinite(ev[k]) or not 0 < ev[k] < 1]
+    # a point whose resting entry's efficiency is not a number drops out of max and min unseen
+    unknown = int(np.isnan(ev["resting"]).sum()) - ev["empty_points"]
+    if unknown:
+        bad.append(f"{unknown} grid points without a number")
+    if bad or not ev["peak_at"]["entry"]:
+        raise NestedError(f"the list's efficiency is not a figure ({', '.join(bad) or 'no peak'}): a loss term could "
+                          "not be counted")
+    return {k: ev[k] for k in keys} | {"peak_at": dict(ev["peak_at"]), "grid": list(ev["grid"]),
+                                       "il_max": ld.il_max, "il_min": ld.il_min}
 
 
 def best_possible(tab: Table) -> dict:

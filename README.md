@@ -272,12 +272,17 @@ The control domain is VOUT (VPWR 0.95-1.05 V).
 
     nested size rsc --vin 1.3:2.2 --vout 1.0 --il 50u:200u --rs 500 [--json rsc.json] [--full]
 
-turns Section II of the paper into code (`nested_ratio/blocks/rsc/sizing.py`, `topology.py`). It
+turns Section II of the paper into code (`nested_ratio/blocks/rsc/sizing.py`, `topology.py`). Its
+first lines after the title are the converter's efficiency with every measured loss: the state list's
+peak (with the VIN, IL and entry where it falls), its minimum over VIN at each end of the IL range and
+its worst, what it counts, and beneath them the budget-only estimate labelled as such (the first
+milestone's budget in place of the measured drive; not the converter's efficiency); a drive table
+(`prims/switch/drive_charges.json`) missing or not complete stops the command in one error line. It
 measures the switch devices' r_on and C_g as drawn (each at the width one interleaved unit's device has, found as a fixed point on the 5 nm grid; at design.toml's drive_vgs, tt/ss/ff)
 and the MiM unit (tt/ll/hh) with ngspice, then prints Eqs. 2 and 5 beside the paper's figures, and
 the same equations for the paper's own inputs. It follows them with the state table (CR, stage
 modes, f_SW, R_SSL/R_FSL/R_S, VOUT at the four VIN/IL corners, Eq. 14 margins, W_opt, f_opt), the
-switch-stress table, the clock plan, and the ripple, gate-power and efficiency estimates. `--json`
+switch-stress table, the clock plan, the ripple and gate-power estimates and the budget-only one. `--json`
 writes all of it, every configuration included (CR as a fraction, a_c, a_s). The design decisions
 and the brief's table, each row confirmed or expected to miss by hand analysis, are in
 `nested_ratio/blocks/rsc/milestone.md`. Its figures are printed by the same code: the file is

@@ -75,9 +75,10 @@ ground).
   ~40-60 mV for the drop (I R_SSL) and half the ripple. At the rated 8.32 uA: 23-26 mV of drop and
   7-12 mV of half-ripple.
 - vh_ripple_rated <= 50 mV: half the 0.1 V between the ideal boost (VOUT) and the 0.9 V floor.
-- efficiency_rated >= 40 %: from the converter's budget. The rsc sizing's hand estimate of the peak
-  efficiency is 84.9 % at VIN 1.35 V and IL 200 uA (`nested size rsc`, drivers' gate charge and the
-  control budget included); the brief's row is 70 % (`blocks/rsc/spec.toml` efficiency_peak). Between
+- efficiency_rated >= 40 %: from the converter's budget. The rsc sizing's budget-only estimate of the
+  peak (the first milestone's budget lines in place of the measured drive; not the converter's
+  efficiency, which `nested size rsc` prints above it) is 84.9 % at VIN 1.35 V and IL 200 uA (Eq. 15's
+  gate charge and the control budget included); the brief's row is 70 % (`blocks/rsc/spec.toml` efficiency_peak). Between
   them lie 200/0.70 - 200/0.849 = 50 uW for what the estimate leaves out, of which the rail is one
   item: its whole draw (what it delivers to the drivers' level shifters is in no term of the estimate)
   at the rated load and VIN min, 18.7 uW / efficiency, fits in 50 uW from 37 % up; 40 % keeps a
@@ -143,7 +144,7 @@ and 0.37-1.55 V at VIN 2.2 V, i.e. VH - VIN = -0.87 to -2.04 V; efficiency 2-46 
 4. **The rail's own loss is large against the converter's budget.** 19-25 uW, loaded or not (the
    extracted no-load draw: 18.7 uW at tt 27 C, 21.7 at ss -40 C, 24.9 at ff 125 C; at the rated load
    P_in - P_out is 18.8-24.8 uW), against `blocks/rsc/design.toml` [power_budget] drivers = 4 uW. With
-   the 18.7 uW it delivers, it costs the converter ~6 points at its peak (200 uW out: 84.9 % by hand
+   the 18.7 uW it delivers, it costs the converter ~6 points at its peak (200 uW out: the budget-only 84.9 %
    becomes ~78 %).
 5. **sf, -40 C is the pump's weak corner.** Slow pfets cold: the plate drivers' pull-up is weak, the
    rail starts slowly (1.66 us to 90 %) and settles at VH - VIN = 0.870 V at the rated load (0.9 V

@@ -199,12 +199,12 @@ own measured drive (every driver of a stage at its real source voltage): within 
 |---|---|---|
 | VOUT 1.0 V +-5 % over VIN 1.3-2.2 V, IL 50-200 uA | Some state sits inside the window at every point of a 46 x 16 grid of VIN and IL, in all three cases. The top state (5/6) gives 0.987 V at 1.3 V and 200 uA in the high-R_S case. **Known hard corner (2.2 V, 50 uA):** CR 1/2 alone gives 1.07 V, since it would need R_S of 1 kohm. It is resolved by design: state 1 is CR 13/27 (3:1/3:2/3:1, a ratio the cell allows) at 10 MHz, giving 1.020 V (1.027 V at the lowest R_S). No revision. | confirmed |
 | Every state step monotonic (Eq. 14) and finer than 0.1 VOUT | Every step lies between 21.2 mV and 87 mV at all four corners in every case. The worst margin is 13.0 mV. Eq. 14 as printed takes R_S rising with CR; where R_S falls, the code also holds the step at the other load (`eq14`, `step_max`). | confirmed |
-| Peak efficiency >= 70 %, drivers and control included | The first estimate, VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid: 84.9 % (state 14, VIN 1.35 V, 200 uA). With every measured loss (the state list, above) the peak is 7.31 %: the drivers' charge takes the rest. | **expected to miss** |
+| Peak efficiency >= 70 %, drivers and control included | With every measured loss (the state list, above; the headline of `nested size rsc`) the peak is 7.31 % (entry 13, VIN 1.30 V, 200 uA), the minimum over VIN 1.99 % at 200 uA and 0.52 % at 50 uA: the drivers' charge takes the rest. The first estimate, VOUT IL / (CR VIN IL + gate charge + 10.5 uW), best state in the window on a 91 x 4 grid, is a budget-only estimate (Eq. 15's gate charge and the first milestone's budget lines in place of the measured drive, plates and junctions; not the converter's efficiency): 84.9 % (state 14, VIN 1.35 V, 200 uA). | **expected to miss** |
 | Ripple <= 40 mVpp at 200 uA | Eq. 26 with the clock plan's interleaving, I_L / (C_fly f_SW N_phases), in the low-C case: 16.2 mV in every state, because f_SW N_phases is 40 MHz at every division. The converter has no output cap of its own; the row is held with the load's 50 pF (`spec.toml` operating.cl, added to the row's condition). The ideal-switch bench at each state's f_SW and phases gives 12.2-17.7 mV there (`tests/test_rsc_ideal.py::test_operating_point_of_every_state`). Eq. 26 does not hold at every CL: it is 1.9x low at 20 pF and 0.4x high at 100 pF (seen with the same bench; no test holds these two). | confirmed |
 | Comparator offset <= 10 mV at 3 sigma | Pelgrom scaling from the nfet pair mismatch in TOOLNOTES (sigma 6.0 mV at W 2 um, L 0.5 um), so A_VT is about 6 mV um. 3 sigma <= 10 mV needs WL >= 3.2 um² an input device; W 4 um, L 2 um gives 6.4 mV. | confirmed |
 | VOUT back within 20 us after a 50 -> 200 uA step | The FSM moves one state a 1 MHz cycle. The step drops VOUT by at most 150 uA x 933 ohm = 140 mV, and a state step is at least 21 mV, so it takes at most 7 moves plus one cycle of latency: about 8 us. | confirmed |
-| Stretch: efficiency >= 80 % | 84.9 % by the first estimate; 7.31 % with every measured loss. | **expected to miss** |
-| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.1-2.7 nV/rtHz at R_FSL 280-450 ohm (nominal case, 27 °C). The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points (the gate charge scaled at the peak-efficiency point), a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
+| Stretch: efficiency >= 80 % | 7.31 % with every measured loss (84.9 % by the first estimate, budget-only: not the converter's efficiency). | **expected to miss** |
+| Stretch: spot noise vs 1.5 nV/rtHz | The switches' thermal floor is sqrt(4kT R_FSL): 2.1-2.7 nV/rtHz at R_FSL 280-450 ohm (nominal case, 27 °C). The brief's own R_S (500 ohm, `--rs 500`) is 10x the paper's 50 ohm for a 10x lower load, so the floor is sqrt(10) above the paper's (Sec. IV.B: spot noise scales with R_on). Meeting 1.5 nV/rtHz would need R_FSL below 140 ohm, which means 3x the switch width and about 8 efficiency points (the gate charge scaled at the budget-only estimate's peak), a binding row. | **expected to miss**; the row keeps the brief's 1.5 nV/rtHz (no limit of the brief is eased) and is printed until a bench measures it |
 
 ## Checked independently
 
