@@ -1,6 +1,7 @@
 # Planted faults of the switch position's driver, each run through the switch bench (prims/switch/
 # bench.py) on the cell's schematic netlist at the CI points, and judged by its gate:
-#   rows  the spec gate of prims/switch/spec.toml (r_on, t_on, t_off at every point)
+#   rows  the spec gate of prims/switch/spec.toml (r_on, t_on, t_off, e_drive at every point); `because`
+#         names the words of the row the fault must fail it on
 #   soa   the SOA scan of every transient (signoff/soa.py against kit/ratings.toml)
 # A fault on the deep n-well is a layout fault: tests/cases/switch_faults.toml.
 
@@ -12,6 +13,8 @@ bench = { replica_w_scale = 0.5 }
 # the bench points it runs at (indices into spec.toml [bench] points): typical, and the lowest R_on
 points = [0, 2]
 caught_by = ["rows"]
+# rows fails at every point on e_drive alone today: the fault is caught by r_on leaving its window
+because = { rows = "r_on = " }
 passes = ["soa"]
 
 [[case]]

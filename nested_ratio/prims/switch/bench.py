@@ -34,6 +34,7 @@ from ...kit.models import library_line
 from ...schematic import netlist_sch
 from ...signoff.soa import saved_vectors, soa_scan
 from ...spec import load_file
+from .energy import e_drive_split, rail_efficiency
 
 HERE = Path(__file__).resolve().parent
 PINS = ("a", "b", "en", "vdd_ctl", "vss", "vh", "vrep", "vin")     # switch_dut.sym's port order
@@ -41,6 +42,9 @@ UNITS = 8              # interleaved units: a position's R_on at converter level
 # the supplies whose charge is counted: vh (the rail), vdd_ctl (the control domain), vin (the level
 # shifter's cascode bias), vrm (the replica reference, into vrep), vb (the switch's source node)
 SUPPLIES = ("vvh", "vvctl", "vvin", "vvrm", "vvb", "vva")
+# the enable's source (the non-overlap generator's buffer): the charge it delivers while en rises and
+# is held high is what its pull-up takes from vdd_ctl (spec.toml row e_drive)
+EN_SOURCE = "ven"
 
 
 @lru_cache(maxsize=1)
@@ -105,6 +109,7 @@ def timeline(f: float, periods: int | None = None) -> dict:
     th = (n + 1.5) * T
     pts += [(th, 0.0), (th + e, 1.0), (th + hold, 1.0), (th + hold + e, 0.0), (th + 2 * hold, 0.0)]
     tl = {"period": T, "edge": e, "hold": hold, "periods": n,
+          "t_en_rise": (n + 0.5) * T, "t_en_fall": (n + 1) * T,
           "t_on50": (n + 0.5) * T + e / 2, "t_off50": (n + 1) * T + e / 2, "t_end": (n + 1) * T - 0.5e-9,
           "t_q0": (n + 0.25) * T, "t_q1": (n + 1.25) * T,
           "t_s_on": th + 0.95 * hold, "t_s_off": th + 1.95 * hold, "tstop": th + 2 * hold}
@@ -115,6 +120,16 @@ def timeline(f: float, periods: int | None = None) -> dict:
              if k.startswith("t_") and not any(abs(t - q) < 1e-15 for q in ts)]
     tl["en_points"] = sorted(pts + extra)
     return tl
+
+
+def en_wire_c() -> float:
+    """F: the enable's own wire, a capacitor on en in the bench: spec.toml [bench.en_wire] length (um)
+    x c_per_um (F/um). Refused when either is missing or not a positive number."""
+    w = spec().bench.get("en_wire", {})
+    vals = [w.get(k) for k in ("length", "c_per_um")]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in vals):
+        raise NestedError(f"switch spec [bench.en_wire] needs a positive length (um) and c_per_um (F/um), got {w!r}")
+    return float(vals[0]) * float(vals[1])
 
 
 def _pwl(tl: dict, vctl: float) -> str:
@@ -128,7 +143,7 @@ def prepare(rundir: Path, netlist: Path, cell: str, p: Point, what: str, periods
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     s = spec()
-    op, b = s.operating, s.bench
+    op = s.operating
     tl = timeline(p.f, periods)
     write_dut(netlist, cell, rundir)
     rep = op["replica"]
@@ -137,7 +152,8 @@ def prepare(rundir: Path, netlist: Path, cell: str, p: Point, what: str, periods
         netlist_name=Path(netlist).name, model_lib_line=library_line(rundir, p.corner, p.rc),
         vin=_fmt(p.vin), vctl=_fmt(op["vctl"]), vs=_fmt(p.vs), vprobe=_fmt(op["vprobe"]),
         ibias=_fmt(rep["ibias"]), crep=_fmt(rep["c"]), wrep=_fmt(rep["w"] * replica_w_scale), lrep=_fmt(rep["l"]),
-        periods=tl["periods"], period=_fmt(tl["period"]), hold=_fmt(tl["hold"]), en_pwl=_pwl(tl, op["vctl"])))
+        periods=tl["periods"], period=_fmt(tl["period"]), hold=_fmt(tl["hold"]), en_pwl=_pwl(tl, op["vctl"]),
+        cenw=_fmt(en_wire_c())))
     netlist_sch(HERE / "switch_tb.sch", rundir, "switch_tb.spice", lvs=False, top_is_subckt=False)
     return tl
 
@@ -163,11 +179,11 @@ def run_point(netlist: Path, cell: str, p: Point, rundir: Path, replica_w_scale:
     tl = prepare(rundir, netlist, cell, p, "tran", replica_w_scale=replica_w_scale)
     b, op = spec().bench, spec().operating
     (rundir / "control.spice").write_text("* written below\n")
-    vectors = sorted({"v(en)", "v(a)", "v(b)", "v(vrep)", *[f"i({s})" for s in SUPPLIES],
+    vectors = sorted({"v(en)", "v(a)", "v(b)", "v(vrep)", *[f"i({s})" for s in SUPPLIES + (EN_SOURCE,)],
                       *saved_vectors(rundir / "switch_tb.spice", dut="xdut")})
     ctl = _env().get_template("control_tran.spice.j2").render(
         tstep=_fmt(b["tstep"]), tstop=_fmt(tl["tstop"]), max_step=_fmt(b["max_step"]), vprobe=_fmt(op["vprobe"]),
-        supplies=SUPPLIES, vectors=" ".join(vectors), vgs_nodes=_vgs_nodes(netlist),
+        supplies=SUPPLIES, en_source=EN_SOURCE, vectors=" ".join(vectors), vgs_nodes=_vgs_nodes(netlist),
         **{k: _fmt(v) for k, v in tl.items() if k.startswith("t_")})
     (rundir / "control.spice").write_text(ctl)
     res = run_deck(_deck(rundir), rundir, "tran")
@@ -184,11 +200,17 @@ def run_point(netlist: Path, cell: str, p: Point, rundir: Path, replica_w_scale:
     fig["q_sw"] = fig.pop("q_vb") + fig.pop("q_va")
     fig["i_sw_on"] = fig.pop("i_vb_on") + fig.pop("i_va_on")
     fig["i_sw_off"] = fig.pop("i_vb_off") + fig.pop("i_va_off")
+    # the enable's charge from its driver (delivered: the source's current is negative out of it)
+    fig["q_en"] = -m[f"qi_{EN_SOURCE}"]
+    # the row e_drive: every supply at its source (energy.py), at the point's VIN and f_sw
+    eta = rail_efficiency()
+    split = e_drive_split(fig, p.vin, float(op["vctl"]), eta)
+    fig["e_split"], fig["e_drive"], fig["eta_rail"] = split, sum(split.values()), eta
     if "vg_end" in m:
         fig["vgs"] = m["vg_end"] - m["vs_end"]
         fig["vg"] = m["vg_end"]           # the gate's own voltage: the DC check holds the gate there
     plots = read_raw(res.raw)
-    fig["numpy"] = numpy_figures(plots[-1], tl, op["vprobe"])
+    fig["numpy"] = numpy_figures(plots[-1], tl, op["vprobe"], p.vin, float(op["vctl"]), eta)
     v = soa_scan(rundir / "switch_tb.spice", res.raw, dut="xdut", cell=cell)
     # no wall time in what a datasheet keeps: the same run gives the same record on any machine
     fig["soa"] = {"ok": v.ok, "line": re.sub(r" \[[0-9.]+ s\]$", "", v.line()), "counts": v.counts,
@@ -218,7 +240,7 @@ def _cross(t: np.ndarray, y: np.ndarray, level: float, t0: float, t1: float, ris
     return float(tt[i] + (level - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
 
 
-def numpy_figures(plot, tl: dict, vprobe: float) -> dict:
+def numpy_figures(plot, tl: dict, vprobe: float, vin: float, vctl: float, eta_rail: float) -> dict:
     """The same figures from the raw file alone: interpolation and trapezoidal integrals."""
     t = np.asarray(plot.scale.real, float)
     g = -_vec(plot, "i(vva)") / vprobe
@@ -231,6 +253,9 @@ def numpy_figures(plot, tl: dict, vprobe: float) -> dict:
         sign = 1.0 if s == "vvrm" else -1.0
         out[f"q_{s[1:]}"] = sign * float(np.trapezoid(_vec(plot, f"i({s})")[m], t[m]))
     out["q_sw"] = out.pop("q_vb") + out.pop("q_va")
+    w = (t >= tl["t_en_rise"]) & (t <= tl["t_en_fall"])
+    out["q_en"] = -float(np.trapezoid(_vec(plot, f"i({EN_SOURCE})")[w], t[w]))
+    out["e_drive"] = sum(e_drive_split(out, vin, vctl, eta_rail).values())
     return out
 
 

@@ -5,6 +5,8 @@
 *             into the probe does not count); t_off  en 50 % to the last fall through 10 % of it
 * q_<supply>  charge each supply delivers over one period {{ t_q0 }} .. {{ t_q1 }} (one turn-on, one turn-off)
 * i_<supply>_on / _off   the current near the end of en's hold high / low (static by then)
+* qi_{{ en_source }}     the charge the en source delivers from its rise to its fall ({{ t_en_rise }} .. {{ t_en_fall }}):
+*             what the enable's driver takes from vdd_ctl a cycle, its wire (Cenw) included
 .control
 set noaskquit
 tran {{ tstep }} {{ tstop }} 0 {{ max_step }}
@@ -28,6 +30,7 @@ meas tran qi_{{ s }} integ i({{ s }}) from={{ t_q0 }} to={{ t_q1 }}
 meas tran ion_{{ s }} find i({{ s }}) at={{ t_s_on }}
 meas tran ioff_{{ s }} find i({{ s }}) at={{ t_s_off }}
 {% endfor %}
+meas tran qi_{{ en_source }} integ i({{ en_source }}) from={{ t_en_rise }} to={{ t_en_fall }}
 meas tran g_hold find gsw at={{ t_s_on }}
 write tran.raw {{ vectors }}
 quit

@@ -7,13 +7,50 @@ the bench counts: q_vh from the rail VIN + VOUT (the drive_rail pump, which take
 delivers once from VIN and once from VOUT: its own losses come on top, in its own bench), q_vctl from
 VOUT, q_vrm from the replica reference (fed from VOUT), q_vin from VIN (the level shifter's cascode
 bias). The position's source node gives or takes q_sw; it is the converter's own node and is left
-out here (the flying caps' charge balance carries it). A state's drive loss is the sum over the
+out here (the flying caps' charge balance carries it). The spec's row e_drive counts the same charges
+at their sources (e_drive_split): vh's and the replica's at the rail's efficiency, and the enable's
+from its driver beside them. A state's drive loss is the sum over the
 positions it toggles, in all eight units, of that energy times its f_SW; the static current of the
 positions it holds on, and the off current of the others, are added.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
+
+from ...errors import FlowStepFailed, NestedError
+
+# e_drive's supplies, each with the charge a bench run records for it (bench.run_point's figures)
+E_DRIVE_SUPPLIES = (("vh", "q_vh"), ("vrep", "q_vrm"), ("vdd_ctl", "q_vctl"), ("vin", "q_vin"), ("en", "q_en"))
+
+
+def rail_efficiency() -> float:
+    """The drive rail's efficiency as a fraction: the row spec.toml [operating] rail_efficiency names
+    ("block: row"), its min in % (the rated limit: drive_rail commits no measured figure). Refused when
+    the row is not there or is not a lower bound in %: the vh charge cannot be counted without it."""
+    from ...spec import load as load_spec
+    from .bench import spec
+    ref = spec().operating.get("rail_efficiency")
+    m = re.fullmatch(r"\s*(\w+)\s*:\s*(\w+)\s*", ref or "")
+    if not m:
+        raise NestedError(f"switch spec [operating] rail_efficiency must name a row as 'block: row', got {ref!r}")
+    row = load_spec(m.group(1)).row(m.group(2))
+    if row.unit != "%" or row.min is None or not 0 < row.min <= 100:
+        raise NestedError(f"{m.group(1)} row {m.group(2)} is not an efficiency floor in % ({row.limit_text()})")
+    return row.min / 100.0
+
+
+def e_drive_split(fig: dict, vin: float, vctl: float, eta_rail: float) -> dict:
+    """J a cycle of one position from each supply at its source (spec.toml row e_drive): vh's charge
+    and the replica's (its buffer draws from vh) at VIN + VOUT over the rail's efficiency, vdd_ctl's
+    and the enable's (the non-overlap generator's buffer runs from vdd_ctl) at VOUT, vin's at VIN.
+    A charge the run did not record fails the step: a supply left out would read as a smaller energy."""
+    missing = [q for _, q in E_DRIVE_SUPPLIES if q not in fig]
+    if missing:
+        raise FlowStepFailed(f"e_drive: the run recorded no {', '.join(missing)}")
+    vh = vin + vctl
+    return {"vh": fig["q_vh"] * vh / eta_rail, "vrep": fig["q_vrm"] * vh / eta_rail,
+            "vdd_ctl": fig["q_vctl"] * vctl, "vin": fig["q_vin"] * vin, "en": fig["q_en"] * vctl}
 
 
 def cycle_energy(fig: dict, vin: float, vctl: float, vrep: float) -> float:
@@ -51,7 +88,6 @@ def drive_loss(per_kind: dict, workdir: Path, vin: float = 1.3, il: float = 200e
     units = design["topology"]["units"]
     budget = design["power_budget"]
     other_ctrl = sum(v for k, v in budget.items() if k != "drivers") * 1e-6
-    by = {p.name: p for p in sz.positions}
     rows = []
     for s in sz.states:
         toggled = {n for n, _ in s.flow.a_s if n not in s.flow.static}
@@ -90,4 +126,5 @@ def drive_loss(per_kind: dict, workdir: Path, vin: float = 1.3, il: float = 200e
     return {"states": rows, "efficiency": best, "vin": vin, "il": il, "other_control_w": other_ctrl}
 
 
-__all__ = ["cycle_energy", "static_power", "drive_loss", "kind_of"]
+__all__ = ["cycle_energy", "static_power", "drive_loss", "kind_of", "rail_efficiency", "e_drive_split",
+           "E_DRIVE_SUPPLIES"]

@@ -10,5 +10,9 @@
 * en: {{ periods }} switching periods of {{ period }} s (on in the second half of each), the measured
 * one last, then held high and low for {{ hold }} s each (the static currents)
 Ven en 0 PWL({{ en_pwl }})
+* the enable's own wire from the non-overlap generator's buffer (Ven) to the cell: spec.toml
+* [bench.en_wire], the rsc_stage layout's longest control path x the kit's met3 capacitance a um
+.param cenw={{ cenw }}
+Cenw en 0 {cenw}
 * every node (the SOA scan reads every device terminal) besides the sources' currents
 .save all

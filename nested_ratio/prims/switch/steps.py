@@ -9,6 +9,7 @@ deck for R_on); a disagreement beyond spec.gate.AGREEMENT fails the step ("check
 """
 from __future__ import annotations
 
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,9 +18,11 @@ from ...signoff.common import Verdict, timed
 from ...signoff.pex import pex as run_pex
 from ...spec.gate import agree
 from . import bench
-from .energy import drive_loss
+from .energy import drive_loss, rail_efficiency
 
-ROWS = ("r_on", "t_on", "t_off")
+ROWS = ("r_on", "t_on", "t_off", "e_drive")
+# the figures held against numpy's from the same raw file (check_runs)
+CHECKED = ("r_on", "t_on", "t_off", "q_vh", "q_vctl", "q_vrm", "q_en", "e_drive")
 
 
 def jobs() -> int:
@@ -37,16 +40,28 @@ def _run_points(netlist: Path, cell: str, pts: list, workdir: Path, tag: str) ->
 
 
 def gate_rows(runs: list[dict], mc: dict | None) -> tuple[dict, list[str]]:
-    """Each row's worst figure over the runs (and the Monte Carlo for r_on) and its problems."""
+    """Each row's worst figure over the runs (and the Monte Carlo for r_on) and its problems. A run
+    that holds no figure for a row, or a NaN, is a problem of that row: never a pass."""
     spec = bench.spec()
     figs, problems = {}, []
     for name in ROWS:
         row = spec.row(name)
-        vals = [(r[name], r["point"]) for r in runs]
+        vals = []
+        for r in runs:
+            v = r.get(name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                problems.append(f"{name}: no figure at {r.get('point')}")
+                continue
+            vals.append((float(v), r.get("point")))
         if name == "r_on" and mc:
             vals += [(x, {"mc": i}) for i, x in enumerate(mc["r_on"])]
-        lo = min(vals, key=lambda v: v[0])
-        hi = max(vals, key=lambda v: v[0])
+        if not vals:
+            problems.append(f"{name}: not measured")
+            figs[name] = {"min": math.nan, "max": math.nan, "at_min": None, "at_max": None, "limit": row.limit_text()}
+            continue
+        nums = [v for v in vals if not math.isnan(v[0])] or vals      # a NaN is a problem below, not a worst
+        lo = min(nums, key=lambda v: v[0])
+        hi = max(nums, key=lambda v: v[0])
         figs[name] = {"min": lo[0], "max": hi[0], "at_min": lo[1], "at_max": hi[1], "limit": row.limit_text()}
         for v, where in vals:
             if not row.passes(v):
@@ -58,7 +73,7 @@ def check_runs(runs: list[dict]) -> list[str]:
     """ngspice's figures against numpy's from the same raw files."""
     out = []
     for r in runs:
-        for k in ("r_on", "t_on", "t_off", "q_vh", "q_vctl", "q_vrm"):
+        for k in CHECKED:
             a, b = r[k], r["numpy"][k]
             if not agree(a, b):
                 out.append(f"{k}: ngspice {a:.5g}, numpy {b:.5g} (beyond 2 %) at {r['point']}")
@@ -83,10 +98,14 @@ def steps(c, gds: Path, netlists: dict, workdir: Path, mc_n: int | None, seed: i
     gated = runs[bench.spec().bench["gated_netlist"]]
     figs, problems = gate_rows(gated, mc)
     figs_sch, _ = gate_rows(runs["schematic"], None)
-    table = [{"point": r["point"], "schematic": {k: s[k] for k in ROWS}, "extracted": {k: r[k] for k in ROWS}}
+    # each point's rows, and e_drive's split by supply (J), on both netlists
+    table = [{"point": r["point"], "schematic": {k: s[k] for k in ROWS + ("e_split",)},
+              "extracted": {k: r[k] for k in ROWS + ("e_split",)}}
              for s, r in zip(runs["schematic"], runs["extracted"])]
     rows = Verdict("rows", c.name, not problems, counts={"points": len(pts), "violations": len(problems)},
                    details=problems, figures={"extracted": figs, "schematic": figs_sch, "table": table,
+                                              "e_drive_counting": {"eta_rail": rail_efficiency(),
+                                                                   "c_en_wire_f": bench.en_wire_c()},
                                               "mc": {k: v for k, v in (mc or {}).items() if k != "r_on"}},
                    wall=t())
     out.append((rows, "rows"))
@@ -101,7 +120,7 @@ def steps(c, gds: Path, netlists: dict, workdir: Path, mc_n: int | None, seed: i
         dc.append({"point": r["point"], "tran": r["r_on"], "dc": x})
         if not agree(r["r_on"], x):
             bad.append(f"r_on: transient {r['r_on']:.5g}, DC deck {x:.5g} (beyond 2 %) at {r['point']}")
-    out.append((Verdict("check", c.name, not bad, counts={"figures compared": 6 * 2 * len(pts) + len(dc),
+    out.append((Verdict("check", c.name, not bad, counts={"figures compared": len(CHECKED) * 2 * len(pts) + len(dc),
                                                            "disagreements": len(bad)},
                         details=bad, figures={"dc": dc}, wall=t()), "check"))
     # SOA over every transient of both netlists

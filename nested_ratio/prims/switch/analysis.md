@@ -156,6 +156,26 @@ Each position's cell draws q_vh ≈ 455 fC a cycle from VH after extraction (VIN
   about 9 % (measured).
 - **Effect on the rail.** drive_rail cannot carry this load (its own analysis.md, Sec. 6).
 
+**The row e_drive (at most 10 fJ a position and cycle).** The converter's efficiency budget: its loss
+model with every driver's charge scaled by k = 0.01 gives the state list's peak 70.8 % against the
+brief's 70 % row, and 0.01 of today's cell (1.09 pJ a cycle at VIN 1.3 V, counted as above) is
+10.9 fJ. The row counts one period around the measured cycle at 20 MHz, every supply at its source:
+the charge from vh, and the replica's (drawn through its buffer from vh: the bench's buffer is an
+ideal unity one, so this is the conservative count), at VIN + VOUT over the drive rail's efficiency
+(its rated 40 %: the rail commits no measured figure; its hand analysis, Sec. 5, reads 40.0-50.3 % at
+VIN 1.3 V); vdd_ctl at VOUT; vin at VIN; and the charge the enable's driver delivers from en's rise to
+its fall, at VOUT, into the cell and into a 137 fF capacitor on en: the stage's longest control path
+to a cell (en_t1, 695 µm) times the kit's met3 figure for a wire between two neighbouring tracks,
+197.6 aF/µm (an upper estimate: the stage's own extraction puts 88 fF on that whole net). Counted so,
+the same k of today's cell is 27 fJ: the row is 2.7× stricter than its argument. Measured
+(`taskset -c 4,5 env NESTED_JOBS=2 python -m pytest -p no:cacheprovider -q tests/test_switch.py`,
+the tree of the commit that adds the row, on d51633b), extracted | schematic: 2.69-5.88 | 1.47-3.33 pJ for the single and 2.77-5.89 |
+1.50-3.32 pJ for the b2b over the six points, 270-590× the limit; at tt 27 °C, VIN 1.75 V the single's
+4.18 pJ is vh 3.87, vrep 0.13, vdd_ctl 0.02 and the enable 0.17 pJ. vh's share is 90 % of it; but the
+enable's wire alone, 137 fJ, is 14× the row, and the shortest path of the stage (202 µm, about 40 fF)
+still 4×: no driver meets the row while the enables run the stage's length from one generator. The
+miss stands on the unmet list with its figure (check:switch_rows).
+
 Both of these stand on the unmet list, under the efficiency row. What would change it is a matter for
 the stage (`blocks/rsc_stage`) and the state list (`blocks/rsc/state_list.py`), not for this cell:
 - **Share the level shifter.** One per phase per unit: its outputs are ground-referenced, so only
@@ -167,3 +187,62 @@ the stage (`blocks/rsc_stage`) and the state list (`blocks/rsc/state_list.py`), 
   instead of VH.
 - **vrep must be buffered.** The benches use an ideal unity buffer as a stand-in.
 - **Statically-on positions are not refreshed** (no en edges). A slow refresh clock is the remedy.
+
+## 8. The driver study: what a position's drive can cost
+
+`prims/switch/study` compares candidate drivers on one table in schematic (study.md beside it, written
+by `python -m nested_ratio.prims.switch.study` with NESTED_JOBS=2 on 2 cores, about 5 min, on the tree
+of the commit that adds it, on d51633b; tests/test_switch_study.py re-runs three of its rows in CI).
+Every node carries an explicit wiring capacitance (2 fF; the enable 5 fF: a local wire, not the stage's
+137 fF of Sec. 7), 20 MHz, tt 27 °C over VIN 1.3/1.75/2.2 V x source 0..8/9 VIN, and ss 125, ff, fs,
+sf -40 °C at the extreme (VIN, source) pairs. Energy a cycle is counted at its source: vh and the
+replica at VIN + VOUT over the drive rail's rated 40 %, the new candidates' rail vdrv at VIN (a linear
+regulator from VIN, held at most 0.1 V below it), the enables at VOUT.
+
+The candidates:
+- **landed**: this cell (Secs. 2-7).
+- **coupled**: the gate driven through a MiM C1 from one inverter in the vdrv domain; a clamp node gb
+  driven through C2 by the opposite phase's enable (the non-overlap generator's other output: it rises
+  only after this position's enable falls and falls before it rises, so the clamp never pushes against
+  a gate that is still high: a first version that made gb from its own enable lost 18 fC a cycle to
+  exactly that race); two cross-coupled thin nfets in the switch's p-well hold each node on the
+  source. No floating supply, no thick device, no rail above VIN. V_GS tracks the replica through vdrv.
+- **latch**: a thin latch powered from its own reservoir h-s, set through C1 (vdrv) and C2 (the
+  opposite enable), the reservoir refilled by the same coupling through the latch's pfets.
+
+What the table shows (single switch, the sizing's 2.31 µm):
+- **Energy.** landed 1395-3197 fJ; coupled 22.6-49.2 fJ (59-96x less, point by point); latch 34-197 fJ. The coupled
+  cell's 29.3 fJ at tt, VIN 1.75 V is vdrv 19.3 fJ (11.0 fC at VIN), its own enable 7.3 fJ (the wire's
+  5 fF and the inverter's gate) and 2.7 fJ onto the other phase's enable. Its largest point is ss 125 °C
+  at VIN 2.2 V, where the replica asks 1.21 V of V_GS and vdrv rises to 1.32 V.
+- **R_on, timing, SOA.** coupled: 86-128 ohm inside the window, t_on at most 1.32 ns (sf -40 °C: the
+  vdrv inverter's slow cold pfet), t_off at most 0.52 ns, no thin device above 1.37 V. latch: 87-160
+  ohm: at ss 125 °C, VIN 1.3 V vdrv saturates at VIN - 0.1 V and the latch's share leaves V_GS 1.01 V.
+- **Immunity (source stepped 0.6 V in 1 ns while off).** coupled: -0.6 V holds (0.11 V), +0.6 V does
+  not: gb is held by the other enable, not by the source, so after the step the clamp's drive falls to
+  0.2 V; the gate lags the source by 0.50 V (more off, never on) and the next on phase reaches only
+  0.76 V of V_GS. latch: 0.12 / 0.05 V, immune, V_GS after 1.07 V.
+- **Back-to-back pairs (4.27 µm each, common source floating as in the converter).** Neither new
+  candidate works: the capacitive push moves the floating common source with the gate, t_off reads
+  24 ns (the pair never turns off within the phase) and R_on leaves the window; the landed cell turns
+  it off but its study run puts 2.30 V across a thin device (a to the floating s) from the start of the
+  run at VIN 2.2 V, and it is not immune either. A pair's driver needs its common source held while
+  off (a clamp of s to the lower drain) before any of these cells can drive it.
+
+**The floor.** A hard-switched drive draws at least Q_g x V_src: the gate's charge at V_GS ~1.1 V over
+the switch's gate (2.5 fF for the single, 9.4 fF for the pair, the sizing's C_g) and its own wire
+(2 fF), from a rail made at VIN: 5.0 fC x 1.3-2.2 V = 6.5-11 fJ for the single, 12.5 fC x 1.3-2.2 V =
+16-28 fJ for the pair, plus the enable's own wire and input (at least 6 fJ at 5 fF). So 10 fJ a
+position is below what any hard-switched driver of these widths reaches, before the layout. What moves
+the floor: (1) one vdrv inverter a phase group, its line shared by the positions that switch together
+(the cell keeps C1, C2 and the clamps), which takes the inverter's own charge and the enable's wire
+out of each position; (2) charge recycling between the two phases' drive lines in the dead time
+(halves the lines' energy); (3) vdrv from an efficient converter rather than a linear regulator from
+VIN; (4) the enables generated next to the cells (Sec. 7: the stage's 137 fF of enable wire alone is
+14x the row).
+
+**The choice.** By energy: the coupled cell where the source is a DC node (GND, VIN, A, mid, VOUT: b1,
+b2, m1t and the static positions), the latch where the source swings (t1, t2, x, m2b), and for the
+pairs a source clamp first. Not yet done: neither is drawn into the switch cells or signed off, vdrv
+(a regulator held by the replica) is not yet a block, and the 10 fJ row stays out of reach as the floor
+above shows: all three stand on the unmet list (brief.toml, "the constant-Ron gate driver").
