@@ -126,7 +126,8 @@ def geometry_rule(layout, cell, expect: dict):
     return finger_rule(layout, cell, expect)
 
 
-# the spec rows of spec.toml (R_on, t_on, t_off at every bench point and every Monte Carlo sample):
+# the spec rows of spec.toml (R_on, t_on, t_off and e_drive at every bench point, R_on at every Monte
+# Carlo sample):
 # recorded in the datasheet and the run's evidence (tests/test_switch.py: check:switch_rows, which
 # brief.toml's "the constant-Ron gate driver" needs), a miss standing on the unmet list with its figure
 ROW_STEPS = ("rows",)

@@ -170,7 +170,7 @@ def en_pwl(n: int) -> tuple[dict, dict]:
         enx += [(r - dead - e, v), (r - dead, 0.0), (fa + e + dead, 0.0), (fa + 2 * e + dead, v)]
     tl = {"T": T, "t_on50": (n - 0.5) * T + e / 2, "t_off50": n * T + e / 2, "t_end": n * T - 0.5e-9,
           "t_q0": (n - 0.75) * T, "t_q1": (n + 0.25) * T, "t_step": (n - 1) * T + 5e-9,
-          "t_offend": (n - 0.5) * T - dead - e, "tstop": (n + 0.5) * T}
+          "t_offend": (n - 0.5) * T - dead - e, "t_offwin": (n + 0.5) * T - dead - e, "tstop": (n + 0.5) * T}
 
     def text(pts):
         return " ".join(f"{_fmt(t)} {_fmt(y)}" for t, y in pts)
@@ -277,7 +277,9 @@ def figures(raw: Path, topology: str, kind: str, p: Point, vdrv: float | None, v
     g_fin = float(g[ke])
     vgs = float(V("g")[ke] - V("s")[ke])
     t_on = _cross_last(t, g, 0.9 * g_fin, tl["t_on50"], tl["t_end"], True) - tl["t_on50"]
-    t_off = _cross_last(t, g, 0.1 * g_fin, tl["t_off50"], tl["tstop"], False) - tl["t_off50"]
+    # t_off: the last fall through 10 % before the other phase's enable falls again (a pair's floating
+    # common source is pushed about by that edge, a precursor of the next turn-on, not this turn-off)
+    t_off = _cross_last(t, g, 0.1 * g_fin, tl["t_off50"], tl["t_offwin"], False) - tl["t_off50"]
     # the charge each supply delivers over one whole cycle (a source's current is into its + node)
     rails = config()["topology"][topology]["rails"]
     # an enable's buffer delivers charge on its rising edge from vdd_ctl (what it takes back on the

@@ -12,3 +12,9 @@ XC1 g p sky130_fd_pr__cap_mim_m3_1 W={{ c1 }} L={{ c1 }} m=1
 XC2 gb enx sky130_fd_pr__cap_mim_m3_1 W={{ c2 }} L={{ c2 }} m=1
 XM1 g gb s s sky130_fd_pr__nfet_01v8 W={{ wm1 }} L=0.15 nf=1
 XM2 gb g s s sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+{% if wcl is defined and wcl %}
+* a back-to-back pair: its common source s floats between the devices; while off, the clamp node gb
+* (high then) ties s to the pair's drain b (the terminal that is lower while the position is off), so
+* the gate's pull to the source has a source to pull to
+XMCL s gb b s sky130_fd_pr__nfet_01v8 W={{ wcl }} L=0.15 nf=1
+{% endif %}

@@ -14,3 +14,8 @@ XLP2 qb g h h sky130_fd_pr__pfet_01v8 W=0.42 L={{ ll }} nf=1
 XLN2 qb g s s sky130_fd_pr__nfet_01v8 W={{ wln }} L=0.15 nf=1
 * C_H: the reservoir, a MOS cap in the switch's p-well (gate h)
 XCH s h s s sky130_fd_pr__nfet_01v8 W={{ wch }} L={{ lch }} nf=1
+{% if wcl is defined and wcl %}
+* a back-to-back pair: while off, qb (high then) ties the pair's floating common source s to its drain b
+* (the terminal that is lower while the position is off), so the latch has a source to hold the gate on
+XMCL s qb b s sky130_fd_pr__nfet_01v8 W={{ wcl }} L=0.15 nf=1
+{% endif %}

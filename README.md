@@ -204,6 +204,9 @@ n-well, whose ring is closed and tied):
   - R_on at converter level, at the end of an on phase at 20 MHz;
   - t_on (en to 90 % of that conductance) and t_off (en to 10 %);
   - the charge a cycle from every supply and the static currents;
+  - e_drive: the energy a position and cycle, every supply at its source (vh and the replica at the
+    drive rail's efficiency, the enable's charge with its 137 fF of stage wire); at most 10 fJ, the
+    converter's efficiency budget: today's cell misses it 270-590x, a listed miss;
 - the spec gate on the extracted figures;
 - a fixed-seed R_on Monte Carlo (40 samples);
 - the independent figures: numpy on every raw file, and a DC deck of the switch alone at the gate
@@ -213,6 +216,14 @@ n-well, whose ring is closed and tied):
 
 `--full` sweeps (all 5 corners x 3 temperatures x 3 VIN x 4 source voltages) sit behind
 `nested_ratio.prims.switch.bench.points(full=True)`.
+
+    python -m nested_ratio.prims.switch.study     # the driver study: writes study/study.json and study.md
+
+compares candidate drivers of a position in schematic (the landed one, a coupled thin-oxide driver, a
+self-refilled thin latch) on one table: energy a cycle by supply, V_GS, R_on, t_on/t_off, the largest
+voltage on a thin device and the gate against its source when the source steps 0.6 V while off
+(`prims/switch/analysis.md` Sec. 8 has the reading and the choice; `tests/test_switch_study.py`
+re-runs three of its rows).
 
 ## Safe operating area
 

@@ -192,7 +192,7 @@ the stage (`blocks/rsc_stage`) and the state list (`blocks/rsc/state_list.py`), 
 
 `prims/switch/study` compares candidate drivers on one table in schematic (study.md beside it, written
 by `python -m nested_ratio.prims.switch.study` with NESTED_JOBS=2 on 2 cores, about 5 min, on the tree
-of the commit that adds it, on d51633b; tests/test_switch_study.py re-runs three of its rows in CI).
+of the commit that adds the source clamp, on c14310b; tests/test_switch_study.py re-runs three of its rows in CI).
 Every node carries an explicit wiring capacitance (2 fF; the enable 5 fF: a local wire, not the stage's
 137 fF of Sec. 7), 20 MHz, tt 27 °C over VIN 1.3/1.75/2.2 V x source 0..8/9 VIN, and ss 125, ff, fs,
 sf -40 °C at the extreme (VIN, source) pairs. Energy a cycle is counted at its source: vh and the
@@ -222,12 +222,17 @@ What the table shows (single switch, the sizing's 2.31 µm):
   not: gb is held by the other enable, not by the source, so after the step the clamp's drive falls to
   0.2 V; the gate lags the source by 0.50 V (more off, never on) and the next on phase reaches only
   0.76 V of V_GS. latch: 0.12 / 0.05 V, immune, V_GS after 1.07 V.
-- **Back-to-back pairs (4.27 µm each, common source floating as in the converter).** Neither new
-  candidate works: the capacitive push moves the floating common source with the gate, t_off reads
-  24 ns (the pair never turns off within the phase) and R_on leaves the window; the landed cell turns
-  it off but its study run puts 2.30 V across a thin device (a to the floating s) from the start of the
-  run at VIN 2.2 V, and it is not immune either. A pair's driver needs its common source held while
-  off (a clamp of s to the lower drain) before any of these cells can drive it.
+- **Back-to-back pairs (4.27 µm each, common source floating as in the converter).** Without help
+  the capacitive push moves the floating common source s with the gate. With one more thin nfet (1 µm)
+  that ties s to the pair's lower drain b while off (gated by gb in the coupled cell, by qb in the
+  latch), the coupled pair reads 36.5-81.9 fJ, t_on 1.69 ns and t_off 0.89 ns at most, R_on 73.1-127
+  ohm: ff -40 °C falls 1.9 ohm under the window at V_GS 1.016 V (the replica asks that little there;
+  a replica of the pair's own kind would ask more). The latch pair reads 49-185 fJ and R_on down to
+  54 ohm at ff -40 °C: its V_GS is set by the refill, which does not follow vdrv in proportion, so the
+  study's two-step setting of vdrv leaves it at 1.08-1.12 V there. Neither pair is immune to the +0.6 V
+  step (0.59 and 0.39 V). The landed cell's study run puts 2.30 V across a thin device (a to the
+  floating s) at the start of the run at VIN 2.2 V: its extracted bench, which starts otherwise,
+  passes SOA.
 
 **The floor.** A hard-switched drive draws at least Q_g x V_src: the gate's charge at V_GS ~1.1 V over
 the switch's gate (2.5 fF for the single, 9.4 fF for the pair, the sizing's C_g) and its own wire
@@ -242,7 +247,7 @@ VIN; (4) the enables generated next to the cells (Sec. 7: the stage's 137 fF of 
 14x the row).
 
 **The choice.** By energy: the coupled cell where the source is a DC node (GND, VIN, A, mid, VOUT: b1,
-b2, m1t and the static positions), the latch where the source swings (t1, t2, x, m2b), and for the
-pairs a source clamp first. Not yet done: neither is drawn into the switch cells or signed off, vdrv
+b2, m1t, and the pairs m2t and m1b, whose lower drain is M, with the source clamp), the latch where the
+source swings (t1, t2, x, m2b). Not yet done: neither is drawn into the switch cells or signed off, vdrv
 (a regulator held by the replica) is not yet a block, and the 10 fJ row stays out of reach as the floor
 above shows: all three stand on the unmet list (brief.toml, "the constant-Ron gate driver").
