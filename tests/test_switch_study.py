@@ -37,7 +37,7 @@ def _step_point() -> S.Point:
 
 
 def _row(rows, topology, kind, point, step):
-    hits = [r for r in rows if r["topology"] == topology and r["kind"] == kind and r["point"] == point.__dict__
+    hits = [r for r in rows if r["topology"] == topology and r["kind"] == kind and r.get("point") == point.__dict__
             and r.get("step", 0.0) == step]
     assert len(hits) == 1, (topology, kind, point, step, len(hits))
     return hits[0]
@@ -170,3 +170,24 @@ def test_broken_inputs_are_refused(tmp_path):
         S.figures(tmp_path / "missing.raw", "coupled", "single", p, 1.2, 1.1, tl, S.fragment("coupled", "single"))
     with pytest.raises(NestedError):
         S.fragment("coupled", "nokind")          # a kind the topology has no sizes for
+
+
+def test_monte_carlo_in_the_table():
+    """Each new candidate's R_on Monte Carlo: the spec's count and seed, at least 40 samples, its mean
+    within 10 % of the typical run at the same point (the same cell, the mismatch averaging out)."""
+    t = _committed()
+    m = S.config()["conditions"]["mc"]
+    assert m["samples"] >= 40
+    rows = t["rows"]
+    p = S.Point(m["corner"].removesuffix("_mm"), float(m["temp"]), float(m["vin"]), float(m["vs_fraction"]))
+    found = 0
+    for key, s in t["summary"].items():
+        top, kind = key.split("/")
+        if "vdrv" not in S.config()["topology"][top]["rails"]:
+            continue
+        found += 1
+        assert s["mc"]["samples"] == m["samples"] and s["mc"]["seed"] == m["seed"], key
+        typ = _row(rows, top, kind, p, 0.0)
+        assert abs(s["mc"]["r_on_mean"] / typ["r_on"] - 1) < 0.10, (key, s["mc"], typ["r_on"])
+        assert s["mc"]["r_on_min"] < s["mc"]["r_on_mean"] < s["mc"]["r_on_max"]
+    assert found == 4

@@ -339,6 +339,31 @@ def run_one(topology: str, kind: str, p: Point, rundir: Path, step: float = 0.0)
     return {"topology": topology, "kind": kind, "point": p.__dict__, **fig}
 
 
+def mc(topology: str, kind: str, rundir: Path) -> dict:
+    """R_on over the Monte Carlo ([conditions] mc): each sample redraws the kit's mismatch of every
+    device (ngspice's mc_source), vdrv held at the typical run's value at the same point."""
+    c = config()["conditions"]
+    m = c["mc"]
+    rundir = Path(rundir)
+    p = Point(m["corner"].removesuffix("_mm"), float(m["temp"]), float(m["vin"]), float(m["vs_fraction"]))
+    typ = run_one(topology, kind, p, rundir / "typical")
+    q = Point(m["corner"], p.temp, p.vin, p.vs_fraction)
+    deck, tl = render(topology, kind, q, typ["vdrv"], rundir, 0.0)
+    from ..bench import UNITS
+    control = "\n".join([
+        ".control", "set noaskquit", "set num_threads=1", f"setseed {int(m['seed'])}", "let k = 0",
+        f"while k < {int(m['samples'])}", "  mc_source", f"  tran {c['tstep']:.6g} {tl['tstop']:.6g} 0 {c['max_step']:.6g}",
+        f"  meas tran gk find i(vva) at={tl['t_end']:.6g}", f"  let rk = {c['vprobe']} / gk", "  echo mcsample $&k $&rk",
+        "  destroy all", "  let k = k + 1", "end", "quit", ".endc", ".end", ""])
+    deck = deck[:deck.index(".control")] + control
+    res = run_deck(deck, rundir, "mc", expect_meas=[])
+    rs = [float(x) / UNITS for x in re.findall(r"^mcsample\s+\S+\s+(\S+)", res.log, re.M)]
+    if len(rs) != int(m["samples"]) or not all(math.isfinite(r) and r > 0 for r in rs):
+        raise NestedError(f"{rundir}: the Monte Carlo gave {len(rs)} of {m['samples']} samples, or one not a resistance")
+    return {"topology": topology, "kind": kind, "mc": {"samples": len(rs), "seed": int(m["seed"]),
+            "r_on_min": min(rs), "r_on_max": max(rs), "r_on_mean": float(np.mean(rs)), "vdrv": typ["vdrv"]}}
+
+
 def run_all(workdir: Path, topologies=None, kinds=None, pts=None, workers: int = 1) -> list[dict]:
     c = config()
     tops = topologies or list(c["topology"])
@@ -348,8 +373,12 @@ def run_all(workdir: Path, topologies=None, kinds=None, pts=None, workers: int =
                float(c["conditions"]["step_point"][2]), float(c["conditions"]["step_point"][3]))
     jobs += [(t, k, sp, float(s)) for t in tops for k in kinds for s in c["conditions"]["step"]]
 
+    jobs += [(t, k, None, None) for t in tops for k in kinds if "vdrv" in c["topology"][t]["rails"]]
+
     def one(j):
         t, k, p, s = j
+        if p is None:
+            return mc(t, k, Path(workdir) / t / k / "mc")
         return run_one(t, k, p, Path(workdir) / t / k / (p.tag() + (f"_step{s:+g}" if s else "")), s)
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(one, jobs))
@@ -365,6 +394,8 @@ def summary(rows: list[dict]) -> dict:
     for (t, k), rs in itertools.groupby(sorted(rows, key=lambda r: (r["topology"], r["kind"])),
                                          key=lambda r: (r["topology"], r["kind"])):
         rs = list(rs)
+        mcs = [r["mc"] for r in rs if "mc" in r]
+        rs = [r for r in rs if "mc" not in r]
         run = [r for r in rs if "step" not in r]
         stp = [r for r in rs if "step" in r]
         e = [r["e_total"] for r in run]
@@ -378,7 +409,9 @@ def summary(rows: list[dict]) -> dict:
             "e_min": min(e), "e_max": max(e), "e_by_supply_max": by_supply,
             "vgs_min": min(r["vgs_on"] for r in run), "vgs_max": max(r["vgs_on"] for r in run),
             "r_on_min": min(r["r_on"] for r in run), "r_on_max": max(r["r_on"] for r in run),
-            "r_on_ok": r_lo <= min(r["r_on"] for r in run) and max(r["r_on"] for r in run) <= r_hi,
+            "r_on_ok": r_lo <= min(r["r_on"] for r in run) and max(r["r_on"] for r in run) <= r_hi
+            and all(r_lo <= m["r_on_min"] and m["r_on_max"] <= r_hi for m in mcs),
+            "mc": mcs[0] if mcs else None,
             "t_on_max": max(r["t_on"] for r in run), "t_off_max": max(r["t_off"] for r in run),
             "thin_max": max(r["thin_max"] for r in rs), "thin_ok": max(r["thin_max"] for r in rs) <= c["thin_max"],
             "vdrv_max": max(vd) if vd else None, "vdrv_headroom_min": headroom,
@@ -397,7 +430,7 @@ def markdown(summ: dict) -> str:
          f"20 MHz, tt 27 C over VIN {c['conditions']['vin']} x source {[round(x, 3) for x in c['conditions']['vs_fractions']]} of VIN,",
          f"and {', '.join(f'{a} {b} C' for a, b in c['conditions']['extremes'])} at (VIN, source) "
          f"{c['conditions']['extreme_points']}. Energy a cycle at its source (vh / {eta_vh():.2f}, vdrv at VIN).", "",
-         "| candidate | switch | energy a cycle (fJ) | largest by supply (fJ) | V_GS on (V) | R_on (ohm) | t_on / t_off max (ns) | thin max (V) | vdrv max / headroom (V) | source +0.6 / -0.6 V: max abs(g-s) off (V), V_GS after |",
+         "| candidate | switch | energy a cycle (fJ) | largest by supply (fJ) | V_GS on (V) | R_on (ohm), Monte Carlo | t_on / t_off max (ns) | thin max (V) | vdrv max / headroom (V) | source +0.6 / -0.6 V: max abs(g-s) off (V), V_GS after |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for key, s in summ.items():
         t, k = key.split("/")
@@ -406,7 +439,9 @@ def markdown(summ: dict) -> str:
                         for d, v in s["step"].items())
         vd = "-" if s["vdrv_max"] is None else f"{s['vdrv_max']:.2f} / {s['vdrv_headroom_min']:.2f}"
         L.append(f"| {t} | {k} | {s['e_min'] * 1e15:.1f} .. {s['e_max'] * 1e15:.1f} | {sup} | {s['vgs_min']:.3f} .. {s['vgs_max']:.3f} | "
-                 f"{s['r_on_min']:.1f} .. {s['r_on_max']:.1f}{'' if s['r_on_ok'] else ' (outside the window)'} | {s['t_on_max'] * 1e9:.2f} / {s['t_off_max'] * 1e9:.2f} | "
+                 f"{s['r_on_min']:.1f} .. {s['r_on_max']:.1f}"
+                 + (f"; MC {s['mc']['samples']}: {s['mc']['r_on_min']:.1f} .. {s['mc']['r_on_max']:.1f}" if s["mc"] else "")
+                 + f"{'' if s['r_on_ok'] else ' (outside the window)'} | {s['t_on_max'] * 1e9:.2f} / {s['t_off_max'] * 1e9:.2f} | "
                  f"{s['thin_max']:.2f}{'' if s['thin_ok'] else ' (over 1.8)'} | {vd} | {stp} |")
     return "\n".join(L) + "\n"
 

@@ -218,6 +218,9 @@ What the table shows (single switch, the sizing's 2.31 µm):
 - **R_on, timing, SOA.** coupled: 86-128 ohm inside the window, t_on at most 1.32 ns (sf -40 °C: the
   vdrv inverter's slow cold pfet), t_off at most 0.52 ns, no thin device above 1.37 V. latch: 87-160
   ohm: at ss 125 °C, VIN 1.3 V vdrv saturates at VIN - 0.1 V and the latch's share leaves V_GS 1.01 V.
+- **Monte Carlo (40 samples, seed 20261217, the kit's mismatch at tt 27 °C, VIN 1.75 V, source VIN/3,
+  vdrv held at the typical run's value).** R_on: coupled 87.9-98.6 ohm (single) and 93.5-98.9 (pair),
+  latch 91.3-104.7 and 94.1-98.0: mismatch moves it by about 10 %, inside the window.
 - **Immunity (source stepped 0.6 V in 1 ns while off).** coupled: -0.6 V holds (0.11 V), +0.6 V does
   not: gb is held by the other enable, not by the source, so after the step the clamp's drive falls to
   0.2 V; the gate lags the source by 0.50 V (more off, never on) and the next on phase reaches only
