@@ -190,4 +190,24 @@ def test_monte_carlo_in_the_table():
         typ = _row(rows, top, kind, p, 0.0)
         assert abs(s["mc"]["r_on_mean"] / typ["r_on"] - 1) < 0.10, (key, s["mc"], typ["r_on"])
         assert s["mc"]["r_on_min"] < s["mc"]["r_on_mean"] < s["mc"]["r_on_max"]
-    assert found == 4
+    assert found == len(S.config()["kinds"]) * sum("vdrv" in v["rails"] for v in S.config()["topology"].values())
+
+
+def test_shared_group_is_drawn_and_divided():
+    """The shared candidate draws one inverter and `positions` coupled cells, the measured one and
+    positions - 1 more switches of the kind; its energy a position is the group's over `positions`
+    (a row of the table: the group's charge at its source over the count)."""
+    t = S.config()["topology"]["shared"]
+    n = int(t["positions"])
+    assert n >= 2
+    for kind, k in S.config()["kinds"].items():
+        devs = S.devices(S.fragment("shared", kind))
+        names = [d[0] for d in devs]
+        assert sum(x.startswith("C1_") for x in names) == n
+        assert sum(x.startswith("IP") for x in names) == 1
+        assert sum(x.startswith("SW") for x in names) == (n - 1) * len(k["devices"])
+    rows = _committed()["rows"]
+    r = _row(rows, "shared", "single", _typical(), 0.0)
+    cost = S.cost_per_coulomb(_typical().vin)
+    for s, e in r["energy"].items():
+        assert abs(e - r["q"][s] * cost[s] / n) <= 1e-20 + 1e-9 * abs(e), (s, e, r["q"][s])

@@ -125,8 +125,10 @@ def fragment(topology: str, kind: str) -> str:
     if sizes is None:
         raise NestedError(f"study.toml: topology {topology} has no sizes for the {kind} switch")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True)
-    return env.get_template(t["template"]).render(**sizes)
+                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return env.get_template(t["template"]).render(**sizes, positions=int(t.get("positions", 1)),
+                                                  devices=config()["kinds"][kind]["devices"],
+                                                  pair=config()["kinds"][kind]["held"] != "s")
 
 
 _DEV = re.compile(r"^X(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$", re.I)
@@ -177,10 +179,11 @@ def en_pwl(n: int) -> tuple[dict, dict]:
     return {"en": text(en), "enb": text([(t, v - y) for t, y in en]), "enx": text(enx)}, tl
 
 
-def wire_caps(text: str, extra_nodes=()) -> list[tuple[str, str]]:
+def wire_caps(text: str, extra_nodes=(), extra: dict | None = None) -> list[tuple[str, str]]:
     """Every node of the driver and the gate with its wiring capacitance; the MiM's bottom plate adds
-    its own to the node that drives it."""
+    its own to the node that drives it; `extra` adds a topology's own (a line that runs past cells)."""
     c = config()["conditions"]
+    extra = extra or {}
     fixed = {"vss", "vdd_ctl", "vh", "vin", "vrep", "vdrv", "s", "a", "b"}
     nodes, bottom = set(extra_nodes), {}
     for name, model, nets, p in devices(text):
@@ -191,7 +194,8 @@ def wire_caps(text: str, extra_nodes=()) -> list[tuple[str, str]]:
     for n in sorted(nodes - fixed):
         if n == "enx":
             continue        # the opposite phase's line: its wire is its own positions'
-        cap = (c["wire_gate"] if n == "g" else c["wire_en"] if n in ("en", "enb") else c["wire_node"]) + bottom.get(n, 0.0)
+        cap = ((c["wire_gate"] if n == "g" else c["wire_en"] if n in ("en", "enb") else c["wire_node"])
+               + bottom.get(n, 0.0) + float(extra.get(n, 0.0)))
         out.append((n, _fmt(cap)))
     return out
 
@@ -226,7 +230,7 @@ def render(topology: str, kind: str, p: Point, vdrv: float | None, rundir: Path,
         step=step, step_rise=_fmt(c["step_rise"]), t_step=_fmt(tl["t_step"]),
         t_step_end=_fmt(tl["t_step"] + c["step_rise"]), vs_step=_fmt(p.vs + step),
         model_lib_line=library_line(rundir, p.corner, "tt"), switch_lines=switch_lines(kind), driver=drv, held=source_net(kind),
-        wire_caps=wire_caps(drv, ["g"]), vctl=c["vctl"], vdrv=_fmt(vdrv or 0.0), rails=t["rails"],
+        wire_caps=wire_caps(drv, ["g"], t.get("wire_extra")), vctl=c["vctl"], vdrv=_fmt(vdrv or 0.0), rails=t["rails"],
         ibias=r["ibias"], wrep=r["w"], lrep=r["l"], vprobe=c["vprobe"], en_pwl=pwl["en"], enb_pwl=pwl["enb"], enx_pwl=pwl["enx"],
         tstep=_fmt(c["tstep"]), tstop=_fmt(tl["tstop"]), max_step=_fmt(c["max_step"]))
     return deck, tl
@@ -290,7 +294,8 @@ def figures(raw: Path, topology: str, kind: str, p: Point, vdrv: float | None, v
     for r in rails:
         q[r] = -_charge(t, _vec(plot, f"i(v{r})"), tl["t_q0"], tl["t_q1"])
     cost = cost_per_coulomb(p.vin)
-    energy = {k: q[k] * cost[k] for k in q}
+    per = int(config()["topology"][topology].get("positions", 1))      # the group's energy a position
+    energy = {k: q[k] * cost[k] / per for k in q}
     # the largest voltage across two terminals of a thin device, over the whole run
     thin = 0.0, ""
     for name, model, nets, _ in devices(text) + [(ln.split()[0][1:], "nfet_01v8", ln.split()[1:5], {})

@@ -219,8 +219,8 @@ n-well, whose ring is closed and tied):
 
     python -m nested_ratio.prims.switch.study     # the driver study: writes study/study.json and study.md
 
-compares candidate drivers of a position in schematic (the landed one, a coupled thin-oxide driver, a
-self-refilled thin latch) on one table: energy a cycle by supply, V_GS, R_on, t_on/t_off, the largest
+compares candidate drivers of a position in schematic (the landed one, a coupled thin-oxide driver, the
+same shared by a phase group, a self-refilled thin latch) on one table: energy a cycle by supply, V_GS, R_on, t_on/t_off, the largest
 voltage on a thin device and the gate against its source when the source steps 0.6 V while off
 (`prims/switch/analysis.md` Sec. 8 has the reading and the choice; `tests/test_switch_study.py`
 re-runs three of its rows).

@@ -190,9 +190,9 @@ the stage (`blocks/rsc_stage`) and the state list (`blocks/rsc/state_list.py`), 
 
 ## 8. The driver study: what a position's drive can cost
 
-`prims/switch/study` compares candidate drivers on one table in schematic (study.md beside it, written
+`prims/switch/study` compares four candidate drivers on one table in schematic (study.md beside it, written
 by `python -m nested_ratio.prims.switch.study` with NESTED_JOBS=2 on 2 cores, about 5 min, on the tree
-of the commit that adds the source clamp, on c14310b; tests/test_switch_study.py re-runs three of its rows in CI).
+of the commit that adds the shared group, on 6afdb15; tests/test_switch_study.py re-runs three of its rows in CI).
 Every node carries an explicit wiring capacitance (2 fF; the enable 5 fF: a local wire, not the stage's
 137 fF of Sec. 7), 20 MHz, tt 27 °C over VIN 1.3/1.75/2.2 V x source 0..8/9 VIN, and ss 125, ff, fs,
 sf -40 °C at the extreme (VIN, source) pairs. Energy a cycle is counted at its source: vh and the
@@ -209,12 +209,19 @@ The candidates:
   source. No floating supply, no thick device, no rail above VIN. V_GS tracks the replica through vdrv.
 - **latch**: a thin latch powered from its own reservoir h-s, set through C1 (vdrv) and C2 (the
   opposite enable), the reservoir refilled by the same coupling through the latch's pfets.
+- **shared**: the coupled cell with one vdrv inverter and one enable line for a phase group of four
+  positions that switch together (2:1 toggles t1, t2, m1b, m2b at once); each position keeps its C1,
+  C2 and clamps; the group's energy over four is the position's.
 
 What the table shows (single switch, the sizing's 2.31 µm):
 - **Energy.** landed 1395-3197 fJ; coupled 22.6-49.2 fJ (59-96x less, point by point); latch 34-197 fJ. The coupled
   cell's 29.3 fJ at tt, VIN 1.75 V is vdrv 19.3 fJ (11.0 fC at VIN), its own enable 7.3 fJ (the wire's
   5 fF and the inverter's gate) and 2.7 fJ onto the other phase's enable. Its largest point is ss 125 °C
   at VIN 2.2 V, where the replica asks 1.21 V of V_GS and vdrv rises to 1.32 V.
+- **Sharing.** The shared group reads 18.9-40.4 fJ a position (single) and 32.8-73.1 (pair): at tt,
+  VIN 1.75 V 25.5 against the coupled cell's 29.3 fJ. Only the enable's part moves (7.3 to 3.5 fJ);
+  vdrv's 11.0 fC a position stays: it is the gate's own charge and the C1 path (the gate's wire, the
+  plate's bottom and the line), not the inverter's.
 - **R_on, timing, SOA.** coupled: 86-128 ohm inside the window, t_on at most 1.32 ns (sf -40 °C: the
   vdrv inverter's slow cold pfet), t_off at most 0.52 ns, no thin device above 1.37 V. latch: 87-160
   ohm: at ss 125 °C, VIN 1.3 V vdrv saturates at VIN - 0.1 V and the latch's share leaves V_GS 1.01 V.
@@ -243,14 +250,16 @@ the switch's gate (2.5 fF for the single, 9.4 fF for the pair, the sizing's C_g)
 16-28 fJ for the pair, plus the enable's own wire and input (at least 6 fJ at 5 fF). So 10 fJ a
 position is below what any hard-switched driver of these widths reaches, before the layout. What moves
 the floor: (1) one vdrv inverter a phase group, its line shared by the positions that switch together
-(the cell keeps C1, C2 and the clamps), which takes the inverter's own charge and the enable's wire
-out of each position; (2) charge recycling between the two phases' drive lines in the dead time
+(measured above: it takes half the enable's part and nothing of vdrv's); (2) charge recycling between the two phases' drive lines in the dead time
 (halves the lines' energy); (3) vdrv from an efficient converter rather than a linear regulator from
 VIN; (4) the enables generated next to the cells (Sec. 7: the stage's 137 fF of enable wire alone is
 14x the row).
 
-**The choice.** By energy: the coupled cell where the source is a DC node (GND, VIN, A, mid, VOUT: b1,
+**The choice.** By energy: the coupled cell, one inverter and enable a phase group, where the source is a DC node (GND, VIN, A, mid, VOUT: b1,
 b2, m1t, and the pairs m2t and m1b, whose lower drain is M, with the source clamp), the latch where the
 source swings (t1, t2, x, m2b). Not yet done: neither is drawn into the switch cells or signed off, vdrv
 (a regulator held by the replica) is not yet a block, and the 10 fJ row stays out of reach as the floor
-above shows: all three stand on the unmet list (brief.toml, "the constant-Ron gate driver").
+above shows: all three stand on the unmet list (brief.toml, "the constant-Ron gate driver"). The
+row's best figure is the shared group's, 18.9-40.4 fJ a position for the single and 32.8-73.1 fJ for
+the pair in schematic (the three attempts: coupled, latch, shared); recycling and an efficient vdrv
+would take the single's to about 14 fJ by hand (11 fC x 1.5 V / 2 + 6 fJ), still above 10 fJ.
