@@ -19,6 +19,7 @@ import re
 
 import numpy as np
 import pytest
+from conftest import REPORT
 
 from nested_ratio import cli
 from nested_ratio.blocks.rsc import loss_model as LM, sizing as S, state_list as SL
@@ -74,6 +75,9 @@ def test_headline_is_the_first_efficiency_line(printed):
     first = next(k for k, ln in enumerate(lines) if "efficien" in ln.lower())
     assert first == title + 1, lines[title:first + 1]
     assert HEADLINE.match(lines[first]), lines[first]
+    # CI prints it with the run's report: the converter's efficiency from `nested size` with the
+    # drive charges the switch cells are measured to take (prims/switch/drive_charges.json)
+    REPORT.extend(["nested size rsc: " + lines[first].strip(), "  " + lines[first + 2].strip()])
     # before the long tables
     for later in ("Eqs. 2 and 5", "State table", "Switch stress", "State list for the state machine"):
         assert first < next(k for k, ln in enumerate(lines) if ln.startswith(later)), later

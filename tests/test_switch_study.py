@@ -211,3 +211,11 @@ def test_shared_group_is_drawn_and_divided():
     cost = S.cost_per_coulomb(_typical().vin)
     for s, e in r["energy"].items():
         assert abs(e - r["q"][s] * cost[s] / n) <= 1e-20 + 1e-9 * abs(e), (s, e, r["q"][s])
+
+
+def test_study_table_is_printed():
+    """CI prints the committed study table (study.md's rows) with the run's report."""
+    lines = [ln for ln in S.REPORT.read_text().splitlines() if ln.startswith("| ") and not ln.startswith("| candidate")]
+    assert len(lines) == len(_committed()["summary"])
+    REPORT.append("switch driver study (prims/switch/study/study.md, committed; three rows re-run above):")
+    REPORT.extend("  " + ln for ln in lines)
