@@ -65,7 +65,8 @@ class Flow:
         if out is None or Path(out).resolve() == self.gds_path:
             self._forget_signoff()
         layout = block_module(self.cell, "layout")
-        built = layout.build(self.dir / "gen", faults)
+        # a block whose planted faults are test patches takes no faults argument
+        built = layout.build(self.dir / "gen") if faults is None else layout.build(self.dir / "gen", faults)
         out = Path(out) if out else self.gds_path
         write_block_gds(built, out)
         return Verdict("gds", self.cell, True, counts={"pins": len(built.pins), "devices": len(built.devices),

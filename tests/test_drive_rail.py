@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from patched import patched_gds
 from conftest import (REPORT, check_row_limits, check_signed_off, early_value, record_case, record_check,
                       report_verdict, sized_from, starts_early)
 
@@ -78,7 +79,7 @@ def _rail_runs(base: Path) -> dict:
     faults = {}
     for name, c in FAULTS.items():
         gds = base / f"drive_rail_{name}.gds"
-        fv = {"gds": fl.gds(layout.Faults(**c["layout"]), out=gds)}
+        fv = {"gds": patched_gds(fl, c["patch"], gds, base / f"patched_{name}")}
         for step in c["steps"]:
             if step == "geometry":
                 fv[step] = fl.geometry(gds)

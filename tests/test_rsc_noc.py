@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from patched import patched_gds
 from conftest import (REPORT, check_row_limits, check_signed_off, early_value, judge_case, record_check,
                       report_verdict, starts_early)
 
@@ -102,7 +103,7 @@ def _noc_runs(base: Path) -> dict:
             fv[name] = {"spec": gate(_fault_spec(c, r["netlist"]), [r])}
             continue
         gds = base / f"rsc_noc_{name}.gds"
-        d = {"gds": fl.gds(layout.Faults(**c["layout"]), out=gds)}
+        d = {"gds": patched_gds(fl, c["patch"], gds, base / f"patched_{name}")}
         for step in c["steps"]:
             if step == "lvs":
                 d[step] = fl.lvs(gds, rundir=base / f"lvs_{name}")

@@ -1,4 +1,5 @@
-# Planted faults of rsc_noc. The tests build each from the real cell (the layout generator's Faults, or
+# Planted faults of rsc_noc. The tests build each from the real cell (a copy of the layout generator with its
+# patch, a deliberate test bug, applied: tests/patched.py; or
 # the extracted netlist rewritten by blocks/rsc_noc/faults.py) and run the steps listed; `caught_by`
 # names the gate that must fail, `passes` the gates that must pass. A netlist fault runs on the netlist
 # `of` names, at the one condition and the bench cases that judge it (the ones where its row is closest
@@ -28,7 +29,7 @@ because = { spec = "MISS overlap" }
 
 [[case]]
 name = "rd_shorted"                # layout: each delay resistor shorted end to end on met1
-layout = { no_delay = true }
+patch = "rsc_noc_no_delay.patch"        # a deliberate test bug applied to a copy of the generator (tests/patched.py)
 steps = ["lvs", "drc"]
 caught_by = ["lvs"]                # r_k and h_k one net: the resistors' terminals short
 passes = ["drc"]

@@ -30,8 +30,8 @@ gates at one x, and clk's pin is a met3 box at that x from the bottom outline up
 gate track: every shape of the clock lies under its pin box (the library's shield rule takes what
 lies inside a clock pin box as the pin's own), so no clock metal runs unshielded.
 
-Planted fault (tests/cases/drive_rail_faults.toml, built by this same generator): `no_dnwell`, the
-isolated p-well's deep n-well left out, so MN1/MN2's body (vin) is the substrate (vss).
+Planted fault (tests/cases/drive_rail_faults.toml): `no_dnwell`, the isolated p-well's deep n-well left
+out, so MN1/MN2's body (vin) is the substrate (vss); a patch the test applies to a copy of this file.
 """
 from __future__ import annotations
 
@@ -49,7 +49,7 @@ from ...prims.draw import Canvas, snap
 from ...prims.guard_ring import RING_MARGIN, RING_WIDTH, Ring, draw_ring
 from ...prims.ladder.layout import unit_params as res_params
 
-from ..common import Built, FaultSet, start_build
+from ..common import Built, start_build
 from ..wcomp.rows import Row, RowDev
 
 CELL = "drive_rail"
@@ -105,11 +105,6 @@ TAP_IN = snap((NWELL_OVER_DNWELL_IN + NWELL_OVER_DNWELL_OUT - RING_WIDTH) / 2)
 assert WELL_GAP >= PTAP_TO_NWELL and TAP_IN >= NWELL_ENCLOSURE
 
 
-@dataclass
-class Faults(FaultSet):
-    no_dnwell: bool = False      # the isolated p-well's deep n-well left out (the isolation rule catches it)
-
-
 def units_of(name: str, w: float) -> list[tuple[str, float]]:
     """A device of W as n equal nf = 1 units of at most UNIT_W_MAX on the 5 nm grid: (unit name, w)."""
     n = max(1, math.ceil(w / UNIT_W_MAX - 1e-9))
@@ -163,7 +158,7 @@ class Isolation:
     well: db.DBox       # the n-well ring's outer edge
 
 
-def _isolate(cv: Canvas, body: Ring, no_dnwell: bool = False) -> Isolation:
+def _isolate(cv: Canvas, body: Ring) -> Isolation:
     """An isolated p-well round the body ring `body` (already drawn): the n-well ring WELL_GAP outside
     it (its n-well a frame: the hole is the p-well), the deep n-well under the hole and the ring's
     inner part, the substrate ring WELL_GAP outside the n-well."""
@@ -181,8 +176,7 @@ def _isolate(cv: Canvas, body: Ring, no_dnwell: bool = False) -> Isolation:
     for x1, y1, x2, y2 in ((well.left, well.bottom, well.right, hole.bottom), (well.left, hole.top, well.right, well.top),
                            (well.left, well.bottom, hole.left, well.top), (hole.right, well.bottom, well.right, well.top)):
         cv.box("nwell", x1, y1, x2, y2)
-    if not no_dnwell:
-        cv.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+    cv.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
     outer = draw_ring(cv, well.enlarged(WELL_GAP, WELL_GAP), "p")
     return Isolation(ring, outer, dnw, well)
 
@@ -206,9 +200,8 @@ def _mim_columns(ly: db.Layout, wd: Path):
     return mcell, out
 
 
-def build(workdir: Path, faults: Faults | None = None) -> Built:
+def build(workdir: Path) -> Built:
     """Build the cell in memory (device GDS from Magic are cached in `workdir`)."""
-    f = faults or Faults()
     wd, ly, top, cv, built = start_build(workdir, CELL)
     mcell, cols = _mim_columns(ly, wd)
     tab_list = []                                       # (net, x, width)
@@ -272,7 +265,7 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
     vx_pump = {n: vert.x[n] for n in ("t1", "t2")}
     via_i = irow.route(vx_pump, xi_in, xi_r)
     via_pp = pprow.route(vx_pump, xi_in, xp_r)
-    iso = _isolate(Canvas(ly, irow.cell), irow.ring, f.no_dnwell)
+    iso = _isolate(Canvas(ly, irow.cell), irow.ring)
 
     # ------------------------------------------------------------------ y plan of the device region
     Y0 = 2.0                                            # the lowest ring's outer bottom; pins below

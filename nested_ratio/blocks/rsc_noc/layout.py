@@ -36,13 +36,12 @@ named clk* or phi*.
 The schematic rsc_noc.sch is drawn from this module's tables (schematic_text(); `python -m
 nested_ratio.blocks.rsc_noc.layout` rewrites it, a test holds the two equal).
 
-Planted fault (tests/cases/rsc_noc_faults.toml, built by this generator): `no_delay`, each feedback
+Planted fault (tests/cases/rsc_noc_faults.toml, a patch the test applies to a copy of this file): `no_delay`, each feedback
 resistor shorted by a met1 bar between its two ends (its MOS caps left on): LVS catches the short.
 The bench's netlist faults (the RC removed, the phases swapped) are faults.py's.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -54,7 +53,7 @@ from ...prims.draw import snap
 from ...prims.guard_ring import RING_MARGIN, RING_WIDTH, Ring, draw_ring
 from ...prims.ladder.layout import unit_params as res_params
 
-from ..common import Built, FaultSet, start_build
+from ..common import Built, start_build
 from ..drive_rail.layout import Verticals, _stack, specs
 from ..wcomp.rows import Row
 
@@ -175,14 +174,8 @@ PIN_LEN = 1.0
 MIN_V3 = 1.0           # shortest met3 vertical (m3.6: 0.24 um^2 at 0.4 um wide)
 
 
-@dataclass
-class Faults(FaultSet):
-    no_delay: bool = False       # each delay resistor shorted end to end on met1 (the dead time collapses)
-
-
-def build(workdir: Path, faults: Faults | None = None) -> Built:
+def build(workdir: Path) -> Built:
     """Build the cell in memory (device GDS from Magic are cached in `workdir`)."""
-    f = faults or Faults()
     wd, ly, top, cv, built = start_build(workdir, CELL)
     vert = Verticals([])
     segs: list[tuple[float, float, float]] = []        # met3 verticals (x, y0, y1), drawn at the end
@@ -251,8 +244,6 @@ def build(workdir: Path, faults: Faults | None = None) -> Built:
         if len(pads) != 2:
             raise NestedError(f"{name}: expected 2 end pads from the generator, found {len(pads)}")
         ends[a], ends[b] = pads[0], pads[1]               # driver end at the bottom, the loaded end at the top
-        if f.no_delay:
-            cv.box("met1", pads[0].left, pads[0].bottom, pads[0].right, pads[1].top)
         built.devices[name] = (xr, y_r)
         xr = snap(xr + rbb.width() + RES_GAP)
     rring = draw_ring(cv, db.DBox(x_r0 + rbb.left - RING_MARGIN, y_r + rbb.bottom - RING_MARGIN,
