@@ -127,7 +127,8 @@ def _fake(e, vgs, thin, headroom, gs_step, vgs_after=1.0, settled=1.0, r_on=100.
 def test_verdicts_just_past_each_limit():
     c = S.config()["conditions"]
     from nested_ratio.prims.switch.bench import spec
-    lim, thin = c["gate_to_source_max"], c["thin_max"]
+    lim, thin = c["gate_to_source_max"], S.thin_rating()
+    assert thin == 1.8          # the kit's thin-oxide rating as kit/ratings.toml writes it
     lo, hi = spec().row("r_on").min, spec().row("r_on").max
 
     def summ(**k):

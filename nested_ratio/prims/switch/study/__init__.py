@@ -67,6 +67,14 @@ def config_sha() -> str:
     return h.hexdigest()[:16]
 
 
+def thin_rating() -> float:
+    """The thin-oxide rating across any two terminals (kit/ratings.toml, the SOA step's own table): the
+    least of nfet_01v8's and pfet_01v8's pairs."""
+    from ....signoff.soa import load_ratings
+    r = load_ratings()
+    return min(v for d in ("nfet_01v8", "pfet_01v8") for v in r.by_device(d).max_v.values())
+
+
 def cost_per_coulomb(vin: float) -> dict:
     """What a coulomb from each supply costs the converter, in volts: vh (VIN + VOUT, the drive_rail
     block) and the replica's buffer (from vh) over the rail's efficiency; vdrv through a linear
@@ -418,7 +426,7 @@ def summary(rows: list[dict]) -> dict:
             and all(r_lo <= m["r_on_min"] and m["r_on_max"] <= r_hi for m in mcs),
             "mc": mcs[0] if mcs else None,
             "t_on_max": max(r["t_on"] for r in run), "t_off_max": max(r["t_off"] for r in run),
-            "thin_max": max(r["thin_max"] for r in rs), "thin_ok": max(r["thin_max"] for r in rs) <= c["thin_max"],
+            "thin_max": max(r["thin_max"] for r in rs), "thin_ok": max(r["thin_max"] for r in rs) <= thin_rating(),
             "vdrv_max": max(vd) if vd else None, "vdrv_headroom_min": headroom,
             "step": {f"{r['step']:+g}": {"gs_off_max": r["gs_off_max"], "vgs_on_after": r["vgs_on_after"],
                                          "vgs_on_settled": r["vgs_on_settled"],
@@ -447,7 +455,7 @@ def markdown(summ: dict) -> str:
                  f"{s['r_on_min']:.1f} .. {s['r_on_max']:.1f}"
                  + (f"; MC {s['mc']['samples']}: {s['mc']['r_on_min']:.1f} .. {s['mc']['r_on_max']:.1f}" if s["mc"] else "")
                  + f"{'' if s['r_on_ok'] else ' (outside the window)'} | {s['t_on_max'] * 1e9:.2f} / {s['t_off_max'] * 1e9:.2f} | "
-                 f"{s['thin_max']:.2f}{'' if s['thin_ok'] else ' (over 1.8)'} | {vd} | {stp} |")
+                 f"{s['thin_max']:.2f}{'' if s['thin_ok'] else f' (over {thin_rating():g})'} | {vd} | {stp} |")
     return "\n".join(L) + "\n"
 
 
