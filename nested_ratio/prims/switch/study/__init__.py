@@ -51,10 +51,10 @@ def config() -> dict:
 
 
 def eta_vh() -> float:
-    """The drive_rail block's efficiency row (its rated-load limit, a fraction): what a coulomb of vh
-    costs the converter beyond its own volts."""
-    from ....spec import load
-    return load("drive_rail").row("efficiency_rated").min / 100.0
+    """The drive_rail block's efficiency row as a fraction, as the switch bench's e_drive counts it
+    (energy.rail_efficiency: the row spec.toml names): what a coulomb of vh costs beyond its volts."""
+    from ..energy import rail_efficiency
+    return rail_efficiency()
 
 
 def config_sha() -> str:
